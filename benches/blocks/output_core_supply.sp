@@ -1,0 +1,46 @@
+output_core supply path from VCC to the pad, hot and cold
+.param en=1 choke_l=26p choke_c=4f stub_l=42p
+
+* supplies, enable and bias, with a ripple source on VCC
+Vsupply vccs 0 dc {vdd} ac 1
+Rsupply vccs VCC 0.5
+Vlogic vdds 0 dc {vdd_logic}
+Rlogic vdds VDD 10
+.if (en == 1)
+Renable EN VDD 1k
+.else
+Renable EN 0 1k
+.endif
+Ibias VCC IB dc 1.333m
+Rdac VCC IB 100k
+
+* block with choke, line, stub, pad and a 50 ohm load
+Rsource IN 0 50
+xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+xchoke COL FEED 0 tline l={choke_l} c={choke_c}
+xline OUT RFOUT 0 tline l=20p c=4f
+xstub RFOUT 0 stub l={stub_l}
+xpad RFOUT 0 rf_pad
+Rload RFOUT 0 50
+
+.include circuit/output_core.sp
+.include circuit/tline.sp
+.include circuit/stub.sp
+.include circuit/rf_pad.sp
+
+.control
+* voltage at the pad for 1 V of ripple at the VCC pin, in the band
+foreach enval 1 0
+  set state = hot
+  if $enval = 0
+    set state = cold
+  end
+  alterparam en=$enval
+  reset
+  echo "output_core_supply: $state"
+  ac lin 41 130e9 170e9
+  let vcc_to_rfout_{$state}_max_db = vecmax(db(v(RFOUT) / v(VCC)))
+  print vcc_to_rfout_{$state}_max_db
+end
+.endc
+.end

@@ -1,0 +1,111 @@
+output_core power-up and enable transient
+.param choke_l=26p choke_c=4f stub_l=42p enstart=1 ibon=1
+.param enfirst={enstart*vdd_logic} ensecond={(1-enstart)*vdd_logic}
+
+* supplies ramp in 1 ns, the DAC's I3 follows in 2 ns, EN toggles with 50 ps edges
+Vsupply vccs 0 dc {vdd} pwl(0 0 1n {vdd})
+Rsupply vccs VCC 0.5
+Vlogic vdds 0 dc {vdd_logic} pwl(0 0 1n {vdd_logic})
+Rlogic vdds VDD 10
+Venable ens 0 dc 0 pwl(0 0 1n {enfirst} 100n {enfirst} 100.05n {ensecond} 200n {ensecond} 200.05n {enfirst})
+Renable ens EN 1k
+Ibias VCC IB dc 0 pwl(0 0 2n {1.333m*ibon})
+Rdac VCC IB 100k
+
+* block with choke, line, stub, pad and a 50 ohm load
+Rsource IN 0 50
+xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+Vcascode FEED feedchoke dc 0
+xchoke COL feedchoke 0 tline l={choke_l} c={choke_c}
+xline OUT RFOUT 0 tline l=20p c=4f
+xstub RFOUT 0 stub l={stub_l}
+xpad RFOUT 0 rf_pad
+Rload RFOUT 0 50
+
+* die temperature probe
+Bdie die 0 V=temper
+Rdie die 0 1k
+
+.include circuit/output_core.sp
+.include circuit/tline.sp
+.include circuit/stub.sp
+.include circuit/rf_pad.sp
+
+.options method=gear reltol=1e-4
+.save v(COL) v(xdut.mid) v(xdut.ref) v(xdut.base) v(xdut.cbase) v(xdut.enb) v(xdut.enfilter) v(EN) v(VDD)
+.save v(xdut.cbsw) v(xdut.xq1.t) v(xdut.xq2.t) v(xdut.xqref.t) v(die) i(Vcascode) i(Vsupply)
+.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xqref.qnpn13g2[ic]
+
+.control
+* power-up hot, power-up cold, and power-up hot with IB absent
+foreach run 1 2 3
+  set name = hot
+  alterparam enstart=1
+  alterparam ibon=1
+  if $run = 2
+    set name = cold
+    alterparam enstart=0
+  end
+  if $run = 3
+    set name = nobias
+    alterparam ibon=0
+  end
+  reset
+  echo "output_core_tran: power-up $name"
+  tran 5p 300n 0 20p
+
+  * HBT voltages, junction temperatures and emitter currents over the whole run
+  let vce_q1 = v(xdut.mid)
+  let vce_q2 = v(COL) - v(xdut.mid)
+  let vce_qref = v(xdut.ref)
+  let tran_{$name}_vce_max = max(max(vecmax(vce_q1), vecmax(vce_q2)), vecmax(vce_qref))
+  let tj = max(max(v(xdut.xq1.t), v(xdut.xq2.t)), v(xdut.xqref.t))
+  let tran_{$name}_tj_max = vecmax(v(die) + tj)
+  let ie_cascode = max(@q.xdut.xq1.qnpn13g2[ic], @q.xdut.xq2.qnpn13g2[ic]) / 6
+  let tran_{$name}_ie_max_ma = 1e3 * max(vecmax(ie_cascode), vecmax(@q.xdut.xqref.qnpn13g2[ic]))
+
+  * MOS terminal pairs over the whole run
+  let lv_inv = max(max(abs(v(xdut.enb) - v(xdut.enfilter)), abs(v(xdut.enb) - v(VDD))), max(abs(v(xdut.enfilter) - v(VDD)), max(abs(v(xdut.enfilter)), abs(v(xdut.enb)))))
+  let lv_switch = max(max(abs(v(xdut.ref) - v(xdut.enb)), abs(v(xdut.ref))), max(abs(v(xdut.base) - v(xdut.enb)), abs(v(xdut.base))))
+  let tran_{$name}_lv_max = max(vecmax(lv_inv), vecmax(lv_switch))
+  let hv = max(abs(v(xdut.cbsw) - v(xdut.enb)), abs(v(xdut.cbsw)))
+  let tran_{$name}_hv_max = vecmax(hv)
+
+  * cascode and supply currents at the end of each phase
+  meas tran i_first find i(Vcascode) at=99.9n
+  meas tran i_second find i(Vcascode) at=199.9n
+  meas tran i_third find i(Vcascode) at=299.9n
+  meas tran icc_first find i(Vsupply) at=99.9n
+  meas tran icc_second find i(Vsupply) at=199.9n
+  let tran_{$name}_i_first_ma = 1e3 * i_first
+  let tran_{$name}_i_second_ma = 1e3 * i_second
+  let tran_{$name}_i_third_ma = 1e3 * i_third
+  let tran_{$name}_icc_first_ma = -1e3 * icc_first
+  let tran_{$name}_icc_second_ma = -1e3 * icc_second
+  print tran_{$name}_vce_max tran_{$name}_tj_max tran_{$name}_ie_max_ma tran_{$name}_lv_max tran_{$name}_hv_max
+  print tran_{$name}_i_first_ma tran_{$name}_i_second_ma tran_{$name}_i_third_ma tran_{$name}_icc_first_ma tran_{$name}_icc_second_ma
+
+  * switching times: 98 % of the final current after EN rises, 1 % after it falls
+  if $run < 3
+    let ion = i_third
+    let edge_on = 200n
+    let edge_off = 100n
+    if $run = 2
+      let ion = i_second
+      let edge_on = 100n
+      let edge_off = 200n
+    end
+    let level_on = 0.98 * ion
+    let level_off = 0.01 * ion
+    let t_on = -1
+    let t_off = -1
+    meas tran t_on when i(Vcascode)=level_on rise=1 from=$&edge_on
+    meas tran t_off when i(Vcascode)=level_off fall=1 from=$&edge_off
+    let tran_{$name}_on_ns = 1e9 * (t_on - edge_on)
+    let tran_{$name}_off_ns = 1e9 * (t_off - edge_off)
+    print tran_{$name}_on_ns tran_{$name}_off_ns
+  end
+  destroy all
+end
+.endc
+.end

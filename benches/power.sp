@@ -1,0 +1,22 @@
+* power bench: supply power after power-up
+.param code=31 en=1 ramp=1 iref_on=1
+.include benches/fixture.inc
+xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
+rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+tran 10p 150n
+
+* supply voltages at the pins and currents into the macro
+let v_vcc = v(vcc)
+let i_vcc = -i(vvcc)
+let v_vdd = v(vdd)
+let i_vdd = -i(vvdd)
+let v_iref = v(iref)
+let i_iref = 50u - v(iref)/1meg
+wrdata power.dat v_vcc i_vcc v_vdd i_vdd v_iref i_iref
+.endc
+.end

@@ -1,0 +1,80 @@
+* stability bench: mu of the amplifier and of each stage
+.param code=31 en=1 ramp=0 iref_on=1
+.include benches/fixture.inc
+
+* amplifier, port 1 in place of Rterm
+xamp ain rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 amplifier
+vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* stage copies, biased by their own DAC at the same code
+iiref2 0 iref2 50u
+riref2 iref2 0 1meg
+xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib3 trim_dac
+
+* stage 1 with Rterm across its input
+xrterm s1in 0 0 rsil w=4u l=4.43u
+xs1 s1in s1col s1feed vcc 0 ib1 gain_stage
+xch1 s1col s1feed 0 tline l=546p c=6f
+xrq1 s1col s1feed 0 rppd w=1u l=4.34u
+cblk4 s1col p4 1n
+vport3 s1in 0 dc 0 ac 1 portnum 3 z0 50
+vport4 p4 0 dc 0 ac 1 portnum 4 z0 50
+
+* stage 2
+xs2 s2in s2col s2feed vcc 0 ib2 gain_stage
+xch2 s2col s2feed 0 tline l=255p c=6f
+xrq2 s2col s2feed 0 rppd w=0.5u l=2.95u
+cblk6 s2col p6 1n
+vport5 s2in 0 dc 0 ac 1 portnum 5 z0 50
+vport6 p6 0 dc 0 ac 1 portnum 6 z0 50
+
+* output stage to the pad
+xs3 s3in s3out s3col s3feed vcc vdd 0 en ib3 output_core
+xch3 s3col s3feed 0 tline l=30p c=4f
+xl3 s3out s3pad 0 tline l=20p c=4f
+xstub s3pad 0 stub l=42p
+xpad s3pad 0 rf_pad
+vport7 s3in 0 dc 0 ac 1 portnum 7 z0 50
+vport8 s3pad 0 dc 0 ac 1 portnum 8 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach enval 1 0
+  alterparam en=$enval
+  reset
+  sp lin 300 1e9 300e9
+
+  * name two-ports by state and select their ports
+  if $enval = 1
+    set names = ( amp_on core_on stage1 stage2 )
+    set count = 4
+  else
+    set names = ( amp_off core_off )
+    set count = 2
+  end
+  set inputs = ( 1 7 3 5 )
+  set outputs = ( 2 8 4 6 )
+
+  * write each two-port's S-parameters
+  let k = 1
+  while k le $count
+    set name = $names[$&k]
+    set p = $inputs[$&k]
+    set q = $outputs[$&k]
+    let s11_re = real(s_{$p}_{$p})
+    let s11_im = imag(s_{$p}_{$p})
+    let s12_re = real(s_{$p}_{$q})
+    let s12_im = imag(s_{$p}_{$q})
+    let s21_re = real(s_{$q}_{$p})
+    let s21_im = imag(s_{$q}_{$p})
+    let s22_re = real(s_{$q}_{$q})
+    let s22_im = imag(s_{$q}_{$q})
+    wrdata mu_{$name}.dat s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+    let k = k + 1
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* gain_stage: npn13G2 cascode
+.subckt gain_stage IN COL FEED VCC VSS IB
+
+* input DC block
+xcin IN base cap_cmim w=24u l=24u           ; 0.86 pF, 1.2 ohm at 150 GHz
+xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
+
+* cascode
+xq1 mid base VSS VSS npn13G2 Nx=4           ; 4.5 mA at code 31 is 1.1 mA per emitter
+xq2 COL cbase mid VSS npn13G2 Nx=4          ; same size, Vce at most 1.45 V at fast_hot
+xwmid mid VSS cparasitic c=4f               ; wire estimate, stacked devices
+xwcol COL VSS cparasitic c=6f               ; wire estimate, choke and line taps
+
+* bias mirror, 1 to 4
+xqref IB refb VSS VSS npn13G2 Nx=1          ; one emitter, same current density as xq1
+xrrefb IB refb VSS rppd w=0.5u l=7.5u       ; 4k, 4 x xrb so both base-current drops match
+xrb IB base VSS rppd w=1u l=3.6u            ; 1k base feed, far above the base impedance
+xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF noise off the base
+
+* cascode base at 0.78 x VCC
+xrtop VCC cbase_dc VSS rppd w=2u l=4.4u     ; 0.6k
+xrbot cbase_dc VSS VSS rppd w=2u l=16u      ; 2.1k, 0.85 mA so the base settles in 50 ps
+xrcb cbase_dc cbase VSS rsil w=1u l=1u      ; 16 ohm
+* A small decoupling capacitor with a low series resistor keeps the stage's mu above
+* 1.1. A 0.6 pF capacitor with 12 ohm in series gave mu of 1.08 near 110 GHz.
+xccb cbase cbd cap_cmim w=8u l=8u           ; 0.1 pF
+xrcd cbd VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+xwcb cbase VSS cparasitic c=4f              ; wire estimate
+
+* choke feed, decoupled at its cold end
+xcfeed FEED VSS cap_cmim w=26u l=26u        ; 1 pF, 1 ohm at 150 GHz
+xrfeed VCC FEED VSS rsil w=6u l=15u         ; 19 ohm to the shared VCC, 0.75 mA per um at 4.5 mA
+.ends gain_stage

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of spotnoise was read by reviewers who had no part in it and who got only the
+requirements and the plan. They worked concrete cases through it by hand from the kit's model
+cards, and nothing was simulated, so their figures are estimates. A second reading of the
+revised plan added the cases C1 to C4. Each case below is kept with the fix that the design
+carries and the bench or run that shows it. A case marked *not yet covered* belongs to a part
+that is not built yet and stays on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At 2.2 to 4.5 mA the first two stages sit near the peak of fT, so gain barely moves
+       with current and the trim range shrinks to a few dB.
+     - blocks trim range
+     - Stage current spans 1 to 6 mA (code 0 to 31), where gain still follows current.
+       The sweep of ENR against stage current came first.
+     - ``make sweep`` (design notes), trim bench ``range_db``
+   * - R2
+     - The ENR slope against log current changes along the codes, so one current ratio
+       per step gives uneven steps.
+     - blocks trim step
+     - The code law is fitted to the swept curves at tt, slow_hot and fast_cold as 31
+       individually sized MOS thermometer units, with equal worst-corner steps.
+     - trim bench ``max_step_db``, ``min_step_db``, mismatch samples
+   * - R3
+     - In the cold state the off collector is nearly lossless behind the attenuator, so
+       worst-phase \|S22\| rises above -8 dB.
+     - blocks s22_off
+     - A resistive collector load through a MIM capacitor, present in both states, keeps
+       the reflection behind the attenuator under 0.5.
+     - sparam bench, both states, every code
+   * - R4
+     - An attenuator in rsil moves by 3100 ppm/K, which spoils its match at the
+       temperature ends.
+     - risks s22
+     - The pi attenuator is rppd (170 ppm/K). The spread of the rsil termination is
+       absorbed by the trim.
+     - sparam bench at every corner
+   * - R5
+     - Stage 2's noise leaks into the pad along a shared VCC in the cold state.
+     - blocks tcold
+     - Each choke has its own MIM decoupling at its VCC end and a series resistor to the
+       shared VCC.
+     - cold bench, VCC through 0.2 ohm
+   * - R6
+     - 25 dB of isolation against T_hot at fast_hot leaves T_cold near 590 K.
+     - risks tcold
+     - The output stage is designed for an on-to-off ratio of at least 32 dB over every
+       path.
+     - cold bench at every corner
+   * - R7
+     - A Y-factor target loaded once at 27 C, or words that still hold the receiver's
+       noise, stop the trim search at the wrong code.
+     - production trim
+     - The search takes powers with the receiver's noise removed and a target loaded for
+       the die temperature. *Not yet covered*: the trim search is not built.
+     - logic bench (pending)
+   * - R8
+     - A model that cascades available gains reads up to 0.75 dB above the noise
+       delivered into 50 ohm.
+     - risks model agreement
+     - The model's output block will use transducer gain and delivered noise. *Not yet
+       covered*: the model is not built.
+     - model bench (pending)
+   * - R9
+     - A signed error of -0.8 dB passes a 0.5 dB maximum.
+     - risks model agreement
+     - The error is printed as an absolute value with both figures beside it.
+     - unit test of ``abs_error_db`` in both orders
+   * - R10
+     - A cascade of cascodes has so little reverse gain that its mu is about 1/\|S22\|,
+       which hides an oscillation at an inner node.
+     - risks every row
+     - Each stage is also held as its own two-port to mu of at least 1.1, and a 1 ps kick
+       into every inner node must decay.
+     - stability bench per stage, kick bench
+   * - R11
+     - At fast_hot the output cascode device on Nx = 4 reaches 125 C.
+     - risks fast_hot rows
+     - The output stage uses Nx = 6 devices.
+     - soa bench ``tj_max_c``
+   * - R12
+     - LV PMOS outputs near VCC and a fixed cascode base break device limits in the cold
+       state and at the EN edge.
+     - breaks device limits
+     - HV PMOS DAC outputs, nMOS code switches on the VSS side, and a cascode base that
+       drops in the cold state.
+     - soa bench in both states and at power-up with IREF absent
+   * - R13
+     - Any code step set by an HBT ratio is non-monotonic under mismatch.
+     - risks mismatch rows
+     - Every ratio that sets a code step is MOS, and the output stage is on Nx = 6.
+     - the four mismatch rows
+   * - R14
+     - At slow_hot each stage loses about 1.1 dB from 150 to 170 GHz.
+     - risks enr_band
+     - The interstage networks are tuned for a flat band at the trimmed current, with a
+       resistor across each choke.
+     - trim bench ``enr_band_min_db``
+   * - R15
+     - The power budget left out the mirror references.
+     - minor
+     - The budget counts them.
+     - power bench
+   * - C1
+     - HBT mirror mismatch moves ENR by about 1.6 dB (one sigma), more than the trim range
+       leaves spare at slow_hot and fast_cold.
+     - risks enr_150 at the ends
+     - Still open. The mismatch rows at slow_hot and fast_cold are the project's own rows
+       and stand on the pending list, with the mirror regulation to come.
+     - project rows ``enr_150_mismatch_slow_hot`` and ``enr_150_mismatch_fast_cold``
+   * - C2
+     - Trimming by ratio with the model's T_cold ignores the part's own match, so a
+       process-shifted part can land 0.3 dB outside the window.
+     - risks production trim
+     - The trim search and the model must bound T_cold's process spread and trim by
+       ratio with the typical model's target. *Not yet covered*: neither is built.
+     - model bench (pending)
+   * - C3
+     - The trim search has no handshake with the tester, so a power word can mix the two
+       states.
+     - risks production trim
+     - The search must hold EN and CODE from a request to a single valid reply, with a
+       stated settling time before averaging starts. *Not yet covered*.
+     - logic bench (pending)
+   * - C4
+     - Rows that must hold on the extracted core can be met with the schematic core.
+     - risks tcold, s22, enr
+     - Once output_core is drawn, the whole-circuit trim, cold and sparam benches run with
+       its extracted netlist at every corner, and those five rows are judged there alone.
+       *Not yet covered*: the layout is not drawn.
+     - layout of output_core (pending)

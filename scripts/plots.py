@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Datasheet plots: ENR against stage current, and ENR against code per corner."""
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+
+def sweep(output):
+    """ENR at 150 GHz against stage-1 current from doc/sweep.csv."""
+    curves = {}
+    with (ROOT / "doc" / "sweep.csv").open() as table:
+        for row in csv.DictReader(line for line in table if not line.startswith("#")):
+            curves.setdefault(row["corner"], []).append((float(row["stage_ma"]), float(row["enr_150_db"])))
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
+    for corner, points in curves.items():
+        axes.semilogx(*zip(*points), marker=".", label=corner)
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xticks([0.3, 0.5, 1, 2, 3, 5])
+    axes.set_xticklabels(["0.3", "0.5", "1", "2", "3", "5"])
+    axes.set_xlabel("stage-1 and stage-2 current (mA)")
+    axes.set_ylabel("ENR at 150 GHz (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    axes.set_title("sweep bench, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def trim(output, folders):
+    """ENR at 150 GHz against code, one curve for each CORNER=FOLDER of trim bench data."""
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
+    for item in folders:
+        corner, folder = item.split("=", 1)
+        enr = []
+        for code in measure.CODES:
+            temperatures = measure.band_temperatures(Path(folder) / f"trim_hot_{code:02d}.dat")
+            enr.append(measure.enr_db(temperatures[measure.CENTER]))
+        axes.plot(list(measure.CODES), enr, marker=".", label=corner)
+    axes.axhspan(17.5, 18.5, color="grey", alpha=0.2)
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("ENR at 150 GHz (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("trim bench, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=["sweep", "trim"])
+    parser.add_argument("output")
+    parser.add_argument("folders", nargs="*", help="for trim: CORNER=FOLDER of a trim bench run")
+    args = parser.parse_args()
+    if args.plot == "sweep":
+        sweep(args.output)
+    elif not args.folders:
+        sys.exit("plots: trim needs at least one CORNER=FOLDER")
+    else:
+        trim(args.output, args.folders)
+    print(f"plots: wrote {args.output}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

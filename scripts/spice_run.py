@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Run one ngspice deck at one corner outside sign-off."""
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
+SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}",
+            "CAP": "cap_{cap}", "HBT": "hbt_{hbt}", "DIO": "dio_{process}"}
+
+
+def corner(name):
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        sys.exit(f"spice_run: no corner {name!r} in {LIMITS.name} (have {', '.join(corners)})")
+    entry = dict(res="typ", cap="typ", hbt="typ")
+    entry.update(corners[name])
+    return entry
+
+
+def header(entry, mismatch):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("spice_run: PDK_ROOT is not set")
+    models = Path(pdk, "ihp-sg13g2/libs.tech/ngspice/models")
+    end = "_mismatch" if mismatch else ""
+    lines = []
+    for part, section in SECTIONS.items():
+        name = section.format(**entry)
+        if part != "DIO":
+            name += end
+        lines.append(f".lib {models}/corner{part}.lib {name}")
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True, help="run folder, one for each worker")
+    parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the corner's")
+    args = parser.parse_args()
+
+    # write header and deck
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    entry = corner(args.corner)
+    text = Path(args.deck).read_text().split("\n", 1)
+    extra = "".join(f".param {item}\n" for item in args.param)
+    seed = f".option seed={args.seed}\n" if args.seed else ""
+    deck = folder / Path(args.deck).name
+    deck.write_text(text[0] + "\n" + header(entry, args.seed is not None) + seed + extra + (text[1] if len(text) > 1 else ""))
+
+    # run ngspice in the run folder
+    print(f"spice_run: {args.deck} at {args.corner} in {folder}", file=sys.stderr)
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / "run.log").write_text(result.stdout)
+    sys.stdout.write(result.stdout)
+    bad = [line for line in result.stdout.splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    if result.returncode or bad:
+        sys.exit(f"spice_run: ngspice failed ({result.returncode}): {bad[:3]}")
+
+
+if __name__ == "__main__":
+    main()

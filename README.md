@@ -1,0 +1,70 @@
+# spotnoise
+
+spotnoise is a hard macro for the IHP SG13G2 kit that gives a receiver on the same die a
+switchable D-band noise source, so the chip can measure its own noise figure by the Y-factor
+method on the tester and in the field. A three-stage npn13G2 cascode amplifier has its first
+stage terminated in 10 ohm, far from its noise optimum, and delivers the amplified noise of that
+input to the pad. An nMOS switch removes the output stage's bias for the cold state, and a
+resistive collector load with a pi attenuator in rppd holds the output match in both states. A
+five-bit bias DAC sets the current of the first two stages, and with it the excess noise ratio
+(ENR), so that ENR at 150 GHz can be trimmed to 18 dB.
+
+```
+              CODE[4:0]   IREF
+                  |         |
+             +----v---------v----+   I3 (fixed)
+             |     trim_dac      |-------------------------------------+
+             +--------+-----+----+                                     |
+                 I1 |        | I2                                      |         EN
+        Rterm    +--v-----+  |     +---------+                  +------v-------v------+
+  VSS --/\/\--+--|gain    |--+-----|gain     |-- line ------->  | output_core         |-- line, stub, pad --> RFOUT
+        10 ohm   |stage 1 |  line  |stage 2  |                  | cascode, mirror,    |
+                 +--------+        +---------+                  | switch, load,       |
+                                                                | attenuator          |
+                                                                +---------------------+
+```
+
+## Ports
+
+| Pin | Type | Range | Function |
+|---|---|---|---|
+| VCC | supply | 2.2 to 2.4 V | RF stages, mirrors and DAC outputs |
+| VDD | supply | 1.08 to 1.32 V | EN inverter and the DAC's decoder |
+| VSS | ground | | common ground and substrate |
+| IREF | current input | 50 uA into the pin | reference from the chip's bias generator |
+| EN | logic input, VDD levels | | 1 hot (on), 0 cold (off) |
+| CODE[4:0] | logic input, VDD levels | 0 to 31 | trim code, 0 gives the lowest ENR |
+| RFOUT | RF output | 50 ohm | the GSG pad at the chip's edge |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need ngspice (45 or later), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with pytest,
+and the sign-off command `signoff`, which the project uses to judge its figures. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list in `signoff/pending`.
+
+```
+make sim      # trim bench at typical: ENR against code and the trimmed ENR at 150 GHz
+make test     # what CI runs: the unit tests, then signoff run on signoff/spotnoise.toml
+```
+
+`make sim CORNER=slow_hot` runs the trim bench at another corner, and
+`make bench BENCH=cold CORNER=fast_hot` runs any bench. `make sweep` sweeps ENR against the
+stage current at tt, slow_hot and fast_cold, writes `doc/sweep.csv`, refits the code law in
+`circuit/trim_law.csv` and regenerates `circuit/trim_dac.sp`. After a circuit change, run
+`make soa-bench` to regenerate the device-limit bench from the circuit files.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one block a file: gain_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
+| `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the corner runner, the sweep and fit, and the generators of the DAC and the soa bench |
+| `tests/` | unit tests of the measurement code, their inputs and the planted faults |
+| `doc/` | design notes, the design review and the sweep data |
