@@ -8,7 +8,7 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 10p 150n
+tran 1n 3u 0 2n
 
 * supply voltages at the pins and currents into the macro
 let v_vcc = v(vcc)

@@ -15,26 +15,21 @@ xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib3 trim_dac
 * stage 1 with Rterm across its input
 xrterm s1in 0 0 rsil w=4u l=4.43u
 xs1 s1in s1col s1feed vcc 0 ib1 gain_stage
-xch1 s1col s1feed 0 tline l=546p c=6f
-xrq1 s1col s1feed 0 rppd w=1u l=4.34u
+xload1 s1col s1feed 0 rf_chain_load1
 cblk4 s1col p4 1n
 vport3 s1in 0 dc 0 ac 1 portnum 3 z0 50
 vport4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * stage 2
 xs2 s2in s2col s2feed vcc 0 ib2 gain_stage
-xch2 s2col s2feed 0 tline l=255p c=6f
-xrq2 s2col s2feed 0 rppd w=0.5u l=2.95u
+xload2 s2col s2feed 0 rf_chain_load2
 cblk6 s2col p6 1n
 vport5 s2in 0 dc 0 ac 1 portnum 5 z0 50
 vport6 p6 0 dc 0 ac 1 portnum 6 z0 50
 
 * output stage to the pad
 xs3 s3in s3out s3col s3feed vcc vdd 0 en ib3 output_core
-xch3 s3col s3feed 0 tline l=30p c=4f
-xl3 s3out s3pad 0 tline l=20p c=4f
-xstub s3pad 0 stub l=42p
-xpad s3pad 0 rf_pad
+xpad s3out s3col s3feed s3pad 0 rf_chain_pad
 vport7 s3in 0 dc 0 ac 1 portnum 7 z0 50
 vport8 s3pad 0 dc 0 ac 1 portnum 8 z0 50
 

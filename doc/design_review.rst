@@ -115,9 +115,10 @@ that is not built yet and stays on the pending list in ``signoff/pending``.
      - HBT mirror mismatch moves ENR by about 1.6 dB (one sigma), more than the trim range
        leaves spare at slow_hot and fast_cold.
      - risks enr_150 at the ends
-     - Still open. The mismatch rows at slow_hot and fast_cold are the project's own rows
-       and stand on the pending list, with the mirror regulation to come.
-     - project rows ``enr_150_mismatch_slow_hot`` and ``enr_150_mismatch_fast_cold``
+     - Still open. Each stage current must be regulated (for example against its VCC
+       series resistor) to hold the mismatch to 0.8 dB of ENR. Until then the row stands
+       on the pending list.
+     - project row ``enr_150_mismatch_ends`` (ten samples at slow_hot and fast_cold)
    * - C2
      - Trimming by ratio with the model's T_cold ignores the part's own match, so a
        process-shifted part can land 0.3 dB outside the window.

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["tline", "stub", "rf_pad", "gain_stage", "output_core", "trim_dac", "rf_chain", "amplifier", "spotnoise"]
 TOP = ("spotnoise", "xdut")
+PASSIVE = {"rsil", "rppd", "rhigh", "cap_cmim", "cparasitic"}
 MOS = {"sg13_lv_nmos": "vlv", "sg13_lv_pmos": "vlv", "sg13_hv_nmos": "vhv", "sg13_hv_pmos": "vhv"}
 CHUNK = 120
 PAIRS = [("d", "g"), ("d", "s"), ("g", "s"), ("d", "b"), ("s", "b"), ("g", "b")]
@@ -16,7 +17,7 @@ def cards(text):
     """Lines of a SPICE file with continuations joined and comments dropped."""
     lines = []
     for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
+        line = re.split(r"\s[;$]", " " + line)[0][1:].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and lines:
@@ -55,6 +56,8 @@ def flatten(found, cell, path, nodes, devices):
             flatten(found, model, inner, dict(zip(found[model]["ports"], local)), devices)
         elif model == "npn13G2" or model in MOS:
             devices.append((inner, model, local, params))
+        elif model not in PASSIVE:
+            sys.exit(f"gen_soa: {inner} is a {model!r}, which is neither a subcircuit nor a known device")
 
 
 def number(text):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 32
 BITS = 5
 
-# reference and output ratios
+# currents and mirror ratios
 REFERENCE_UA = 50.0
 OUTPUT_RATIO = 5
 FIXED_UA = 4000.0 / 3.0
@@ -19,28 +19,33 @@ FIXED_RATIO = 32
 # finger cells, width and length in um
 UNIT = (0.2, 0.4)
 CASCODE = (0.3, 0.45)
-CASCODE_SHARE = 4
 SWITCH = (0.3, 0.13)
 PMOS = (4.0, 0.4)
 PMOS_CASCODE = (4.0, 0.4)
+FOLLOWER = (5.0, 0.13)
+
+# finger counts
+CASCODE_SHARE = 4
 CASCODE_CELLS = 2
 SUM_DIODE_FINGERS = 6
-FOLLOWER = (5.0, 0.13)
+FIXED_DIODE_FINGERS = 2
 FOLLOWER_FINGERS = 4
-FOLLOWER_LOAD = (1.0, 11.5)
-COMPENSATION = (52.0, 52.0)
 CASCODE_BIAS_FINGERS = 100
 MIRROR_BIAS_FINGERS = 50
-BIAS_CAP = (26.0, 26.0)
+
+# resistors and capacitors, width and length in um
+FOLLOWER_LOAD = (1.0, 11.5)
 MIRROR_RESISTOR = (0.5, 108.0)
-FIXED_DIODE_FINGERS = 2
+COMPENSATION = (52.0, 52.0)
+BIAS_CAP = (26.0, 26.0)
+RPPD_OHM = 260.0
 
 # mismatch of the kit's LV nMOS, and the unit's gm/Id at tt
 AVT_MV_UM = 3.9
 ABETA_PCT_UM = 0.5
 DW_NM = 4.0
 DL_NM = 2.0
-GM_OVER_ID = 22.0
+GM_OVER_ID = 21.0
 SIGMA_LIMIT = 0.15
 
 
@@ -93,7 +98,7 @@ def mos(name, drain, gate, source, bulk, model, cell, fingers=1, note=""):
 def gate_library():
     lv_n, lv_p = "sg13_lv_nmos", "sg13_lv_pmos"
     return [
-        "* Decoder gates",
+        "* Decoder gates, minimum length, the pull-up twice the pull-down",
         ".subckt trim_dac_inv a y vdd vss",
         mos("xp", "y", "a", "vdd", "vdd", lv_p, (1.0, 0.13)),
         mos("xn", "y", "a", "vss", "vss", lv_n, (0.5, 0.13)),
@@ -161,37 +166,42 @@ def netlist(currents, counts, finger_ua, law_name):
     lines += [""] + gate_library()
 
     decoder_lines, thermometer = decoder()
+    gate_fingers = reference_fingers + sum(counts) + fixed_fingers + CASCODE_BIAS_FINGERS + MIRROR_BIAS_FINGERS
+    follower_ua = 0.3 / (RPPD_OHM * FOLLOWER_LOAD[1] / FOLLOWER_LOAD[0]) * 1e6
+    shift_v = MIRROR_BIAS_FINGERS * finger_ua * 1e-6 * RPPD_OHM * MIRROR_RESISTOR[1] / MIRROR_RESISTOR[0]
     lines += [
         ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I3",
-        "* Each leg is a copy of the reference leg in fingers: HV cascode over LV mirror over LV switch.",
-        "* Equal fingers give equal drain voltages, so the ratios hold although the LV mirror has a low",
-        "* output resistance.",
+        "* Every nMOS leg is the reference leg in fingers: HV cascode over LV mirror over LV switch. The",
+        "* cascodes run at one current a finger, so every LV mirror sees the drain voltage of the",
+        "* reference, which the ratios need because the short LV fingers have a low output resistance.",
         "",
-        "* Reference leg and gate line buffer",
+        "* Reference leg and gate line",
         mos("xreference_cascode", "IREF", "cascode_bias", "reference_drain", "VSS", hv_n, CASCODE,
             shared(reference_fingers), f"one finger for {CASCODE_SHARE} unit fingers, fewer drains on the sum node"),
         mos("xreference", "reference_drain", "gate", "reference_source", "VSS", lv_n, UNIT, reference_fingers,
-            f"{finger_ua:.4g} uA a finger, the resolution of the law"),
+            f"{finger_ua:.4g} uA a finger sets the resolution of the law, short and narrow for a light gate line"),
         mos("xreference_switch", "reference_source", "VDD", "VSS", "VSS", lv_n, SWITCH, reference_fingers,
-            "always on, copies the drop of a code switch"),
+            "always on, one finger a unit finger, copies the drop of a code switch"),
         mos("xfollower", "VDD", "IREF", "gate", "VSS", lv_n, FOLLOWER, FOLLOWER_FINGERS,
-            "drives the gate line with three times the conductance of a diode"),
-        f"xfollower_load gate VSS VSS rppd w={FOLLOWER_LOAD[0]:g}u l={FOLLOWER_LOAD[1]:g}u $ about 100 uA",
+            "drives the gate line with about twice the conductance of a diode"),
+        f"xfollower_load gate VSS VSS rppd w={FOLLOWER_LOAD[0]:g}u l={FOLLOWER_LOAD[1]:g}u $ "
+        f"about {follower_ua:.0f} uA, and pulls the gate line to VSS while IREF is absent",
         f"xcompensation IREF VSS cap_cmim w={COMPENSATION[0]:g}u l={COMPENSATION[1]:g}u $ "
-        "dominant pole of the reference loop, well below the gate line pole",
-        "xwire_gate gate VSS cparasitic c=60f $ gate line along 1700 fingers",
+        "dominant pole of the reference loop, also keeps the loop from lifting the gate line after a kick",
+        f"xwire_gate gate VSS cparasitic c=60f $ gate line along {gate_fingers} fingers",
         "",
-        "* Cascode bias, one finger Vgs of each kind above VSS",
+        "* Cascode bias, one unit Vgs and one cascode Vgs above VSS",
         mos("xbias_unit", "bias_drain", "gate", "bias_source", "VSS", lv_n, UNIT, CASCODE_BIAS_FINGERS,
-            f"{CASCODE_BIAS_FINGERS * finger_ua:.4g} uA, the same finger current as the units"),
+            f"{CASCODE_BIAS_FINGERS * finger_ua:.4g} uA, enough to recharge the bias line within a code step"),
         mos("xbias_switch", "bias_source", "VDD", "VSS", "VSS", lv_n, SWITCH, CASCODE_BIAS_FINGERS),
         mos("xbias_cascode", "bias_mirror", "VDD", "bias_drain", "VSS", hv_n, CASCODE, CASCODE_BIAS_FINGERS,
-            "gate on VDD, so the bias starts without the bias"),
+            "gate on VDD, so the cascode bias cannot hold itself off"),
         mos("xbias_diode", "bias_mirror", "bias_mirror", "VCC", "VCC", hv_p, PMOS, 1),
         mos("xbias_output", "cascode_bias", "bias_mirror", "VCC", "VCC", hv_p, PMOS, 1),
         mos("xbias_stack_cascode", "cascode_bias", "cascode_bias", "stack_drain", "VSS", hv_n, CASCODE,
-            shared(CASCODE_BIAS_FINGERS)),
-        mos("xbias_stack", "stack_drain", "stack_drain", "stack_source", "VSS", lv_n, UNIT, CASCODE_BIAS_FINGERS),
+            shared(CASCODE_BIAS_FINGERS), "the finger current of every cascode"),
+        mos("xbias_stack", "stack_drain", "stack_drain", "stack_source", "VSS", lv_n, UNIT, CASCODE_BIAS_FINGERS,
+            "the finger current of every unit, so the units' drains sit at their own Vgs"),
         mos("xbias_stack_switch", "stack_source", "VDD", "VSS", "VSS", lv_n, SWITCH, CASCODE_BIAS_FINGERS),
         f"xbias_capacitor cascode_bias VSS cap_cmim w={BIAS_CAP[0]:g}u l={BIAS_CAP[1]:g}u $ "
         "holds the cascode gates while the units switch",
@@ -213,22 +223,22 @@ def netlist(currents, counts, finger_ua, law_name):
         ]
     lines += [
         "",
-        "* Output mirrors, a cascode on every device so that the diode and the outputs see the same Vsd",
+        "* Output mirror bias, a fixed Vsd for the main devices under their cascodes",
         mos("xmirror_bias_unit", "mirror_bias_drain", "gate", "mirror_bias_source", "VSS", lv_n, UNIT,
             MIRROR_BIAS_FINGERS),
         mos("xmirror_bias_switch", "mirror_bias_source", "VDD", "VSS", "VSS", lv_n, SWITCH, MIRROR_BIAS_FINGERS),
         mos("xmirror_bias_cascode", "mirror_bias", "cascode_bias", "mirror_bias_drain", "VSS", hv_n, CASCODE,
             shared(MIRROR_BIAS_FINGERS)),
         mos("xmirror_bias_diode", "mirror_bias", "mirror_bias", "mirror_bias_top", "VCC", hv_p, PMOS_CASCODE, 1,
-            "the finger current of the cascodes near mid code"),
+            "the finger current of the PMOS cascodes near mid code"),
         f"xmirror_bias_resistor VCC mirror_bias_top VSS rppd w={MIRROR_RESISTOR[0]:g}u l={MIRROR_RESISTOR[1]:g}u $ "
-        f"{MIRROR_BIAS_FINGERS * finger_ua * 260 * MIRROR_RESISTOR[1] / MIRROR_RESISTOR[0] * 1e-6:.2f} V of Vsd "
-        "for the mirror devices",
+        f"{shift_v:.2f} V, keeps the main devices saturated at code 31",
         f"xmirror_bias_capacitor VCC mirror_bias cap_cmim w={BIAS_CAP[0]:g}u l={BIAS_CAP[1]:g}u $ "
         "holds the cascode gates while the sum node swings",
         "",
+        "* Output mirror, separate devices for I1 and I2",
         mos("xsum_diode", "sum_tap", "sum", "VCC", "VCC", hv_p, PMOS, SUM_DIODE_FINGERS,
-            f"{currents[-1] / OUTPUT_RATIO:.0f} uA at code 31, short for a fast sum node"),
+            f"{currents[-1] / OUTPUT_RATIO:.0f} uA at code 31, short and small for a fast sum node"),
         mos("xsum_cascode", "sum", "mirror_bias", "sum_tap", "VCC", hv_p, PMOS_CASCODE,
             SUM_DIODE_FINGERS * CASCODE_CELLS, "twice the main device, so its Vsg moves little with the code"),
         mos("xoutput_1", "output_1_tap", "sum", "VCC", "VCC", hv_p, PMOS, SUM_DIODE_FINGERS * OUTPUT_RATIO,
@@ -243,7 +253,7 @@ def netlist(currents, counts, finger_ua, law_name):
         "* Fixed I3",
         mos("xfixed_cascode", "fixed", "cascode_bias", "fixed_drain", "VSS", hv_n, CASCODE, shared(fixed_fingers)),
         mos("xfixed_unit", "fixed_drain", "gate", "fixed_source", "VSS", lv_n, UNIT, fixed_fingers,
-            f"{fixed_fingers * finger_ua:.2f} uA into a mirror of {FIXED_RATIO}"),
+            f"{fixed_fingers * finger_ua:.2f} uA into a mirror of {FIXED_RATIO}, little current of its own"),
         mos("xfixed_switch", "fixed_source", "VDD", "VSS", "VSS", lv_n, SWITCH, fixed_fingers),
         mos("xfixed_diode", "fixed_tap", "fixed", "VCC", "VCC", hv_p, PMOS, FIXED_DIODE_FINGERS),
         mos("xfixed_diode_cascode", "fixed", "mirror_bias", "fixed_tap", "VCC", hv_p, PMOS_CASCODE,

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
+CONFIG = ROOT / "signoff" / "spotnoise.toml"
 SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}",
             "CAP": "cap_{cap}", "HBT": "hbt_{hbt}", "DIO": "dio_{process}"}
 
@@ -34,7 +35,9 @@ def header(entry, mismatch):
         if part != "DIO":
             name += end
         lines.append(f".lib {models}/corner{part}.lib {name}")
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option {options}" if options else "",
+              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
@@ -70,11 +73,13 @@ def main():
     # run ngspice in the run folder
     print(f"spice_run: {args.deck} at {args.corner} in {folder}", file=sys.stderr)
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    # Keep stderr apart, so its notes cannot split a printed figure.
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / "run.log").write_text(result.stdout)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
-    bad = [line for line in result.stdout.splitlines()
+    sys.stderr.write(result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
     if result.returncode or bad:
         sys.exit(f"spice_run: ngspice failed ({result.returncode}): {bad[:3]}")

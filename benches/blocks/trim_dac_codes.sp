@@ -1,6 +1,5 @@
 * trim_dac: output currents at every code
 .include circuit/trim_dac.sp
-.csparam vdd_logic_value = {vdd_logic}
 .csparam law_00 = {trim_law_00}
 .csparam law_01 = {trim_law_01}
 .csparam law_02 = {trim_law_02}
@@ -35,17 +34,18 @@
 .csparam law_31 = {trim_law_31}
 
 * Supplies, reference and code inputs
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 vcc_source vcc_supply 0 {vdd}
 rcc vcc_supply vcc 0.5
 vdd_source vdd_supply 0 {vdd_logic}
 rdd vdd_supply vdd 10
 iref 0 iref 50u
 rref iref 0 1meg
-vc0 c0_drive 0 0
-vc1 c1_drive 0 0
-vc2 c2_drive 0 0
-vc3 c3_drive 0 0
-vc4 c4_drive 0 0
+vc0 c0_drive 0 {bit0*vdd_logic}
+vc1 c1_drive 0 {bit1*vdd_logic}
+vc2 c2_drive 0 {bit2*vdd_logic}
+vc3 c3_drive 0 {bit3*vdd_logic}
+vc4 c4_drive 0 {bit4*vdd_logic}
 rc0 c0_drive c0 1k
 rc1 c1_drive c1 1k
 rc2 c2_drive c2 1k
@@ -61,6 +61,10 @@ xload1 load1 load1 0 0 npn13G2 Nx=1
 xload2 load2 load2 0 0 npn13G2 Nx=1
 xload3 load3 load3 0 0 npn13G2 Nx=1
 
+* Start each operating point near the working point, because a few codes at fast_hot
+* do not converge from zero
+.nodeset v(xdac.gate)=0.3 v(iref)=0.6 v(xdac.cascode_bias)=1.0 v(xdac.mirror_bias)=0.9
+.nodeset v(xdac.sum)=1.5 v(xdac.fixed)=1.5
 .control
 set law_error = 0
 set pair_error = 0
@@ -78,21 +82,17 @@ set table = ( )
 * step the code through every value
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let value = $code
-  let bit0 = value - 2*floor(value/2)
-  let bit1 = floor(value/2) - 2*floor(value/4)
-  let bit2 = floor(value/4) - 2*floor(value/8)
-  let bit3 = floor(value/8) - 2*floor(value/16)
-  let bit4 = floor(value/16)
-  let level = bit0*vdd_logic_value
-  alter vc0 dc = $&level
-  let level = bit1*vdd_logic_value
-  alter vc1 dc = $&level
-  let level = bit2*vdd_logic_value
-  alter vc2 dc = $&level
-  let level = bit3*vdd_logic_value
-  alter vc3 dc = $&level
-  let level = bit4*vdd_logic_value
-  alter vc4 dc = $&level
+  let bit = value - 2*floor(value/2)
+  alterparam bit0 = $&bit
+  let bit = floor(value/2) - 2*floor(value/4)
+  alterparam bit1 = $&bit
+  let bit = floor(value/4) - 2*floor(value/8)
+  alterparam bit2 = $&bit
+  let bit = floor(value/8) - 2*floor(value/16)
+  alterparam bit3 = $&bit
+  let bit = floor(value/16)
+  alterparam bit4 = $&bit
+  reset
   op
 
   * record the currents against the law
@@ -139,7 +139,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   end
 
   * track the largest LV and HV voltages
-  foreach node vdd iref xdac.reference_source xdac.bias_drain xdac.bias_source xdac.stack_drain xdac.stack_source xdac.mirror_bias_drain xdac.mirror_bias_source xdac.fixed_drain xdac.fixed_source xdac.drain_00 xdac.drain_01 xdac.drain_02 xdac.drain_03 xdac.drain_04 xdac.drain_05 xdac.drain_06 xdac.drain_07 xdac.drain_08 xdac.drain_09 xdac.drain_10 xdac.drain_11 xdac.drain_12 xdac.drain_13 xdac.drain_14 xdac.drain_15 xdac.drain_16 xdac.drain_17 xdac.drain_18 xdac.drain_19 xdac.drain_20 xdac.drain_21 xdac.drain_22 xdac.drain_23 xdac.drain_24 xdac.drain_25 xdac.drain_26 xdac.drain_27 xdac.drain_28 xdac.drain_29 xdac.drain_30 xdac.drain_31 xdac.source_00 xdac.source_01 xdac.source_02 xdac.source_03 xdac.source_04 xdac.source_05 xdac.source_06 xdac.source_07 xdac.source_08 xdac.source_09 xdac.source_10 xdac.source_11 xdac.source_12 xdac.source_13 xdac.source_14 xdac.source_15 xdac.source_16 xdac.source_17 xdac.source_18 xdac.source_19 xdac.source_20 xdac.source_21 xdac.source_22 xdac.source_23 xdac.source_24 xdac.source_25 xdac.source_26 xdac.source_27 xdac.source_28 xdac.source_29 xdac.source_30 xdac.source_31
+  foreach node vdd iref xdac.gate xdac.reference_drain xdac.reference_source xdac.bias_drain xdac.bias_source xdac.stack_drain xdac.stack_source xdac.mirror_bias_drain xdac.mirror_bias_source xdac.fixed_drain xdac.fixed_source xdac.drain_00 xdac.drain_01 xdac.drain_02 xdac.drain_03 xdac.drain_04 xdac.drain_05 xdac.drain_06 xdac.drain_07 xdac.drain_08 xdac.drain_09 xdac.drain_10 xdac.drain_11 xdac.drain_12 xdac.drain_13 xdac.drain_14 xdac.drain_15 xdac.drain_16 xdac.drain_17 xdac.drain_18 xdac.drain_19 xdac.drain_20 xdac.drain_21 xdac.drain_22 xdac.drain_23 xdac.drain_24 xdac.drain_25 xdac.drain_26 xdac.drain_27 xdac.drain_28 xdac.drain_29 xdac.drain_30 xdac.drain_31 xdac.source_00 xdac.source_01 xdac.source_02 xdac.source_03 xdac.source_04 xdac.source_05 xdac.source_06 xdac.source_07 xdac.source_08 xdac.source_09 xdac.source_10 xdac.source_11 xdac.source_12 xdac.source_13 xdac.source_14 xdac.source_15 xdac.source_16 xdac.source_17 xdac.source_18 xdac.source_19 xdac.source_20 xdac.source_21 xdac.source_22 xdac.source_23 xdac.source_24 xdac.source_25 xdac.source_26 xdac.source_27 xdac.source_28 xdac.source_29 xdac.source_30 xdac.source_31
     let highest = max($lv_max, v($node))
     let lowest = min($lv_min, v($node))
     set lv_max = "$&highest"
@@ -158,7 +158,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   if value eq 31
     let fixed = 1e6*i(vprobe3)
     let own = 1e6*(-i(vcc_source) - i(vdd_source) + 50u - current1 - current2 - i(vprobe3))
-    let gate_line = v(iref)
+    let pin_voltage = v(iref)
   end
 end
 
@@ -183,7 +183,7 @@ echo "i3_ua = $&fixed"
 let error = 100*abs(fixed/1333.333 - 1)
 echo "i3_error_pct = $&error"
 echo "dac_own_ua = $&own"
-echo "iref_pin_v = $&gate_line"
+echo "iref_pin_v = $&pin_voltage"
 echo "lv_max_v = $&lv_across"
 echo "hv_max_v = $hv_max"
 echo "decoder_errors = $decoder_errors"

@@ -1,0 +1,216 @@
+Design notes
+============
+
+These notes record how the first cut of spotnoise was sized and each failure met on the way,
+with its cause and fix. Every figure names the run that made it. All of them come from the
+schematic, with estimated wire loads, because no block is drawn yet.
+
+ENR against stage current
+-------------------------
+
+The code law was fitted after a sweep of ENR at 150 GHz against the current of stages 1 and 2
+together, with the output stage at its fixed 8 mA. The sweep bench (``benches/sweep.sp``,
+``make sweep``) feeds both mirror references from one ideal current each, reads the actual
+collector current of the stage-1 device, and computes ENR with the project's measurement code.
+The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
+
+.. image:: sweep.png
+
+.. list-table:: Sweep bench, schematic, ENR at 150 GHz (dB), read from ``doc/sweep.csv``
+   :header-rows: 1
+
+   * - Stage current
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0.5 mA
+     - 6.4
+     - 5.2
+     - 8.6
+   * - 1.0 mA
+     - 9.6
+     - 6.5
+     - 14.7
+   * - 2.0 mA
+     - 14.8
+     - 9.1
+     - 21.5
+   * - 3.0 mA
+     - 17.8
+     - 11.0
+     - 24.9
+   * - 4.5 mA
+     - 20.3
+     - 12.7
+     - 27.7
+   * - 5.8 mA
+     - 21.6
+     - 13.6
+     - 29.2
+
+Between 1 and 6 mA the slope is 18 to 12 dB per decade of current at tt, 11 to 9 at slow_hot
+and 23 to 14 at fast_cold, falling towards the top as the devices approach the peak of fT. Below
+1 mA it flattens at slow_hot to 5 dB per decade, where the junction capacitances dominate. The
+spread between the corners at a fixed current is far larger than the plan assumed: about 14 dB
+between slow_hot and fast_cold at 3 mA, against the 7.5 dB that temperature alone was expected
+to move ENR. Process and temperature both lower the gain at slow_hot, and the interstage networks
+detune as the device capacitances move, so the peak of the response moves down to 140 GHz at
+slow_hot and up to 165 GHz at fast_cold.
+
+The law spans 250 uA to 1.5 mA of reference current (about 1 to 6 mA in each stage, at most
+1.5 mA per emitter). ``scripts/sweep.py`` places the 32 codes so that the largest step over the
+three curves is the same at every code. That step is 0.47 dB, set by fast_cold, and the steps at
+tt are 0.30 to 0.43 dB. The range is then 12.1 dB at tt and 14.6 dB at fast_cold, but only
+7.1 dB at slow_hot, whose highest code reaches 13.6 dB. No law within the stage's current limit
+reaches 17.75 dB at slow_hot, so the slow_hot rows stay open until the chain has more gain at
+the slow and hot end, for example from a bias that rises with temperature or from better
+interstage matching.
+
+Trim at the corners
+-------------------
+
+The trim bench was run at the five corners and for ten mismatch samples at tt, slow_hot and
+fast_cold (sign-off run of 2026-12-20, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ENR 150 GHz (dB)
+     - Lowest in band (dB)
+     - Range (dB)
+     - Steps (dB)
+     - Y (dB)
+   * - tt
+     - 22
+     - 17.96
+     - 15.90
+     - 12.07
+     - 0.30 to 0.43
+     - 17.98
+   * - slow_hot
+     - not found
+     - 13.57 at 31
+     - 9.93
+     - 7.14
+     - 0.12 to 0.30
+     - 12.99
+   * - slow_cold
+     - 27
+     - 17.85
+     - 14.36
+     - 9.96
+     - 0.28 to 0.35
+     - 19.01
+   * - fast_cold
+     - 6
+     - 17.84
+     - 14.80
+     - 14.49
+     - 0.45 to 0.50
+     - 18.94
+   * - fast_hot
+     - 18
+     - 18.08
+     - 15.49
+     - 14.39
+     - 0.32 to 0.53
+     - 17.32
+
+The HBT mirrors move the trimmed code from 18 to 28 over the ten samples at tt, with ENR at
+150 GHz from 17.77 to 18.20 dB, range from 11.3 to 12.6 dB, every step positive, and the largest
+step up to 0.503 dB. At fast_cold the samples trim to 17.81 to 18.08 dB, with the largest step up
+to 0.64 dB. At slow_hot no sample reaches the target.
+
+Failures met on the way
+-----------------------
+
+Peaked interstage networks
+   A shunt choke with a series line into the next base gave 25.9 dB at 150 GHz but only 20.8 dB
+   at 130 GHz (4.5 mA, tt, scratch run of the chain with an ideal output stage). At the trimmed
+   ENR the band edge then fell below 15 dB. A resistor across each choke lowers the network's Q,
+   and the networks were tuned at the trimmed current, not at the highest one. The ripple at
+   3 mA is now 2.2 dB for 0.2 dB less ENR at 150 GHz.
+
+Stage 2 near instability
+   Stage 2 alone had mu of 1.08 at 110 GHz (stability bench, tt). The cascode base was decoupled
+   by 0.6 pF with 12 ohm in series, which left it inductive above 100 GHz. A 0.1 pF capacitor
+   with 8 ohm gives 1.14 at tt. After the networks were tuned for a flat band, stage 2 fell to
+   1.07 at 93 GHz at fast_cold, where its 255 pH choke with 1.66 kohm across it left the
+   collector too lightly loaded. A 200 pH choke with 1.27 kohm gives 1.11, for 0.5 dB less ENR
+   at the trimmed current.
+
+Slow tail at the cascode bases
+   A 1 ps kick into a cascode base left 11 % of its swing after 500 ps (kick bench, tt). It was
+   the RC tail of the 0.6 pF decoupling against a 1 kohm divider, not ringing. A lower divider
+   (0.6 k over 2.1 k) and the smaller capacitor shorten the tail to 6.5 %.
+
+Output stage driven from a low impedance
+   The output stage's input is about 7 - j17 ohm. With the networks tuned against an ideal
+   output stage, ENR at 150 GHz fell by 6 dB once the real block was in place. The stage-2
+   line and choke were tuned again with the real block.
+
+Operating points that fail at the corners
+   At -40 C, and later at fast_cold and fast_hot, the operating point failed at two to seven
+   of the 64 trim points ('timestep too small' in stage 1 after gmin and source stepping).
+   Every operating point of the chain needs gmin stepping, and during it the DAC's PSP devices
+   return NaN, which reaches the stage-1 mirror through I1 and makes the self-heating of the
+   stage-1 device diverge. The trim and sparam benches now step the code by one from 0 to 31 in
+   each state, and every simulation runs with gmin of 1e-13 and a 10 Gohm shunt at each node
+   (``gmin`` and ``rshunt`` in the sign-off configuration). That converges at every point of
+   the five corners, but not yet in every mismatch sample: sample 8 at tt and three samples at
+   slow_hot still fail, and their rows stay open. The output stage on its own bench converges
+   without gmin stepping once the PMOS of its EN inverter is removed, so the next step is to
+   find why the enable path stops Newton from a cold start.
+
+Devices missing from the soa bench
+   The generator of the soa bench read only ';' comments, so it took the words of every '$'
+   comment in the DAC for nodes and skipped 45 devices without a word. It now strips both kinds
+   of comment and stops on any instance it cannot classify.
+
+Output stage
+   The output stage met these on its own bench (``benches/blocks/output_core_*.sp``):
+
+   * In the cold state the middle node floated up to the cascode base and put 1.56 V across the
+     upper device at fast_cold. A divider in rhigh holds it at 0.68 of the cascode base.
+   * The cascode base switch, a 20 um HV nMOS with 1.08 V of gate drive, left the base at 1.5 V
+     at slow_hot. It is now 60 um wide.
+   * During a 1 ns VCC ramp the cascode base lagged VCC and the upper device reached 2.03 V. The
+     base is now decoupled to the choke's feed, with a capacitor ratio equal to the resistor
+     ratio, so it follows the ramp.
+   * The EN edge pushed the inverter's output 17 mV above VDD through its gate-drain
+     capacitance. An RC filter on EN slows the edge to about 3 ns and leaves 0.7 mV.
+   * With full base-current compensation the mirror gave 8.3 mA, because the output device runs
+     about 5 K warmer than its reference. The reference's base resistor was lowered to 4.7 k.
+
+Bias DAC
+   The DAC met these on its own benches (``benches/blocks/trim_dac_*.sp``):
+
+   * Units sized by width missed the law, because the model's current per micron depends on the
+     finger width (4.8 to 6.9 uA/um from 1 to 10 um). Every nMOS leg is now built from one finger
+     cell, and each unit is a whole number of fingers, rounded so that every code stays within
+     half a finger of the law.
+   * The short LV units change about 4 % per 50 mV of drain voltage in weak inversion, so a
+     cascode gated from VDD gave ratio errors that moved with the code. Every leg, the reference
+     included, now has its own HV cascode at the same current a finger.
+   * A unit turning on dipped the gate line by 4 mV (8 % of every current) for about 10 ns. A
+     source follower in a compensated loop with the cascoded reference now drives the line.
+   * Plain HV PMOS outputs drifted 3 % against the law over the codes. Every PMOS now has a
+     low-voltage cascode, with the main devices' Vsd set by a resistor, and the cascode bias is
+     held by a MIM capacitor to VCC.
+
+Known limits
+------------
+
+* The DAC assumes that VDD is up before IREF arrives. With IREF present and VDD absent the IREF
+  pin rises to the source's compliance and puts the LV follower's gate above 1.32 V. This case
+  was not simulated.
+* The DAC settles to half a code step in 3 ns, to 1 % in up to 6.7 ns, and from a full-scale
+  jump in 12 to 16 ns. Its start-up after power-up takes about 1 us, because IREF charges the
+  4 pF compensation capacitor, so the power bench runs for 3 us.
+* The output stage's LV devices see VDD itself, 1.32 V at the fast corners, so any overshoot of
+  the supply ramp reaches the limit. The LV row is missed during the 1 ns VDD ramp in the DAC's
+  decoder, by 56 mV at fast_hot.
+* The soa bench's power-up transients end at 30 ns, before the DAC has started. The final
+  state is judged from the operating points in both states.

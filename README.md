@@ -38,7 +38,34 @@ five-bit bias DAC sets the current of the first two stages, and with it the exce
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run of
+2026-12-20 (`signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`), worst over the five
+corners unless a corner is named. Rows that are not met stand in `signoff/pending` with their
+reasons.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.96 dB at tt (code 22), 17.85 to 18.08 dB at slow_cold, fast_cold, fast_hot | | met at four corners |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 13.57 dB at code 31 | slow_hot | missed |
+| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.90 dB at tt, 9.93 dB worst | slow_hot | missed at three corners |
+| Trim range | at least 10 dB | 12.07 dB at tt, 7.14 dB worst | slow_hot | missed at two corners |
+| Smallest step | at least 0 dB | 0.12 dB | slow_hot | met |
+| Largest step | at most 0.5 dB | 0.43 dB at tt, 0.53 dB worst | fast_hot | missed at one corner |
+| Off-state noise temperature | below 580 K | 352.5 K | slow_hot | met |
+| \|S22\| on | below -8 dB | -9.40 dB | slow_cold | met |
+| \|S22\| off | below -8 dB | -9.69 dB | slow_cold | met |
+| On-state power at code 31 | at most 90 mW | 61.9 mW | tt | met |
+| mu, amplifier, both states | above 1 | 1.109 | fast_hot | met |
+| Y at 150 GHz, trimmed | at least 14.6 dB | 17.98 dB at tt, 12.99 dB worst | slow_hot | met at tt, missed at slow_hot |
+| Model against transistors | within 0.5 dB | | | the model is not built |
+| \|S22\| stretch | below -12 dB | -9.40 dB | slow_cold | missed (stretch) |
+| ENR flatness stretch | within 4 dB | 2.11 dB at tt, 4.97 dB worst | fast_cold | missed (stretch) |
+
+The project also holds each stage to mu of at least 1.1 (worst 1.109), a 1 ps kick into any inner
+node to decay below 10 % in 500 ps (worst 7.5 %), and the device limits: Vce 1.47 V, junction
+109 C, 1.59 mA per emitter, HV MOS 2.40 V, all met, and LV MOS 1.376 V at fast_hot against
+1.32 V, missed during the VDD ramp. The mismatch rows (ten fixed-seed samples) are open: one
+sample at tt and three at slow_hot have no operating point at some code.
 
 ## Getting started
 
