@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: sim test sweep soa-bench dac signoff bench clean
+.PHONY: sim test sweep soa-bench dac plots bench clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -31,6 +31,12 @@ soa-bench:
 
 dac:
 	$(PYTHON) scripts/gen_trim_dac.py
+
+# datasheet plots, the trim curves from the last sign-off run
+TRIM = build/signoff/spotnoise/spec/trim
+plots:
+	$(PYTHON) scripts/plots.py sweep doc/sweep.png
+	$(PYTHON) scripts/plots.py trim doc/enr_code.png $(foreach c,tt slow_hot slow_cold fast_cold fast_hot,$(c)=$(TRIM)/$(c))
 
 clean:
 	rm -rf build spec

@@ -118,6 +118,8 @@ fast_cold (sign-off run of 2026-12-20, schematic).
      - 0.32 to 0.53
      - 17.32
 
+.. image:: enr_code.png
+
 The HBT mirrors move the trimmed code from 18 to 28 over the ten samples at tt, with ENR at
 150 GHz from 17.77 to 18.20 dB, range from 11.3 to 12.6 dB, every step positive, and the largest
 step up to 0.503 dB. At fast_cold the samples trim to 17.81 to 18.08 dB, with the largest step up
