@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan of spotnoise was read by reviewers who had no part in it and who got only the
-requirements and the plan. They worked concrete cases through it by hand from the kit's model
-cards, and nothing was simulated, so their figures are estimates. A second reading of the
-revised plan added the cases C1 to C4. Each case below is kept with the fix that the design
-carries and the bench or run that shows it. A case marked *not yet covered* belongs to a part
-that is not built yet and stays on the pending list in ``signoff/pending``.
+Before any design work, the plan of spotnoise was read against the requirements alone, and
+concrete cases were worked through it by hand from the kit's model cards. Nothing was simulated,
+so the figures of the cases are estimates. A second reading of the revised plan added the cases
+C1 to C4. Each case below is kept with the fix that the design carries and the bench or run that
+shows it. A case marked *not yet covered* belongs to a part that is not built yet and stays on
+the pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
