@@ -1,19 +1,16 @@
 # spotnoise
 PYTHON ?= python3
 CORNER ?= tt
-RUN ?= build/run
 
 .PHONY: sim test sweep soa-bench dac plots bench clean
 
 # trim bench at one corner, with its figures
 sim:
-	$(PYTHON) scripts/spice_run.py benches/trim.sp --corner $(CORNER) --dir $(RUN)/trim-$(CORNER) > /dev/null
-	$(PYTHON) benches/measure.py trim --dir $(RUN)/trim-$(CORNER)
+	signoff sim signoff/spotnoise.toml trim --corner $(CORNER) --samples 0
 
 # any bench at one corner
 bench:
-	$(PYTHON) scripts/spice_run.py benches/$(BENCH).sp --corner $(CORNER) --dir $(RUN)/$(BENCH)-$(CORNER) > /dev/null
-	$(PYTHON) benches/measure.py $(BENCH) --dir $(RUN)/$(BENCH)-$(CORNER)
+	signoff sim signoff/spotnoise.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # what CI runs
 test:

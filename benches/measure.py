@@ -22,11 +22,13 @@ CENTER = BAND_HZ.index(CENTER_HZ)
 MATCH_HZ = 1e6
 CODES = range(32)
 ENR_TARGET_DB = 17.75
+SAME_POINT_DB = 0.01
 
 # stability span
 SPAN_HZ = (1e9, 300e9)
 STABILITY_FILES = {"amp_on": "mu_on_min", "amp_off": "mu_off_min",
                    "stage1": "mu_stage1_min", "stage2": "mu_stage2_min",
+                   "stage2_code0": "mu_stage2_code0_min",
                    "core_on": "mu_core_on_min", "core_off": "mu_core_off_min"}
 
 # transient windows
@@ -220,6 +222,33 @@ def band_temperatures(path):
         return [noise_temperature(density) for density in densities]
 
 
+def center_temperature(path):
+    columns = read_table(path, ["frequency", "onoise_spectrum"])
+    with blame(path):
+        rows = [row for row, frequency in enumerate(columns["frequency"])
+                if abs(frequency - CENTER_HZ) <= MATCH_HZ]
+        if not rows:
+            raise MeasureError("no point at 150 GHz")
+        density = columns["onoise_spectrum"][rows[0]]
+        if density < 0:
+            raise MeasureError("negative noise density")
+        return noise_temperature(density)
+
+
+def band_file(folder, state, code):
+    paths = sorted(folder.glob(f"trim_band_{state}_*.dat"))
+    if len(paths) != 1:
+        raise MeasureError(f"needs exactly one trim_band_{state}_CC.dat, found "
+                           f"{[path.name for path in paths] or 'none'}")
+    match = re.fullmatch(rf"trim_band_{state}_(\d\d)\.dat", paths[0].name)
+    if not match:
+        raise MeasureError(f"{paths[0].name} does not name a two-digit code")
+    if int(match.group(1)) != code:
+        raise MeasureError(f"{paths[0].name} was taken at code {int(match.group(1))}, "
+                           f"but the trimmed code is {code}")
+    return paths[0]
+
+
 def complex_column(columns, name):
     return [complex(real, imaginary) for real, imaginary in zip(columns[f"{name}_re"], columns[f"{name}_im"])]
 
@@ -257,33 +286,37 @@ def ghz(frequency):
 
 def measure_trim(folder, options):
     hot_paths = code_files(folder, "trim_hot")
-    cold_paths = code_files(folder, "trim_cold")
-    hot = [band_temperatures(path) for path in hot_paths]
-    cold = [band_temperatures(path) for path in cold_paths]
+    enr_150 = []
+    for path in hot_paths:
+        temperature = center_temperature(path)
+        with blame(path):
+            enr_150.append(enr_db(temperature))
 
     # search at 150 GHz
-    enr_150 = []
-    for temperatures, path in zip(hot, hot_paths):
-        with blame(path):
-            enr_150.append(enr_db(temperatures[CENTER]))
     code, over_range, not_found = trim_search(enr_150)
     steps = signed_steps(enr_150)
 
-    # take the band at the trimmed code
-    with blame(hot_paths[code]):
-        enr_band = [enr_db(temperature) for temperature in hot[code]]
+    # take the band at the trimmed code in both states
+    hot_path = band_file(folder, "hot", code)
+    cold_path = band_file(folder, "cold", code)
+    hot = band_temperatures(hot_path)
+    cold = band_temperatures(cold_path)
+    with blame(hot_path):
+        enr_band = [enr_db(temperature) for temperature in hot]
+        if abs(enr_band[CENTER] - enr_150[code]) > SAME_POINT_DB:
+            raise MeasureError(f"ENR at 150 GHz is {enr_band[CENTER]:.3f} dB here but "
+                               f"{enr_150[code]:.3f} dB in {hot_paths[code].name}")
     band_min, band_min_frequency = pick_worst(enr_band, BAND_HZ, highest=False)
+    with blame(cold_path):
+        y_150 = y_db(hot[CENTER], cold[CENTER])
 
     # tabulate every code
-    table = ["code  ENR150 hot (dB)  T_cold 150 GHz (K)  Y150 (dB)"]
-    y_150 = []
-    for entry in CODES:
-        with blame(cold_paths[entry]):
-            y_150.append(y_db(hot[entry][CENTER], cold[entry][CENTER]))
-        table.append(f"{entry:4d}  {enr_150[entry]:15.3f}  {cold[entry][CENTER]:18.1f}  {y_150[entry]:9.3f}")
-    table.append(f"trimmed code {code}, lowest band ENR at {ghz(band_min_frequency)}")
+    table = ["code  ENR150 hot (dB)"]
+    table += [f"{entry:4d}  {enr_150[entry]:15.3f}" for entry in CODES]
+    table.append(f"trimmed code {code}, T_cold at 150 GHz {cold[CENTER]:.1f} K, "
+                 f"lowest band ENR at {ghz(band_min_frequency)}")
     figures = [("enr_150_db", enr_150[code]), ("enr_band_min_db", band_min),
-               ("enr_flatness_db", max(enr_band) - band_min), ("y_150_db", y_150[code]),
+               ("enr_flatness_db", max(enr_band) - band_min), ("y_150_db", y_150),
                ("range_db", enr_150[-1] - enr_150[0]), ("min_step_db", min(steps)),
                ("max_step_db", max(steps)), ("code", code), ("over_range", over_range),
                ("not_found", not_found)]

@@ -8,7 +8,9 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 1n 3u 0 2n
+
+* power-up, then 8 us for the DAC to settle
+tran 10n 20u 0 20n
 
 * supply voltages at the pins and currents into the macro
 let v_vcc = v(vcc)
@@ -16,7 +18,7 @@ let i_vcc = -i(vvcc)
 let v_vdd = v(vdd)
 let i_vdd = -i(vvdd)
 let v_iref = v(iref)
-let i_iref = 50u - v(iref)/1meg
+let i_iref = i(viref)
 wrdata power.dat v_vcc i_vcc v_vdd i_vdd v_iref i_iref
 .endc
 .end

@@ -8,9 +8,9 @@ vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 * stage copies, biased by their own DAC at the same code
-iiref2 0 iref2 50u
+bistage 0 iref2 i = 50u*(temper+273.15)/300.15
 riref2 iref2 0 1meg
-xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib3 trim_dac
+xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib2s ib2d ib3 trim_dac
 
 * stage 1 with Rterm across its input
 xrterm s1in 0 0 rsil w=4u l=4.43u
@@ -21,7 +21,7 @@ vport3 s1in 0 dc 0 ac 1 portnum 3 z0 50
 vport4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * stage 2
-xs2 s2in s2col s2feed vcc 0 ib2 gain_stage
+xs2 s2in s2col s2feed vcc 0 ib2 ib2s ib2d steer_stage
 xload2 s2col s2feed 0 rf_chain_load2
 cblk6 s2col p6 1n
 vport5 s2in 0 dc 0 ac 1 portnum 5 z0 50
@@ -36,21 +36,38 @@ vport8 s3pad 0 dc 0 ac 1 portnum 8 z0 50
 .control
 set wr_singlescale
 set wr_vecnames
-foreach enval 1 0
-  alterparam en=$enval
-  reset
+
+* hot at codes 31 and 0, cold at code 31
+* Stage 2 changes most between the code ends, so it is written at both.
+set points = ( hot31 hot00 cold31 )
+set codes = ( 31 0 31 )
+set states = ( 1 1 0 )
+let index = 1
+while index le 3
+  set point = $points[$&index]
+  alter vcode dc = $codes[$&index]
+  alter venable dc = $states[$&index]
   sp lin 300 1e9 300e9
 
-  * name two-ports by state and select their ports
-  if $enval = 1
+  * name two-ports and select their ports
+  if index = 1
     set names = ( amp_on core_on stage1 stage2 )
+    set inputs = ( 1 7 3 5 )
+    set outputs = ( 2 8 4 6 )
     set count = 4
-  else
+  end
+  if index = 2
+    set names = ( stage2_code0 )
+    set inputs = ( 5 )
+    set outputs = ( 6 )
+    set count = 1
+  end
+  if index = 3
     set names = ( amp_off core_off )
+    set inputs = ( 1 7 )
+    set outputs = ( 2 8 )
     set count = 2
   end
-  set inputs = ( 1 7 3 5 )
-  set outputs = ( 2 8 4 6 )
 
   * write each two-port's S-parameters
   let k = 1
@@ -70,6 +87,7 @@ foreach enval 1 0
     let k = k + 1
   end
   destroy all
+  let index = index + 1
 end
 .endc
 .end

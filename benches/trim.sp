@@ -7,34 +7,44 @@ rload rfout 0 50 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-let logic_high = @ven[dc]
 
-* noise into the load, each state from code 0 up
+* lowest density at the pad for ENR of 17.75 dB, T = 290 K (1 + 10^1.775)
+let target_density = sqrt(1.380649e-23*50*290*(1 + 10^1.775))
+set trimmed = -1
+
+* hot noise at 150 GHz at every code, from code 0 up
 * The code steps by one between operating points, which keeps each one close to
-* the last and lets it converge at every corner.
+* the last. The first code that reaches the target is the trimmed code.
+foreach cc 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vcode dc = $cc
+  noise v(rfout) vvcc lin 1 150e9 150e9
+  setplot noise1
+  wrdata trim_hot_{$cc}.dat onoise_spectrum
+  if $trimmed < 0
+    if onoise_spectrum ge const.target_density
+      set trimmed = $cc
+    end
+  end
+  setplot const
+  destroy all
+end
+if $trimmed < 0
+  set trimmed = 31
+end
+
+* band at the trimmed code in both states
+alter vcode dc = $trimmed
 foreach enval 1 0
   set state = hot
   if $enval = 0
     set state = cold
   end
-  alter ven dc = $enval*$&logic_high
-  foreach cc 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let code = $cc
-    let bit = code - 2*floor(code/2)
-    alter vc0 dc = $&bit*$&logic_high
-    let bit = floor(code/2) - 2*floor(code/4)
-    alter vc1 dc = $&bit*$&logic_high
-    let bit = floor(code/4) - 2*floor(code/8)
-    alter vc2 dc = $&bit*$&logic_high
-    let bit = floor(code/8) - 2*floor(code/16)
-    alter vc3 dc = $&bit*$&logic_high
-    let bit = floor(code/16) - 2*floor(code/32)
-    alter vc4 dc = $&bit*$&logic_high
-    noise v(rfout) vvcc lin 41 130e9 170e9
-    setplot noise1
-    wrdata trim_{$state}_{$cc}.dat onoise_spectrum
-    destroy all
-  end
+  alter venable dc = $enval
+  noise v(rfout) vvcc lin 41 130e9 170e9
+  setplot noise1
+  wrdata trim_band_{$state}_{$trimmed}.dat onoise_spectrum
+  setplot const
+  destroy all
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one ngspice deck at one corner outside sign-off."""
+"""Run the sweep deck, which sign-off does not run, at one corner."""
 import argparse
 import os
 import subprocess

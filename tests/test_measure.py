@@ -44,12 +44,16 @@ def write_band(path, temperatures, frequencies=BAND):
                 [(frequency, density(temperature)) for frequency, temperature in zip(frequencies, temperatures)])
 
 
-def write_trim(folder, enr_by_code, cold_k=300.0, shapes=None):
+def write_trim(folder, enr_by_code, cold_k=300.0, shapes=None, band_code=None):
+    # one point at 150 GHz a code, the band in both states at the trimmed code
     shapes = shapes or {}
     for code, enr in enumerate(enr_by_code):
-        band = shapes.get(code, [enr] * len(BAND))
-        write_band(folder / f"trim_hot_{code:02d}.dat", [hot_temperature(value) for value in band])
-        write_band(folder / f"trim_cold_{code:02d}.dat", cold_k)
+        write_band(folder / f"trim_hot_{code:02d}.dat", hot_temperature(enr), [150e9])
+    if band_code is None:
+        band_code = measure.trim_search(enr_by_code)[0]
+    band = shapes.get(band_code, [enr_by_code[band_code]] * len(BAND))
+    write_band(folder / f"trim_band_hot_{band_code:02d}.dat", [hot_temperature(value) for value in band])
+    write_band(folder / f"trim_band_cold_{band_code:02d}.dat", cold_k)
 
 
 def write_s22(folder, state, worst, worst_code, worst_frequency, other=0.1):
@@ -131,7 +135,8 @@ def test_resistor_deck_reads_18_db(tmp_path):
     bench.mkdir()
     for code in range(32):
         shutil.copy(run_folder / "hot.dat", bench / f"trim_hot_{code:02d}.dat")
-        shutil.copy(run_folder / "cold.dat", bench / f"trim_cold_{code:02d}.dat")
+    shutil.copy(run_folder / "hot.dat", bench / "trim_band_hot_00.dat")
+    shutil.copy(run_folder / "cold.dat", bench / "trim_band_cold_00.dat")
     shutil.copy(run_folder / "cold.dat", bench / "cold.dat")
     values = figures(run("trim", bench))
     assert values["enr_150_db"] == pytest.approx(18.0, abs=0.01)
@@ -346,8 +351,31 @@ def test_garbled_number_fails(tmp_path, text, words):
 
 def test_missing_file_fails(tmp_path):
     write_trim(tmp_path, [18.0] * 32)
-    (tmp_path / "trim_cold_17.dat").unlink()
-    assert_fails(run("trim", tmp_path), "trim_cold_17.dat")
+    (tmp_path / "trim_hot_17.dat").unlink()
+    assert_fails(run("trim", tmp_path), "trim_hot_17.dat")
+    write_trim(tmp_path, [18.0] * 32)
+    (tmp_path / "trim_band_cold_00.dat").unlink()
+    assert_fails(run("trim", tmp_path), "trim_band_cold_CC.dat")
+
+
+def test_band_at_another_code_fails(tmp_path):
+    # the deck took its band at code 6, but code 5 is the first to reach the target
+    curve = [15.5 + 0.5 * code for code in range(32)]
+    write_trim(tmp_path, curve, band_code=6)
+    assert_fails(run("trim", tmp_path), "trimmed code is 5")
+
+
+def test_band_unlike_its_code_point_fails(tmp_path):
+    # a band taken in another state reads 2 dB off at 150 GHz
+    curve = [15.5 + 0.5 * code for code in range(32)]
+    write_trim(tmp_path, curve, shapes={5: [16.0] * len(BAND)})
+    assert_fails(run("trim", tmp_path), "ENR at 150 GHz is 16.000 dB here")
+
+
+def test_hot_point_missing_150_ghz_fails(tmp_path):
+    write_trim(tmp_path, [18.0] * 32)
+    write_band(tmp_path / "trim_hot_03.dat", hot_temperature(18.0), [151e9])
+    assert_fails(run("trim", tmp_path), "trim_hot_03.dat: no point at 150 GHz")
 
 
 def test_extra_code_file_fails(tmp_path):
