@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUITS = ["tline", "stub", "rf_pad", "gain_stage", "output_core", "trim_dac", "rf_chain", "amplifier", "spotnoise"]
+CIRCUITS = ["tline", "stub", "rf_pad", "gain_stage", "steer_stage", "output_core", "trim_dac", "rf_chain", "amplifier", "spotnoise"]
 TOP = ("spotnoise", "xdut")
 PASSIVE = {"rsil", "rppd", "rhigh", "cap_cmim", "cparasitic"}
 MOS = {"sg13_lv_nmos": "vlv", "sg13_lv_pmos": "vlv", "sg13_hv_nmos": "vhv", "sg13_hv_pmos": "vhv"}
@@ -138,7 +138,7 @@ def main():
         "  let index = index + 1",
         "end",
         "",
-        "* power-up with IREF absent, then with it, in both states",
+        "* power-up in 10 us with IREF absent, then with it, in both states",
         "set runs = ( noiref_hot noiref_cold ramp_hot ramp_cold )",
         "set references = ( 0 0 1 1 )",
         "set states = ( 1 0 1 0 )",
@@ -150,7 +150,7 @@ def main():
         "  alterparam iref_on=$references[$&index]",
         "  alterparam en=$states[$&index]",
         "  reset",
-        "  tran 20p 30n",
+        "  tran 10n 20u 0 20n",
         "  let temp_c = v(tempnode)",
         *("  " + line for line in without),
         *writes(without, "soa_{$run}"),
