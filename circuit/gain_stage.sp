@@ -6,14 +6,14 @@ xcin IN base cap_cmim w=24u l=24u           ; 0.86 pF, 1.2 ohm at 150 GHz
 xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 
 * cascode
-xq1 mid base VSS VSS npn13G2 Nx=4           ; 4.5 mA at code 31 is 1.1 mA per emitter
-xq2 COL cbase mid VSS npn13G2 Nx=4          ; same size, Vce at most 1.45 V at fast_hot
+xq1 mid base VSS VSS npn13G2 Nx=8           ; 8 mA at 27 C, 1.4 mA per emitter at 85 C
+xq2 COL cbase mid VSS npn13G2 Nx=8          ; same size
 xwmid mid VSS cparasitic c=4f               ; wire estimate, stacked devices
 xwcol COL VSS cparasitic c=6f               ; wire estimate, choke and line taps
 
-* bias mirror, 1 to 4
+* bias mirror, 1 to 8
 xqref IB refb VSS VSS npn13G2 Nx=1          ; one emitter, same current density as xq1
-xrrefb IB refb VSS rppd w=0.5u l=7.5u       ; 4k, 4 x xrb so both base-current drops match
+xrrefb IB refb VSS rppd w=0.5u l=15.4u      ; 8k, 8 x xrb so both base-current drops match
 xrb IB base VSS rppd w=1u l=3.6u            ; 1k base feed, far above the base impedance
 xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF noise off the base
 
@@ -29,5 +29,5 @@ xwcb cbase VSS cparasitic c=4f              ; wire estimate
 
 * choke feed, decoupled at its cold end
 xcfeed FEED VSS cap_cmim w=26u l=26u        ; 1 pF, 1 ohm at 150 GHz
-xrfeed VCC FEED VSS rsil w=6u l=15u         ; 19 ohm to the shared VCC, 0.75 mA per um at 4.5 mA
+xrfeed VCC FEED VSS rsil w=12u l=30u        ; 18 ohm to the shared VCC, 0.9 mA per um at 11 mA
 .ends gain_stage

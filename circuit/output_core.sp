@@ -53,7 +53,7 @@ xscb cbsw enb VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 ad=11.4p as=14.4p pd=62.3u
 
 * collector load
 xcload COL load cap_cmim w=16u l=16u        ; 0.38 pF
-xrload load VSS VSS rppd w=6.3u l=1u        ; 52 ohm, reflection behind the attenuator under 0.45
+xrload load VSS VSS rppd w=5.5u l=1u        ; 59 ohm, reflection behind the attenuator under 0.5
 xwload load VSS cparasitic c=3f             ; wire estimate
 
 * supply feed
@@ -66,11 +66,11 @@ xwatt att VSS cparasitic c=5f               ; wire estimate
 xatt att OUT VSS output_core_attenuator
 .ends output_core
 
-* pi attenuator, 3 dB in 50 ohm
+* pi attenuator, 2.3 dB in 50 ohm
 * Kept as its own subcircuit so that a testbench can de-embed it.
 .subckt output_core_attenuator A B VSS
-xrshunta A VSS VSS rppd w=2u l=2u           ; 294 ohm
-xrseries A B VSS rppd w=18u l=1u            ; 18 ohm
-xrshuntb B VSS VSS rppd w=2u l=2u           ; 294 ohm
+xrshunta A VSS VSS rppd w=1u l=1.42u        ; 435 ohm
+xrseries A B VSS rppd w=22u l=1u            ; 14.8 ohm
+xrshuntb B VSS VSS rppd w=1u l=1.42u        ; 435 ohm
 xwire B VSS cparasitic c=5f                 ; wire estimate, to the pad line
 .ends output_core_attenuator

@@ -1,0 +1,73 @@
+* steer_stage: steered cascode, stage 2
+.subckt steer_stage IN COL FEED VCC VSS IB IBS IBD
+
+* input DC block
+xcin IN base cap_cmim w=24u l=24u           ; 0.86 pF, 1.2 ohm at 150 GHz
+xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
+
+* common-emitter device, whole
+xq1 tail base VSS VSS npn13G2 Nx=5          ; 5 mA at 27 C, 1.4 mA per emitter at 85 C
+xwtail tail VSS cparasitic c=8f             ; wire estimate, nine cascode emitters on one node
+
+* bias mirror, 1 to 5
+xqref IB refb VSS VSS npn13G2 Nx=1          ; one emitter, same current density as xq1
+xrrefb IB refb VSS rppd w=0.5u l=9.6u       ; 5k, 5 x xrb so both base-current drops match
+xrb IB base VSS rppd w=1u l=3.6u            ; 1k base feed, far above the base impedance
+xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF noise off the base
+
+* signal cascode, five separate devices
+* Separate instances draw their own area mismatch, so the split averages it.
+xqs1 COL IBS tail VSS npn13G2 Nx=1          ; 1.36 mA at alpha 0.97 and 85 C
+xqs2 COL IBS tail VSS npn13G2 Nx=1
+xqs3 COL IBS tail VSS npn13G2 Nx=1
+xqs4 COL IBS tail VSS npn13G2 Nx=1
+xqs5 COL IBS tail VSS npn13G2 Nx=1
+xwcol COL VSS cparasitic c=8f               ; wire estimate, choke and line taps
+
+* dump cascode, four separate devices on the decoupled feed
+xqd1 FEED IBD tail VSS npn13G2 Nx=1         ; 1.38 mA at alpha 0.21 and 85 C
+xqd2 FEED IBD tail VSS npn13G2 Nx=1
+xqd3 FEED IBD tail VSS npn13G2 Nx=1
+xqd4 FEED IBD tail VSS npn13G2 Nx=1
+
+* replicas, one for each cascode device
+* Each replica runs at 1/25 of its cascode's current, so its emitter resistor is 25 times
+* the cascode's own 28 ohm. The drops then match and the split stays IBS to IBD at the top codes.
+xrs1 IBS IBS es1 VSS npn13G2 Nx=1
+xrs2 IBS IBS es2 VSS npn13G2 Nx=1
+xrs3 IBS IBS es3 VSS npn13G2 Nx=1
+xrs4 IBS IBS es4 VSS npn13G2 Nx=1
+xrs5 IBS IBS es5 VSS npn13G2 Nx=1
+xres1 es1 rep VSS rppd w=0.5u l=1.3u        ; 0.8k
+xres2 es2 rep VSS rppd w=0.5u l=1.3u
+xres3 es3 rep VSS rppd w=0.5u l=1.3u
+xres4 es4 rep VSS rppd w=0.5u l=1.3u
+xres5 es5 rep VSS rppd w=0.5u l=1.3u
+xrd1 IBD IBD ed1 VSS npn13G2 Nx=1
+xrd2 IBD IBD ed2 VSS npn13G2 Nx=1
+xrd3 IBD IBD ed3 VSS npn13G2 Nx=1
+xrd4 IBD IBD ed4 VSS npn13G2 Nx=1
+xred1 ed1 rep VSS rppd w=0.5u l=1.3u
+xred2 ed2 rep VSS rppd w=0.5u l=1.3u
+xred3 ed3 rep VSS rppd w=0.5u l=1.3u
+xred4 ed4 rep VSS rppd w=0.5u l=1.3u
+
+* replica emitters a diode and a resistor above VSS
+* The resistor's drop rises with the T-squared current and offsets the diode's fall, so
+* tail stays near 0.9 V. A higher tail would take IBS above VCC - 0.3 V at slow_cold.
+xrrep rep repd VSS rppd w=1u l=4u           ; 1.1k
+xqrep repd repd VSS VSS npn13G2 Nx=2
+xcrep rep VSS cap_cmim w=10u l=10u          ; 0.15 pF
+
+* cascode bases, RF ground
+xccs IBS cbs cap_cmim w=10u l=10u           ; 0.15 pF
+xrcs cbs VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+xwbs IBS VSS cparasitic c=4f                ; wire estimate
+xccd IBD cbd cap_cmim w=10u l=10u           ; 0.15 pF
+xrcd cbd VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+xwbd IBD VSS cparasitic c=4f                ; wire estimate
+
+* choke feed, decoupled at its cold end
+xcfeed FEED VSS cap_cmim w=26u l=26u        ; 1 pF, 1 ohm at 150 GHz
+xrfeed VCC FEED VSS rsil w=10u l=35u        ; 25 ohm to the shared VCC, 0.7 mA per um at 7 mA
+.ends steer_stage
