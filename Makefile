@@ -20,10 +20,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/spotnoise.toml
 
-# ENR against stage current at three corners, and the code law fitted to it
+# ENR against alpha and stage-1 current at five corners, and the code law fitted to it
 sweep:
 	$(PYTHON) scripts/sweep.py --dir build/sweep
-	$(PYTHON) scripts/gen_trim_dac.py
+	$(PYTHON) scripts/plots.py sweep doc/sweep.png
 
 # generated sources
 soa-bench:

@@ -1,40 +1,79 @@
-* sweep bench: ENR at 150 GHz against stage current
-* Stage 1 and 2 references from one ideal current each, stage 3 at its fixed bias.
-.param iref_stage=300u
+* sweep bench: ENR at 150 GHz against alpha and stage-1 current
+* The sweep script sets shaped and ptat from the corner's temperature.
 .include circuit/tline.sp
 .include circuit/stub.sp
 .include circuit/rf_pad.sp
 .include circuit/gain_stage.sp
+.include circuit/steer_stage.sp
 .include circuit/output_core.sp
 .include circuit/rf_chain.sp
 
+* supplies and ideal bias currents
 vvcc vcc 0 dc {vdd} ac 1
 vvdd vdd 0 dc {vdd_logic}
 ven en 0 dc {vdd_logic}
-ib1 vcc ib1 {iref_stage}
-ib2 vcc ib2 {iref_stage}
-ib3 vcc ib3 1.333m
+ii1 vcc ib1 dc {1.0m*shaped}
+ii2 vcc ib2 dc {1.0m*shaped}
+ii2s vcc ib2s dc {0.2m*shaped*0.97}
+ii2d vcc ib2d dc {0.2m*shaped*0.03}
+ii3 vcc ib3 dc {1.333m*ptat}
+
+* terminated chain into a noiseless load
 xrterm in 0 0 rsil w=4u l=4.43u
-xchain in rfout vcc vdd 0 en ib1 ib2 ib3 rf_chain
+xchain in rfout vcc vdd 0 en ib1 ib2 ib2s ib2d ib3 rf_chain
 rload rfout 0 50 noisy=0
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach iref 75u 83u 91u 101u 111u 123u 136u 150u 165u 182u 201u 222u 245u 271u 299u 330u 364u 402u 443u 489u 540u 596u 658u 726u 802u 885u 977u 1078u 1190u 1313u 1450u 1600u
-  alterparam iref_stage=$iref
-  reset
+let nominal = @ii1[dc]
+set i1_nominal = $&nominal
+let total = @ii2s[dc] + @ii2d[dc]
+set i2_total = $&total
+
+* alpha from the top down, geometric, I1 nominal
+* The last point is the floor: 0.1 % of stage 2's current in the signal cascode.
+foreach value 0.9900 0.8860 0.7929 0.7096 0.6350 0.5683 0.5086 0.4552 0.4073 0.3646 0.3263 0.2920 0.2613 0.2338 0.2093 0.1873 0.1676 0.1500 0.0010
+  alter ii2s dc = $value*$i2_total
+  alter ii2d dc = (1 - $value)*$i2_total
   op
-  let istage = @q.xchain.x1.xq1.qnpn13g2[ic]
-  let istage2 = @q.xchain.x2.xq1.qnpn13g2[ic]
-  set stage1 = $&istage
-  set stage2 = $&istage2
+  let current = @q.xchain.x1.xq1.qnpn13g2[ic]
+  set stage1_a = $&current
+  let current = @q.xchain.x2.xq1.qnpn13g2[ic]
+  set stage2_a = $&current
+  let current = @q.xchain.x2.xqs1.qnpn13g2[ic] + @q.xchain.x2.xqs2.qnpn13g2[ic] + @q.xchain.x2.xqs3.qnpn13g2[ic] + @q.xchain.x2.xqs4.qnpn13g2[ic] + @q.xchain.x2.xqs5.qnpn13g2[ic]
+  set signal_a = $&current
   noise v(rfout) vvcc lin 41 130e9 170e9
   setplot noise1
-  let iref_a = $iref + 0*frequency
-  let istage_a = $stage1 + 0*frequency
-  let istage2_a = $stage2 + 0*frequency
-  wrdata sweep_{$iref}.dat onoise_spectrum iref_a istage_a istage2_a
+  let alpha = $value + 0*frequency
+  let i1 = $i1_nominal + 0*frequency
+  let stage1 = $stage1_a + 0*frequency
+  let stage2 = $stage2_a + 0*frequency
+  let signal = $signal_a + 0*frequency
+  wrdata sweep_alpha_{$value}.dat onoise_spectrum alpha i1 stage1 stage2 signal
+  destroy all
+end
+
+* stage-1 current at alpha 0.97
+alter ii2s dc = 0.97*$i2_total
+alter ii2d dc = 0.03*$i2_total
+foreach value 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.25
+  alter ii1 dc = $value*$i1_nominal
+  op
+  let current = @q.xchain.x1.xq1.qnpn13g2[ic]
+  set stage1_a = $&current
+  let current = @q.xchain.x2.xq1.qnpn13g2[ic]
+  set stage2_a = $&current
+  let current = @q.xchain.x2.xqs1.qnpn13g2[ic] + @q.xchain.x2.xqs2.qnpn13g2[ic] + @q.xchain.x2.xqs3.qnpn13g2[ic] + @q.xchain.x2.xqs4.qnpn13g2[ic] + @q.xchain.x2.xqs5.qnpn13g2[ic]
+  set signal_a = $&current
+  noise v(rfout) vvcc lin 41 130e9 170e9
+  setplot noise1
+  let alpha = 0.97 + 0*frequency
+  let i1 = $value*$i1_nominal + 0*frequency
+  let stage1 = $stage1_a + 0*frequency
+  let stage2 = $stage2_a + 0*frequency
+  let signal = $signal_a + 0*frequency
+  wrdata sweep_stage1_{$value}.dat onoise_spectrum alpha i1 stage1 stage2 signal
   destroy all
 end
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: ENR against stage current, and ENR against code per corner."""
+"""Datasheet plots: ENR against alpha and stage-1 current, and ENR against code per corner."""
 import argparse
 import csv
 import sys
@@ -16,22 +16,31 @@ import measure  # noqa: E402
 
 
 def sweep(output):
-    """ENR at 150 GHz against stage-1 current from doc/sweep.csv."""
+    """ENR at 150 GHz against alpha and against stage-1 current from doc/sweep.csv."""
     curves = {}
     with (ROOT / "doc" / "sweep.csv").open() as table:
         for row in csv.DictReader(line for line in table if not line.startswith("#")):
-            curves.setdefault(row["corner"], []).append((float(row["stage_ma"]), float(row["enr_150_db"])))
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
-    for corner, points in curves.items():
-        axes.semilogx(*zip(*points), marker=".", label=corner)
-    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_xticks([0.3, 0.5, 1, 2, 3, 5])
-    axes.set_xticklabels(["0.3", "0.5", "1", "2", "3", "5"])
-    axes.set_xlabel("stage-1 and stage-2 current (mA)")
-    axes.set_ylabel("ENR at 150 GHz (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    axes.set_title("sweep bench, schematic", fontsize=9)
+            if row["sweep"] == "alpha" and float(row["alpha"]) < 0.01:
+                continue
+            x = float(row["alpha"]) if row["sweep"] == "alpha" else float(row["stage1_ma"])
+            curves.setdefault((row["sweep"], row["corner"]), []).append((x, float(row["enr_150_db"])))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90, sharey=True)
+    for (kind, corner), points in curves.items():
+        axes = left if kind == "alpha" else right
+        axes.semilogx(*zip(*sorted(points)), marker=".", label=corner)
+    left.set_xticks([0.15, 0.21, 0.3, 0.5, 0.7, 0.97])
+    left.set_xticklabels(["0.15", "0.21", "0.3", "0.5", "0.7", "0.97"])
+    left.set_xlabel("alpha (I1 nominal)")
+    left.set_ylabel("ENR at 150 GHz (dB)")
+    right.set_xticks([2, 3, 5, 8, 12])
+    right.set_xticklabels(["2", "3", "5", "8", "12"])
+    right.set_xlabel("stage-1 current (mA), alpha 0.97")
+    for axes in (left, right):
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.axhline(measure.ENR_TARGET_DB, color="grey", linewidth=0.8)
+        axes.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=8)
+    figure.suptitle("sweep bench, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

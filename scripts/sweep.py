@@ -1,110 +1,196 @@
 #!/usr/bin/env python3
-"""Sweep ENR at 150 GHz against stage current and fit the trim code law."""
+"""Sweep ENR at 150 GHz against alpha and stage-1 current, and fit the trim code law."""
 import argparse
 import math
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-CORNERS = ["tt", "slow_hot", "fast_cold"]
+LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
 CODES = 32
+WORKERS = 4
+KELVIN_27C = 300.15
+FLOOR_ALPHA = 0.0011
+ALPHA_TOP = 0.97
+ALPHA_BOTTOM = 0.21
+STEP_LOW, STEP_HIGH = 0.40, 0.45
+SPREAD_PAIR = ("fast_cold", "slow_hot")
 
 
-def run(corner, folder):
-    """Run the sweep deck at one corner; return rows of (iref, stage current, ENR150, band min)."""
-    print(f"sweep: {corner}", file=sys.stderr, flush=True)
-    subprocess.run([sys.executable, str(ROOT / "scripts/spice_run.py"), str(ROOT / "benches/sweep.sp"),
-                    "--corner", corner, "--dir", str(folder)], check=True, stdout=subprocess.DEVNULL)
+def temperatures():
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    return {name: corners[name]["temp"] for name in CORNERS}
+
+
+def run(corner, celsius, folder):
+    """Run the sweep deck at one corner with the shaped and PTAT bias of its temperature."""
+    ratio = (celsius + 273.15) / KELVIN_27C
+    print(f"sweep: {corner} started", file=sys.stderr, flush=True)
+    command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(ROOT / "benches/sweep.sp"),
+               "--corner", corner, "--dir", str(folder),
+               "--param", f"shaped={ratio ** 2:.6f}", "--param", f"ptat={ratio:.6f}"]
+    result = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    if result.returncode:
+        sys.exit(f"sweep: {corner} failed\n{result.stderr[-2000:]}")
+    print(f"sweep: {corner} done", file=sys.stderr, flush=True)
+    return {"alpha": read(folder, "sweep_alpha_*.dat", "alpha"),
+            "stage1": read(folder, "sweep_stage1_*.dat", "i1")}
+
+
+def read(folder, pattern, key):
+    """Rows of (swept value, point) sorted by the swept value."""
     rows = []
-    for path in sorted(folder.glob("sweep_*.dat")):
-        columns = measure.read_table(path, ["frequency", "onoise_spectrum", "iref_a", "istage_a"])
-        temperatures = [measure.noise_temperature(value) for value in columns["onoise_spectrum"]]
-        enr = [measure.enr_db(value) for value in temperatures]
-        center = min(range(len(enr)), key=lambda index: abs(columns["frequency"][index] - measure.CENTER_HZ))
-        rows.append((columns["iref_a"][0], columns["istage_a"][0], enr[center], min(enr)))
-    if len(rows) < 10:
-        sys.exit(f"sweep: only {len(rows)} points at {corner}")
-    return sorted(rows)
+    for path in measure.family(folder, pattern):
+        columns = measure.read_table(path, ["frequency", "onoise_spectrum", "alpha", "i1", "stage1",
+                                            "stage2", "signal"])
+        temperatures = measure.band_temperatures(path)
+        point = {name: columns[name][0] for name in ("alpha", "i1", "stage1", "stage2", "signal")}
+        point["t_150"] = temperatures[measure.CENTER]
+        point["t_band"] = temperatures
+        rows.append((point[key], point))
+    return sorted(rows, key=lambda row: row[0])
 
 
-def interpolate(rows, current):
-    """ENR150 at a reference current, linear in log current."""
-    points = [(math.log(row[0]), row[2]) for row in rows]
-    x = math.log(current)
+def enr(temperature):
+    return measure.enr_db(temperature) if temperature > measure.T_REFERENCE else float("nan")
+
+
+def interpolate(points, x):
+    """Linear interpolation in a sorted list of (x, y), held inside its ends."""
+    if x <= points[0][0]:
+        return points[0][1]
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= x <= x1:
+        if x <= x1:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    raise ValueError(f"{current:.3g} A is outside the sweep")
+    return points[-1][1]
 
 
-def fit(curves, low, high):
-    """Reference currents for each code, with equal worst-corner steps from low to high."""
-    ceiling = min(rows[-1][0] for rows in curves.values())
+class Corner:
+    """One corner's curves against alpha, with the floor taken off."""
 
-    def walk(step):
-        currents = [low]
-        for _ in range(CODES - 1):
-            previous = currents[-1]
-            start = [interpolate(rows, previous) for rows in curves.values()]
-            lower, upper = previous, ceiling
-            for _ in range(60):
-                middle = math.sqrt(lower * upper)
-                worst = max(interpolate(rows, middle) - base for rows, base in zip(curves.values(), start))
-                lower, upper = (middle, upper) if worst < step else (lower, middle)
-            currents.append(lower)
-        return currents
+    def __init__(self, name, data):
+        self.name = name
+        rows = [point for _, point in data["alpha"]]
+        self.floor = min(rows, key=lambda point: point["alpha"])
+        self.rows = [point for point in rows if point["alpha"] > FLOOR_ALPHA]
+        self.stage1 = [point for _, point in data["stage1"]]
+        self.raw = [(math.log(point["alpha"]), 10 * math.log10(point["t_150"] - self.floor["t_150"]))
+                    for point in self.rows]
+        self.full = [(math.log(point["alpha"]), point["t_150"]) for point in self.rows]
 
-    small, large = 0.05, 2.0
+    def raw_db(self, alpha):
+        return interpolate(self.raw, math.log(alpha))
+
+    def enr_150(self, alpha):
+        return enr(interpolate(self.full, math.log(alpha)))
+
+    def octave(self, high):
+        return self.raw_db(high) - self.raw_db(high / 2)
+
+    def band_at(self, target):
+        """Lowest band ENR where ENR at 150 GHz crosses the target, or at the top alpha if it never does."""
+        enrs = [enr(point["t_150"]) for point in self.rows]
+        for lower, upper, low, high in zip(self.rows, self.rows[1:], enrs, enrs[1:]):
+            if low <= target <= high:
+                share = (target - low) / (high - low)
+                band = [enr(a + share * (b - a)) for a, b in zip(lower["t_band"], upper["t_band"])]
+                return min(band), True
+        return min(enr(value) for value in self.rows[-1]["t_band"]), False
+
+
+def walk(corners, alpha_start, target, direction):
+    """Alphas from alpha_start, each step set so that the corners' middle raw step equals target."""
+    alphas = [alpha_start]
+    for _ in range(CODES - 1):
+        previous = alphas[-1]
+        start = [corner.raw_db(previous) for corner in corners]
+        near, far = math.log(previous), math.log(previous) + direction * math.log(3)
+        for _ in range(60):
+            middle = (near + far) / 2
+            steps = [abs(corner.raw_db(math.exp(middle)) - base) for corner, base in zip(corners, start)]
+            centre = (max(steps) + min(steps)) / 2
+            near, far = (middle, far) if centre < target else (near, middle)
+        alphas.append(math.exp(near))
+    return alphas if direction > 0 else alphas[::-1]
+
+
+def fit(corners):
+    """Fix alpha at code 31, step down at the middle of the band, or else fix both ends."""
+    alphas = walk(corners, ALPHA_TOP, (STEP_LOW + STEP_HIGH) / 2, -1)
+    if 0.15 <= alphas[0] <= 0.30:
+        return alphas, "code 31 fixed at 0.97, middle raw step 0.425 dB"
+    small, large = 0.05, 1.0
     for _ in range(60):
         step = (small + large) / 2
-        small, large = (step, large) if walk(step)[-1] < high else (small, step)
-    return walk(small)
-
-
-def slope(rows, low, high):
-    """ENR150 slope in dB per decade of stage current between two reference currents."""
-    ratio = [row[1] for row in rows if row[0] >= high][0] / [row[1] for row in rows if row[0] >= low][0]
-    return (interpolate(rows, high) - interpolate(rows, low)) / math.log10(ratio)
+        small, large = (step, large) if walk(corners, ALPHA_TOP, step, -1)[0] > ALPHA_BOTTOM else (small, step)
+    alphas = walk(corners, ALPHA_TOP, small, -1)
+    return alphas, f"both ends fixed, middle raw step {small:.3f} dB"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default="build/sweep", help="run folders go under here")
-    parser.add_argument("--low", type=float, default=250e-6, help="reference current at code 0")
-    parser.add_argument("--high", type=float, default=1500e-6, help="reference current at code 31")
     args = parser.parse_args()
 
-    # sweep each corner
-    curves = {corner: run(corner, Path(args.dir) / corner) for corner in CORNERS}
+    # sweep every corner, up to four at a time
+    celsius = temperatures()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(run, name, celsius[name], Path(args.dir).resolve() / name) for name in CORNERS}
+        data = {name: job.result() for name, job in jobs.items()}
+    corners = [Corner(name, data[name]) for name in CORNERS]
+
+    # write the table
     table = ROOT / "doc" / "sweep.csv"
     with table.open("w") as out:
-        out.write("# written by scripts/sweep.py from benches/sweep.sp (schematic)\n")
-        out.write("corner,iref_ua,stage_ma,enr_150_db,enr_band_min_db\n")
-        for corner, rows in curves.items():
-            for iref, stage, enr, band in rows:
-                out.write(f"{corner},{iref * 1e6:.1f},{stage * 1e3:.4f},{enr:.3f},{band:.3f}\n")
+        out.write("# written by scripts/sweep.py from benches/sweep.sp (schematic, ideal bias sources)\n")
+        out.write("corner,sweep,alpha,i1_ma,stage1_ma,stage2_ma,signal_ma,t_150_k,enr_150_db,enr_band_min_db\n")
+        for corner in corners:
+            for sweep, rows in (("alpha", [corner.floor] + corner.rows), ("stage1", corner.stage1)):
+                for point in rows:
+                    band = min(enr(value) for value in point["t_band"])
+                    out.write(f"{corner.name},{sweep},{point['alpha']:.4f},{point['i1'] * 1e3:.4f},"
+                              f"{point['stage1'] * 1e3:.4f},{point['stage2'] * 1e3:.4f},"
+                              f"{point['signal'] * 1e3:.4f},{point['t_150']:.1f},"
+                              f"{enr(point['t_150']):.3f},{band:.3f}\n")
 
-    # report slopes
-    for corner, rows in curves.items():
-        print(f"{corner:10s} ENR150 {interpolate(rows, args.low):6.2f} dB at code-0 current, "
-              f"{interpolate(rows, args.high):6.2f} dB at code-31 current, slope "
-              f"{slope(rows, args.low, 2 * args.low):5.1f} / {slope(rows, 2 * args.low, 4 * args.low):5.1f} / "
-              f"{slope(rows, 4 * args.low, args.high):5.1f} dB per decade (low, middle, high)")
+    # report floors, octaves and spread
+    print("corner      floor_K  floor_dB  top_oct  next_oct  third_oct  enr_0.21  enr_0.97  band_at_17.75")
+    for corner in corners:
+        band, reached = corner.band_at(measure.ENR_TARGET_DB)
+        print(f"{corner.name:10s} {corner.floor['t_150']:8.0f}  {enr(corner.floor['t_150']):8.2f}  "
+              f"{corner.octave(0.99):7.2f}  {corner.octave(0.495):8.2f}  {corner.octave(0.2475):9.2f}  "
+              f"{corner.enr_150(ALPHA_BOTTOM):8.2f}  {corner.enr_150(ALPHA_TOP):8.2f}  "
+              f"{band:6.2f}{'' if reached else ' (not reached, at alpha 0.99)'}")
+    high, low = (next(c for c in corners if c.name == name) for name in SPREAD_PAIR)
+    print(f"code-31 spread {SPREAD_PAIR[0]} less {SPREAD_PAIR[1]}: "
+          f"{high.enr_150(ALPHA_TOP) - low.enr_150(ALPHA_TOP):.2f} dB")
 
-    # fit the law
-    currents = fit(curves, args.low, args.high)
+    # fit and write the law
+    alphas, how = fit(corners)
     law = ROOT / "circuit" / "trim_law.csv"
     with law.open("w") as out:
-        out.write("code,i_ua\n")
-        for code, current in enumerate(currents):
-            out.write(f"{code},{current * 1e6:.2f}\n")
-    print("code  iref_ua  " + "  ".join(f"{corner:>9s}" for corner in CORNERS))
-    for code, current in enumerate(currents):
-        print(f"{code:4d}  {current * 1e6:7.1f}  " + "  ".join(f"{interpolate(rows, current):9.2f}" for rows in curves.values()))
+        out.write("code,alpha\n")
+        for code, alpha in enumerate(alphas):
+            out.write(f"{code},{alpha:.5f}\n")
+    print(f"law: {how}, alpha {alphas[0]:.4f} to {alphas[-1]:.4f}")
+
+    # predict ENR per code
+    print("code   alpha  " + "  ".join(f"{corner.name:>9s}" for corner in corners))
+    for code, alpha in enumerate(alphas):
+        print(f"{code:4d}  {alpha:.4f}  " + "  ".join(f"{corner.enr_150(alpha):9.2f}" for corner in corners))
+    print("corner      range_dB  step_max_dB  raw_step_min  raw_step_max")
+    for corner in corners:
+        enrs = [corner.enr_150(alpha) for alpha in alphas]
+        steps = [b - a for a, b in zip(enrs, enrs[1:])]
+        raws = [corner.raw_db(b) - corner.raw_db(a) for a, b in zip(alphas, alphas[1:])]
+        print(f"{corner.name:10s} {enrs[-1] - enrs[0]:8.2f}  {max(steps):11.3f}  {min(raws):12.3f}  {max(raws):12.3f}")
     print(f"sweep: wrote {table.relative_to(ROOT)} and {law.relative_to(ROOT)}", file=sys.stderr)
 
 
