@@ -66,11 +66,11 @@ xwatt att VSS cparasitic c=5f               ; wire estimate
 xatt att OUT VSS output_core_attenuator
 .ends output_core
 
-* pi attenuator, 2.3 dB in 50 ohm
+* pi attenuator, 2.6 dB in 50 ohm
 * Kept as its own subcircuit so that a testbench can de-embed it.
 .subckt output_core_attenuator A B VSS
-xrshunta A VSS VSS rppd w=1u l=1.42u        ; 435 ohm
-xrseries A B VSS rppd w=22u l=1u            ; 14.8 ohm
-xrshuntb B VSS VSS rppd w=1u l=1.42u        ; 435 ohm
+xrshunta A VSS VSS rppd w=1u l=1.2u         ; 377 ohm
+xrseries A B VSS rppd w=19u l=1u            ; 17.1 ohm
+xrshuntb B VSS VSS rppd w=1u l=1.2u         ; 377 ohm
 xwire B VSS cparasitic c=5f                 ; wire estimate, to the pad line
 .ends output_core_attenuator
