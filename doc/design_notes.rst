@@ -1,76 +1,192 @@
 Design notes
 ============
 
-These notes record how the first cut of spotnoise was sized and each failure met on the way,
+These notes record how spotnoise was sized and each failure met on the way,
 with its cause and fix. Every figure names the run that made it. All of them come from the
 schematic, with estimated wire loads, because no block is drawn yet.
 
-ENR against stage current
--------------------------
+Steered stage 2
+---------------
 
-The code law was fitted after a sweep of ENR at 150 GHz against the current of stages 1 and 2
-together, with the output stage at its fixed 8 mA. The sweep bench (``benches/sweep.sp``,
-``make sweep``) feeds both mirror references from one ideal current each, reads the actual
-collector current of the stage-1 device, and computes ENR with the project's measurement code.
+Stage 2 (``circuit/steer_stage.sp``) keeps its common-emitter device whole at a fixed current
+and divides that device's collector current between a signal cascode, whose collector goes to
+the choke, and a dump cascode, whose collector goes to the stage's decoupled feed. The cascode
+bases are the collectors of diode-connected replicas fed by I2S and I2D, and the replicas share
+one emitter node, so the split follows I2S / I2D. The signal fraction is called alpha.
+
+.. list-table:: Stage sizes, schematic, currents at 27 C (85 C) from the sweep bench at tt (fast_hot)
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Current
+     - Reason
+   * - 1 (gain_stage)
+     - Nx = 8 cascode, 1 to 8 mirror from I1
+     - 8.1 mA (11.9 mA)
+     - gain at the slow corners, 1.5 mA per emitter at 85 C
+   * - 2 (steer_stage)
+     - Nx = 5 common-emitter device, 1 to 5 mirror from I2; five Nx = 1 signal and four Nx = 1
+       dump cascodes; nine Nx = 1 replicas, each with 0.8 kohm in its emitter
+     - 5.1 mA (7.3 mA)
+     - the signal side carries 0.97 of 7.3 mA and the dump side 0.79 at 1.4 to 1.5 mA per emitter
+   * - 3 (output_core)
+     - Nx = 6 cascode, mirror from I3 unchanged
+     - 8.0 mA (10.0 mA)
+     - 1.67 mA per emitter and a 113 C junction at fast_hot
+
+Each replica runs at 1/25 of its cascode's current, so an emitter resistor of 25 times the
+cascode's own emitter resistance gives both the same drop, and the split then holds at the top
+codes (0.972 of the current in the signal side at tt for alpha 0.97, 0.961 at slow_hot). The
+replica emitters sit on a diode and 1.1 kohm above VSS, which holds the common-emitter collector
+near 0.9 V at every corner and keeps IBS and IBD at or below 1.835 V at slow_cold, where the
+DAC's outputs allow 1.9 V.
+
+ENR against alpha
+-----------------
+
+The sweep bench (``benches/sweep.sp``, ``make sweep``) feeds the chain from ideal currents that
+follow the bias law of the DAC (I1 and I2 as the square of absolute temperature, I2S + I2D fixed
+at 0.2 mA times the same factor, I3 proportional to absolute temperature). It takes ENR at
+150 GHz against alpha, with I1 nominal, and against I1, with alpha at 0.97, at the five corners.
 The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
 
 .. image:: sweep.png
 
-.. list-table:: Sweep bench, schematic, ENR at 150 GHz (dB), read from ``doc/sweep.csv``
+.. list-table:: Sweep bench, schematic, ENR at 150 GHz (dB)
    :header-rows: 1
 
-   * - Stage current
+   * - alpha
      - tt
      - slow_hot
+     - slow_cold
      - fast_cold
-   * - 0.5 mA
-     - 6.4
-     - 5.2
-     - 8.6
-   * - 1.0 mA
-     - 9.6
-     - 6.5
-     - 14.7
-   * - 2.0 mA
-     - 14.8
-     - 9.1
-     - 21.5
-   * - 3.0 mA
-     - 17.8
-     - 11.0
-     - 24.9
-   * - 4.5 mA
-     - 20.3
-     - 12.7
-     - 27.7
-   * - 5.8 mA
-     - 21.6
-     - 13.6
-     - 29.2
+     - fast_hot
+   * - 0.99
+     - 18.10
+     - 13.11
+     - 13.13
+     - 21.18
+     - 23.16
+   * - 0.79
+     - 15.77
+     - 11.46
+     - 11.42
+     - 18.91
+     - 20.42
+   * - 0.64
+     - 14.67
+     - 10.87
+     - 10.58
+     - 17.39
+     - 19.02
+   * - 0.51
+     - 13.83
+     - 10.42
+     - 9.91
+     - 16.14
+     - 17.98
+   * - 0.41
+     - 13.05
+     - 10.00
+     - 9.29
+     - 14.95
+     - 17.01
+   * - 0.33
+     - 12.27
+     - 9.59
+     - 8.68
+     - 13.74
+     - 16.02
+   * - 0.26
+     - 11.47
+     - 9.18
+     - 8.07
+     - 12.50
+     - 14.97
+   * - 0.21
+     - 10.65
+     - 8.77
+     - 7.47
+     - 11.25
+     - 13.86
+   * - 0.15
+     - 9.44
+     - 8.16
+     - 6.63
+     - 9.44
+     - 12.16
+   * - 0.001 (floor)
+     - 5.67
+     - 5.91
+     - 4.24
+     - 4.72
+     - 6.72
 
-Between 1 and 6 mA the slope is 18 to 12 dB per decade of current at tt, 11 to 9 at slow_hot
-and 23 to 14 at fast_cold, falling towards the top as the devices approach the peak of fT. Below
-1 mA it flattens at slow_hot to 5 dB per decade, where the junction capacitances dominate. The
-spread between the corners at a fixed current is far larger than the plan assumed: about 14 dB
-between slow_hot and fast_cold at 3 mA, against the 7.5 dB that temperature alone was expected
-to move ENR. Process and temperature both lower the gain at slow_hot, and the interstage networks
-detune as the device capacitances move, so the peak of the response moves down to 140 GHz at
-slow_hot and up to 165 GHz at fast_cold.
+The floor is taken with 0.1 % of stage 2's current in the signal cascode, so the pad sees only
+the output stage, its load and attenuator, and a nearly idle signal cascode. It is 1060 K at
+slow_cold to 1650 K at fast_hot. With the floor removed, the top octave of alpha (0.99 to 0.5)
+moves the noise by 3.8 dB at slow_hot, 4.1 at slow_cold, 4.9 at tt, 5.4 at fast_cold and 5.6 at
+fast_hot, and the next octave by only 2.2 to 4.3 dB. The code-31 spread between fast_cold and
+slow_hot is 8.1 dB, well inside 11 dB, but both slow corners stop near 13 dB at alpha 0.97.
 
-The law spans 250 uA to 1.5 mA of reference current (about 1 to 6 mA in each stage, at most
-1.5 mA per emitter). ``scripts/sweep.py`` places the 32 codes so that the largest step over the
-three curves is the same at every code. That step is 0.47 dB, set by fast_cold, and the steps at
-tt are 0.30 to 0.43 dB. The range is then 12.1 dB at tt and 14.6 dB at fast_cold, but only
-7.1 dB at slow_hot, whose highest code reaches 13.6 dB. No law within the stage's current limit
-reaches 17.75 dB at slow_hot, so the slow_hot rows stay open until the chain has more gain at
-the slow and hot end, for example from a bias that rises with temperature or from better
-interstage matching.
+The shallow curves come from stage 2's own shot noise. The noise that the signal cascode passes
+on is alpha squared times the upstream noise plus alpha times the shot noise of the whole
+common-emitter current. A fit of the sweep to these two terms gives an upstream term 3.9 times
+the shot term at fast_cold, about equal at tt, and too small to separate at slow_hot, where the
+pad noise follows alpha almost linearly. The steps of the code law can only approach 0.4 dB at
+every corner once the upstream term is several times the shot term at the slow corners.
+
+The code law (``circuit/trim_law.csv``) runs from alpha 0.21 to 0.97 in 31 steps so that the
+middle of the corners' raw steps is the same at every code. That middle is 0.278 dB, and the raw
+steps lie from 0.19 dB (slow_hot) to 0.37 dB (fast_cold).
+
+.. list-table:: Predicted from the sweep, ENR at 150 GHz (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 31
+     - Range
+     - Largest step
+     - Lowest in band at 17.75 dB
+   * - tt
+     - 10.67
+     - 17.87
+     - 7.20
+     - 0.31
+     - 16.73
+   * - slow_hot
+     - 8.77
+     - 12.92
+     - 4.15
+     - 0.24
+     - not reached
+   * - slow_cold
+     - 7.48
+     - 12.95
+     - 5.47
+     - 0.22
+     - not reached
+   * - fast_cold
+     - 11.27
+     - 20.98
+     - 9.71
+     - 0.36
+     - 16.21
+   * - fast_hot
+     - 13.88
+     - 22.90
+     - 9.02
+     - 0.35
+     - 16.61
 
 Trim at the corners
 -------------------
 
-The trim bench was run at the five corners and for ten mismatch samples at tt, slow_hot and
-fast_cold (sign-off run of 2026-12-20, schematic).
+These figures are from the first cut, before stage 2 was steered. The trim bench was run at the
+five corners and for ten mismatch samples at tt, slow_hot and fast_cold (sign-off run of
+2026-12-20, schematic).
 
 .. list-table::
    :header-rows: 1

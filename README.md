@@ -69,7 +69,8 @@ sample at tt and three at slow_hot have no operating point at some code.
 
 ## Getting started
 
-You need ngspice (45 or later), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with pytest,
+You need ngspice (45 or later), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with pytest
+(and matplotlib for the plots),
 and the sign-off command `signoff`, which the project uses to judge its figures. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list in `signoff/pending`.
@@ -80,16 +81,18 @@ make test     # what CI runs: the unit tests, then signoff run on signoff/spotno
 ```
 
 `make sim CORNER=slow_hot` runs the trim bench at another corner, and
-`make bench BENCH=cold CORNER=fast_hot` runs any bench. `make sweep` sweeps ENR against the
-stage current at tt, slow_hot and fast_cold, writes `doc/sweep.csv`, refits the code law in
-`circuit/trim_law.csv` and regenerates `circuit/trim_dac.sp`. After a circuit change, run
+`make bench BENCH=cold CORNER=fast_hot` runs any bench. `make sweep` sweeps ENR at 150 GHz
+against alpha (the signal share of stage 2's current) and against the stage-1 current at the five
+corners, writes `doc/sweep.csv` and `doc/sweep.png`, and refits the code law in
+`circuit/trim_law.csv` (alpha for each code). It takes about half a minute with four ngspice
+processes. After a circuit change, run
 `make soa-bench` to regenerate the device-limit bench from the circuit files.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one block a file: gain_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
+| `circuit/` | one block a file: gain_stage, steer_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `scripts/` | the corner runner, the sweep and fit, and the generators of the DAC and the soa bench |
