@@ -33,17 +33,18 @@ set i2_total = $&total
 
 * alpha from the top down, geometric, I1 nominal
 * The last point is the floor: 0.1 % of stage 2's current in the signal cascode.
+* Each noise analysis solves its own operating point, and the collector currents
+* are read from it afterwards, so no separate op is run.
 foreach value 0.9900 0.8860 0.7929 0.7096 0.6350 0.5683 0.5086 0.4552 0.4073 0.3646 0.3263 0.2920 0.2613 0.2338 0.2093 0.1873 0.1676 0.1500 0.0010
   alter ii2s dc = $value*$i2_total
   alter ii2d dc = (1 - $value)*$i2_total
-  op
+  noise v(rfout) vvcc lin 41 130e9 170e9
   let current = @q.xchain.x1.xq1.qnpn13g2[ic]
   set stage1_a = $&current
   let current = @q.xchain.x2.xq1.qnpn13g2[ic]
   set stage2_a = $&current
   let current = @q.xchain.x2.xqs1.qnpn13g2[ic] + @q.xchain.x2.xqs2.qnpn13g2[ic] + @q.xchain.x2.xqs3.qnpn13g2[ic] + @q.xchain.x2.xqs4.qnpn13g2[ic] + @q.xchain.x2.xqs5.qnpn13g2[ic]
   set signal_a = $&current
-  noise v(rfout) vvcc lin 41 130e9 170e9
   setplot noise1
   let alpha = $value + 0*frequency
   let i1 = $i1_nominal + 0*frequency
@@ -59,14 +60,13 @@ alter ii2s dc = 0.97*$i2_total
 alter ii2d dc = 0.03*$i2_total
 foreach value 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.25
   alter ii1 dc = $value*$i1_nominal
-  op
+  noise v(rfout) vvcc lin 41 130e9 170e9
   let current = @q.xchain.x1.xq1.qnpn13g2[ic]
   set stage1_a = $&current
   let current = @q.xchain.x2.xq1.qnpn13g2[ic]
   set stage2_a = $&current
   let current = @q.xchain.x2.xqs1.qnpn13g2[ic] + @q.xchain.x2.xqs2.qnpn13g2[ic] + @q.xchain.x2.xqs3.qnpn13g2[ic] + @q.xchain.x2.xqs4.qnpn13g2[ic] + @q.xchain.x2.xqs5.qnpn13g2[ic]
   set signal_a = $&current
-  noise v(rfout) vvcc lin 41 130e9 170e9
   setplot noise1
   let alpha = 0.97 + 0*frequency
   let i1 = $value*$i1_nominal + 0*frequency

@@ -6,7 +6,7 @@ xcin IN base cap_cmim w=24u l=24u           ; 0.86 pF, 1.2 ohm at 150 GHz
 xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 
 * common-emitter device, whole
-xq1 tail base VSS VSS npn13G2 Nx=5          ; 5 mA at 27 C, 1.4 mA per emitter at 85 C
+xq1 tail base VSS VSS npn13G2 Nx=5          ; 5 mA at 27 C, 1.47 mA per emitter at fast_hot
 xwtail tail VSS cparasitic c=8f             ; wire estimate, nine cascode emitters on one node
 
 * bias mirror, 1 to 5
@@ -17,7 +17,7 @@ xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF 
 
 * signal cascode, five separate devices
 * Separate instances draw their own area mismatch, so the split averages it.
-xqs1 COL IBS tail VSS npn13G2 Nx=1          ; 1.36 mA at alpha 0.97 and 85 C
+xqs1 COL IBS tail VSS npn13G2 Nx=1          ; 1.42 mA at alpha 0.97, fast_hot
 xqs2 COL IBS tail VSS npn13G2 Nx=1
 xqs3 COL IBS tail VSS npn13G2 Nx=1
 xqs4 COL IBS tail VSS npn13G2 Nx=1
@@ -25,7 +25,7 @@ xqs5 COL IBS tail VSS npn13G2 Nx=1
 xwcol COL VSS cparasitic c=8f               ; wire estimate, choke and line taps
 
 * dump cascode, four separate devices on the decoupled feed
-xqd1 FEED IBD tail VSS npn13G2 Nx=1         ; 1.38 mA at alpha 0.21 and 85 C
+xqd1 FEED IBD tail VSS npn13G2 Nx=1         ; 1.45 mA at alpha 0.21, fast_hot
 xqd2 FEED IBD tail VSS npn13G2 Nx=1
 xqd3 FEED IBD tail VSS npn13G2 Nx=1
 xqd4 FEED IBD tail VSS npn13G2 Nx=1
@@ -33,17 +33,17 @@ xqd4 FEED IBD tail VSS npn13G2 Nx=1
 * replicas, one for each cascode device
 * Each replica runs at 1/25 of its cascode's current, so its emitter resistor is 25 times
 * the cascode's own 28 ohm. The drops then match and the split stays IBS to IBD at the top codes.
-xrs1 IBS IBS es1 VSS npn13G2 Nx=1
+xrs1 IBS IBS es1 VSS npn13G2 Nx=1           ; same area as xqs1
 xrs2 IBS IBS es2 VSS npn13G2 Nx=1
 xrs3 IBS IBS es3 VSS npn13G2 Nx=1
 xrs4 IBS IBS es4 VSS npn13G2 Nx=1
 xrs5 IBS IBS es5 VSS npn13G2 Nx=1
-xres1 es1 rep VSS rppd w=0.5u l=1.3u        ; 0.8k
+xres1 es1 rep VSS rppd w=0.5u l=1.3u        ; 0.8k, 25 x 28 ohm plus margin for the wcs corner
 xres2 es2 rep VSS rppd w=0.5u l=1.3u
 xres3 es3 rep VSS rppd w=0.5u l=1.3u
 xres4 es4 rep VSS rppd w=0.5u l=1.3u
 xres5 es5 rep VSS rppd w=0.5u l=1.3u
-xrd1 IBD IBD ed1 VSS npn13G2 Nx=1
+xrd1 IBD IBD ed1 VSS npn13G2 Nx=1           ; same area as xqd1
 xrd2 IBD IBD ed2 VSS npn13G2 Nx=1
 xrd3 IBD IBD ed3 VSS npn13G2 Nx=1
 xrd4 IBD IBD ed4 VSS npn13G2 Nx=1
@@ -56,11 +56,11 @@ xred4 ed4 rep VSS rppd w=0.5u l=1.3u
 * The resistor's drop rises with the T-squared current and offsets the diode's fall, so
 * tail stays near 0.9 V. A higher tail would take IBS above VCC - 0.3 V at slow_cold.
 xrrep rep repd VSS rppd w=1u l=4u           ; 1.1k
-xqrep repd repd VSS VSS npn13G2 Nx=2
-xcrep rep VSS cap_cmim w=10u l=10u          ; 0.15 pF
+xqrep repd repd VSS VSS npn13G2 Nx=2        ; two emitters for a lower Vbe at slow_cold
+xcrep rep VSS cap_cmim w=10u l=10u          ; 0.15 pF, holds rep for RF
 
 * cascode bases, RF ground
-xccs IBS cbs cap_cmim w=10u l=10u           ; 0.15 pF
+xccs IBS cbs cap_cmim w=10u l=10u           ; 0.15 pF, 0.2 pF left mu at 1.11 at fast_cold
 xrcs cbs VSS VSS rsil w=2u l=1u             ; 8 ohm damping
 xwbs IBS VSS cparasitic c=4f                ; wire estimate
 xccd IBD cbd cap_cmim w=10u l=10u           ; 0.15 pF
