@@ -4,7 +4,7 @@
 * input DC block
 xcin IN base cap_cmim w=20u l=20u           ; 0.6 pF, 1.8 ohm against a 7 ohm base at 150 GHz
 xwin IN VSS cparasitic c=5f                 ; wire estimate, from the interstage line
-xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base and switch
+xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 
 * output cascode
 xq1 mid base VSS VSS npn13G2 Nx=6           ; 8 mA at 1.33 mA per emitter
@@ -44,10 +44,16 @@ xrfilter EN enfilter VSS rhigh w=0.5u l=6.7u    ; 20k
 xcfilter enfilter VSS cap_cmim w=10u l=10u      ; 0.15 pF
 xinvp enb enfilter VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives gates only
 xinvn enb enfilter VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives gates only
+* The pull-down gives enb a DC path while both inverter devices are still off, as they
+* are at the start of an operating point. Without it Newton puts enb volts outside the
+* rails, the switches jerk the self-heated cascode and its temperature goes to NaN.
+xrpd enb VSS VSS rhigh w=0.5u l=30u         ; 82k, 15 uA from VDD when cold
 
 * cold-state switches
+* xsref alone holds the base low: xrb then carries no current, so the base sits at the
+* 35 to 65 mV across the switch. A second switch on the base made the cold operating
+* point fail in Newton for some mismatch samples and is left out.
 xsref ref enb VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u        ; takes I3 at 50 mV
-xsbase base enb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u          ; DC pull-down, larger costs gain
 xrlow cbase cbsw VSS rppd w=4u l=11.6u      ; 0.77k, takes cbase to 0.58 x VCC
 xscb cbsw enb VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 ad=11.4p as=14.4p pd=62.3u ps=82.9u      ; HV for the 2 V drain, wide for 1.08 V gate drive
 
