@@ -1,41 +1,50 @@
 * kick bench: 1 ps current pulses into inner nodes
-.param code=31 en=1 kick=0 ramp=0 iref_on=1
+.param code=31 en=1 ramp=0 iref_on=1
 .include benches/fixture.inc
 xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
 rload rfout 0 50
 
-* one pulse source per node, 1 fC each, armed by kick
-ik1 0 xdut.xamp.xchain.in2 pulse(0 {(kick==1)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik2 0 xdut.xamp.xchain.in3 pulse(0 {(kick==2)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik3 0 xdut.xamp.xchain.col1 pulse(0 {(kick==3)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik4 0 xdut.xamp.xchain.col2 pulse(0 {(kick==4)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik5 0 xdut.xamp.xchain.col3 pulse(0 {(kick==5)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik6 0 xdut.xamp.xchain.x1.cbase pulse(0 {(kick==6)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik7 0 xdut.xamp.xchain.x2.cbase pulse(0 {(kick==7)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik8 0 xdut.xamp.xchain.x3.cbase pulse(0 {(kick==8)?1m:0} 10p 0.5p 0.5p 0.5p 1)
-ik9 0 xdut.xamp.xchain.x3.base pulse(0 {(kick==9)?1m:0} 10p 0.5p 0.5p 0.5p 1)
+* one pulse source per node, idle until the loop below gives it 1 mA for 1 ps
+ik1 0 xdut.xamp.xchain.in2 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik2 0 xdut.xamp.xchain.in3 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik3 0 xdut.xamp.xchain.col1 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik4 0 xdut.xamp.xchain.col2 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik5 0 xdut.xamp.xchain.col3 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik6 0 xdut.xamp.xchain.x1.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik7 0 xdut.xamp.xchain.x2.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik8 0 xdut.xamp.xchain.x3.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik9 0 xdut.xamp.xchain.x3.base pulse(0 0 10p 0.5p 0.5p 0.5p 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set nodes = ( in2 in3 col1 col2 col3 cbase1 cbase2 cbase3 base3 )
 set probes = ( xdut.xamp.xchain.in2 xdut.xamp.xchain.in3 xdut.xamp.xchain.col1 xdut.xamp.xchain.col2 xdut.xamp.xchain.col3 xdut.xamp.xchain.x1.cbase xdut.xamp.xchain.x2.cbase xdut.xamp.xchain.x3.cbase xdut.xamp.xchain.x3.base )
+set sources = ( ik1 ik2 ik3 ik4 ik5 ik6 ik7 ik8 ik9 )
 foreach enval 1 0
   set state = on
   if $enval = 0
     set state = off
   end
+
+  * read the circuit once per state and keep only the kicked nodes
+  alterparam en=$enval
+  reset
+  save $probes
+
   let k = 1
   while k le 9
     set node = $nodes[$&k]
     set probe = $probes[$&k]
+    set source = $sources[$&k]
     set kickval = $&k
 
     * kick one node and record its ringing
-    alterparam en=$enval
-    alterparam kick=$kickval
-    reset
-    tran 0.5p 510p 0 0.5p
+    * Arm the source with alter, which keeps the parsed circuit. A 1 ps step limit is
+    * enough because the late window sees a slow tail, not ringing.
+    alter @{$source}[pulse] = [ 0 1m 10p 0.5p 0.5p 0.5p 1 ]
+    tran 0.5p 510p 0 1p
+    alter @{$source}[pulse] = [ 0 0 10p 0.5p 0.5p 0.5p 1 ]
     let v = v($probe)
     wrdata kick_{$state}_{$node}.dat v
     destroy all
