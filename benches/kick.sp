@@ -11,29 +11,29 @@ ik3 0 xdut.xamp.xchain.col1 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
 ik4 0 xdut.xamp.xchain.col2 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
 ik5 0 xdut.xamp.xchain.col3 pulse(0 0 10p 0.5p 0.5p 0.5p 1)
 ik6 0 xdut.xamp.xchain.x1.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
-ik7 0 xdut.xamp.xchain.x2.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
-ik8 0 xdut.xamp.xchain.x3.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
-ik9 0 xdut.xamp.xchain.x3.base pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik7 0 xdut.xamp.ib2s pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik8 0 xdut.xamp.ib2d pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik9 0 xdut.xamp.xchain.x2.tail pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik10 0 xdut.xamp.xchain.x3.cbase pulse(0 0 10p 0.5p 0.5p 0.5p 1)
+ik11 0 xdut.xamp.xchain.x3.base pulse(0 0 10p 0.5p 0.5p 0.5p 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-set nodes = ( in2 in3 col1 col2 col3 cbase1 cbase2 cbase3 base3 )
-set probes = ( xdut.xamp.xchain.in2 xdut.xamp.xchain.in3 xdut.xamp.xchain.col1 xdut.xamp.xchain.col2 xdut.xamp.xchain.col3 xdut.xamp.xchain.x1.cbase xdut.xamp.xchain.x2.cbase xdut.xamp.xchain.x3.cbase xdut.xamp.xchain.x3.base )
-set sources = ( ik1 ik2 ik3 ik4 ik5 ik6 ik7 ik8 ik9 )
+set nodes = ( in2 in3 col1 col2 col3 cbase1 signal_base2 dump_base2 tail2 cbase3 base3 )
+set probes = ( xdut.xamp.xchain.in2 xdut.xamp.xchain.in3 xdut.xamp.xchain.col1 xdut.xamp.xchain.col2 xdut.xamp.xchain.col3 xdut.xamp.xchain.x1.cbase xdut.xamp.ib2s xdut.xamp.ib2d xdut.xamp.xchain.x2.tail xdut.xamp.xchain.x3.cbase xdut.xamp.xchain.x3.base )
+set sources = ( ik1 ik2 ik3 ik4 ik5 ik6 ik7 ik8 ik9 ik10 ik11 )
+save $probes
 foreach enval 1 0
   set state = on
   if $enval = 0
     set state = off
   end
 
-  * read the circuit once per state and keep only the kicked nodes
-  alterparam en=$enval
-  reset
-  save $probes
+  alter venable dc = $enval
 
   let k = 1
-  while k le 9
+  while k le 11
     set node = $nodes[$&k]
     set probe = $probes[$&k]
     set source = $sources[$&k]
