@@ -34,6 +34,7 @@ STABILITY_FILES = {"amp_on": "mu_on_min", "amp_off": "mu_off_min",
 # transient windows
 PS = 1e-12
 KICK_T0 = 10 * PS
+KICK_PERIOD = 510 * PS
 KICK_EARLY = (5 * PS, 55 * PS)
 KICK_LATE = 100 * PS
 KICK_SETTLE = 20 * PS
@@ -371,17 +372,41 @@ def measure_stability(folder, options):
     return figures, table
 
 
+def kick_columns(columns):
+    """The kicked nodes of a file, as (index, name), from columns named kNN_NODE."""
+    kicks = []
+    for name in columns:
+        if name == "time":
+            continue
+        match = re.fullmatch(r"k(\d\d)_(\w+)", name)
+        if not match or int(match.group(1)) < 1:
+            raise MeasureError(f"column {name} is not kNN_NODE with NN from 01")
+        kicks.append((int(match.group(1)), name))
+    if not kicks:
+        raise MeasureError("no kNN_NODE column")
+    indices = [index for index, _ in kicks]
+    if len(set(indices)) != len(indices):
+        raise MeasureError(f"a kick index is repeated in {' '.join(name for _, name in kicks)}")
+    return sorted(kicks)
+
+
 def measure_kick(folder, options):
-    decays, table = [], []
-    paths = family(folder, "kick_*.dat")
-    for path in paths:
-        columns = read_table(path, ["time", "v"])
+    decays, places, table = [], [], []
+    for path in family(folder, "kick_*.dat"):
+        columns = read_table(path, ["time"])
         with blame(path):
-            decay, early, late = kick_decay(increasing_time(columns), columns["v"], options.t0)
-        decays.append(decay)
-        table.append(f"{path.name} early {early:.4g} V late {late:.4g} V decay {decay:.4f}")
-    worst, name = pick_worst(decays, [path.name for path in paths])
-    table.append(f"slowest decay in {name}")
+            time = increasing_time(columns)
+            for index, name in kick_columns(columns):
+                # Kick k lands t0 into its own period and is judged before the next one lands.
+                start = (index - 1) * options.period
+                samples = window(time, columns[name], start, start + options.period, f"{name} period")
+                decay, early, late = kick_decay([t for t, _ in samples], [v for _, v in samples],
+                                                start + options.t0)
+                decays.append(decay)
+                places.append(f"{path.name}, {name}")
+                table.append(f"{path.name} {name} early {early:.4g} V late {late:.4g} V decay {decay:.4f}")
+    worst, place = pick_worst(decays, places)
+    table.append(f"slowest decay in {place}")
     return [("kick_decay_max", worst)], table
 
 
@@ -469,7 +494,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one spotnoise bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (overrides SIGNOFF_DIR)")
-    parser.add_argument("--t0", type=float, default=KICK_T0, help="kick time in seconds")
+    parser.add_argument("--t0", type=float, default=KICK_T0, help="kick time into its period in seconds")
+    parser.add_argument("--period", type=float, default=KICK_PERIOD, help="time between kicks in seconds")
     options = parser.parse_args(argv)
 
     try:

@@ -72,7 +72,7 @@ def write_two_port(path, s22_magnitudes, frequencies):
     write_table(path, names, rows)
 
 
-def write_kick(path, early, late, t0=10e-12, end=400e-12, step=1e-12):
+def write_kick(path, early, late, t0=10e-12, end=400e-12, step=1e-12, column="k01_node"):
     rows = []
     for index in range(round(end / step) + 1):
         time = index * step
@@ -82,7 +82,27 @@ def write_kick(path, early, late, t0=10e-12, end=400e-12, step=1e-12):
         if index == round((end - 50e-12) / step):
             value -= late
         rows.append((time, value))
-    write_table(path, ["time", "v"], rows)
+    write_table(path, ["time", column], rows)
+
+
+def write_kicks(path, responses, period=510e-12, t0=10e-12, step=1e-12):
+    # one column a kicked node, kick k landing t0 into period k
+    count = len(responses)
+    times = [index * step for index in range(round(count * period / step) + 1)]
+    names = [f"k{k + 1:02d}_node{k + 1}" for k in range(count)]
+    columns = []
+    for k, (early, late) in enumerate(responses):
+        start = k * period
+        values = []
+        for time in times:
+            value = 1.0
+            if abs(time - (start + t0 + 30e-12)) < step / 2:
+                value += early
+            if abs(time - (start + period - 50e-12)) < step / 2:
+                value -= late
+            values.append(value)
+        columns.append(values)
+    write_table(path, ["time"] + names, [(time, *values) for time, *values in zip(times, *columns)])
 
 
 # Command runner
@@ -437,6 +457,30 @@ def test_negative_power_fails(tmp_path):
     rows = [(index * 1e-9, 2.3, -0.01) for index in range(100)]
     write_table(tmp_path / "power.dat", ["time", "v_vcc", "i_vcc"], rows)
     assert_fails(run("power", tmp_path), "flows out")
+
+
+def test_kick_periods_judged_apart(tmp_path):
+    # node 2 decays to 0.3 in its own period; node 1 to 0.1; node 3 to 0.2
+    write_kicks(tmp_path / "kick_on.dat", [(0.2, 0.02), (0.2, 0.06), (0.2, 0.04)])
+    result = run("kick", tmp_path)
+    assert figures(result)["kick_decay_max"] == pytest.approx(0.3, rel=1e-6)
+    assert "slowest decay in kick_on.dat, k02_node2" in result.stdout
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_kick_periods_worst_in_both_orders(tmp_path, order):
+    responses = [(0.2, 0.08), (0.2, 0.02)]
+    if order == "worst last":
+        responses.reverse()
+    write_kicks(tmp_path / "kick_off.dat", responses)
+    assert figures(run("kick", tmp_path))["kick_decay_max"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_kick_bad_column_fails(tmp_path):
+    write_kick(tmp_path / "kick_on.dat", 0.2, 0.02, column="v")
+    assert_fails(run("kick", tmp_path), "column v is not kNN_NODE")
+    write_kick(tmp_path / "kick_on.dat", 0.2, 0.02, column="k00_node")
+    assert_fails(run("kick", tmp_path), "column k00_node is not kNN_NODE")
 
 
 def test_kick_flat_and_coarse_fail(tmp_path):
