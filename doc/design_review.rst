@@ -4,7 +4,8 @@ Design review
 Before any design work, the plan of spotnoise was read against the requirements alone, and
 concrete cases were worked through it by hand from the kit's model cards. Nothing was simulated,
 so the figures of the cases are estimates. A second reading of the revised plan added the cases
-C1 to C4. Each case below is kept with the fix that the design carries and the bench or run that
+C1 to C4, and a reading of the plan after the first cut, with its sweep and a quick check of the
+split, added D1 to D5. Each case below is kept with the fix that the design carries and the bench or run that
 shows it. A case marked *not yet covered* belongs to a part that is not built yet and stays on
 the pending list in ``signoff/pending``.
 
@@ -21,15 +22,16 @@ the pending list in ``signoff/pending``.
      - At 2.2 to 4.5 mA the first two stages sit near the peak of fT, so gain barely moves
        with current and the trim range shrinks to a few dB.
      - blocks trim range
-     - Stage current spans 1 to 6 mA (code 0 to 31), where gain still follows current.
-       The sweep of ENR against stage current came first.
+     - The first cut trimmed the stage current from 1 to 6 mA. The trim now steers stage 2's
+       collector current between a signal and a dump cascode (D1), and the stage currents
+       are fixed.
      - ``make sweep`` (design notes), trim bench ``range_db``
    * - R2
      - The ENR slope against log current changes along the codes, so one current ratio
        per step gives uneven steps.
      - blocks trim step
-     - The code law is fitted to the swept curves at tt, slow_hot and fast_cold as 31
-       individually sized MOS thermometer units, with equal worst-corner steps.
+     - The code law is fitted to the swept curves at all five corners as 31 individually
+       sized MOS thermometer units, each steered to the signal or the dump side.
      - trim bench ``max_step_db``, ``min_step_db``, mismatch samples
    * - R3
      - In the cold state the off collector is nearly lossless behind the attenuator, so
@@ -140,3 +142,39 @@ the pending list in ``signoff/pending``.
        its extracted netlist at every corner, and those five rows are judged there alone.
        *Not yet covered*: the layout is not drawn.
      - layout of output_core (pending)
+   * - D1
+     - Steering stage 2 by splitting its common-emitter device gives raw steps of 4.2 to
+       6.6 dB an octave of alpha that differ between corners, so slow_hot has about 8.9 dB
+       of range.
+     - blocks trim_range
+     - The common-emitter device stays whole and two cascodes share its collector, their
+       split set by replicas fed from the DAC. The split was swept against alpha at all
+       five corners before the law was fitted.
+     - ``make sweep`` (design notes), trim bench ``range_db`` and ``max_step_db``
+   * - D2
+     - With a PTAT reference alone, the code-31 spread between slow_hot and fast_cold stays
+       near 13 dB, so fast_cold reads above the target at code 0.
+     - blocks enr_150 at fast_cold
+     - The currents of stages 1 and 2 follow a PTAT reference times an rsil to rppd ratio
+       (about T squared). The shaper's loop has its own stability and start-up benches.
+     - sweep at five corners, trim bench at fast_cold, shaper loop and start-up rows
+   * - D3
+     - A dump device with its collector on the feed sees 2.1 to 2.3 V, and with no current
+       at code 31 its base floats.
+     - blocks soa_vce
+     - The dump path is a cascode over the shared collector, and code 31 leaves it about 3 %
+       of the current.
+     - soa bench at both code ends, both states and power-up
+   * - D4
+     - Splitting the common-emitter device costs 2.8 to 5.7 dB at the top codes and 2.5 to
+       3 mA an emitter.
+     - blocks enr_150 at slow_hot
+     - The device stays whole. The dump cascode's cost at alpha 0.97 is measured against a
+       chain without it.
+     - sweep at slow_hot, trim bench at slow_hot
+   * - D5
+     - One npn13G2 instance draws 10 % of area, so a single signal mirror moves alpha by
+       14 %.
+     - risks the mismatch rows
+     - The steering cascodes and their replicas are built of separate Nx = 1 instances.
+     - trim bench mismatch samples at tt, slow_hot and fast_cold
