@@ -7,71 +7,84 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gen_soa  # noqa: E402
+
 CODES = 32
 BITS = 5
 
-# currents and mirror ratios
+# output currents at 27 C, tt, in uA
+I1_UA = 1000.0
+I2_UA = 1000.0
+STEER_UA = 200.0
+I3_UA = 4000.0 / 3.0
+
+# internal currents at 27 C, tt, in uA
 REFERENCE_UA = 50.0
-OUTPUT_RATIO = 5
-FIXED_UA = 4000.0 / 3.0
-FIXED_RATIO = 32
+PTAT_UA = 200.0 / 3.0
+SHAPED_UA = 100.0
+ARRAY_UA = 100.0
+
+# finger counts of the IREF mirror and the shaper
+REFERENCE_FINGERS = 3
+PTAT_FINGERS = 4
+SHAPER_FEED_FINGERS = 2
+DRIVER_FINGERS = 4
+STEER_DIODE_FINGERS = 12
+
+# shaper voltage at 27 C, and the kit resistors' length per ohm at the widths used
+SHAPER_V = 0.3
+RSIL_WIDTH = 1.0
+RSIL_UM_PER_OHM = 324.6 / 2236.6
+RPPD_WIDTH = 2.0
+RPPD_UM_PER_OHM = 23.1 / 3020.1
 
 # finger cells, width and length in um
-UNIT = (0.2, 0.4)
-CASCODE = (0.3, 0.45)
+NMOS_CELL = (10.0, 2.0)
+PMOS_CELL = (10.0, 1.0)
+UNIT = (0.4, 2.0)
 SWITCH = (0.3, 0.13)
-PMOS = (4.0, 0.4)
-PMOS_CASCODE = (4.0, 0.4)
-FOLLOWER = (5.0, 0.13)
+CASCODE = (10.0, 0.5)
+TAIL = (0.6, 1.0)
+PAIR = (4.0, 2.0)
+LOAD = (1.0, 4.0)
+BIAS_FEED = (1.0, 1.0)
 
-# finger counts
-CASCODE_SHARE = 4
-CASCODE_CELLS = 2
-SUM_DIODE_FINGERS = 6
-FIXED_DIODE_FINGERS = 2
-FOLLOWER_FINGERS = 4
-CASCODE_BIAS_FINGERS = 100
-MIRROR_BIAS_FINGERS = 50
-
-# resistors and capacitors, width and length in um
-FOLLOWER_LOAD = (1.0, 11.5)
-MIRROR_RESISTOR = (0.5, 108.0)
-COMPENSATION = (52.0, 52.0)
-BIAS_CAP = (26.0, 26.0)
-RPPD_OHM = 260.0
+# capacitors, width and length in um
+COMPENSATION = (60.0, 60.0)
+BIAS_CAP = (20.0, 20.0)
 
 # mismatch of the kit's LV nMOS, and the unit's gm/Id at tt
 AVT_MV_UM = 3.9
 ABETA_PCT_UM = 0.5
 DW_NM = 4.0
 DL_NM = 2.0
-GM_OVER_ID = 21.0
+GM_OVER_ID = 18.0
 SIGMA_LIMIT = 0.15
 
 
 def read_law(path):
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or set(rows[0]) != {"code", "i_ua"}:
-        sys.exit(f"gen_trim_dac: {path} must have the columns code,i_ua")
+    if not rows or set(rows[0]) != {"code", "alpha"}:
+        sys.exit(f"gen_trim_dac: {path} must have exactly the columns code,alpha")
     try:
-        law = {int(row["code"]): float(row["i_ua"]) for row in rows}
+        law = {int(row["code"]): float(row["alpha"]) for row in rows}
     except ValueError as error:
         sys.exit(f"gen_trim_dac: {path}: {error}")
     if sorted(law) != list(range(CODES)) or len(rows) != CODES:
         sys.exit(f"gen_trim_dac: {path} must give each code from 0 to {CODES - 1} once")
-    currents = [law[code] for code in range(CODES)]
-    if currents[0] <= 0 or any(high <= low for low, high in zip(currents, currents[1:])):
-        sys.exit(f"gen_trim_dac: {path} is not positive and strictly increasing")
-    return currents
+    alphas = [law[code] for code in range(CODES)]
+    if alphas[0] <= 0 or alphas[-1] >= 1 or any(high <= low for low, high in zip(alphas, alphas[1:])):
+        sys.exit(f"gen_trim_dac: {path} is not strictly increasing between 0 and 1")
+    return alphas
 
 
-def finger_counts(currents, reference_fingers):
-    # Round the cumulative target, not each step, so every code stays within half a finger of the law.
-    finger_ua = REFERENCE_UA / reference_fingers
-    totals = [round(current / OUTPUT_RATIO / finger_ua) for current in currents]
-    counts = [totals[0]] + [high - low for low, high in zip(totals, totals[1:])]
-    return counts, finger_ua
+def finger_counts(alphas, total):
+    # Round the cumulative signal share, not each step, so every code stays within half a finger of the law.
+    signal = [round(alpha * total) for alpha in alphas]
+    counts = [signal[0]] + [high - low for low, high in zip(signal, signal[1:])]
+    return counts, total - signal[-1]
 
 
 def step_sigma(fingers):
@@ -79,11 +92,8 @@ def step_sigma(fingers):
     area = fingers * width * length
     threshold = GM_OVER_ID * AVT_MV_UM * 1e-3 / math.sqrt(area)
     beta = ABETA_PCT_UM * 1e-2 / math.sqrt(area)
-    return math.sqrt(threshold ** 2 + beta ** 2 + (DW_NM * 1e-3 / width) ** 2 + (DL_NM * 1e-3 / length) ** 2)
-
-
-def shared(fingers):
-    return max(1, round(fingers / CASCODE_SHARE))
+    return math.sqrt(threshold ** 2 + beta ** 2 + (DW_NM * 1e-3 / width) ** 2 / fingers
+                     + (DL_NM * 1e-3 / length) ** 2 / fingers)
 
 
 def mos(name, drain, gate, source, bulk, model, cell, fingers=1, note=""):
@@ -104,7 +114,7 @@ def gate_library():
         mos("xn", "y", "a", "vss", "vss", lv_n, (0.5, 0.13)),
         ".ends trim_dac_inv",
         "",
-        ".subckt trim_dac_and2 a b y vdd vss",
+        ".subckt trim_dac_and2 a b y y_bar vdd vss",
         mos("xpa", "y_bar", "a", "vdd", "vdd", lv_p, (1.0, 0.13)),
         mos("xpb", "y_bar", "b", "vdd", "vdd", lv_p, (1.0, 0.13)),
         mos("xna", "y_bar", "a", "stack", "vss", lv_n, (1.0, 0.13)),
@@ -112,7 +122,7 @@ def gate_library():
         "xout y_bar y vdd vss trim_dac_inv",
         ".ends trim_dac_and2",
         "",
-        ".subckt trim_dac_or2 a b y vdd vss",
+        ".subckt trim_dac_or2 a b y y_bar vdd vss",
         mos("xpa", "stack", "a", "vdd", "vdd", lv_p, (2.0, 0.13)),
         mos("xpb", "y_bar", "b", "stack", "vdd", lv_p, (2.0, 0.13)),
         mos("xna", "y_bar", "a", "vss", "vss", lv_n, (0.5, 0.13)),
@@ -130,7 +140,7 @@ def decoder():
         lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} VDD VSS trim_dac_inv")
 
     # Build each level from the one below: bit n-1 ORed into the lower half, ANDed into the upper.
-    lines += ["", "* Thermometer decoder, output k high when the code is k or more"]
+    lines += ["", "* Thermometer decoder, output k high when the code is k or more, and its complement"]
     nodes = {1: "bit_0"}
     for level in range(2, BITS + 1):
         half = 2 ** (level - 1)
@@ -141,7 +151,7 @@ def decoder():
                 continue
             node = f"therm_{k:02d}" if level == BITS else f"level{level}_{k:02d}"
             kind, lower = ("or2", nodes[k]) if k < half else ("and2", nodes[k - half])
-            lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} VDD VSS trim_dac_{kind}")
+            lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar VDD VSS trim_dac_{kind}")
             upper[k] = node
         nodes = upper
 
@@ -153,114 +163,123 @@ def decoder():
     return lines, nodes
 
 
-def netlist(currents, counts, finger_ua, law_name):
+def resistors():
+    shaper_rsil = SHAPER_V / (SHAPER_FEED_FINGERS * PTAT_UA * 1e-6)
+    shaper_rppd = SHAPER_V / (SHAPED_UA * 1e-6)
+    return shaper_rsil, shaper_rppd
+
+
+def netlist(alphas, counts, dump_fingers, law_name, currents):
     lv_n, hv_n, hv_p = "sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos"
-    reference_fingers = round(REFERENCE_UA / finger_ua)
-    fixed_fingers = round(FIXED_UA / FIXED_RATIO / finger_ua)
+    total = sum(counts) + dump_fingers
+    finger_ua = ARRAY_UA / total
+    steer_ratio = currents["steer"] / ARRAY_UA
+    shaper_rsil, shaper_rppd = resistors()
+    output_1 = round(currents["i1"] / SHAPED_UA)
+    output_2 = round(currents["i2"] / SHAPED_UA)
+    output_3 = round(currents["i3"] / PTAT_UA)
+    bias_ua = SHAPED_UA * BIAS_FEED[0] / BIAS_FEED[1] / (PMOS_CELL[0] / PMOS_CELL[1])
+    bias_fingers = round(bias_ua / finger_ua)
+    tail_ua = PTAT_UA * TAIL[0] / TAIL[1] / (PMOS_CELL[0] / PMOS_CELL[1])
     lines = [
         f"* trim_dac: generated by scripts/gen_trim_dac.py from the code law {law_name}, do not edit by hand",
         "",
-        "* Code law, I1 at each code",
+        "* Code law, alpha at each code",
     ]
-    lines += [f".param trim_law_{code:02d} = {current:.4f}u" for code, current in enumerate(currents)]
+    lines += [f".param trim_law_{code:02d} = {alpha:.6f}" for code, alpha in enumerate(alphas)]
     lines += [""] + gate_library()
 
     decoder_lines, thermometer = decoder()
-    gate_fingers = reference_fingers + sum(counts) + fixed_fingers + CASCODE_BIAS_FINGERS + MIRROR_BIAS_FINGERS
-    follower_ua = 0.3 / (RPPD_OHM * FOLLOWER_LOAD[1] / FOLLOWER_LOAD[0]) * 1e6
-    shift_v = MIRROR_BIAS_FINGERS * finger_ua * 1e-6 * RPPD_OHM * MIRROR_RESISTOR[1] / MIRROR_RESISTOR[0]
     lines += [
-        ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I3",
-        "* Every nMOS leg is the reference leg in fingers: HV cascode over LV mirror over LV switch. The",
-        "* cascodes run at one current a finger, so every LV mirror sees the drain voltage of the",
-        "* reference, which the ratios need because the short LV fingers have a low output resistance.",
+        ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I2S I2D I3",
         "",
-        "* Reference leg and gate line",
-        mos("xreference_cascode", "IREF", "cascode_bias", "reference_drain", "VSS", hv_n, CASCODE,
-            shared(reference_fingers), f"one finger for {CASCODE_SHARE} unit fingers, fewer drains on the sum node"),
-        mos("xreference", "reference_drain", "gate", "reference_source", "VSS", lv_n, UNIT, reference_fingers,
-            f"{finger_ua:.4g} uA a finger sets the resolution of the law, short and narrow for a light gate line"),
-        mos("xreference_switch", "reference_source", "VDD", "VSS", "VSS", lv_n, SWITCH, reference_fingers,
-            "always on, one finger a unit finger, copies the drop of a code switch"),
-        mos("xfollower", "VDD", "IREF", "gate", "VSS", lv_n, FOLLOWER, FOLLOWER_FINGERS,
-            "drives the gate line with about twice the conductance of a diode"),
-        f"xfollower_load gate VSS VSS rppd w={FOLLOWER_LOAD[0]:g}u l={FOLLOWER_LOAD[1]:g}u $ "
-        f"about {follower_ua:.0f} uA, and pulls the gate line to VSS while IREF is absent",
-        f"xcompensation IREF VSS cap_cmim w={COMPENSATION[0]:g}u l={COMPENSATION[1]:g}u $ "
-        "dominant pole of the reference loop, also keeps the loop from lifting the gate line after a kick",
-        f"xwire_gate gate VSS cparasitic c=60f $ gate line along {gate_fingers} fingers",
+        "* IREF mirror",
+        mos("xreference", "IREF", "IREF", "VSS", "VSS", hv_n, NMOS_CELL, REFERENCE_FINGERS,
+            "wide, so the pin stays low and little of IREF is lost in the generator's compliance"),
+        mos("xptat_sink", "ptat", "IREF", "VSS", "VSS", hv_n, NMOS_CELL, PTAT_FINGERS,
+            f"{PTAT_UA:.1f} uA"),
+        mos("xptat_diode", "ptat", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, 1),
+        "xwire_ptat ptat VSS cparasitic c=30f $ PTAT gate line",
+        "",
+        "* PTAT output I3",
+        mos("xoutput_3", "I3", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, output_3,
+            f"{output_3 * PTAT_UA:.1f} uA at 27 C"),
+        "",
+        "* Shaper input, the PTAT current through rsil",
+        mos("xshaper_feed", "shaper_input", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, SHAPER_FEED_FINGERS),
+        f"xshaper_rsil shaper_input VSS VSS rsil w={RSIL_WIDTH:g}u l={shaper_rsil * RSIL_UM_PER_OHM:.4g}u $ "
+        f"{shaper_rsil:.0f} ohm, {SHAPER_V:g} V at 27 C",
+        "",
+        "* Shaper amplifier, PMOS pair for inputs near VSS",
+        mos("xtail", "tail", "ptat", "VCC", "VCC", hv_p, TAIL, 1, f"{tail_ua:.1f} uA, low gm for a slow loop"),
+        mos("xpair_input", "amplifier_mirror", "shaper_input", "tail", "VCC", hv_p, PAIR, 1),
+        mos("xpair_feedback", "control", "shaper_feedback", "tail", "VCC", hv_p, PAIR, 1),
+        mos("xload_diode", "amplifier_mirror", "amplifier_mirror", "VSS", "VSS", hv_n, LOAD, 1),
+        mos("xload_output", "control", "amplifier_mirror", "VSS", "VSS", hv_n, LOAD, 1),
+        f"xcompensation control VSS cap_cmim w={COMPENSATION[0]:g}u l={COMPENSATION[1]:g}u $ "
+        "dominant pole, and holds the driver off until IREF arrives",
+        "",
+        "* Shaper driver and the rppd feedback resistor",
+        mos("xdriver", "shaped", "control", "VSS", "VSS", hv_n, PMOS_CELL, DRIVER_FINGERS),
+        mos("xshaped_diode", "shaped", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, 1,
+            f"{SHAPED_UA:g} uA at 27 C"),
+        mos("xshaper_mirror", "shaper_feedback", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, 1),
+        f"xshaper_rppd shaper_feedback VSS VSS rppd w={RPPD_WIDTH:g}u l={shaper_rppd * RPPD_UM_PER_OHM:.4g}u $ "
+        f"{shaper_rppd:.0f} ohm",
+        "xwire_shaped shaped VSS cparasitic c=60f $ shaped gate line to the outputs",
+        "",
+        "* Shaped outputs I1 and I2",
+        mos("xoutput_1", "I1", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_1,
+            f"{output_1 * SHAPED_UA:g} uA at 27 C"),
+        mos("xoutput_2", "I2", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_2,
+            f"{output_2 * SHAPED_UA:g} uA at 27 C"),
+        "",
+        "* Unit array reference",
+        mos("xarray_feed", "unit_gate", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, 1, f"{ARRAY_UA:g} uA at 27 C"),
+        mos("xarray_reference", "unit_gate", "unit_gate", "VSS", "VSS", lv_n, UNIT, total,
+            f"{finger_ua:.3g} uA a finger, as many fingers as the array"),
+        "xwire_unit unit_gate VSS cparasitic c=60f $ gate line along the array",
         "",
         "* Cascode bias, one unit Vgs and one cascode Vgs above VSS",
-        mos("xbias_unit", "bias_drain", "gate", "bias_source", "VSS", lv_n, UNIT, CASCODE_BIAS_FINGERS,
-            f"{CASCODE_BIAS_FINGERS * finger_ua:.4g} uA, enough to recharge the bias line within a code step"),
-        mos("xbias_switch", "bias_source", "VDD", "VSS", "VSS", lv_n, SWITCH, CASCODE_BIAS_FINGERS),
-        mos("xbias_cascode", "bias_mirror", "VDD", "bias_drain", "VSS", hv_n, CASCODE, CASCODE_BIAS_FINGERS,
-            "gate on VDD, so the cascode bias cannot hold itself off"),
-        mos("xbias_diode", "bias_mirror", "bias_mirror", "VCC", "VCC", hv_p, PMOS, 1),
-        mos("xbias_output", "cascode_bias", "bias_mirror", "VCC", "VCC", hv_p, PMOS, 1),
-        mos("xbias_stack_cascode", "cascode_bias", "cascode_bias", "stack_drain", "VSS", hv_n, CASCODE,
-            shared(CASCODE_BIAS_FINGERS), "the finger current of every cascode"),
-        mos("xbias_stack", "stack_drain", "stack_drain", "stack_source", "VSS", lv_n, UNIT, CASCODE_BIAS_FINGERS,
-            "the finger current of every unit, so the units' drains sit at their own Vgs"),
-        mos("xbias_stack_switch", "stack_source", "VDD", "VSS", "VSS", lv_n, SWITCH, CASCODE_BIAS_FINGERS),
+        mos("xbias_feed", "cascode_bias", "shaped", "VCC", "VCC", hv_p, BIAS_FEED, 1, f"{bias_ua:.1f} uA"),
+        mos("xbias_cascode", "cascode_bias", "cascode_bias", "bias_foot", "VSS", hv_n, CASCODE, 1,
+            "the density of the sum cascodes near mid code"),
+        mos("xbias_foot", "bias_foot", "bias_foot", "VSS", "VSS", lv_n, UNIT, bias_fingers,
+            "the density of a unit"),
         f"xbias_capacitor cascode_bias VSS cap_cmim w={BIAS_CAP[0]:g}u l={BIAS_CAP[1]:g}u $ "
         "holds the cascode gates while the units switch",
-        "xwire_bias cascode_bias VSS cparasitic c=60f $ cascode bias line",
         "",
-        "* Code units, unit k on when the code is k or more",
+        "* Sum cascodes, which keep the sum nodes' swing off the LV switches",
+        mos("xsignal_cascode", "signal_sum", "cascode_bias", "signal_low", "VSS", hv_n, CASCODE,
+            round(ARRAY_UA / 2 / bias_ua)),
+        mos("xdump_cascode", "dump_sum", "cascode_bias", "dump_low", "VSS", hv_n, CASCODE,
+            round(ARRAY_UA / 2 / bias_ua)),
+        "",
+        "* Code units, unit k on the signal side when the code is k or more",
     ]
     for code, fingers in enumerate(counts):
-        step = currents[0] if code == 0 else currents[code] - currents[code - 1]
-        actual = fingers * finger_ua * OUTPUT_RATIO
-        control = "VDD" if code == 0 else thermometer[code]
-        reason = "always on, code 0" if code == 0 else f"step {step:.2f} uA in the law"
-        lines += [
-            mos(f"xcascode_{code:02d}", "sum", "cascode_bias", f"drain_{code:02d}", "VSS", hv_n, CASCODE,
-                shared(fingers)),
-            mos(f"xunit_{code:02d}", f"drain_{code:02d}", "gate", f"source_{code:02d}", "VSS", lv_n, UNIT, fingers,
-                f"{reason}, {actual:.2f} uA at I1, sigma {100 * step_sigma(fingers):.1f} %"),
-            mos(f"xswitch_{code:02d}", f"source_{code:02d}", control, "VSS", "VSS", lv_n, SWITCH, fingers),
-        ]
+        step = alphas[0] if code == 0 else alphas[code] - alphas[code - 1]
+        reason = "code 0 share, always on the signal side" if code == 0 else f"step {step:.5f} of alpha in the law"
+        lines.append(mos(f"xunit_{code:02d}", f"unit_{code:02d}", "unit_gate", "VSS", "VSS", lv_n, UNIT, fingers,
+                         f"{reason}, sigma {100 * step_sigma(fingers):.1f} %"))
+        if code == 0:
+            lines.append(mos("xsignal_00", "signal_low", "VDD", "unit_00", "VSS", lv_n, SWITCH, fingers))
+        else:
+            lines.append(mos(f"xsignal_{code:02d}", "signal_low", thermometer[code], f"unit_{code:02d}", "VSS",
+                             lv_n, SWITCH, fingers))
+            lines.append(mos(f"xdump_{code:02d}", "dump_low", f"{thermometer[code]}_bar", f"unit_{code:02d}", "VSS",
+                             lv_n, SWITCH, fingers))
     lines += [
+        mos("xunit_dump", "unit_dump", "unit_gate", "VSS", "VSS", lv_n, UNIT, dump_fingers,
+            "dump share, always on the dump side"),
+        mos("xdump_fixed", "dump_low", "VDD", "unit_dump", "VSS", lv_n, SWITCH, dump_fingers),
         "",
-        "* Output mirror bias, a fixed Vsd for the main devices under their cascodes",
-        mos("xmirror_bias_unit", "mirror_bias_drain", "gate", "mirror_bias_source", "VSS", lv_n, UNIT,
-            MIRROR_BIAS_FINGERS),
-        mos("xmirror_bias_switch", "mirror_bias_source", "VDD", "VSS", "VSS", lv_n, SWITCH, MIRROR_BIAS_FINGERS),
-        mos("xmirror_bias_cascode", "mirror_bias", "cascode_bias", "mirror_bias_drain", "VSS", hv_n, CASCODE,
-            shared(MIRROR_BIAS_FINGERS)),
-        mos("xmirror_bias_diode", "mirror_bias", "mirror_bias", "mirror_bias_top", "VCC", hv_p, PMOS_CASCODE, 1,
-            "the finger current of the PMOS cascodes near mid code"),
-        f"xmirror_bias_resistor VCC mirror_bias_top VSS rppd w={MIRROR_RESISTOR[0]:g}u l={MIRROR_RESISTOR[1]:g}u $ "
-        f"{shift_v:.2f} V, keeps the main devices saturated at code 31",
-        f"xmirror_bias_capacitor VCC mirror_bias cap_cmim w={BIAS_CAP[0]:g}u l={BIAS_CAP[1]:g}u $ "
-        "holds the cascode gates while the sum node swings",
-        "",
-        "* Output mirror, separate devices for I1 and I2",
-        mos("xsum_diode", "sum_tap", "sum", "VCC", "VCC", hv_p, PMOS, SUM_DIODE_FINGERS,
-            f"{currents[-1] / OUTPUT_RATIO:.0f} uA at code 31, short and small for a fast sum node"),
-        mos("xsum_cascode", "sum", "mirror_bias", "sum_tap", "VCC", hv_p, PMOS_CASCODE,
-            SUM_DIODE_FINGERS * CASCODE_CELLS, "twice the main device, so its Vsg moves little with the code"),
-        mos("xoutput_1", "output_1_tap", "sum", "VCC", "VCC", hv_p, PMOS, SUM_DIODE_FINGERS * OUTPUT_RATIO,
-            f"ratio {OUTPUT_RATIO} keeps the summed current low"),
-        mos("xoutput_1_cascode", "I1", "mirror_bias", "output_1_tap", "VCC", hv_p, PMOS_CASCODE,
-            SUM_DIODE_FINGERS * OUTPUT_RATIO * CASCODE_CELLS),
-        mos("xoutput_2", "output_2_tap", "sum", "VCC", "VCC", hv_p, PMOS, SUM_DIODE_FINGERS * OUTPUT_RATIO),
-        mos("xoutput_2_cascode", "I2", "mirror_bias", "output_2_tap", "VCC", hv_p, PMOS_CASCODE,
-            SUM_DIODE_FINGERS * OUTPUT_RATIO * CASCODE_CELLS),
-        "xwire_sum sum VSS cparasitic c=40f $ diode to both output devices",
-        "",
-        "* Fixed I3",
-        mos("xfixed_cascode", "fixed", "cascode_bias", "fixed_drain", "VSS", hv_n, CASCODE, shared(fixed_fingers)),
-        mos("xfixed_unit", "fixed_drain", "gate", "fixed_source", "VSS", lv_n, UNIT, fixed_fingers,
-            f"{fixed_fingers * finger_ua:.2f} uA into a mirror of {FIXED_RATIO}, little current of its own"),
-        mos("xfixed_switch", "fixed_source", "VDD", "VSS", "VSS", lv_n, SWITCH, fixed_fingers),
-        mos("xfixed_diode", "fixed_tap", "fixed", "VCC", "VCC", hv_p, PMOS, FIXED_DIODE_FINGERS),
-        mos("xfixed_diode_cascode", "fixed", "mirror_bias", "fixed_tap", "VCC", hv_p, PMOS_CASCODE,
-            FIXED_DIODE_FINGERS * CASCODE_CELLS),
-        mos("xoutput_3", "output_3_tap", "fixed", "VCC", "VCC", hv_p, PMOS, FIXED_DIODE_FINGERS * FIXED_RATIO),
-        mos("xoutput_3_cascode", "I3", "mirror_bias", "output_3_tap", "VCC", hv_p, PMOS_CASCODE,
-            FIXED_DIODE_FINGERS * FIXED_RATIO * CASCODE_CELLS),
+        "* Steering mirrors, matched for I2S and I2D",
+        mos("xsignal_diode", "signal_sum", "signal_sum", "VCC", "VCC", hv_p, PMOS_CELL, STEER_DIODE_FINGERS,
+            "wide, so the outputs keep their current 0.3 V below VCC"),
+        mos("xoutput_2s", "I2S", "signal_sum", "VCC", "VCC", hv_p, PMOS_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        mos("xdump_diode", "dump_sum", "dump_sum", "VCC", "VCC", hv_p, PMOS_CELL, STEER_DIODE_FINGERS),
+        mos("xoutput_2d", "I2D", "dump_sum", "VCC", "VCC", hv_p, PMOS_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
         "",
     ]
     lines += decoder_lines
@@ -268,39 +287,78 @@ def netlist(currents, counts, finger_ua, law_name):
     return "\n".join(lines)
 
 
+def device_checks(output):
+    """Control lines for a bench: the largest voltage across two terminals of every LV and HV MOS."""
+    found = gen_soa.subcircuits()
+    ports = {"VCC": "vcc", "VDD": "vdd", "VSS": "0", "IREF": "iref"}
+    for port in found["trim_dac"]["ports"]:
+        ports.setdefault(port, port.lower())
+    devices = []
+    gen_soa.flatten(found, "trim_dac", "xdac", ports, devices)
+    lines = ["* largest voltage across two terminals of every MOS of the DAC",
+             "* written by scripts/gen_trim_dac.py, sourced by the DAC's own benches",
+             "set lv_max = 0", "set hv_max = 0", "set lv_device = none", "set hv_device = none"]
+    for line in gen_soa.vectors(devices, False):
+        name, expression = line.split()[1], line.split("=", 1)[1].strip()
+        kind = "lv" if name.startswith("vlv") else "hv"
+        lines += [f"let across = vecmax(abs({expression}))",
+                  f"if across gt ${kind}_max", f"  set {kind}_max = \"$&across\"",
+                  f"  set {kind}_device = {name[4:]}", "end"]
+    Path(output).write_text("\n".join(lines) + "\n")
+    return len(devices)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--law", default=str(ROOT / "circuit" / "trim_law.csv"), help="code law, columns code,i_ua")
+    parser.add_argument("--law", default=str(ROOT / "circuit" / "trim_law.csv"), help="code law, columns code,alpha")
     parser.add_argument("--output", default=str(ROOT / "circuit" / "trim_dac.sp"))
-    parser.add_argument("--reference-fingers", type=int, default=200,
-                        help="fingers of the reference leg, which set the finger current")
+    parser.add_argument("--checks", default=str(ROOT / "benches" / "blocks" / "trim_dac_devices.ctl"),
+                        help="device voltage lines for the DAC's own benches")
+    parser.add_argument("--fingers", type=int, default=400, help="unit fingers of the whole array")
+    parser.add_argument("--i1", type=float, default=I1_UA, help="I1 at 27 C in uA")
+    parser.add_argument("--i2", type=float, default=I2_UA, help="I2 at 27 C in uA")
+    parser.add_argument("--steer", type=float, default=STEER_UA, help="I2S + I2D at 27 C in uA")
+    parser.add_argument("--i3", type=float, default=I3_UA, help="I3 at 27 C in uA")
     args = parser.parse_args()
+    currents = {"i1": args.i1, "i2": args.i2, "steer": args.steer, "i3": args.i3}
 
     # read the law
-    currents = read_law(args.law)
-    print(f"gen_trim_dac: {CODES} codes from {args.law}, {currents[0]:g} to {currents[-1]:g} uA")
+    alphas = read_law(args.law)
+    print(f"gen_trim_dac: {CODES} codes from {args.law}, alpha {alphas[0]:g} to {alphas[-1]:g}")
+
+    # check that each output is a whole number of fingers
+    for name, step in (("i1", SHAPED_UA), ("i2", SHAPED_UA), ("i3", PTAT_UA), ("steer", ARRAY_UA / STEER_DIODE_FINGERS)):
+        fingers = currents[name] / step
+        if abs(fingers - round(fingers)) > 0.01 or round(fingers) < 1:
+            sys.exit(f"gen_trim_dac: {name} of {currents[name]:g} uA is not a whole number of {step:.4g} uA fingers")
 
     # size the units
-    counts, finger_ua = finger_counts(currents, args.reference_fingers)
-    print(f"gen_trim_dac: {finger_ua:.4g} uA a finger, {sum(counts)} unit fingers")
-    print(" code  law uA  step uA  fingers  error %  sigma %")
+    counts, dump_fingers = finger_counts(alphas, args.fingers)
+    print(f"gen_trim_dac: {args.fingers} unit fingers, code 0 share {counts[0]}, dump share {dump_fingers}")
+    print(" code  alpha law  alpha DAC  error dB  fingers  sigma %")
     failures = []
+    signal = 0
+    worst = 0.0
     for code, fingers in enumerate(counts):
-        law_step = currents[0] if code == 0 else currents[code] - currents[code - 1]
-        actual = fingers * finger_ua * OUTPUT_RATIO
-        error = 100 * (actual - law_step) / law_step
+        signal += fingers
+        actual = signal / args.fingers
+        error = 20 * math.log10(actual / alphas[code])
+        worst = max(worst, abs(error))
         sigma = step_sigma(fingers) if fingers else math.inf
-        print(f"{code:5d} {currents[code]:7.2f} {law_step:8.2f} {fingers:8d} {error:8.2f} {100 * sigma:8.2f}")
+        print(f"{code:5d} {alphas[code]:10.5f} {actual:10.5f} {error:9.4f} {fingers:8d} {100 * sigma:8.2f}")
         if fingers < 1 or sigma > SIGMA_LIMIT:
             failures.append(code)
+    print(f"gen_trim_dac: largest rounding error {worst:.4f} dB")
     if failures:
-        sys.exit(f"gen_trim_dac: codes {failures} need more fingers: raise --reference-fingers")
+        sys.exit(f"gen_trim_dac: codes {failures} need more fingers: raise --fingers")
 
-    # write the netlist
+    # write the netlist and the device checks
     law_name = Path(args.law).resolve()
     law_name = law_name.relative_to(ROOT) if law_name.is_relative_to(ROOT) else law_name
-    Path(args.output).write_text(netlist(currents, counts, finger_ua, law_name))
+    Path(args.output).write_text(netlist(alphas, counts, dump_fingers, law_name, currents))
     print(f"gen_trim_dac: wrote {args.output}")
+    devices = device_checks(args.checks)
+    print(f"gen_trim_dac: wrote {args.checks}, {devices} devices")
 
 
 if __name__ == "__main__":
