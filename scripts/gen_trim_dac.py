@@ -30,7 +30,7 @@ REFERENCE_FINGERS = 3
 PTAT_FINGERS = 4
 SHAPER_FEED_FINGERS = 2
 DRIVER_FINGERS = 4
-STEER_DIODE_FINGERS = 12
+STEER_DIODE_FINGERS = 24
 
 # shaper voltage at 27 C, and the kit resistors' length per ohm at the widths used
 SHAPER_V = 0.3
@@ -42,7 +42,8 @@ RPPD_UM_PER_OHM = 23.1 / 3020.1
 # finger cells, width and length in um
 NMOS_CELL = (10.0, 2.0)
 PMOS_CELL = (10.0, 1.0)
-UNIT = (0.4, 2.0)
+STEER_CELL = (10.0, 2.0)
+UNIT = (0.3, 8.0)
 SWITCH = (0.3, 0.13)
 CASCODE = (10.0, 0.5)
 TAIL = (0.6, 1.0)
@@ -275,11 +276,11 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         mos("xdump_fixed", "dump_low", "VDD", "unit_dump", "VSS", lv_n, SWITCH, dump_fingers),
         "",
         "* Steering mirrors, matched for I2S and I2D",
-        mos("xsignal_diode", "signal_sum", "signal_sum", "VCC", "VCC", hv_p, PMOS_CELL, STEER_DIODE_FINGERS,
+        mos("xsignal_diode", "signal_sum", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS,
             "wide, so the outputs keep their current 0.3 V below VCC"),
-        mos("xoutput_2s", "I2S", "signal_sum", "VCC", "VCC", hv_p, PMOS_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
-        mos("xdump_diode", "dump_sum", "dump_sum", "VCC", "VCC", hv_p, PMOS_CELL, STEER_DIODE_FINGERS),
-        mos("xoutput_2d", "I2D", "dump_sum", "VCC", "VCC", hv_p, PMOS_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        mos("xoutput_2s", "I2S", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        mos("xdump_diode", "dump_sum", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS),
+        mos("xoutput_2d", "I2D", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
         "",
     ]
     lines += decoder_lines

@@ -1,4 +1,4 @@
-* trim_dac: output currents at every code
+* trim_dac: currents at every code and both temperature ends
 .include circuit/trim_dac.sp
 .csparam law_00 = {trim_law_00}
 .csparam law_01 = {trim_law_01}
@@ -33,159 +33,184 @@
 .csparam law_30 = {trim_law_30}
 .csparam law_31 = {trim_law_31}
 
-* Supplies, reference and code inputs
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+* Supplies and reference
 vcc_source vcc_supply 0 {vdd}
 rcc vcc_supply vcc 0.5
 vdd_source vdd_supply 0 {vdd_logic}
 rdd vdd_supply vdd 10
-iref 0 iref 50u
-rref iref 0 1meg
-vc0 c0_drive 0 {bit0*vdd_logic}
-vc1 c1_drive 0 {bit1*vdd_logic}
-vc2 c2_drive 0 {bit2*vdd_logic}
-vc3 c3_drive 0 {bit3*vdd_logic}
-vc4 c4_drive 0 {bit4*vdd_logic}
+bi 0 iref i = 50u*(temper+273.15)/300.15
+riref iref 0 1meg
+
+* Code pins from VDD-level drivers, the code set by one swept source
+vcode code 0 0
+bc0 c0_drive 0 v = v(vdd_supply)*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
+bc1 c1_drive 0 v = v(vdd_supply)*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bc2 c2_drive 0 v = v(vdd_supply)*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bc3 c3_drive 0 v = v(vdd_supply)*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bc4 c4_drive 0 v = v(vdd_supply)*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 rc0 c0_drive c0 1k
 rc1 c1_drive c1 1k
 rc2 c2_drive c2 1k
 rc3 c3_drive c3 1k
 rc4 c4_drive c4 1k
 
-* DAC into diode-connected mirror references
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 trim_dac
+* I1, I2 and I3 into Nx = 1 mirror references, I2S and I2D held 0.3 V below VCC
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
 vprobe1 i1 load1 0
 vprobe2 i2 load2 0
 vprobe3 i3 load3 0
 xload1 load1 load1 0 0 npn13G2 Nx=1
 xload2 load2 load2 0 0 npn13G2 Nx=1
 xload3 load3 load3 0 0 npn13G2 Nx=1
+vsignal i2s 0 {vdd-0.3}
+vdump i2d 0 {vdd-0.3}
 
-* Start each operating point near the working point, because a few codes at fast_hot
-* do not converge from zero
-.nodeset v(xdac.gate)=0.3 v(iref)=0.6 v(xdac.cascode_bias)=1.0 v(xdac.mirror_bias)=0.9
-.nodeset v(xdac.sum)=1.5 v(xdac.fixed)=1.5
 .control
-set law_error = 0
-set pair_error = 0
+let law = vector(32)
+let law[0] = law_00
+let law[1] = law_01
+let law[2] = law_02
+let law[3] = law_03
+let law[4] = law_04
+let law[5] = law_05
+let law[6] = law_06
+let law[7] = law_07
+let law[8] = law_08
+let law[9] = law_09
+let law[10] = law_10
+let law[11] = law_11
+let law[12] = law_12
+let law[13] = law_13
+let law[14] = law_14
+let law[15] = law_15
+let law[16] = law_16
+let law[17] = law_17
+let law[18] = law_18
+let law[19] = law_19
+let law[20] = law_20
+let law[21] = law_21
+let law[22] = law_22
+let law[23] = law_23
+let law[24] = law_24
+let law[25] = law_25
+let law[26] = law_26
+let law[27] = law_27
+let law[28] = law_28
+let law[29] = law_29
+let law[30] = law_30
+let law[31] = law_31
+
+* sweep the code at the corner's own temperature, then at 27 C, -40 C and 85 C
+set error_max = 0
 set step_min = 1e9
-set step_max = -1e9
-set ratio_min = 1e9
-set lv_max = 0
-set lv_min = 0
-set hv_max = 0
+set backwards = 0
 set decoder_errors = 0
-set previous = 0
-set previous_law = 0
-set table = ( )
-
-* step the code through every value
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let value = $code
-  let bit = value - 2*floor(value/2)
-  alterparam bit0 = $&bit
-  let bit = floor(value/2) - 2*floor(value/4)
-  alterparam bit1 = $&bit
-  let bit = floor(value/4) - 2*floor(value/8)
-  alterparam bit2 = $&bit
-  let bit = floor(value/8) - 2*floor(value/16)
-  alterparam bit3 = $&bit
-  let bit = floor(value/16)
-  alterparam bit4 = $&bit
-  reset
-  op
-
-  * record the currents against the law
-  let current1 = i(vprobe1)
-  let current2 = i(vprobe2)
-  let error = 100*abs(current1/law_$code - 1)
-  let worst = max($law_error, error)
-  set law_error = "$&worst"
-  let error = 100*abs(current2/current1 - 1)
-  let worst = max($pair_error, error)
-  set pair_error = "$&worst"
-  let microamps = 1e6*current1
-  set table = ( $table "$&microamps" )
-  if value gt 0
-    let step = 100*(current1 - $previous)/$previous
-    let lowest = min($step_min, step)
-    let highest = max($step_max, step)
-    set step_min = "$&lowest"
-    set step_max = "$&highest"
-    let ratio = (current1 - $previous)/(law_$code - $previous_law)
-    let lowest = min($ratio_min, ratio)
-    set ratio_min = "$&lowest"
+set ends = ( corner room cold hot )
+set temperatures = ( 0 27 -40 85 )
+set count = 1
+foreach end $ends
+  if $count gt 1
+    option temp = $temperatures[$count]
   end
-  set previous = "$&current1"
-  let target = law_$code
-  set previous_law = "$&target"
+  dc vcode 0 31 1
+  let signal = i(vsignal)
+  let dump = i(vdump)
+  let total = signal + dump
+  let alpha = signal/total
+  let error = 20*log10(alpha/law)
+  let largest = max($error_max, vecmax(abs(error)))
+  set error_max = "$&largest"
+  let step = 20*log10(alpha[1,31]/alpha[0,30])
+  let smallest = min($step_min, vecmin(step))
+  set step_min = "$&smallest"
+  let count = $backwards + mean(step le 0)*length(step)
+  set backwards = "$&count"
 
-  * check the decoder outputs against the rails
-  let supply = v(vdd)
+  * check the switch gates against the code
   foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let expected = value ge $k
-    let output = v(xdac.therm_$k)/supply
-    if expected
-      if output lt 0.9
-        let count = $decoder_errors + 1
-        set decoder_errors = "$&count"
-      end
-    else
-      if output gt 0.1
-        let count = $decoder_errors + 1
-        set decoder_errors = "$&count"
-      end
-    end
-  end
-
-  * track the largest LV and HV voltages
-  foreach node vdd iref xdac.gate xdac.reference_drain xdac.reference_source xdac.bias_drain xdac.bias_source xdac.stack_drain xdac.stack_source xdac.mirror_bias_drain xdac.mirror_bias_source xdac.fixed_drain xdac.fixed_source xdac.drain_00 xdac.drain_01 xdac.drain_02 xdac.drain_03 xdac.drain_04 xdac.drain_05 xdac.drain_06 xdac.drain_07 xdac.drain_08 xdac.drain_09 xdac.drain_10 xdac.drain_11 xdac.drain_12 xdac.drain_13 xdac.drain_14 xdac.drain_15 xdac.drain_16 xdac.drain_17 xdac.drain_18 xdac.drain_19 xdac.drain_20 xdac.drain_21 xdac.drain_22 xdac.drain_23 xdac.drain_24 xdac.drain_25 xdac.drain_26 xdac.drain_27 xdac.drain_28 xdac.drain_29 xdac.drain_30 xdac.drain_31 xdac.source_00 xdac.source_01 xdac.source_02 xdac.source_03 xdac.source_04 xdac.source_05 xdac.source_06 xdac.source_07 xdac.source_08 xdac.source_09 xdac.source_10 xdac.source_11 xdac.source_12 xdac.source_13 xdac.source_14 xdac.source_15 xdac.source_16 xdac.source_17 xdac.source_18 xdac.source_19 xdac.source_20 xdac.source_21 xdac.source_22 xdac.source_23 xdac.source_24 xdac.source_25 xdac.source_26 xdac.source_27 xdac.source_28 xdac.source_29 xdac.source_30 xdac.source_31
-    let highest = max($lv_max, v($node))
-    let lowest = min($lv_min, v($node))
-    set lv_max = "$&highest"
-    set lv_min = "$&lowest"
-  end
-  foreach node xdac.sum xdac.fixed xdac.bias_mirror xdac.cascode_bias xdac.mirror_bias xdac.mirror_bias_top xdac.sum_tap xdac.output_1_tap xdac.output_2_tap xdac.fixed_tap xdac.output_3_tap i1 i2 i3
-    let across = max($hv_max, v(vcc) - v($node))
-    set hv_max = "$&across"
-  end
-  foreach node xdac.sum xdac.fixed xdac.bias_mirror xdac.cascode_bias xdac.mirror_bias xdac.mirror_bias_top xdac.sum_tap xdac.output_1_tap xdac.output_2_tap xdac.fixed_tap xdac.output_3_tap
-    let across = max($hv_max, v($node))
-    set hv_max = "$&across"
+    let expected = v(code) ge $k - 0.5
+    let high = v(xdac.therm_$k)/v(vdd)
+    let low = v(xdac.therm_{$k}_bar)/v(vdd)
+    let wrong = (abs(expected - high) gt 0.1) + (abs(1 - expected - low) gt 0.1)
+    let count = $decoder_errors + mean(wrong)*length(wrong)
+    set decoder_errors = "$&count"
   end
 
   * keep the code 31 figures
-  if value eq 31
-    let fixed = 1e6*i(vprobe3)
-    let own = 1e6*(-i(vcc_source) - i(vdd_source) + 50u - current1 - current2 - i(vprobe3))
-    let pin_voltage = v(iref)
-  end
+  let value = i(vprobe1)[31]
+  set i1_$end = "$&value"
+  let value = i(vprobe2)[31]
+  set i2_$end = "$&value"
+  let value = i(vprobe3)[31]
+  set i3_$end = "$&value"
+  let value = total[31]
+  set steer_$end = "$&value"
+  set plot_$end = $curplot
+  let next = $count + 1
+  set count = "$&next"
 end
 
-* report, the table only now because ngspice's notes on stderr can split lines during an analysis
-set code = 0
-foreach microamps $table
-  if $code lt 10
-    echo "i1_code_0{$code}_ua = $microamps"
+* report alpha at the corner's own temperature
+setplot $plot_corner
+let index = 0
+while index lt 32
+  let value = alpha[index]
+  if index lt 10
+    echo "alpha_code_0$&index = $&value"
   else
-    echo "i1_code_{$code}_ua = $microamps"
+    echo "alpha_code_$&index = $&value"
   end
-  let next = $code + 1
-  set code = "$&next"
+  let index = index + 1
 end
-let lv_across = $lv_max - $lv_min
-echo "i1_law_error_max_pct = $law_error"
-echo "i1_i2_error_max_pct = $pair_error"
-echo "i1_step_min_pct = $step_min"
-echo "i1_step_max_pct = $step_max"
-echo "i1_step_ratio_min = $ratio_min"
-echo "i3_ua = $&fixed"
-let error = 100*abs(fixed/1333.333 - 1)
-echo "i3_error_pct = $&error"
-echo "dac_own_ua = $&own"
-echo "iref_pin_v = $&pin_voltage"
-echo "lv_max_v = $&lv_across"
-echo "hv_max_v = $hv_max"
+let spread = 100*(vecmax(total) - vecmin(total))/mean(total)
+let first = 1e6*total[0]
+let last = 1e6*total[31]
+echo "steer_code_00_ua = $&first"
+echo "steer_code_31_ua = $&last"
+echo "steer_spread_pct = $&spread"
+echo "alpha_error_max_db = $error_max"
+echo "alpha_step_min_db = $step_min"
+echo "alpha_backward_steps = $backwards"
 echo "decoder_errors = $decoder_errors"
+
+* supply current at code 31
+let supply = -1e3*i(vcc_source)[31]
+let logic = -1e6*i(vdd_source)[31]
+let own = supply - 1e3*(i(vprobe1)[31] + i(vprobe2)[31] + i(vprobe3)[31] + total[31])
+let pin = v(iref)[31]
+echo "vcc_code_31_ma = $&supply"
+echo "vdd_code_31_ua = $&logic"
+echo "dac_own_ma = $&own"
+echo "iref_pin_v = $&pin"
+
+* currents at 27 C and the temperature factors at code 31
+let value = 1e6*$i1_room
+echo "i1_ua = $&value"
+let value = 1e6*$i2_room
+echo "i2_ua = $&value"
+let value = 1e6*$i3_room
+echo "i3_ua = $&value"
+let value = 1e6*$steer_room
+echo "steer_ua = $&value"
+let value = $i1_cold/$i1_room
+echo "i1_factor_cold = $&value"
+let value = $i1_hot/$i1_room
+echo "i1_factor_hot = $&value"
+let value = $i2_cold/$i2_room
+echo "i2_factor_cold = $&value"
+let value = $i2_hot/$i2_room
+echo "i2_factor_hot = $&value"
+let value = $steer_cold/$steer_room
+echo "steer_factor_cold = $&value"
+let value = $steer_hot/$steer_room
+echo "steer_factor_hot = $&value"
+let value = $i3_cold/$i3_room
+echo "i3_factor_cold = $&value"
+let value = $i3_hot/$i3_room
+echo "i3_factor_hot = $&value"
+let value = 100*abs($i3_cold/$i3_room/(233.15/300.15) - 1)
+echo "i3_ptat_error_cold_pct = $&value"
+let value = 100*abs($i3_hot/$i3_room/(358.15/300.15) - 1)
+echo "i3_ptat_error_hot_pct = $&value"
 .endc
 .end
