@@ -51,6 +51,13 @@ PAIR = (4.0, 2.0)
 LOAD = (1.0, 4.0)
 BIAS_FEED = (1.0, 1.0)
 
+# decoder rail, resistors and capacitor in um
+RAIL_RESISTOR = (1.0, 3.64)
+RAIL_RESISTOR_OHM = 1000.0
+RAIL_BLEED = (0.5, 40.1)
+RAIL_BLEED_OHM = 130000.0
+RAIL_CAP = (50.0, 50.0)
+
 # capacitors, width and length in um
 COMPENSATION = (60.0, 60.0)
 BIAS_CAP = (20.0, 20.0)
@@ -120,6 +127,8 @@ def gate_library():
         mos("xpb", "y_bar", "b", "vdd", "vdd", lv_p, (1.0, 0.13)),
         mos("xna", "y_bar", "a", "stack", "vss", lv_n, (1.0, 0.13)),
         mos("xnb", "stack", "b", "vss", "vss", lv_n, (1.0, 0.13)),
+        mos("xkeep", "stack", "b", "vdd", "vdd", lv_p, (0.5, 0.13), note=(
+            "drives the stack while xnb is off, so no edge can kick it below VSS")),
         "xout y_bar y vdd vss trim_dac_inv",
         ".ends trim_dac_and2",
         "",
@@ -128,6 +137,8 @@ def gate_library():
         mos("xpb", "y_bar", "b", "stack", "vdd", lv_p, (2.0, 0.13)),
         mos("xna", "y_bar", "a", "vss", "vss", lv_n, (0.5, 0.13)),
         mos("xnb", "y_bar", "b", "vss", "vss", lv_n, (0.5, 0.13)),
+        mos("xkeep", "stack", "a", "vss", "vss", lv_n, (0.5, 0.13), note=(
+            "drives the stack while xpa is off, so no edge can kick it above VDD")),
         "xout y_bar y vdd vss trim_dac_inv",
         ".ends trim_dac_or2",
         "",
@@ -137,8 +148,8 @@ def gate_library():
 def decoder():
     lines = ["* Input buffers"]
     for bit in range(BITS):
-        lines.append(f"xbuffer_{bit}a C{bit} bit_{bit}_bar VDD VSS trim_dac_inv")
-        lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} VDD VSS trim_dac_inv")
+        lines.append(f"xbuffer_{bit}a C{bit} bit_{bit}_bar logic VSS trim_dac_inv")
+        lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} logic VSS trim_dac_inv")
 
     # Build each level from the one below: bit n-1 ORed into the lower half, ANDed into the upper.
     lines += ["", "* Thermometer decoder, output k high when the code is k or more, and its complement"]
@@ -152,14 +163,14 @@ def decoder():
                 continue
             node = f"therm_{k:02d}" if level == BITS else f"level{level}_{k:02d}"
             kind, lower = ("or2", nodes[k]) if k < half else ("and2", nodes[k - half])
-            lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar VDD VSS trim_dac_{kind}")
+            lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar logic VSS trim_dac_{kind}")
             upper[k] = node
         nodes = upper
 
     # Buffer the middle output too, so that every switch gate has its own node.
     middle = 2 ** (BITS - 1)
-    lines.append(f"xlevel{BITS}_{middle:02d}a bit_{BITS - 1} therm_{middle:02d}_bar VDD VSS trim_dac_inv")
-    lines.append(f"xlevel{BITS}_{middle:02d}b therm_{middle:02d}_bar therm_{middle:02d} VDD VSS trim_dac_inv")
+    lines.append(f"xlevel{BITS}_{middle:02d}a bit_{BITS - 1} therm_{middle:02d}_bar logic VSS trim_dac_inv")
+    lines.append(f"xlevel{BITS}_{middle:02d}b therm_{middle:02d}_bar therm_{middle:02d} logic VSS trim_dac_inv")
     nodes[middle] = f"therm_{middle:02d}"
     return lines, nodes
 
@@ -264,7 +275,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         lines.append(mos(f"xunit_{code:02d}", f"unit_{code:02d}", "unit_gate", "VSS", "VSS", lv_n, UNIT, fingers,
                          f"{reason}, sigma {100 * step_sigma(fingers):.1f} %"))
         if code == 0:
-            lines.append(mos("xsignal_00", "signal_low", "VDD", "unit_00", "VSS", lv_n, SWITCH, fingers))
+            lines.append(mos("xsignal_00", "signal_low", "logic", "unit_00", "VSS", lv_n, SWITCH, fingers))
         else:
             lines.append(mos(f"xsignal_{code:02d}", "signal_low", thermometer[code], f"unit_{code:02d}", "VSS",
                              lv_n, SWITCH, fingers))
@@ -273,7 +284,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
     lines += [
         mos("xunit_dump", "unit_dump", "unit_gate", "VSS", "VSS", lv_n, UNIT, dump_fingers,
             "dump share, always on the dump side"),
-        mos("xdump_fixed", "dump_low", "VDD", "unit_dump", "VSS", lv_n, SWITCH, dump_fingers),
+        mos("xdump_fixed", "dump_low", "logic", "unit_dump", "VSS", lv_n, SWITCH, dump_fingers),
         "",
         "* Steering mirrors, matched for I2S and I2D",
         mos("xsignal_diode", "signal_sum", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS,
@@ -281,6 +292,16 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         mos("xoutput_2s", "I2S", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
         mos("xdump_diode", "dump_sum", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS),
         mos("xoutput_2d", "I2D", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        "",
+    ]
+    rail_drop = RAIL_RESISTOR_OHM / RAIL_BLEED_OHM * 1.32
+    lines += [
+        "* Decoder rail, held below VDD so that no kick into a switch gate or a gate output reaches VDD",
+        f"xrail_resistor VDD logic VSS rppd w={RAIL_RESISTOR[0]:g}u l={RAIL_RESISTOR[1]:g}u $ "
+        f"{RAIL_RESISTOR_OHM / 1e3:g} kohm",
+        f"xrail_bleed logic VSS VSS rhigh w={RAIL_BLEED[0]:g}u l={RAIL_BLEED[1]:g}u $ "
+        f"{RAIL_BLEED_OHM / 1e3:g} kohm, {1e3 * rail_drop:.0f} mV below VDD at 1.32 V",
+        f"xrail_capacitor logic VSS cap_cmim w={RAIL_CAP[0]:g}u l={RAIL_CAP[1]:g}u $ supplies the gates' edges",
         "",
     ]
     lines += decoder_lines
@@ -296,15 +317,16 @@ def device_checks(output):
         ports.setdefault(port, port.lower())
     devices = []
     gen_soa.flatten(found, "trim_dac", "xdac", ports, devices)
-    lines = ["* largest voltage across two terminals of every MOS of the DAC",
-             "* written by scripts/gen_trim_dac.py, sourced by the DAC's own benches",
-             "set lv_max = 0", "set hv_max = 0", "set lv_device = none", "set hv_device = none"]
+    lines = ["* trim_dac: largest voltage across two terminals of every MOS",
+             "* Written by scripts/gen_trim_dac.py, and sourced by the DAC's own benches after their runs.",
+             ".control", "set lv_max = 0", "set hv_max = 0", "set lv_device = none", "set hv_device = none"]
     for line in gen_soa.vectors(devices, False):
         name, expression = line.split()[1], line.split("=", 1)[1].strip()
         kind = "lv" if name.startswith("vlv") else "hv"
         lines += [f"let across = vecmax(abs({expression}))",
                   f"if across gt ${kind}_max", f"  set {kind}_max = \"$&across\"",
                   f"  set {kind}_device = {name[4:]}", "end"]
+    lines += [".endc", ".end"]
     Path(output).write_text("\n".join(lines) + "\n")
     return len(devices)
 

@@ -1,5 +1,6 @@
-* largest voltage across two terminals of every MOS of the DAC
-* written by scripts/gen_trim_dac.py, sourced by the DAC's own benches
+* trim_dac: largest voltage across two terminals of every MOS
+* Written by scripts/gen_trim_dac.py, and sourced by the DAC's own benches after their runs.
+.control
 set lv_max = 0
 set hv_max = 0
 set lv_device = none
@@ -694,7 +695,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(vdd)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_dg
@@ -704,7 +705,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_ds
 end
-let across = vecmax(abs(v(vdd) - v(xdac.unit_00)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.unit_00)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_gs
@@ -719,7 +720,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_sb
 end
-let across = vecmax(abs(v(vdd) - 0))
+let across = vecmax(abs(v(xdac.logic) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_gb
@@ -3544,7 +3545,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(vdd)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_dg
@@ -3554,7 +3555,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_ds
 end
-let across = vecmax(abs(v(vdd) - v(xdac.unit_dump)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.unit_dump)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_gs
@@ -3569,7 +3570,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_sb
 end
-let across = vecmax(abs(v(vdd) - 0))
+let across = vecmax(abs(v(xdac.logic) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_gb
@@ -3699,27 +3700,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_0_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_ds
 end
-let across = vecmax(abs(v(c0) - v(vdd)))
+let across = vecmax(abs(v(c0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_0_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_sb
 end
-let across = vecmax(abs(v(c0) - v(vdd)))
+let across = vecmax(abs(v(c0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0a_xp_gb
@@ -3759,27 +3760,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_0) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_0_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_0) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_0_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_0b_xp_gb
@@ -3819,27 +3820,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_1_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_ds
 end
-let across = vecmax(abs(v(c1) - v(vdd)))
+let across = vecmax(abs(v(c1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_1_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_sb
 end
-let across = vecmax(abs(v(c1) - v(vdd)))
+let across = vecmax(abs(v(c1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1a_xp_gb
@@ -3879,27 +3880,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_1_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_1_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_1b_xp_gb
@@ -3939,27 +3940,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_2_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_ds
 end
-let across = vecmax(abs(v(c2) - v(vdd)))
+let across = vecmax(abs(v(c2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_2_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_sb
 end
-let across = vecmax(abs(v(c2) - v(vdd)))
+let across = vecmax(abs(v(c2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2a_xp_gb
@@ -3999,27 +4000,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_2_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_2_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_2b_xp_gb
@@ -4059,27 +4060,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_ds
 end
-let across = vecmax(abs(v(c3) - v(vdd)))
+let across = vecmax(abs(v(c3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_sb
 end
-let across = vecmax(abs(v(c3) - v(vdd)))
+let across = vecmax(abs(v(c3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3a_xp_gb
@@ -4119,27 +4120,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_3b_xp_gb
@@ -4179,27 +4180,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_ds
 end
-let across = vecmax(abs(v(c4) - v(vdd)))
+let across = vecmax(abs(v(c4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_sb
 end
-let across = vecmax(abs(v(c4) - v(vdd)))
+let across = vecmax(abs(v(c4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4a_xp_gb
@@ -4239,27 +4240,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_dg
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_gs
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbuffer_4b_xp_gb
@@ -4299,27 +4300,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpa_gb
@@ -4339,17 +4340,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level2_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_0) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xpb_gb
@@ -4414,32 +4415,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.bit_1)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_1) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_1) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_01_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.level2_01_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level2_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level2_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level2_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level2_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_01_xout_xp_gb
@@ -4479,27 +4510,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpa_gb
@@ -4509,27 +4540,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_ds
 end
-let across = vecmax(abs(v(xdac.bit_0) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_0) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xpb_gb
@@ -4594,32 +4625,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.bit_0)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel2_03_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.level2_03_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level2_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level2_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level2_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel2_03_xout_xp_gb
@@ -4659,27 +4720,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpa_gb
@@ -4699,17 +4760,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level2_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xpb_gb
@@ -4774,32 +4835,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.bit_2)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_01_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.level3_01_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_01_xout_xp_gb
@@ -4839,27 +4930,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpa_gb
@@ -4879,17 +4970,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xpb_gb
@@ -4954,32 +5045,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.bit_2)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_02_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.level3_02_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_02_xout_xp_gb
@@ -5019,27 +5140,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpa_gb
@@ -5059,17 +5180,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level2_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xpb_gb
@@ -5134,32 +5255,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.bit_2)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_03_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.level3_03_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_03_xout_xp_gb
@@ -5199,27 +5350,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpa_gb
@@ -5229,27 +5380,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level2_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level2_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xpb_gb
@@ -5314,32 +5465,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.level2_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_05_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.level3_05_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_05_xout_xp_gb
@@ -5379,27 +5560,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpa_gb
@@ -5409,27 +5590,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_ds
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_1) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xpb_gb
@@ -5494,32 +5675,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.bit_1)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_06_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.level3_06_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_06_xout_xp_gb
@@ -5559,27 +5770,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpa_gb
@@ -5589,27 +5800,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level2_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level2_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xpb_gb
@@ -5674,32 +5885,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.level2_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel3_07_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.level3_07_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level3_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel3_07_xout_xp_gb
@@ -5739,27 +5980,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpa_gb
@@ -5779,17 +6020,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xpb_gb
@@ -5854,32 +6095,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_01_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_01) - v(xdac.level4_01_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_01_xout_xp_gb
@@ -5919,27 +6190,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpa_gb
@@ -5959,17 +6230,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xpb_gb
@@ -6034,32 +6305,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_02_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_02) - v(xdac.level4_02_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_02_xout_xp_gb
@@ -6099,27 +6400,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpa_gb
@@ -6139,17 +6440,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xpb_gb
@@ -6214,32 +6515,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_03_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_03) - v(xdac.level4_03_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_03_xout_xp_gb
@@ -6279,27 +6610,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpa_gb
@@ -6319,17 +6650,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xpb_gb
@@ -6394,32 +6725,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_04_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_04) - v(xdac.level4_04_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_04_xout_xp_gb
@@ -6459,27 +6820,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpa_gb
@@ -6499,17 +6860,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xpb_gb
@@ -6574,32 +6935,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_05_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_05) - v(xdac.level4_05_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_05_xout_xp_gb
@@ -6639,27 +7030,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpa_gb
@@ -6679,17 +7070,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xpb_gb
@@ -6754,32 +7145,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_06_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_06) - v(xdac.level4_06_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_06_xout_xp_gb
@@ -6819,27 +7240,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpa_gb
@@ -6859,17 +7280,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xpb_gb
@@ -6934,32 +7355,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_07_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_07) - v(xdac.level4_07_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_07_xout_xp_gb
@@ -6999,27 +7450,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpa_gb
@@ -7029,27 +7480,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xpb_gb
@@ -7114,32 +7565,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.level3_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_09_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level4_09_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_09_xout_xp_gb
@@ -7179,27 +7660,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpa_gb
@@ -7209,27 +7690,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xpb_gb
@@ -7294,32 +7775,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.level3_02)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_10_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level4_10_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_10_xout_xp_gb
@@ -7359,27 +7870,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpa_gb
@@ -7389,27 +7900,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xpb_gb
@@ -7474,32 +7985,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.level3_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_11_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level4_11_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_11_xout_xp_gb
@@ -7539,27 +8080,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpa_gb
@@ -7569,27 +8110,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_ds
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xpb_gb
@@ -7654,32 +8195,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.bit_2)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_12_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_12) - v(xdac.level4_12_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_12_xout_xp_gb
@@ -7719,27 +8290,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpa_gb
@@ -7749,27 +8320,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xpb_gb
@@ -7834,32 +8405,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.level3_05)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_13_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level4_13_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_13_xout_xp_gb
@@ -7899,27 +8500,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpa_gb
@@ -7929,27 +8530,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xpb_gb
@@ -8014,32 +8615,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.level3_06)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_14_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level4_14_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_14_xout_xp_gb
@@ -8079,27 +8710,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_dg
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_gs
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpa_gb
@@ -8109,27 +8740,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_dg
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_gs
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xpb_gb
@@ -8194,32 +8825,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.level3_07)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel4_15_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level4_15_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xp_gb
@@ -8259,27 +8920,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpa_gb
@@ -8299,17 +8960,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xpb_gb
@@ -8374,32 +9035,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_01_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_01) - v(xdac.therm_01_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_01_xout_xp_gb
@@ -8439,27 +9130,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpa_gb
@@ -8479,17 +9170,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xpb_gb
@@ -8554,32 +9245,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_02_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_02) - v(xdac.therm_02_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_02_xout_xp_gb
@@ -8619,27 +9340,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpa_gb
@@ -8659,17 +9380,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xpb_gb
@@ -8734,32 +9455,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_03_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_03) - v(xdac.therm_03_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_03_xout_xp_gb
@@ -8799,27 +9550,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpa_gb
@@ -8839,17 +9590,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xpb_gb
@@ -8914,32 +9665,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_04_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_04) - v(xdac.therm_04_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_04_xout_xp_gb
@@ -8979,27 +9760,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpa_gb
@@ -9019,17 +9800,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xpb_gb
@@ -9094,32 +9875,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_05_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_05) - v(xdac.therm_05_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_05_xout_xp_gb
@@ -9159,27 +9970,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpa_gb
@@ -9199,17 +10010,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xpb_gb
@@ -9274,32 +10085,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_06_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_06) - v(xdac.therm_06_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_06_xout_xp_gb
@@ -9339,27 +10180,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpa_gb
@@ -9379,17 +10220,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xpb_gb
@@ -9454,32 +10295,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_07_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_07) - v(xdac.therm_07_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_07_xout_xp_gb
@@ -9519,27 +10390,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpa_gb
@@ -9559,17 +10430,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xpb_gb
@@ -9634,32 +10505,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_08_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_08) - v(xdac.therm_08_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_08) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_08) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_08_xout_xp_gb
@@ -9699,27 +10600,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpa_gb
@@ -9739,17 +10640,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xpb_gb
@@ -9814,32 +10715,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_09_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_09) - v(xdac.therm_09_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_09_xout_xp_gb
@@ -9879,27 +10810,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpa_gb
@@ -9919,17 +10850,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xpb_gb
@@ -9994,32 +10925,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_10_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_10) - v(xdac.therm_10_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_10_xout_xp_gb
@@ -10059,27 +11020,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpa_gb
@@ -10099,17 +11060,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xpb_gb
@@ -10174,32 +11135,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_11_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_11) - v(xdac.therm_11_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_11_xout_xp_gb
@@ -10239,27 +11230,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpa_gb
@@ -10279,17 +11270,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xpb_gb
@@ -10354,32 +11345,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_12_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_12) - v(xdac.therm_12_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_12_xout_xp_gb
@@ -10419,27 +11440,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpa_gb
@@ -10459,17 +11480,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xpb_gb
@@ -10534,32 +11555,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_13_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_13) - v(xdac.therm_13_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_13_xout_xp_gb
@@ -10599,27 +11650,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpa_gb
@@ -10639,17 +11690,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xpb_gb
@@ -10714,32 +11765,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_14_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_14) - v(xdac.therm_14_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_14_xout_xp_gb
@@ -10779,27 +11860,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpa_gb
@@ -10819,17 +11900,17 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpb_db
 end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(vdd)))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xpb_gb
@@ -10894,32 +11975,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.bit_4)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_15_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_15) - v(xdac.therm_15_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_15_xout_xp_gb
@@ -10959,27 +12070,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpa_gb
@@ -10989,27 +12100,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xpb_gb
@@ -11074,32 +12185,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.level4_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_17_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_17) - v(xdac.therm_17_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_17) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_17) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_17_xout_xp_gb
@@ -11139,27 +12280,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpa_gb
@@ -11169,27 +12310,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xpb_gb
@@ -11254,32 +12395,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.level4_02)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_18_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_18) - v(xdac.therm_18_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_18) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_18) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_18_xout_xp_gb
@@ -11319,27 +12490,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpa_gb
@@ -11349,27 +12520,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xpb_gb
@@ -11434,32 +12605,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.level4_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_19_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_19) - v(xdac.therm_19_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_19) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_19) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_19_xout_xp_gb
@@ -11499,27 +12700,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpa_gb
@@ -11529,27 +12730,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xpb_gb
@@ -11614,32 +12815,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.level4_04)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_20_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_20) - v(xdac.therm_20_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_20) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_20) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_20_xout_xp_gb
@@ -11679,27 +12910,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpa_gb
@@ -11709,27 +12940,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xpb_gb
@@ -11794,32 +13025,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.level4_05)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_21_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_21) - v(xdac.therm_21_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_21) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_21) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_21_xout_xp_gb
@@ -11859,27 +13120,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpa_gb
@@ -11889,27 +13150,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xpb_gb
@@ -11974,32 +13235,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.level4_06)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_22_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_22) - v(xdac.therm_22_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_22) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_22) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_22_xout_xp_gb
@@ -12039,27 +13330,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpa_gb
@@ -12069,27 +13360,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xpb_gb
@@ -12154,32 +13445,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.level4_07)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_23_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_23) - v(xdac.therm_23_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_23) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_23) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_23_xout_xp_gb
@@ -12219,27 +13540,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpa_gb
@@ -12249,27 +13570,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xpb_gb
@@ -12334,32 +13655,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_24_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_24) - v(xdac.therm_24_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_24) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_24) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_24_xout_xp_gb
@@ -12399,27 +13750,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpa_gb
@@ -12429,27 +13780,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xpb_gb
@@ -12514,32 +13865,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.level4_09)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_25_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_25) - v(xdac.therm_25_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_25) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_25) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_25_xout_xp_gb
@@ -12579,27 +13960,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpa_gb
@@ -12609,27 +13990,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xpb_gb
@@ -12694,32 +14075,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.level4_10)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_26_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_26) - v(xdac.therm_26_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_26) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_26) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_26_xout_xp_gb
@@ -12759,27 +14170,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpa_gb
@@ -12789,27 +14200,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xpb_gb
@@ -12874,32 +14285,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.level4_11)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_27_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_27) - v(xdac.therm_27_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_27) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_27) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_27_xout_xp_gb
@@ -12939,27 +14380,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpa_gb
@@ -12969,27 +14410,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xpb_gb
@@ -13054,32 +14495,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.level4_12)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_28_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_28) - v(xdac.therm_28_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_28) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_28) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_28_xout_xp_gb
@@ -13119,27 +14590,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpa_gb
@@ -13149,27 +14620,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xpb_gb
@@ -13234,32 +14705,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.level4_13)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_29_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_29) - v(xdac.therm_29_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_29) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_29) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_29_xout_xp_gb
@@ -13299,27 +14800,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpa_gb
@@ -13329,27 +14830,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xpb_gb
@@ -13414,32 +14915,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.level4_14)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_30_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_30) - v(xdac.therm_30_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_30) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_30) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_30_xout_xp_gb
@@ -13479,27 +15010,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_dg
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_gs
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpa_gb
@@ -13509,27 +15040,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_dg
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_ds
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_gs
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_sb
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(vdd)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xpb_gb
@@ -13594,32 +15125,62 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xnb_gb
 end
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.level4_15)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_dg
+end
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_ds
+end
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_gs
+end
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_sb
+end
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xlevel5_31_xkeep_gb
+end
 let across = vecmax(abs(v(xdac.therm_31) - v(xdac.therm_31_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_31) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_31) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_31_xout_xp_gb
@@ -13659,27 +15220,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(vdd)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16a_xp_gb
@@ -13719,27 +15280,27 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_dg
 end
-let across = vecmax(abs(v(xdac.therm_16) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_ds
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_gs
 end
-let across = vecmax(abs(v(xdac.therm_16) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_db
 end
-let across = vecmax(abs(v(vdd) - v(vdd)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_sb
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(vdd)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xp_gb
@@ -13774,3 +15335,5 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel5_16b_xn_gb
 end
+.endc
+.end
