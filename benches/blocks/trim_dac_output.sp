@@ -1,14 +1,19 @@
-* trim_dac: output resistance of I1
+* trim_dac: output compliance
 .include circuit/trim_dac.sp
+.param code=0
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
 
-* Supplies, reference and code inputs
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+* Supplies, reference and code pins
 vcc_source vcc_supply 0 {vdd}
 rcc vcc_supply vcc 0.5
 vdd_source vdd_supply 0 {vdd_logic}
 rdd vdd_supply vdd 10
-iref 0 iref 50u
-rref iref 0 1meg
+bi 0 iref i = 50u*(temper+273.15)/300.15
+riref iref 0 1meg
 vc0 c0_drive 0 {bit0*vdd_logic}
 vc1 c1_drive 0 {bit1*vdd_logic}
 vc2 c2_drive 0 {bit2*vdd_logic}
@@ -20,45 +25,47 @@ rc2 c2_drive c2 1k
 rc3 c3_drive c3 1k
 rc4 c4_drive c4 1k
 
-* I1 held at a swept voltage, I2 and I3 into their mirror references
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 trim_dac
-vforce i1 0 0.9
-xload2 i2 i2 0 0 npn13G2 Nx=1
-xload3 i3 i3 0 0 npn13G2 Nx=1
+* I1, I2 and I3 held at one swept voltage, I2S and I2D at another, set below VCC
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
+vlow low 0 0.75
+vprobe1 i1 low 0
+vprobe2 i2 low 0
+vprobe3 i3 low 0
+vheadroom vcc steered 0.3
+vsignal steered i2s 0
+vdump steered i2d 0
 
-* Start each operating point near the working point, because a few codes at fast_hot
-* do not converge from zero
-.nodeset v(xdac.gate)=0.3 v(iref)=0.6 v(xdac.cascode_bias)=1.0 v(xdac.mirror_bias)=0.9
-.nodeset v(xdac.sum)=1.5 v(xdac.fixed)=1.5
 .control
-set worst = 0
-set worst_code = 0
-
-* sweep the I1 node from 0.7 to 1.1 V at every code
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let value = $code
-  let bit = value - 2*floor(value/2)
-  alterparam bit0 = $&bit
-  let bit = floor(value/2) - 2*floor(value/4)
-  alterparam bit1 = $&bit
-  let bit = floor(value/4) - 2*floor(value/8)
-  alterparam bit2 = $&bit
-  let bit = floor(value/8) - 2*floor(value/16)
-  alterparam bit3 = $&bit
-  let bit = floor(value/16)
-  alterparam bit4 = $&bit
+set worst_low = 0
+set worst_steer = 0
+set worst_alpha = 0
+foreach code 0 31
+  alterparam code = $code
   reset
-  dc vforce 0.7 1.1 0.4
-  let current = -i(vforce)
-  let change = 100*abs(current[1]/current[0] - 1)
-  if change gt $worst
-    set worst = "$&change"
-    set worst_code = $code
-  end
-end
 
-* report
-echo "i1_compliance_max_pct = $worst"
-echo "i1_compliance_worst_code = $worst_code"
+  * I1, I2 and I3 from 0.75 to 1.0 V
+  dc vlow 0.75 1.0 0.25
+  foreach output 1 2 3
+    let current = i(vprobe$output)
+    let change = 100*abs(current[1]/current[0] - 1)
+    let largest = max($worst_low, change)
+    set worst_low = "$&largest"
+  end
+
+  * I2S and I2D from 1.2 V below VCC to 0.3 V below it
+  dc vheadroom 1.2 0.3 -0.9
+  let signal = -i(vsignal)
+  let dump = -i(vdump)
+  let change = 100*max(abs(signal[1]/signal[0] - 1), abs(dump[1]/dump[0] - 1))
+  let largest = max($worst_steer, change)
+  set worst_steer = "$&largest"
+  let alpha = signal/(signal + dump)
+  let change = abs(20*log10(alpha[1]/alpha[0]))
+  let largest = max($worst_alpha, change)
+  set worst_alpha = "$&largest"
+end
+echo "low_compliance_max_pct = $worst_low"
+echo "steer_compliance_max_pct = $worst_steer"
+echo "alpha_compliance_max_db = $worst_alpha"
 .endc
 .end
