@@ -186,8 +186,8 @@ Output stage
    * With full base-current compensation the mirror gave 8.3 mA, because the output device runs
      about 5 K warmer than its reference. The reference's base resistor was lowered to 4.7 k.
 
-Bias DAC
-   The DAC met these on its own benches (``benches/blocks/trim_dac_*.sp``):
+Bias DAC of the first cut
+   The first cut's DAC, which set the current of stages 1 and 2, met these on its own benches:
 
    * Units sized by width missed the law, because the model's current per micron depends on the
      finger width (4.8 to 6.9 uA/um from 1 to 10 um). Every nMOS leg is now built from one finger
@@ -202,17 +202,182 @@ Bias DAC
      low-voltage cascode, with the main devices' Vsd set by a resistor, and the cascode bias is
      held by a MIM capacitor to VCC.
 
+Steered bias DAC
+----------------
+
+The DAC (``circuit/trim_dac.sp``, written by ``scripts/gen_trim_dac.py`` from the code law in
+``circuit/trim_law.csv``) no longer sets a stage current. It gives stage 2's cascodes the signal
+and dump currents I2S and I2D, whose sum is fixed and whose ratio alpha = I2S / (I2S + I2D)
+follows the code. Until the law is fitted against the sweep of ENR against alpha, the law file
+holds a geometric law from 0.21 to 0.97, a step of 0.213 dB in alpha (0.43 dB of noise power).
+
+IREF enters an HV nMOS diode, whose copy feeds the PTAT gate line of I3. A copy of the PTAT
+current through an rsil resistor gives 0.3 V at 27 C, and an amplifier with an HV PMOS pair
+forces that voltage across an rppd resistor through an HV nMOS driver. The driver's current
+sets the shaped gate line of I1, I2 and the unit array, which therefore follow IREF times the
+rsil to rppd ratio. The array holds 400 LV unit fingers (0.3 um by 8 um): an 84-finger code-0
+share that always feeds the signal sum, a 12-finger dump share, and 31 units of 4 to 19 fingers.
+Each unit is steered by a pair of LV nMOS switches into one of two sum nodes, and an HV nMOS
+common-gate cascode above each sum node keeps the sum nodes' swing off the LV switches. Matched
+HV PMOS mirrors (ratio 2) give I2S and I2D. The decoder drives each switch pair from the
+output and the complement of one thermometer gate.
+
+.. list-table:: Output currents at 27 C, set in ``scripts/gen_trim_dac.py``
+   :header-rows: 1
+
+   * - Output
+     - Current
+     - Follows
+     - Load
+   * - I1, I2
+     - 1.0 mA each
+     - IREF times rsil over rppd
+     - Nx = 1 mirror reference
+   * - I2S + I2D
+     - 0.20 mA, split by the code
+     - IREF times rsil over rppd
+     - replicas up to 0.3 V below VCC
+   * - I3
+     - 1.333 mA
+     - IREF (PTAT)
+     - Nx = 1 mirror reference
+
+The generator prints, for every code, the law's alpha, the DAC's alpha, the rounding error and
+each unit's mismatch sigma. With 400 fingers the rounding error is at most 0.039 dB, and the
+smallest unit (4 fingers) has an estimated sigma of 2.4 %.
+
+Results
+~~~~~~~
+
+These come from the DAC's own benches (``benches/blocks/trim_dac_*.sp``, run with
+``scripts/spice_run.py``), schematic. The loop rows come from ``signoff sim`` with
+``--samples 0``. The codes bench holds I2S and I2D at 0.3 V below VCC and takes the temperature
+factors at the corner's process.
+
+.. list-table:: Codes bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - alpha at code 0 / code 31
+     - TT_ALPHA
+     - 0.2114 / 0.9696
+     - 0.2125 / 0.9691
+   * - largest alpha error against the law, 27, -40 and 85 C
+     - TT_ERROR
+     - 0.094 dB
+     - 0.117 dB
+   * - smallest step of alpha
+     - TT_STEP
+     - 0.362 dB
+     - 0.361 dB
+   * - I2S + I2D over the codes
+     - TT_STEER
+     - 126.0 to 125.6 uA
+     - 265.9 to 264.2 uA
+   * - I1 / I2S + I2D / I3 at 27 C
+     - TT_ROOM
+     - 1016 / 201.3 / 1304 uA
+     - 959 / 190.8 / 1334 uA
+   * - I1 factor at -40 C / 85 C
+     - TT_I1
+     - 0.623 / 1.390
+     - 0.625 / 1.390
+   * - I2S + I2D factor at -40 C / 85 C
+     - TT_SUM
+     - 0.624 / 1.385
+     - 0.626 / 1.384
+   * - I3 factor at -40 C / 85 C (PTAT 0.777 / 1.193)
+     - TT_I3
+     - 0.776 / 1.193
+     - 0.778 / 1.191
+   * - VCC current at code 31, of which the DAC's own
+     - TT_SUPPLY
+     - 2.82 mA, 0.42 mA
+     - 5.31 mA, 0.79 mA
+
+Every code steps up at every corner and temperature, and every switch gate follows the code.
+The alpha error is largest at code 0, where the signal-side units sit about 50 mV higher on
+their drains than the dump-side units, because the two sum cascodes carry different currents.
+
+.. list-table:: Other benches, schematic
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Result
+   * - loop (sign-off)
+     - overshoot after a 2 % IREF step, five corners
+     - 0 %
+   * - loop (sign-off)
+     - settling to 1 % of the step, five corners
+     - 0.65 to 0.87 us
+   * - startup (sign-off)
+     - settling after IREF arrives at 30 us, supplies ramped in 10 us, five corners
+     - 2.0 to 3.3 us
+   * - startup (sign-off)
+     - final error against the operating point
+     - below 0.001 %
+   * - powerup
+     - outputs with IREF absent, tt, slow_cold, fast_cold, fast_hot
+     - at most 0.06 uA
+   * - powerup
+     - largest LV and HV voltage, same corners
+     - VDD (1.32 V at the fast corners), 2.40 V
+   * - output
+     - I2S, I2D from 1.2 V to 0.3 V below VCC, slow_cold
+     - 0.91 %, alpha 0.0007 dB
+   * - output
+     - I1, I2, I3 from 0.75 to 1.0 V, slow_cold
+     - 0.20 %
+   * - step
+     - one-code step, settled to half a step of alpha
+     - 25 to 30 ns
+   * - step
+     - full-range jump, settled to 1 % of alpha
+     - 87 to 101 ns
+
+The loop rows are the project's own: overshoot at most 10 % (a phase margin near 60 degrees or
+more), loop settling within 5 us, start-up settling within 20 us and a final error within 1 %.
+Run them with ``signoff sim signoff/spotnoise.toml dac_loop --corner C`` and ``dac_startup``.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* The first cut's LV row (1.376 V at fast_hot) came from the OR gates' series PMOS. During the
+  1 ns VDD ramp the node between them charged to VDD, the outer device then turned off, and the
+  rising gate pushed the floating node 56 mV above VDD. A stack node floats whenever both of its
+  devices are off, so the same happens on code edges: the AND gates' nMOS stack fell to
+  -0.24 V on a 30 to 0 step (step bench, tt), 1.36 V across the upper device. Every stack node
+  is now driven while its outer device is off, by a small device of the opposite type on the
+  outer input. With the 10 us ramps the power-up reaches exactly VDD at every corner.
+* Analog start-up, once IREF arrived, coupled into the switch gates and lifted a decoder output
+  36 uV above VDD (powerup bench, fast_hot, 1.32004 V). The decoder now runs from its own rail,
+  fed from VDD through 1 kohm of rppd and loaded by 130 kohm of rhigh, so that it sits about
+  10 mV below VDD, with a MIM capacitor for its edges.
+* Units of 0.4 um by 2 um ran in weak inversion with an output conductance of 0.44 / V, so the
+  code-0 share read 3 % high (alpha 0.2155 against 0.21, +0.22 dB, codes bench, tt). The units
+  are now 8 um long, and the steering mirrors 2 um long, which brought the error to about
+  0.1 dB and the spread of I2S + I2D over the codes from 1.9 % to 0.7 %.
+
 Known limits
 ------------
 
-* The DAC assumes that VDD is up before IREF arrives. With IREF present and VDD absent the IREF
-  pin rises to the source's compliance and puts the LV follower's gate above 1.32 V. This case
-  was not simulated.
-* The DAC settles to half a code step in 3 ns, to 1 % in up to 6.7 ns, and from a full-scale
-  jump in 12 to 16 ns. Its start-up after power-up takes about 1 us, because IREF charges the
-  4 pF compensation capacitor, so the power bench runs for 3 us.
+* A code step still drives decoder outputs above the decoder's rail, because each gate's input
+  devices dump their channel charge into the small output node as they turn off. The step bench
+  reads 1.328 V at tt, 1.256 V at slow_cold and 1.421 V at fast_hot across an LV device of the
+  decoder, against the 1.32 V limit. The power-up, with the code held, stays at VDD. Slower
+  edges do not help, because the kick scales with the ratio of the gates' sizes, so the mend
+  needs more capacitance on every decoder node or a rail well below VDD.
+* A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
+  27 % for a few nanoseconds (step bench).
+* The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
+  five of the kit's minimum inverters already returns NaN, so the decoder is the cause. With
+  gmin stepping off, source stepping converges at tt, and the codes bench at slow_cold needs
+  dynamic gmin stepping at some points of its sweeps, which makes it run for about 30 minutes.
 * The output stage's LV devices see VDD itself, 1.32 V at the fast corners, so any overshoot of
-  the supply ramp reaches the limit. The LV row is missed during the 1 ns VDD ramp in the DAC's
-  decoder, by 56 mV at fast_hot.
+  the supply ramp reaches the limit.
 * The soa bench's power-up transients end at 30 ns, before the DAC has started. The final
   state is judged from the operating points in both states.
