@@ -262,39 +262,39 @@ factors at the corner's process.
      - slow_cold
      - fast_hot
    * - alpha at code 0 / code 31
-     - TT_ALPHA
+     - 0.2119 / 0.9693
      - 0.2114 / 0.9696
      - 0.2125 / 0.9691
    * - largest alpha error against the law, 27, -40 and 85 C
-     - TT_ERROR
+     - 0.113 dB
      - 0.094 dB
      - 0.117 dB
    * - smallest step of alpha
-     - TT_STEP
+     - 0.361 dB
      - 0.362 dB
      - 0.361 dB
    * - I2S + I2D over the codes
-     - TT_STEER
+     - 198.0 to 197.1 uA
      - 126.0 to 125.6 uA
      - 265.9 to 264.2 uA
    * - I1 / I2S + I2D / I3 at 27 C
-     - TT_ROOM
+     - 992 / 197.1 / 1319 uA
      - 1016 / 201.3 / 1304 uA
      - 959 / 190.8 / 1334 uA
    * - I1 factor at -40 C / 85 C
-     - TT_I1
+     - 0.623 / 1.391
      - 0.623 / 1.390
      - 0.625 / 1.390
    * - I2S + I2D factor at -40 C / 85 C
-     - TT_SUM
+     - 0.625 / 1.385
      - 0.624 / 1.385
      - 0.626 / 1.384
    * - I3 factor at -40 C / 85 C (PTAT 0.777 / 1.193)
-     - TT_I3
+     - 0.777 / 1.192
      - 0.776 / 1.193
      - 0.778 / 1.191
    * - VCC current at code 31, of which the DAC's own
-     - TT_SUPPLY
+     - 4.11 mA, 0.61 mA
      - 2.82 mA, 0.42 mA
      - 5.31 mA, 0.79 mA
 
@@ -327,17 +327,17 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - largest LV and HV voltage, same corners
      - VDD (1.32 V at the fast corners), 2.40 V
    * - output
-     - I2S, I2D from 1.2 V to 0.3 V below VCC, slow_cold
-     - 0.91 %, alpha 0.0007 dB
+     - I2S, I2D from 1.2 V to 0.3 V below VCC, codes 0 and 31, tt / slow_cold / fast_hot
+     - 0.93 / 0.91 / 1.24 %, alpha 0.006 / 0.001 / 0.019 dB
    * - output
-     - I1, I2, I3 from 0.75 to 1.0 V, slow_cold
-     - 0.20 %
+     - I1, I2, I3 from 0.75 to 1.0 V, tt / slow_cold / fast_hot
+     - 0.21 / 0.20 / 0.24 %
    * - step
-     - one-code step, settled to half a step of alpha
-     - 25 to 30 ns
+     - one-code step, settled to half a step of alpha, tt / slow_cold / fast_hot
+     - 27 / 30 / 25 ns
    * - step
-     - full-range jump, settled to 1 % of alpha
-     - 87 to 101 ns
+     - full-range jump, settled to 1 % of alpha, same corners
+     - 91 / 101 / 87 ns
 
 The loop rows are the project's own: overshoot at most 10 % (a phase margin near 60 degrees or
 more), loop settling within 5 us, start-up settling within 20 us and a final error within 1 %.
