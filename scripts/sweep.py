@@ -15,7 +15,7 @@ import measure  # noqa: E402
 LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
 CODES = 32
-WORKERS = 4
+WORKERS = 3
 KELVIN_27C = 300.15
 FLOOR_ALPHA = 0.0011
 ALPHA_TOP = 0.97
@@ -139,7 +139,7 @@ def main():
     parser.add_argument("--dir", default="build/sweep", help="run folders go under here")
     args = parser.parse_args()
 
-    # sweep every corner, up to four at a time
+    # sweep every corner, up to three at a time
     celsius = temperatures()
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {name: pool.submit(run, name, celsius[name], Path(args.dir).resolve() / name) for name in CORNERS}
