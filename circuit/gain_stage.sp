@@ -21,10 +21,11 @@ xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF 
 xrtop VCC cbase_dc VSS rppd w=2u l=4.4u     ; 0.6k
 xrbot cbase_dc VSS VSS rppd w=2u l=16u      ; 2.1k, 0.85 mA so the base settles in 50 ps
 xrcb cbase_dc cbase VSS rsil w=1u l=1u      ; 16 ohm
-* A small decoupling capacitor with a low series resistor keeps the stage's mu above
-* 1.1. A 0.6 pF capacitor with 12 ohm in series gave mu of 1.08 near 110 GHz.
-xccb cbase cbd cap_cmim w=8u l=8u           ; 0.1 pF
-xrcd cbd VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+* The base impedance sets the stage's gain at slow_hot (6.1 dB available with Rterm at
+* 4 - j7 ohm, 4.7 dB at 8 - j10 ohm) and its mu at fast_cold. 0.38 pF with 2 ohm gave
+* mu of 1.08, and 0.6 pF with 12 ohm gave 1.08 near 110 GHz.
+xccb cbase cbd cap_cmim w=10u l=10u         ; 0.15 pF
+xrcd cbd VSS VSS rsil w=4u l=1u             ; 4 ohm damping
 xwcb cbase VSS cparasitic c=4f              ; wire estimate
 
 * choke feed, decoupled at its cold end

@@ -66,11 +66,11 @@ xwatt att VSS cparasitic c=5f               ; wire estimate
 xatt att OUT VSS output_core_attenuator
 .ends output_core
 
-* pi attenuator, 2.6 dB in 50 ohm
+* pi attenuator, 2.0 dB in 50 ohm
 * Kept as its own subcircuit so that a testbench can de-embed it.
 .subckt output_core_attenuator A B VSS
-xrshunta A VSS VSS rppd w=1u l=1.2u         ; 377 ohm
-xrseries A B VSS rppd w=19u l=1u            ; 17.1 ohm
-xrshuntb B VSS VSS rppd w=1u l=1.2u         ; 377 ohm
+xrshunta A VSS VSS rppd w=1u l=1.43u        ; 437 ohm
+xrseries A B VSS rppd w=28u l=1u            ; 11.6 ohm
+xrshuntb B VSS VSS rppd w=1u l=1.43u        ; 437 ohm
 xwire B VSS cparasitic c=5f                 ; wire estimate, to the pad line
 .ends output_core_attenuator

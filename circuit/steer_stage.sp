@@ -2,7 +2,7 @@
 .subckt steer_stage IN COL FEED VCC VSS IB IBS IBD
 
 * input DC block
-xcin IN base cap_cmim w=24u l=24u           ; 0.86 pF, 1.2 ohm at 150 GHz
+xcin IN base cap_cmim w=9.4u l=9.4u         ; 0.14 pF, series part of the interstage match
 xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 
 * common-emitter device, whole
