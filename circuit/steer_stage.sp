@@ -60,11 +60,13 @@ xqrep repd repd VSS VSS npn13G2 Nx=2        ; two emitters for a lower Vbe at sl
 xcrep rep VSS cap_cmim w=10u l=10u          ; 0.15 pF, holds rep for RF
 
 * cascode bases, RF ground
-xccs IBS cbs cap_cmim w=10u l=10u           ; 0.15 pF, 0.2 pF left mu at 1.11 at fast_cold
-xrcs cbs VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+* At 2 - j3.5 ohm the stage has 5.6 dB available at slow_hot, against 3.8 dB at 8 - j7 ohm.
+* A larger capacitor takes mu below 1.1 at fast_cold.
+xccs IBS cbs cap_cmim w=14u l=14u           ; 0.3 pF
+xrcs cbs VSS VSS rsil w=8u l=1u             ; 2 ohm damping
 xwbs IBS VSS cparasitic c=4f                ; wire estimate
-xccd IBD cbd cap_cmim w=10u l=10u           ; 0.15 pF
-xrcd cbd VSS VSS rsil w=2u l=1u             ; 8 ohm damping
+xccd IBD cbd cap_cmim w=14u l=14u           ; 0.3 pF
+xrcd cbd VSS VSS rsil w=8u l=1u             ; 2 ohm damping
 xwbd IBD VSS cparasitic c=4f                ; wire estimate
 
 * choke feed, decoupled at its cold end
