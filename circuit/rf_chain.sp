@@ -9,7 +9,7 @@ xl1 col1 in2 VSS tline l=54p c=6f
 * stage 2 and its line to the output stage
 x2 in2 col2 feed2 VCC VSS IB2 IB2S IB2D steer_stage
 xload2 col2 feed2 VSS rf_chain_load2
-xl2 col2 match2 VSS tline l=42p c=6f
+xl2 col2 match2 VSS tline l=45p c=6f
 * The series capacitor and the output stage's own DC block make the 0.42 pF of the match.
 xcmatch2 match2 in3 cap_cmim w=30u l=30u    ; 1.39 pF
 xwmatch2 match2 VSS cparasitic c=3f         ; wire estimate, line to capacitor
