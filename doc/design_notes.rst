@@ -53,7 +53,7 @@ The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
 
 .. image:: sweep.png
 
-.. list-table:: Sweep bench, schematic, ENR at 150 GHz (dB)
+.. list-table:: Sweep bench, schematic, ENR at 150 GHz (dB), read from ``doc/sweep.csv``
    :header-rows: 1
 
    * - alpha
@@ -62,124 +62,215 @@ The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
      - slow_cold
      - fast_cold
      - fast_hot
-   * - 0.99
-     - 18.10
-     - 13.11
-     - 13.13
-     - 21.18
-     - 23.16
-   * - 0.79
-     - 15.77
-     - 11.46
-     - 11.42
-     - 18.91
-     - 20.42
-   * - 0.64
+   * - 0.990
+     - 19.78
+     - 15.31
+     - 15.11
+     - 22.20
+     - 24.22
+   * - 0.886
+     - 18.34
+     - 13.97
+     - 13.95
+     - 21.03
+     - 22.74
+   * - 0.793
+     - 17.47
+     - 13.40
+     - 13.29
+     - 20.07
+     - 21.70
+   * - 0.710
+     - 16.84
+     - 13.03
+     - 12.81
+     - 19.28
+     - 20.94
+   * - 0.635
+     - 16.34
+     - 12.73
+     - 12.41
+     - 18.59
+     - 20.31
+   * - 0.568
+     - 15.89
+     - 12.46
+     - 12.04
+     - 17.95
+     - 19.75
+   * - 0.509
+     - 15.48
+     - 12.21
+     - 11.70
+     - 17.34
+     - 19.24
+   * - 0.455
+     - 15.07
+     - 11.98
+     - 11.37
+     - 16.74
+     - 18.73
+   * - 0.407
      - 14.67
-     - 10.87
-     - 10.58
-     - 17.39
-     - 19.02
-   * - 0.51
-     - 13.83
-     - 10.42
-     - 9.91
+     - 11.74
+     - 11.04
      - 16.14
-     - 17.98
-   * - 0.41
-     - 13.05
-     - 10.00
-     - 9.29
-     - 14.95
-     - 17.01
-   * - 0.33
-     - 12.27
-     - 9.59
-     - 8.68
-     - 13.74
-     - 16.02
-   * - 0.26
-     - 11.47
-     - 9.18
-     - 8.07
-     - 12.50
-     - 14.97
-   * - 0.21
-     - 10.65
-     - 8.77
-     - 7.47
-     - 11.25
+     - 18.23
+   * - 0.365
+     - 14.27
+     - 11.51
+     - 10.72
+     - 15.53
+     - 17.72
+   * - 0.326
      - 13.86
-   * - 0.15
-     - 9.44
-     - 8.16
-     - 6.63
-     - 9.44
+     - 11.28
+     - 10.39
+     - 14.91
+     - 17.20
+   * - 0.292
+     - 13.44
+     - 11.04
+     - 10.07
+     - 14.29
+     - 16.66
+   * - 0.261
+     - 13.02
+     - 10.80
+     - 9.74
+     - 13.65
+     - 16.10
+   * - 0.234
+     - 12.59
+     - 10.57
+     - 9.41
+     - 13.02
+     - 15.54
+   * - 0.209
      - 12.16
+     - 10.33
+     - 9.09
+     - 12.39
+     - 14.96
+   * - 0.187
+     - 11.72
+     - 10.09
+     - 8.77
+     - 11.77
+     - 14.38
+   * - 0.168
+     - 11.29
+     - 9.85
+     - 8.46
+     - 11.16
+     - 13.79
+   * - 0.150
+     - 10.87
+     - 9.61
+     - 8.15
+     - 10.57
+     - 13.21
    * - 0.001 (floor)
-     - 5.67
-     - 5.91
-     - 4.24
-     - 4.72
-     - 6.72
+     - 6.58
+     - 6.70
+     - 5.22
+     - 5.69
+     - 7.55
 
 The floor is taken with 0.1 % of stage 2's current in the signal cascode, so the pad sees only
-the output stage, its load and attenuator, and a nearly idle signal cascode. It is 1060 K at
-slow_cold to 1650 K at fast_hot. With the floor removed, the top octave of alpha (0.99 to 0.5)
-moves the noise by 3.8 dB at slow_hot, 4.1 at slow_cold, 4.9 at tt, 5.4 at fast_cold and 5.6 at
-fast_hot, and the next octave by only 2.2 to 4.3 dB. The code-31 spread between fast_cold and
-slow_hot is 8.1 dB, well inside 11 dB, but both slow corners stop near 13 dB at alpha 0.97.
+the output stage, its load and attenuator, and a nearly idle signal cascode. It reads 5.2 dB
+(slow_cold) to 7.6 dB (fast_hot) of ENR. The code-31 spread between fast_cold and slow_hot is
+6.9 dB, inside the 11 dB budget, but both slow corners stop near 15 dB at alpha 0.97, and the
+range that alpha 0.21 to 0.97 spans is only 4.8 dB at slow_hot and 5.8 dB at slow_cold.
 
 The shallow curves come from stage 2's own shot noise. The noise that the signal cascode passes
 on is alpha squared times the upstream noise plus alpha times the shot noise of the whole
-common-emitter current. A fit of the sweep to these two terms gives an upstream term 3.9 times
-the shot term at fast_cold, about equal at tt, and too small to separate at slow_hot, where the
-pad noise follows alpha almost linearly. The steps of the code law can only approach 0.4 dB at
-every corner once the upstream term is several times the shot term at the slow corners.
+common-emitter current. A fit of the first sweep to these two terms gave an upstream term 3.9
+times the shot term at fast_cold, about equal at tt, and too small to separate at slow_hot,
+where the pad noise follows alpha almost linearly. The steps of the code law can only approach
+0.4 dB at every corner once the upstream term is several times the shot term at the slow
+corners, which needs more gain ahead of stage 2 than three stages give at slow_hot.
 
-The code law (``circuit/trim_law.csv``) runs from alpha 0.21 to 0.97 in 31 steps so that the
-middle of the corners' raw steps is the same at every code. That middle is 0.278 dB, and the raw
-steps lie from 0.19 dB (slow_hot) to 0.37 dB (fast_cold).
+The code law (``circuit/trim_law.csv``) runs from alpha 0.21 to 0.97 in 31 steps, with both ends
+fixed by the plan and the steps placed so that the middle of the corners' raw steps is the same
+at every code. A raw step of 0.40 to 0.45 dB at every corner would need alpha at code 0 near
+1e-4, so that part of the plan is not met.
 
-.. list-table:: Predicted from the sweep, ENR at 150 GHz (dB)
+Gain at the slow corners
+------------------------
+
+ENR at alpha 0.97 must reach 18.5 dB at slow_hot on the schematic for the slow corners to trim.
+Three attempts were made and recorded, each measured with ``make sweep`` (ideal bias sources that
+follow the bias law, schematic).
+
+.. list-table:: ENR at 150 GHz at alpha 0.97 (alpha 0.21), sweep bench, schematic
    :header-rows: 1
 
-   * - Corner
-     - Code 0
-     - Code 31
-     - Range
-     - Largest step
-     - Lowest in band at 17.75 dB
-   * - tt
-     - 10.67
-     - 17.87
-     - 7.20
-     - 0.31
-     - 16.73
-   * - slow_hot
-     - 8.77
-     - 12.92
-     - 4.15
-     - 0.24
-     - not reached
-   * - slow_cold
-     - 7.48
-     - 12.95
-     - 5.47
-     - 0.22
-     - not reached
-   * - fast_cold
-     - 11.27
-     - 20.98
-     - 9.71
-     - 0.36
-     - 16.21
-   * - fast_hot
-     - 13.88
-     - 22.90
-     - 9.02
-     - 0.35
-     - 16.61
+   * - Attempt
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 1: steered stage 2, stage 1 at 8 mA on Nx = 8, networks retuned, attenuator 2.6 dB
+     - 17.87 (10.65)
+     - 12.92 (8.77)
+     - 12.95 (7.47)
+     - 20.98 (11.25)
+     - 22.90 (13.86)
+   * - 2: interstages matched at the slow_hot centre, stage 1's cascode base 0.15 pF with
+       4 ohm, attenuator 2.0 dB
+     - 18.51 (11.34)
+     - 13.92 (9.56)
+     - 13.88 (8.31)
+     - 21.19 (11.71)
+     - 23.05 (14.23)
+   * - 3: stage 2's cascode bases 0.3 pF with 2 ohm, the line to the output stage 45 pH
+     - 19.55 (12.17)
+     - 15.09 (10.34)
+     - 14.92 (9.10)
+     - 22.00 (12.41)
+     - 23.98 (14.98)
+
+Attempt 3 is the design. A two-port analysis of the chain at 150 GHz (scratch S-parameter decks
+of each stage with its real neighbours) shows where the gain goes at slow_hot. The transducer
+gain from Rterm to the pad was 0.17 dB at slow_hot against 9.06 dB at tt before attempt 2, and
+is 3.24 dB after attempt 3 (11.13 dB at tt).
+
+.. list-table:: Available gain at 150 GHz, slow_hot, after attempt 3 (dB)
+   :header-rows: 1
+
+   * - Element
+     - Gain
+     - Its maximum
+   * - stage 1 with Rterm
+     - 6.14
+     - 6.83
+   * - interstage 1
+     - -1.42
+     -
+   * - stage 2 at alpha 0.97
+     - 3.86
+     - 5.55
+   * - interstage 2
+     - -2.15
+     -
+   * - output stage with attenuator and pad
+     - -2.98
+     - -1.54
+
+The stages' maximum gains add up to 10.8 dB at slow_hot, against 3.2 dB through the chain. The
+difference is about 3.6 dB of dissipation in Q = 15 inductors and about 4 dB of mismatch, of
+which the band's flatness leaves about 1 to 1.5 dB to recover. Current does not help: one
+npn13G2 peaks at fT 274 GHz and fmax 293 GHz at 2.1 to 2.3 mA an emitter at slow_hot (357 and
+426 GHz at tt), and stage 1 already runs at 1.43 mA an emitter, at 262 and 286 GHz. More
+decoupling at the cascode bases is capped by the stages' mu at fast_cold. Each dB of chain gain
+gave about 0.7 dB of ENR, so the best that three stages reach at slow_hot is estimated at 16 to
+16.5 dB, about 2 dB short of the target and 4 dB short of the budget. The rows that need it
+(ENR at 150 GHz, ENR in band, range and function at the slow corners) stay open after these
+three attempts. Closing them needs more gain ahead of the steered stage, for example a fourth
+stage, which changes the specification's three-stage technique and is not the design team's to
+decide.
 
 Trim at the corners
 -------------------
@@ -270,17 +361,26 @@ Output stage driven from a low impedance
    line and choke were tuned again with the real block.
 
 Operating points that fail at the corners
-   At -40 C, and later at fast_cold and fast_hot, the operating point failed at two to seven
-   of the 64 trim points ('timestep too small' in stage 1 after gmin and source stepping).
-   Every operating point of the chain needs gmin stepping, and during it the DAC's PSP devices
-   return NaN, which reaches the stage-1 mirror through I1 and makes the self-heating of the
-   stage-1 device diverge. The trim and sparam benches now step the code by one from 0 to 31 in
-   each state, and every simulation runs with gmin of 1e-13 and a 10 Gohm shunt at each node
-   (``gmin`` and ``rshunt`` in the sign-off configuration). That converges at every point of
-   the five corners, but not yet in every mismatch sample: sample 8 at tt and three samples at
-   slow_hot still fail, and their rows stay open. The output stage on its own bench converges
-   without gmin stepping once the PMOS of its EN inverter is removed, so the next step is to
-   find why the enable path stops Newton from a cold start.
+   In the first cut every operating point of the chain needed gmin stepping, and one tt and three
+   slow_hot mismatch samples did not converge at all. The output stage alone showed why (its own
+   bench at tt, with a probe module that prints the node voltages at every Newton iteration):
+   the enable node had no DC path while both inverter devices were off, so the first Newton
+   steps put it at -2.7 to +4.5 V, the kit's MOS models (which have no voltage limiting) turned
+   that into large switch currents, and the self-heated output devices went below absolute zero.
+   An 82 kohm pull-down in rhigh now holds the enable node at VSS until the inverter drives it,
+   and the base switch, which made the cold state fail for two of six mismatch seeds and is
+   redundant with the reference switch, was removed. The output stage then converges by plain
+   Newton at tt in 9 (hot) and 12 (cold) iterations instead of 399 and 148, and its hot-state
+   gain moves by 0.07 dB.
+
+   Plain Newton still fails in three places that the circuit cannot mend. At 85 C a single
+   self-heated npn13G2 between ideal sources fails, because the model starts every junction at
+   its critical voltage (about 20 mA a device) and its thermal limiter allows 100 K an
+   iteration. At -40 C nodes fed by an ideal current land near 500 V in the first step, which
+   the kit's MOS models accept unlimited. In the DAC a chain of five minimum inverters already
+   returns NaN. Every whole-circuit operating point therefore still takes dynamic gmin stepping,
+   about 1000 iterations and 4.5 s at tt, and that sets the CPU time of CI. The tt samples that
+   failed in the first cut now converge.
 
 Devices missing from the soa bench
    The generator of the soa bench read only ';' comments, so it took the words of every '$'
@@ -495,5 +595,6 @@ Known limits
   dynamic gmin stepping at some points of its sweeps, which makes it run for about 30 minutes.
 * The output stage's LV devices see VDD itself, 1.32 V at the fast corners, so any overshoot of
   the supply ramp reaches the limit.
-* The soa bench's power-up transients end at 30 ns, before the DAC has started. The final
-  state is judged from the operating points in both states.
+* The soa bench's power-up transients run for 20 us, over the 10 us supply ramps and the start of
+  the DAC. The code is held during them, so the decoder's kick on code steps is seen only by the
+  DAC's step bench.
