@@ -17,10 +17,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/spotnoise.toml
 
-# ENR against alpha and stage-1 current at five corners, and the code law fitted to it
+# ENR against alpha and stage-1 current at five corners, the code law fitted to it, and the DAC
 sweep:
 	$(PYTHON) scripts/sweep.py --dir build/sweep
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
+	$(PYTHON) scripts/gen_trim_dac.py
 
 # generated sources
 soa-bench:

@@ -52,8 +52,8 @@ def trim(output, folders):
         corner, folder = item.split("=", 1)
         enr = []
         for code in measure.CODES:
-            temperatures = measure.band_temperatures(Path(folder) / f"trim_hot_{code:02d}.dat")
-            enr.append(measure.enr_db(temperatures[measure.CENTER]))
+            temperature = measure.center_temperature(Path(folder) / f"trim_hot_{code:02d}.dat")
+            enr.append(measure.enr_db(temperature))
         axes.plot(list(measure.CODES), enr, marker=".", label=corner)
     axes.axhspan(17.5, 18.5, color="grey", alpha=0.2)
     axes.set_xlabel("CODE")
