@@ -9,8 +9,8 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 
-* power-up, then 8 us for the DAC to settle
-tran 10n 20u 0 20n
+* power-up, then 18 us for the DAC and the lagged I2 to settle
+tran 10n 30u 0 20n
 
 * supply voltages at the pins and currents into the macro
 let v_vcc = v(vcc)

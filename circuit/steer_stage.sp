@@ -9,6 +9,13 @@ xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 xq1 tail base VSS VSS npn13G2 Nx=5          ; 5 mA at 27 C, 1.47 mA per emitter at fast_hot
 xwtail tail VSS cparasitic c=8f             ; wire estimate, nine cascode emitters on one node
 
+* hold the tail while the stage has no bias
+* Without IREF the replicas carry no current, the cascode bases fall and the tail would
+* follow, leaving the feed's whole voltage across the dump cascodes. The divider holds the
+* tail near 0.45 x VCC, and with the stage biased it adds only about 15 uA to the tail.
+xrhold FEED tail VSS rhigh w=0.5u l=4.4u      ; 12k
+xrholdlow tail VSS VSS rhigh w=0.5u l=3.7u    ; 10k
+
 * bias mirror, 1 to 5
 xqref IB refb VSS VSS npn13G2 Nx=1          ; one emitter, same current density as xq1
 xrrefb IB refb VSS rppd w=0.5u l=9.6u       ; 5k, 5 x xrb so both base-current drops match
@@ -63,10 +70,10 @@ xcrep rep VSS cap_cmim w=10u l=10u          ; 0.15 pF, holds rep for RF
 * At 2 - j3.5 ohm the stage has 5.6 dB available at slow_hot, against 3.8 dB at 8 - j7 ohm.
 * A larger capacitor takes mu below 1.1 at fast_cold.
 xccs IBS cbs cap_cmim w=14u l=14u           ; 0.3 pF
-xrcs cbs VSS VSS rsil w=8u l=1u             ; 2 ohm damping
+xrcs cbs VSS VSS rsil w=16u l=1u            ; 1 ohm damping, mu of 1.11 at fast_cold
 xwbs IBS VSS cparasitic c=4f                ; wire estimate
 xccd IBD cbd cap_cmim w=14u l=14u           ; 0.3 pF
-xrcd cbd VSS VSS rsil w=8u l=1u             ; 2 ohm damping
+xrcd cbd VSS VSS rsil w=16u l=1u            ; 1 ohm damping
 xwbd IBD VSS cparasitic c=4f                ; wire estimate
 
 * choke feed, decoupled at its cold end

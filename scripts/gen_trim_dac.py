@@ -17,6 +17,8 @@ BITS = 5
 I1_UA = 1000.0
 I2_UA = 1000.0
 STEER_UA = 200.0
+LAG_RESISTOR = (0.5, 368.0)
+LAG_CAPACITOR = (26.0, 26.0)
 I3_UA = 4000.0 / 3.0
 
 # internal currents at 27 C, tt, in uA
@@ -243,7 +245,13 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         "* Shaped outputs I1 and I2",
         mos("xoutput_1", "I1", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_1,
             f"{output_1 * SHAPED_UA:g} uA at 27 C"),
-        mos("xoutput_2", "I2", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_2,
+        "* I2 turns on about 1 us after the steering currents at power-up. Its gate follows the",
+        "* shaped line through an RC, because stage 2's common-emitter device would otherwise",
+        "* conduct while the cascode bases are still starved, and saturate with the feed across",
+        "* both cascodes.",
+        f"xlag_resistor shaped shaped_lag VSS rhigh w={LAG_RESISTOR[0]:g}u l={LAG_RESISTOR[1]:g}u $ 1 Mohm",
+        f"xlag_capacitor shaped_lag VCC cap_cmim w={LAG_CAPACITOR[0]:g}u l={LAG_CAPACITOR[1]:g}u $ 1 pF",
+        mos("xoutput_2", "I2", "shaped_lag", "VCC", "VCC", hv_p, PMOS_CELL, output_2,
             f"{output_2 * SHAPED_UA:g} uA at 27 C"),
         "",
         "* Unit array reference",

@@ -425,7 +425,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_gb
 end
-let across = vecmax(abs(v(i2) - v(xdac.shaped)))
+let across = vecmax(abs(v(i2) - v(xdac.shaped_lag)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_dg
@@ -435,7 +435,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_ds
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gs
@@ -450,7 +450,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_sb
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gb

@@ -4,24 +4,27 @@ spotnoise is a hard macro for the IHP SG13G2 kit that gives a receiver on the sa
 switchable D-band noise source, so the chip can measure its own noise figure by the Y-factor
 method on the tester and in the field. A three-stage npn13G2 cascode amplifier has its first
 stage terminated in 10 ohm, far from its noise optimum, and delivers the amplified noise of that
-input to the pad. An nMOS switch removes the output stage's bias for the cold state, and a
-resistive collector load with a pi attenuator in rppd holds the output match in both states. A
-five-bit bias DAC sets the current of the first two stages, and with it the excess noise ratio
-(ENR), so that ENR at 150 GHz can be trimmed to 18 dB.
+input to the pad. Stage 2 divides its collector current between a signal cascode and a dump
+cascode, and a five-bit bias DAC sets that split, the signal share alpha, and with it the excess
+noise ratio (ENR), so that ENR at 150 GHz can be trimmed to 18 dB. An nMOS switch removes the
+output stage's bias for the cold state, and a resistive collector load with a pi attenuator in
+rppd holds the output match in both states. Every bias follows IREF, a current proportional to
+absolute temperature, and the currents of stages 1 and 2 rise about as the square of absolute
+temperature.
 
 ```
-              CODE[4:0]   IREF
+              CODE[4:0]   IREF (PTAT)
                   |         |
-             +----v---------v----+   I3 (fixed)
-             |     trim_dac      |-------------------------------------+
-             +--------+-----+----+                                     |
-                 I1 |        | I2                                      |         EN
-        Rterm    +--v-----+  |     +---------+                  +------v-------v------+
-  VSS --/\/\--+--|gain    |--+-----|gain     |-- line ------->  | output_core         |-- line, stub, pad --> RFOUT
-        10 ohm   |stage 1 |  line  |stage 2  |                  | cascode, mirror,    |
-                 +--------+        +---------+                  | switch, load,       |
-                                                                | attenuator          |
-                                                                +---------------------+
+             +----v---------v----+   I3 (PTAT)
+             |     trim_dac      |----------------------------------------+
+             +---+--------+--+---+                                        |
+             I1  |    I2  |  | I2S, I2D                                   |         EN
+        Rterm  +-v------+ |  |  +-v--v-------+                     +------v-------v------+
+  VSS --/\/\--+-|gain    |-+--|--| steer_stage|-- line, choke -->   | output_core         |-- line, stub, pad --> RFOUT
+        10 ohm  |stage 1 | line | (stage 2)  |                     | cascode, mirror,    |
+                +--------+      +------------+                     | switch, load,       |
+                                  signal + dump cascodes            | attenuator          |
+                                                                   +---------------------+
 ```
 
 ## Ports
@@ -29,9 +32,9 @@ five-bit bias DAC sets the current of the first two stages, and with it the exce
 | Pin | Type | Range | Function |
 |---|---|---|---|
 | VCC | supply | 2.2 to 2.4 V | RF stages, mirrors and DAC outputs |
-| VDD | supply | 1.08 to 1.32 V | EN inverter and the DAC's decoder |
+| VDD | supply | 1.08 to 1.32 V | EN inverter and the DAC's decoder (the chip's core supply) |
 | VSS | ground | | common ground and substrate |
-| IREF | current input | 50 uA into the pin | reference from the chip's bias generator |
+| IREF | current input | 50 uA at 27 C into the pin, proportional to absolute temperature (38.8 uA at -40 C, 59.7 uA at 85 C) | the constant-gm reference of the chip's bias generator, with at least 1 Mohm of output resistance |
 | EN | logic input, VDD levels | | 1 hot (on), 0 cold (off) |
 | CODE[4:0] | logic input, VDD levels | 0 to 31 | trim code, 0 gives the lowest ENR |
 | RFOUT | RF output | 50 ohm | the GSG pad at the chip's edge |
