@@ -11,6 +11,12 @@ xq2 COL cbase mid VSS npn13G2 Nx=8          ; same size
 xwmid mid VSS cparasitic c=4f               ; wire estimate, stacked devices
 xwcol COL VSS cparasitic c=6f               ; wire estimate, choke and line taps
 
+* hold mid while the stage has no bias
+* Without I1 mid would float up to the cascode base and put 1.62 V across xq1 at fast_hot.
+* The divider holds it at 0.68 x cbase, and with the stage biased it adds about 0.1 mA.
+xrmid cbase mid VSS rhigh w=1u l=3.49u      ; 5.1k
+xrmidlow mid VSS VSS rhigh w=1u l=7.58u     ; 10.9k
+
 * bias mirror, 1 to 8
 xqref IB refb VSS VSS npn13G2 Nx=1          ; one emitter, same current density as xq1
 xrrefb IB refb VSS rppd w=0.5u l=15.4u      ; 8k, 8 x xrb so both base-current drops match

@@ -84,12 +84,19 @@ make test     # what CI runs: the unit tests, then signoff run on signoff/spotno
 ```
 
 `make sim CORNER=slow_hot` runs the trim bench at another corner, and
-`make bench BENCH=cold CORNER=fast_hot` runs any bench. `make sweep` sweeps ENR at 150 GHz
-against alpha (the signal share of stage 2's current) and against the stage-1 current at the five
-corners, writes `doc/sweep.csv` and `doc/sweep.png`, and refits the code law in
-`circuit/trim_law.csv` (alpha for each code). It takes about half a minute with four ngspice
-processes. After a circuit change, run
-`make soa-bench` to regenerate the device-limit bench from the circuit files.
+`make bench BENCH=cold CORNER=fast_hot` runs any bench, each through `signoff sim`. `make sweep`
+sweeps ENR at 150 GHz against alpha (the signal share of stage 2's current) and against the
+stage-1 current at the five corners from ideal bias currents, writes `doc/sweep.csv` and
+`doc/sweep.png`, refits the code law in `circuit/trim_law.csv` (alpha for each code) and
+regenerates `circuit/trim_dac.sp`. It takes about half a minute with three ngspice processes.
+After a circuit change, run `make soa-bench` to regenerate the device-limit bench from the
+circuit files. `make crossings` runs each block's shortest bench at the crossings of the supply,
+temperature and process ranges, outside CI, and records them in `doc/crossings.csv`.
+
+The benches ramp VCC and VDD in 10 us, the soft start of the chip's regulators, and IREF arrives
+from 10 to 12 us. Every deck sets the code on one level source (`alter vcode dc = N`) and the
+state on another (`alter venable dc = 0`), which the fixture maps to the pins at VDD level
+through 1 kohm.
 
 ## Layout of the repository
 
@@ -98,6 +105,6 @@ processes. After a circuit change, run
 | `circuit/` | one block a file: gain_stage, steer_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the corner runner, the sweep and fit, and the generators of the DAC and the soa bench |
+| `scripts/` | the sweep and fit with its corner runner, the crossings, and the generators of the DAC and the soa bench |
 | `tests/` | unit tests of the measurement code, their inputs and the planted faults |
-| `doc/` | design notes, the design review and the sweep data |
+| `doc/` | design notes, the design review, the sweep and the crossings data |
