@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test sweep soa-bench dac plots bench clean
+.PHONY: sim test sweep crossings soa-bench dac plots bench clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -21,6 +21,10 @@ test:
 sweep:
 	$(PYTHON) scripts/sweep.py --dir build/sweep
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.csv, not run in CI
+crossings:
+	$(PYTHON) scripts/crossings.py --dir build/crossings
 
 # generated sources
 soa-bench:

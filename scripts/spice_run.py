@@ -12,6 +12,7 @@ LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
 CONFIG = ROOT / "signoff" / "spotnoise.toml"
 SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}",
             "CAP": "cap_{cap}", "HBT": "hbt_{hbt}", "DIO": "dio_{process}"}
+PARTS = ("process", "res", "cap", "hbt", "temp", "vdd", "vdd_logic")
 
 
 def corner(name):
@@ -20,6 +21,23 @@ def corner(name):
         sys.exit(f"spice_run: no corner {name!r} in {LIMITS.name} (have {', '.join(corners)})")
     entry = dict(res="typ", cap="typ", hbt="typ")
     entry.update(corners[name])
+    entry["params"] = dict(entry.get("params", {}))
+    return entry
+
+
+def crossing(entry, text):
+    """Replace parts of a corner, given as process=ff,res=bcs,...,vdd_logic=1.08."""
+    for item in filter(None, text.split(",")):
+        key, _, value = item.partition("=")
+        key, value = key.strip(), value.strip()
+        if key not in PARTS or not value:
+            sys.exit(f"spice_run: bad crossing part {item!r} (parts are {', '.join(PARTS)})")
+        if key == "vdd_logic":
+            entry["params"][key] = float(value)
+        elif key in ("temp", "vdd"):
+            entry[key] = float(value)
+        else:
+            entry[key] = value
     return entry
 
 
@@ -54,6 +72,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", default="", help="parts that replace the corner's, as process=ff,res=bcs,temp=85")
     parser.add_argument("--dir", required=True, help="run folder, one for each worker")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the corner's")
@@ -63,7 +82,7 @@ def main():
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    entry = corner(args.corner)
+    entry = crossing(corner(args.corner), args.crossing)
     text = Path(args.deck).read_text().split("\n", 1)
     extra = "".join(f".param {item}\n" for item in args.param)
     seed = f".option seed={args.seed}\n" if args.seed else ""
@@ -71,7 +90,8 @@ def main():
     deck.write_text(text[0] + "\n" + header(entry, args.seed is not None) + seed + extra + (text[1] if len(text) > 1 else ""))
 
     # run ngspice in the run folder
-    print(f"spice_run: {args.deck} at {args.corner} in {folder}", file=sys.stderr)
+    where = f"{args.corner} with {args.crossing}" if args.crossing else args.corner
+    print(f"spice_run: {args.deck} at {where} in {folder}", file=sys.stderr)
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     # Keep stderr apart, so its notes cannot split a printed figure.
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, text=True,

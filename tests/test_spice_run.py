@@ -1,0 +1,32 @@
+# Corner headers of the scratch runner
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import spice_run  # noqa: E402
+
+
+def test_crossing_rebuilds_a_locked_corner():
+    built = spice_run.crossing(spice_run.corner("tt"),
+                               "process=ff,res=bcs,cap=bcs,hbt=bcs,temp=85,vdd=2.4,vdd_logic=1.32")
+    locked = spice_run.corner("fast_hot")
+    for key in spice_run.PARTS[:-1]:
+        assert built[key] == locked[key]
+    assert built["params"] == locked["params"]
+
+
+def test_crossing_keeps_the_parts_it_does_not_name():
+    built = spice_run.crossing(spice_run.corner("slow_cold"), "vdd=2.4,vdd_logic=1.32")
+    assert (built["process"], built["res"], built["temp"]) == ("ss", "wcs", -40)
+    assert (built["vdd"], built["params"]["vdd_logic"]) == (2.4, 1.32)
+    assert spice_run.corner("slow_cold")["params"]["vdd_logic"] == 1.08
+
+
+def test_crossing_refuses_an_unknown_part():
+    with pytest.raises(SystemExit):
+        spice_run.crossing(spice_run.corner("tt"), "kit=nokit")
