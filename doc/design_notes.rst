@@ -382,6 +382,61 @@ Operating points that fail at the corners
    about 1000 iterations and 4.5 s at tt, and that sets the CPU time of CI. The tt samples that
    failed in the first cut now converge.
 
+Stage 2 with a steered cascode
+   These were met while stage 2 was built and its chain retuned (sweep bench and scratch decks
+   of the chain, schematic):
+
+   * B sources that used ``temper`` for the ideal bias made every operating point of the sweep
+     fail, because source stepping does not scale them. Plain current sources set from the
+     corner's temperature by ``scripts/sweep.py`` converge.
+   * A ``.param`` default in the sweep deck overrode the values that the script passed, so every
+     corner ran with the 27 C currents. The deck now carries no defaults.
+   * With the replica emitters on a bare diode, the common-emitter collector sat at 0.61 V at
+     slow_hot. A diode and 1.1 kohm hold it at 0.90 to 0.95 V, with IBS at 1.835 V at slow_cold.
+   * The signal side took only 0.94 of the current at alpha 0.97, because the cascodes' 28 ohm
+     emitter drop at 25 times the replica current was not matched. 0.8 kohm in each replica
+     emitter gives 0.972 and 0.35 dB more ENR.
+   * A 36 pH stub took the amplifier's mu to 1.094 at 1 GHz, about the reciprocal of the stub's
+     reflection. 42 pH (mu 1.110) is kept.
+   * Stage 2's base decoupling of 0.2 pF with 8 ohm gave mu 1.109 at fast_cold. After the gain
+     work (0.3 pF on both cascode bases), 2 ohm of damping gave 1.089 on the stability bench at
+     fast_cold, and 1 ohm gives 1.111.
+   * A 2.3 dB attenuator left -8.72 dB of S22 at slow_cold. It was set to 2.6 dB, and later to
+     2.0 dB with a 59 ohm collector load once the interstages were matched (-9.14 dB on the
+     output stage's own bench).
+   * Three dump devices instead of four put 2.06 mA an emitter at fast_hot for only 0.12 dB, and
+     interstage 2 without its 2.03 kohm resistor took stage 2's mu to 1.089. Both were reverted.
+
+Cascodes starved at power-up
+   The soa bench read 2.16 V across both cascodes of stage 2 for 280 ns after IREF arrived (tt,
+   cold state). I2 came up about 250 ns before I2S and I2D, whose PMOS mirror has a large gate
+   to charge, so the common-emitter device conducted under cascodes with no base drive,
+   saturated and left the whole feed across them. I2's output gate now follows the shaped line
+   through 1 Mohm and 1 pF, which turns I2 on about 1 us after the steering currents, and the
+   worst Vce of the power-up is 1.43 V at tt. With IREF absent the tail of stage 2 and the middle
+   node of stage 1 had no DC path, and stage 1's lower device reached 1.62 V at fast_hot. Each now
+   has a divider in rhigh, as the output stage has, which holds it near 0.45 x VCC (stage 2) or
+   0.68 of the cascode base (stage 1) and adds about 0.1 mA when the stage is biased.
+
+Single codes without an operating point
+   The whole-circuit sign-off run lost one code of 32 at fast_hot in the trim and sparam benches
+   (all of dynamic gmin, true gmin and source stepping failed, and the transient operating point
+   too). The failed plain Newton attempt leaves node voltages of up to 1e5 V from the kit's
+   unlimited MOS models and the self-heated HBTs at 85 C. Starting directly with gmin stepping
+   (``noopiter``) moved the failure to another code. With a 1 Gohm shunt at every node instead of
+   10 Gohm, every code of the trim bench at fast_hot and slow_hot converges (scratch runs of codes
+   23 to 25, then the whole trim bench at both corners). The shunt takes 2 nA at 2 V.
+
+Slow tail at stage 2's dump base
+   The kick bench now kicks stage 2's signal and dump cascode bases and its tail too. The dump
+   base leaves 12 to 14 % of its first swing after 500 ps at every corner (sign-off run), against
+   the project's 10 %. It is a tail with no zero crossing: the node drifts back over about 1 ns,
+   and it still carries part of the signal base's kick 510 ps earlier. Raising I2S + I2D from
+   0.2 to 1.0 mA, which lowers the replicas' impedance five times, moved it only from 0.141 to
+   0.130 at tt (scratch run), so the replicas' RC is not the cause, and that change was not
+   kept. The next suspect is stage 2's base bias (1 kohm from the mirror against the base
+   capacitances), which was not examined.
+
 Devices missing from the soa bench
    The generator of the soa bench read only ';' comments, so it took the words of every '$'
    comment in the DAC for nodes and skipped 45 devices without a word. It now strips both kinds
