@@ -332,6 +332,82 @@ The HBT mirrors move the trimmed code from 18 to 28 over the ten samples at tt, 
 step up to 0.503 dB. At fast_cold the samples trim to 17.81 to 18.08 dB, with the largest step up
 to 0.64 dB. At slow_hot no sample reaches the target.
 
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's
+ranges (``make crossings``, ``scripts/crossings.py``, schematic; every figure is in
+``doc/crossings.csv``). The trim_dac codes runs were started by hand with the same
+``spice_run.py --crossing`` command and their logs reused, and the other 40 runs came from the
+script. The chain's stability was run in the on state only.
+
+.. list-table:: Crossings, worst figure of each group
+   :header-rows: 1
+
+   * - Crossing
+     - T_cold (K)
+     - \|S22\| on / off (dB)
+     - mu stage 1 / stage 2
+     - ENR at alpha 0.97 / 0.21 (dB)
+     - Result
+   * - ff, bcs, 85 C, VCC 2.2 V, VDD 1.08 V
+     - 353.0
+     - -10.15 / -9.76
+     - 1.188 / 1.140
+     - 23.73 / 14.99
+     - met
+   * - ss, wcs, -40 C, VCC 2.4 V, VDD 1.32 V
+     - 230.2
+     - -9.14 / -9.52
+     - 1.219 / 1.163
+     - 15.04 / 9.19
+     - met
+   * - res and cap bcs, HBT wcs, MOS ss, -40 C
+     - 228.9
+     - -10.56 / -10.16
+     - 1.238 / 1.187
+     - 13.64 / 8.26
+     - met
+   * - the same, 85 C
+     - 350.9
+     - -10.58 / -10.13
+     - 1.299 / 1.225
+     - 13.99 / 9.67
+     - met
+   * - res and cap wcs, HBT bcs, MOS ff, -40 C
+     - 231.2
+     - -9.40 / -9.83
+     - 1.129 / 1.097
+     - 23.51 / 13.43
+     - missed: stage 2's mu
+   * - the same, 85 C
+     - 354.9
+     - -9.36 / -9.87
+     - 1.173 / 1.113
+     - 25.59 / 16.05
+     - met
+   * - tt, 27 C, VDD 1.08 V, VCC 2.4 V
+     - 296.2
+     - -10.23 / -10.77
+     - 1.207 / 1.157
+     - 19.57 / 12.22
+     - met
+   * - tt, 27 C, VDD 1.32 V, VCC 2.2 V
+     - 296.1
+     - -10.22 / -10.76
+     - 1.209 / 1.160
+     - 19.37 / 12.17
+     - met
+
+The output stage and the amplifier read mu of 1.110 at every crossing, set at 1 GHz by the stub.
+The DAC was monotonic with no decoder error at every crossing, its shaped factors within 1 % of
+the law. Stage 2's mu of 1.097 at 166 GHz with fast HBTs and slow passives at -40 C (1.103 at
+alpha 0.21) misses the project's 1.1 and stands on the pending list. These runs were made before
+stage 2's cascode-base damping went from 2 to 1 ohm. ENR is set by the HBT corner: with HBT wcs it
+is 13.6 to 14.0 dB at alpha 0.97 whatever the passives. A scratch run of the DAC's codes bench at
+tt read a smallest alpha step of 0.062 dB where every crossing reads 0.184 dB. It was not looked
+into.
+
 Failures met on the way
 -----------------------
 
