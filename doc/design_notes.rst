@@ -403,7 +403,8 @@ The output stage and the amplifier read mu of 1.110 at every crossing, set at 1 
 The DAC was monotonic with no decoder error at every crossing, its shaped factors within 1 % of
 the law. Stage 2's mu of 1.097 at 166 GHz with fast HBTs and slow passives at -40 C (1.103 at
 alpha 0.21) misses the project's 1.1 and stands on the pending list. These runs were made before
-stage 2's cascode-base damping went from 2 to 1 ohm. ENR is set by the HBT corner: with HBT wcs it
+stage 2's cascode-base damping went from 2 to 1 ohm and before the power-up sequencing and
+the bias-hold dividers of stages 1 and 2, so they were not repeated on the final circuit. ENR is set by the HBT corner: with HBT wcs it
 is 13.6 to 14.0 dB at alpha 0.97 whatever the passives. A scratch run of the DAC's codes bench at
 tt read a smallest alpha step of 0.062 dB where every crossing reads 0.184 dB. It was not looked
 into.
