@@ -275,9 +275,9 @@ decide.
 Trim at the corners
 -------------------
 
-These figures are from the first cut, before stage 2 was steered. The trim bench was run at the
-five corners and for ten mismatch samples at tt, slow_hot and fast_cold (sign-off run of
-2026-12-20, schematic).
+The whole circuit, with the DAC, was run through every bench at the five corners, and the trim
+bench for ten mismatch samples at tt, slow_hot and fast_cold (sign-off run of 2026-12-21 on a
+clean clone, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -290,47 +290,101 @@ five corners and for ten mismatch samples at tt, slow_hot and fast_cold (sign-of
      - Steps (dB)
      - Y (dB)
    * - tt
-     - 22
-     - 17.96
-     - 15.90
-     - 12.07
-     - 0.30 to 0.43
-     - 17.98
+     - 25
+     - 17.82
+     - 15.99
+     - 7.17
+     - 0.18 to 0.30
+     - 17.85
    * - slow_hot
      - not found
-     - 13.57 at 31
-     - 9.93
-     - 7.14
-     - 0.12 to 0.30
-     - 12.99
+     - 14.91 at 31
+     - 12.80
+     - 4.56
+     - 0.10 to 0.29
+     - 14.30
    * - slow_cold
-     - 27
-     - 17.85
-     - 14.36
-     - 9.96
-     - 0.28 to 0.35
-     - 19.01
+     - not found
+     - 15.12 at 31
+     - 13.45
+     - 5.67
+     - 0.14 to 0.26
+     - 16.36
    * - fast_cold
-     - 6
-     - 17.84
-     - 14.80
-     - 14.49
-     - 0.45 to 0.50
-     - 18.94
+     - 17
+     - 17.89
+     - 15.95
+     - 9.44
+     - 0.21 to 0.35
+     - 18.99
    * - fast_hot
-     - 18
-     - 18.08
-     - 15.49
-     - 14.39
-     - 0.32 to 0.53
-     - 17.32
+     - 12
+     - 17.92
+     - 16.13
+     - 8.84
+     - 0.24 to 0.32
+     - 17.16
 
-.. image:: enr_code.png
+T_cold is at most 352.7 K (slow_hot), \|S22\| at most -8.25 dB on and -8.61 dB off (slow_cold),
+and the amplifier's mu is 1.110 in both states, set at 1 GHz by the stub. Stage 1's mu is at
+least 1.145 and stage 2's at least 1.111 (fast_cold, code 31) and 1.112 (code 0). Power at code
+31 at tt is 60.9 mW.
 
-The HBT mirrors move the trimmed code from 18 to 28 over the ten samples at tt, with ENR at
-150 GHz from 17.77 to 18.20 dB, range from 11.3 to 12.6 dB, every step positive, and the largest
-step up to 0.503 dB. At fast_cold the samples trim to 17.81 to 18.08 dB, with the largest step up
-to 0.64 dB. At slow_hot no sample reaches the target.
+The HBT mirrors and the DAC move ENR at the nominal trimmed code by a sigma of 0.81 dB at tt (code
+25, ten samples, 15.96 to 18.61 dB), 1.13 dB at fast_cold (code 17) and 0.60 dB at slow_hot
+(code 31). Nine tt samples trim to 17.77 to 17.96 dB at codes 22 to 29, and sample 6 reaches only
+17.26 dB at code 31. The fast_cold samples trim to 17.78 to 18.08 dB, with the largest step up to
+0.45 dB. No slow_hot sample trims.
+
+CI time
+-------
+
+The sign-off run on a clean clone took 25.6 minutes of wall time and 189 minutes of CPU on 8
+cores (sign-off run of 2026-12-21). The project's limit is 100 minutes of CPU. The time of each
+bench, from its run folder's first and last files in the run of 2026-12-20 that had the same
+benches (wall time with eight runs in parallel, which reads about a third above CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+   * - trim, corners and mismatch samples
+     - 35
+     - 230 to 240
+   * - sparam
+     - 5
+     - 333
+   * - soa
+     - 5
+     - 305
+   * - kick
+     - 5
+     - 240
+   * - stability
+     - 5
+     - 174
+   * - dac_startup
+     - 5
+     - 56
+   * - dac_loop
+     - 5
+     - 41
+   * - power
+     - 1
+     - 26
+   * - cold
+     - 5
+     - 14
+
+Every whole-circuit operating point takes dynamic gmin stepping, about 1000 iterations and 3 to
+5 s, and the analyses after it cost little. The trim bench now takes one point at 150 GHz a code
+and the band and T_cold at the trimmed code only (34 operating points instead of 64, 72 s
+instead of 181 s at tt on the first cut), and the kick bench one transient a state for all
+eleven nodes (2 operating points instead of 18). What remains is set by the operating points,
+so the CPU limit stays open until the DAC's decoder and the HBTs at 85 C converge with fewer
+iterations.
 
 Crossings
 ---------

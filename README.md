@@ -42,33 +42,43 @@ temperature.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the sign-off run of
-2026-12-20 (`signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`), worst over the five
-corners unless a corner is named. Rows that are not met stand in `signoff/pending` with their
-reasons.
+2026-12-21 on a clean clone (`signoff run signoff/spotnoise.toml`, its table
+`build/signoff/spotnoise/spec/table.md`), worst over the five corners unless a corner is named.
+Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.96 dB at tt (code 22), 17.85 to 18.08 dB at slow_cold, fast_cold, fast_hot | | met at four corners |
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 13.57 dB at code 31 | slow_hot | missed |
-| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.90 dB at tt, 9.93 dB worst | slow_hot | missed at three corners |
-| Trim range | at least 10 dB | 12.07 dB at tt, 7.14 dB worst | slow_hot | missed at two corners |
-| Smallest step | at least 0 dB | 0.12 dB | slow_hot | met |
-| Largest step | at most 0.5 dB | 0.43 dB at tt, 0.53 dB worst | fast_hot | missed at one corner |
-| Off-state noise temperature | below 580 K | 352.5 K | slow_hot | met |
-| \|S22\| on | below -8 dB | -9.40 dB | slow_cold | met |
-| \|S22\| off | below -8 dB | -9.69 dB | slow_cold | met |
-| On-state power at code 31 | at most 90 mW | 61.9 mW | tt | met |
-| mu, amplifier, both states | above 1 | 1.109 | fast_hot | met |
-| Y at 150 GHz, trimmed | at least 14.6 dB | 17.98 dB at tt, 12.99 dB worst | slow_hot | met at tt, missed at slow_hot |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.82 dB at tt (code 25), 17.89 at fast_cold (code 17), 17.92 at fast_hot (code 12) | | met at three corners |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 14.91 dB at code 31, 15.12 at slow_cold | slow_hot | missed |
+| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.95 dB worst of tt, fast_cold and fast_hot, 12.80 dB worst | slow_hot | missed at two corners |
+| Trim range | at least 10 dB | 9.44 dB at fast_cold, 7.17 at tt, 4.56 worst | slow_hot | missed |
+| Smallest step | at least 0 dB | 0.10 dB | slow_hot | met |
+| Largest step | at most 0.5 dB | 0.35 dB | fast_cold | met |
+| Off-state noise temperature | below 580 K | 352.7 K | slow_hot | met |
+| \|S22\| on | below -8 dB | -8.25 dB | slow_cold | met |
+| \|S22\| off | below -8 dB | -8.61 dB | slow_cold | met |
+| On-state power at code 31 | at most 90 mW | 60.9 mW | tt | met |
+| mu, amplifier, both states | above 1 | 1.110 | fast_hot | met |
+| Y at 150 GHz, trimmed | at least 14.6 dB | 17.85 dB at tt, 14.30 dB worst | slow_hot | met at tt and three other corners |
+| ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.77 to 17.96 dB, and 17.26 dB in sample 6 at code 31 | tt | missed in one sample |
+| Trim range, ten tt samples | at least 10 dB | 6.38 to 8.08 dB | tt | missed |
+| Steps, ten tt samples | 0 to 0.5 dB | 0.16 to 0.34 dB | tt | met |
 | Model against transistors | within 0.5 dB | | | the model is not built |
-| \|S22\| stretch | below -12 dB | -9.40 dB | slow_cold | missed (stretch) |
-| ENR flatness stretch | within 4 dB | 2.11 dB at tt, 4.97 dB worst | fast_cold | missed (stretch) |
+| \|S22\| stretch | below -12 dB | -8.25 dB | slow_cold | missed (stretch) |
+| ENR flatness stretch | within 4 dB | 2.97 dB at tt, 5.01 dB worst | fast_cold | missed (stretch) |
 
-The project also holds each stage to mu of at least 1.1 (worst 1.109), a 1 ps kick into any inner
-node to decay below 10 % in 500 ps (worst 7.5 %), and the device limits: Vce 1.47 V, junction
-109 C, 1.59 mA per emitter, HV MOS 2.40 V, all met, and LV MOS 1.376 V at fast_hot against
-1.32 V, missed during the VDD ramp. The mismatch rows (ten fixed-seed samples) are open: one
-sample at tt and three at slow_hot have no operating point at some code.
+The project also holds each stage to mu of at least 1.1 (worst 1.111, stage 2 at fast_cold),
+the DAC's shaper loop to an overshoot of at most 10 % (0.02 %) and a settling of 5 us (0.87 us),
+its start-up to 1 % within 20 us of IREF's arrival (16.4 us at slow_cold), and the device limits
+(Vce at most 1.475 V, junction 112 C, 1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V over
+the four corners that ran). A 1 ps kick into any inner node must decay below 10 % in 500 ps:
+stage 2's dump cascode base leaves 11.5 to 13.7 %, and that row is open. The ten mismatch samples
+at slow_hot and fast_cold trim to 17.78 to 18.08 dB at fast_cold and do not trim at slow_hot.
+
+The slow corners miss because three stages give too little gain at 150 GHz there. Three recorded
+attempts raised ENR at the top code at slow_hot from 12.9 to 15.1 dB on the sweep bench, against
+18.5 dB needed. The design notes give the analysis. Closing these rows needs more gain ahead of
+stage 2 than the specification's three-stage cascode gives at slow_hot.
 
 ## Getting started
 
