@@ -558,6 +558,12 @@ Single codes without an operating point
    10 Gohm, every code of the trim bench at fast_hot and slow_hot converges (scratch runs of codes
    23 to 25, then the whole trim bench at both corners). The shunt takes 2 nA at 2 V.
 
+Power-up transient stopped at slow_cold
+   The soa bench's power-up at slow_cold stopped at 4.54 us of the supply ramp with 'timestep
+   too small' in stage 1's lower device (sign-off run, after stage 1's mid node got its hold
+   divider). With the transient's step limited to 5 ns instead of 20 ns it runs through, and the
+   worst Vce there is 1.39 V.
+
 Slow tail at stage 2's dump base
    The kick bench now kicks stage 2's signal and dump cascode bases and its tail too. The dump
    base leaves 12 to 14 % of its first swing after 500 ps at every corner (sign-off run), against

@@ -150,7 +150,7 @@ def main():
         "  alterparam iref_on=$references[$&index]",
         "  alterparam en=$states[$&index]",
         "  reset",
-        "  tran 10n 20u 0 20n",
+        "  tran 10n 20u 0 5n",
         "  let temp_c = v(tempnode)",
         *("  " + line for line in without),
         *writes(without, "soa_{$run}"),

@@ -70,8 +70,9 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 The project also holds each stage to mu of at least 1.1 (worst 1.111, stage 2 at fast_cold),
 the DAC's shaper loop to an overshoot of at most 10 % (0.02 %) and a settling of 5 us (0.87 us),
 its start-up to 1 % within 20 us of IREF's arrival (16.4 us at slow_cold), and the device limits
-(Vce at most 1.475 V, junction 112 C, 1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V over
-the four corners that ran). A 1 ps kick into any inner node must decay below 10 % in 500 ps:
+(Vce at most 1.475 V, junction 112 C, 1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V; the
+soa bench at slow_cold is from a run with its 5 ns step limit, which the other corners' figures
+predate). A 1 ps kick into any inner node must decay below 10 % in 500 ps:
 stage 2's dump cascode base leaves 11.5 to 13.7 %, and that row is open. The ten mismatch samples
 at slow_hot and fast_cold trim to 17.78 to 18.08 dB at fast_cold and do not trim at slow_hot.
 
