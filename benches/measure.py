@@ -411,8 +411,8 @@ def measure_kick(folder, options):
 
 
 def measure_soa(folder, options):
-    values = {prefix: [] for prefix in SOA_PREFIXES}
-    places = {prefix: [] for prefix in SOA_PREFIXES}
+    # Keep only each prefix's worst so far: the power-up files hold millions of values.
+    worst = {prefix: None for prefix in SOA_PREFIXES}
     for path in family(folder, "soa_*.dat"):
         columns = read_table(path, ["temp_c"])
         with blame(path):
@@ -434,17 +434,17 @@ def measure_soa(folder, options):
                         value = abs(value) * 1e3
                     else:
                         value = abs(value)
-                    at = f"time {time[row]:.4g} s" if time else f"row {row + 1}"
-                    values[prefix].append(value)
-                    places[prefix].append(f"{path.name}, column {name}, {at}")
+                    if worst[prefix] is None or value > worst[prefix][0]:
+                        at = f"time {time[row]:.4g} s" if time else f"row {row + 1}"
+                        worst[prefix] = (value, f"{path.name}, column {name}, {at}")
 
     figures, table = [], []
     for prefix, figure in SOA_PREFIXES.items():
-        if not values[prefix]:
+        if worst[prefix] is None:
             raise MeasureError(f"no {prefix}_ column in any soa_*.dat")
-        worst, place = pick_worst(values[prefix], places[prefix])
-        figures.append((figure, worst))
-        table.append(f"{figure} worst {worst:.4g} in {place}")
+        value, place = worst[prefix]
+        figures.append((figure, value))
+        table.append(f"{figure} worst {value:.4g} in {place}")
     return figures, table
 
 
