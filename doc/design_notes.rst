@@ -339,8 +339,10 @@ The HBT mirrors and the DAC move ENR at the nominal trimmed code by a sigma of 0
 CI time
 -------
 
-The sign-off run on a clean clone took 25.6 minutes of wall time and 189 minutes of CPU on 8
-cores (sign-off run of 2026-12-21). The project's limit is 100 minutes of CPU. The time of each
+``.ci/run`` on a clean clone with an empty HOME took 27.7 minutes of wall time and 204 minutes
+of CPU on 8 cores, 51 unit tests and then ``signoff run`` ending SIGNOFF OPEN (2026-12-21). The
+project's limit is 100 minutes of CPU, so a machine with 2 cores would need about 100 minutes of
+wall time, close to CI's 120. The time of each
 bench, from its run folder's first and last files in the run of 2026-12-20 that had the same
 benches (wall time with eight runs in parallel, which reads about a third above CPU time):
 
