@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from sweep import bias_parameters  # noqa: E402
 
 WORKERS = 2
 KELVIN_27C = 300.15
@@ -101,9 +103,7 @@ def run(crossing, bench, top, keep):
     spec = BENCHES[bench]
     folder = top / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
-    celsius = CROSSINGS[crossing]["temp"]
-    ratio = (celsius + 273.15) / KELVIN_27C
-    params = dict(spec["params"], shaped=f"{ratio ** 2:.6f}", ptat=f"{ratio:.6f}")
+    params = dict(spec["params"], **bias_parameters(CROSSINGS[crossing]["temp"]))
     deck = sweep_ends_deck(folder) if bench == "sweep_ends" else ROOT / spec["deck"]
     log = folder / "run.log"
 

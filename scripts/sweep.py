@@ -29,13 +29,18 @@ def temperatures():
     return {name: corners[name]["temp"] for name in CORNERS}
 
 
+def bias_parameters(celsius):
+    """The sweep deck's ideal bias at a temperature: shaped as T squared, ptat as T."""
+    ratio = (celsius + 273.15) / KELVIN_27C
+    return {"shaped": f"{ratio ** 2:.6f}", "ptat": f"{ratio:.6f}"}
+
+
 def run(corner, celsius, folder):
     """Run the sweep deck at one corner with the shaped and PTAT bias of its temperature."""
-    ratio = (celsius + 273.15) / KELVIN_27C
     print(f"sweep: {corner} started", file=sys.stderr, flush=True)
     command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(ROOT / "benches/sweep.sp"),
                "--corner", corner, "--dir", str(folder),
-               "--param", f"shaped={ratio ** 2:.6f}", "--param", f"ptat={ratio:.6f}"]
+               *(f"--param={key}={value}" for key, value in bias_parameters(celsius).items())]
     result = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     if result.returncode:
         sys.exit(f"sweep: {corner} failed\n{result.stderr[-2000:]}")
