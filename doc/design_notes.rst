@@ -177,6 +177,12 @@ The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
      - 5.69
      - 7.55
 
+These sweep data, and the code law fitted to them, were taken before the bias-hold dividers of
+stages 1 and 2 and the 1 ohm damping of stage 2's cascode bases. A sweep of the final circuit
+(scratch run, not committed) moves the fitted range by up to 0.2 dB (9.58 dB at fast_cold against
+9.44 dB in the trim bench), so the committed law and the DAC generated from it were kept with the
+run that CI made.
+
 The floor is taken with 0.1 % of stage 2's current in the signal cascode, so the pad sees only
 the output stage, its load and attenuator, and a nearly idle signal cascode. It reads 5.2 dB
 (slow_cold) to 7.6 dB (fast_hot) of ENR. The code-31 spread between fast_cold and slow_hot is
