@@ -179,9 +179,9 @@ The data are in ``doc/sweep.csv`` and the curves in ``doc/sweep.png``.
 
 These sweep data, and the code law fitted to them, were taken before the bias-hold dividers of
 stages 1 and 2 and the 1 ohm damping of stage 2's cascode bases. A sweep of the final circuit
-(scratch run, not committed) moves the fitted range by up to 0.2 dB (9.58 dB at fast_cold against
-9.44 dB in the trim bench), so the committed law and the DAC generated from it were kept with the
-run that CI made.
+(scratch run, not committed) moves ENR at alpha 0.97 by at most 0.1 dB (15.12 dB against 15.09 at
+slow_hot, 21.90 against 22.00 at fast_cold) and the predicted range by at most 0.05 dB, so the
+committed law and the DAC generated from it were kept with the run that CI made.
 
 The floor is taken with 0.1 % of stage 2's current in the signal cascode, so the pad sees only
 the output stage, its load and attenuator, and a nearly idle signal cascode. It reads 5.2 dB
