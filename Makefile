@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test sweep crossings soa-bench dac plots bench clean
+.PHONY: sim test sweep crossings soa-bench dac nodeset plots bench clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -33,6 +33,10 @@ soa-bench:
 
 dac:
 	$(PYTHON) scripts/gen_trim_dac.py
+
+# operating-point guesses of the whole circuit, after any change of its nodes
+nodeset:
+	$(PYTHON) scripts/gen_nodeset.py
 
 # datasheet plots, the trim curves from the last sign-off run
 TRIM = build/signoff/spotnoise/spec/trim

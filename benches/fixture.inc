@@ -1,7 +1,9 @@
 * testbench supplies and controls
 * The including deck sets the parameters code, en, iref_on (0 leaves IREF absent)
 * and ramp (1 for a power-up from 0 V at the start of a transient). A .control loop
-* changes the code with `alter vcode dc = N` and the state with `alter venable dc = 0`.
+* changes them with `alterparam code=N` and `reset`, which also re-reads the nodeset
+* guesses of benches/nodeset.inc for that code, or, in a deck without those guesses,
+* with `alter vcode dc = N` and `alter venable dc = 0`.
 .include circuit/tline.sp
 .include circuit/stub.sp
 .include circuit/rf_pad.sp

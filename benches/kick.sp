@@ -3,6 +3,7 @@
 .include benches/fixture.inc
 xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
 rload rfout 0 50
+.include benches/nodeset.inc
 
 * one 1 fC pulse a node, 510 ps apart
 * Each node is judged in its own 510 ps period, from 10 ps before its kick to the next
@@ -28,7 +29,8 @@ foreach enval 1 0
   if $enval = 0
     set state = off
   end
-  alter venable dc = $enval
+  alterparam en=$enval
+  reset
 
   * kick every node in turn and record each one's ringing
   * A 1 ps step limit is enough because the late windows see a slow tail, not ringing.

@@ -3,6 +3,7 @@
 .include benches/fixture.inc
 xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
 rload rfout 0 50
+.include benches/nodeset.inc
 
 .control
 set wr_singlescale

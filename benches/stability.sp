@@ -2,6 +2,10 @@
 .param code=31 en=1 ramp=0 iref_on=1
 .include benches/fixture.inc
 
+* The DACs and stages here have no nodeset guesses, so the operating point starts
+* with gmin stepping, as plain Newton fails on the decoder.
+.option noopiter
+
 * amplifier, port 1 in place of Rterm
 xamp ain rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 amplifier
 vport1 ain 0 dc 0 ac 1 portnum 1 z0 50

@@ -30,7 +30,7 @@ xload3 load3 load3 0 0 npn13G2 Nx=1
 vsignal load2s 0 {vdd-0.3}
 vdump load2d 0 {vdd-0.3}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .control
 tran 20n 60u
 

@@ -53,7 +53,7 @@ xload3 i3 i3 0 0 npn13G2 Nx=1
 vsignal i2s 0 {vdd-0.3}
 vdump i2d 0 {vdd-0.3}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .control
 tran 0.1n 3600n
 
