@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test sweep crossings soa-bench dac plots bench clean
+.PHONY: sim test sweep crossings soa-bench dac plots bench logic flow clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -33,6 +33,21 @@ soa-bench:
 
 dac:
 	$(PYTHON) scripts/gen_trim_dac.py
+
+# trim search testbench around the real-number model; MODEL names another model file
+MODEL ?= model/spotnoise_model.sv
+MODEL_INCLUDE ?= $(dir $(MODEL))
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/logic)
+logic:
+	@test -f $(MODEL) || { echo "logic: no model at $(MODEL)"; exit 1; }
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -s trim_search_tb -I $(MODEL_INCLUDE) -o $(LOGIC_DIR)/trim_search_tb.vvp \
+	  $(MODEL) logic/trim_search.sv benches/logic/trim_search_tb.sv
+	vvp -n $(LOGIC_DIR)/trim_search_tb.vvp
+
+# trim search through the kit's stock OpenROAD flow, slow and fast corners
+flow:
+	flow/run_flow.sh
 
 # datasheet plots, the trim curves from the last sign-off run
 TRIM = build/signoff/spotnoise/spec/trim
