@@ -45,7 +45,7 @@ module trim_search #(
   logic [PRODUCT_WIDTH-1:0]  hot_scaled;
   logic                      met;
 
-  // compare hot >= target x cold, with the target's fraction moved onto hot
+  // ratio against the target without a divider, the target's fraction moved onto hot
   assign hot_scaled = PRODUCT_WIDTH'(hot_power) << TARGET_FRACTION;
   assign met        = hot_scaled >= product;
 

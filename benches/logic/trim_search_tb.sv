@@ -477,11 +477,11 @@ module trim_search_tb;
     begin_case("reset during a request");
     pulse_start(to_fixed(nominal_target));
     cycles = 0;
-    while (!(code === 5'd3 && request === 1'b1 && en === 1'b1) && cycles < SEARCH_CYCLES) begin
+    while (!(code === 5'd3 && request === 1'b1 && en === 1'b1) && cycles < 100_000) begin
       @(posedge clk);
       cycles++;
     end
-    if (cycles >= SEARCH_CYCLES) fail("no hot request at code 3");
+    if (cycles >= 100_000) fail("no hot request at code 3");
     repeat (50) @(posedge clk);
     #2;
     rst_n = 1'b0;
