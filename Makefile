@@ -41,7 +41,7 @@ LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/logic)
 logic:
 	@test -f $(MODEL) || { echo "logic: no model at $(MODEL)"; exit 1; }
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -s trim_search_tb -I $(MODEL_INCLUDE) -o $(LOGIC_DIR)/trim_search_tb.vvp \
+	iverilog -g2012 -grelative-include -s trim_search_tb -I $(MODEL_INCLUDE) -o $(LOGIC_DIR)/trim_search_tb.vvp \
 	  $(MODEL) logic/trim_search.sv benches/logic/trim_search_tb.sv
 	vvp -n $(LOGIC_DIR)/trim_search_tb.vvp
 

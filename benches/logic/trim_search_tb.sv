@@ -34,7 +34,7 @@ module trim_search_tb;
   );
 
   // models at three die temperatures, one set on the search's pins, one for look-ups
-  real  die_temp_c [0:TEMPERATURES-1] = '{27.0, -40.0, 85.0};
+  real  die_temp_c [0:TEMPERATURES-1];
   real  live_out_k [0:TEMPERATURES-1];
   real  probe_hot_k [0:TEMPERATURES-1];
   real  probe_cold_k [0:TEMPERATURES-1];
@@ -278,7 +278,19 @@ module trim_search_tb;
   // run a search to its end and check it three ways
   task automatic check_search(input logic [15:0] target_fixed, input int expected_code,
                               input int expected_flag);
-    int  cycles;
+    int cycles;
+    cycles = 0;
+    while (!(done === 1'b1) && cycles < SEARCH_CYCLES) begin
+      @(posedge clk);
+      cycles++;
+    end
+    @(negedge clk);
+    if (done !== 1'b1) fail($sformatf("no result after %0d cycles", cycles));
+    else judge_search(target_fixed, expected_code, expected_flag, cycles);
+  endtask
+
+  task automatic judge_search(input logic [15:0] target_fixed, input int expected_code,
+                              input int expected_flag, input int cycles);
     int  word_code;
     int  word_flag;
     int  real_code;
@@ -287,17 +299,6 @@ module trim_search_tb;
     real target_real;
     real left_in_k;
     string outcome;
-
-    cycles = 0;
-    while (!(done === 1'b1) && cycles < SEARCH_CYCLES) begin
-      @(posedge clk);
-      cycles++;
-    end
-    @(negedge clk);
-    if (done !== 1'b1) begin
-      fail($sformatf("no result after %0d cycles", cycles));
-      return;
-    end
 
     // flags, 0 found, 1 over-range, 2 not found
     flag = found ? 0 : over_range ? 1 : 2;
@@ -384,6 +385,10 @@ module trim_search_tb;
     real highest;
     int  nominal_code;
     int  cycles;
+
+    die_temp_c[0] = 27.0;
+    die_temp_c[1] = -40.0;
+    die_temp_c[2] = 85.0;
 
     // power up with every input unknown, then reset
     start       = 1'bx;
