@@ -265,3 +265,26 @@ OpenROAD-flow-scripts flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) 
 standard cells, with a 10 ns clock and a 5 % derate on cell and net delays both ways. Its
 working copy is ``build/flow``. It prints the worst setup and hold slack of the final report and
 the violations left by the detailed router.
+
+.. list-table:: Flow results (flow bench, ``signoff sim`` at tt, which times both cell corners)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - worst setup slack
+     - 5.17 ns (slow corner)
+     - at least 0
+   * - worst hold slack
+     - 0.12 ns (fast corner)
+     - at least 0
+   * - detailed route violations
+     - 0
+     - 0
+
+The run placed about 1300 instances (taps and buffers included) in a core of 40 % utilisation
+and took 5.2 minutes of CPU on two cores, most of it in the detailed router. The platform's own
+routing tracks miss the cells' pin grid, which made pin access take four minutes of CPU in each
+routing step, so the flow sets its own tracks (0.48 um across, 0.42 um up on Metal1 to Metal5)
+and a global routing adjustment of 0.3. Neither the flow's ``make lvs`` nor a gate-level
+simulation of the routed netlist was run.

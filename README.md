@@ -104,6 +104,11 @@ After a circuit change, run `make soa-bench` to regenerate the device-limit benc
 circuit files. `make crossings` runs each block's shortest bench at the crossings of the supply,
 temperature and process ranges, outside CI, and records them in `doc/crossings.csv`.
 
+`make logic` runs the trim search's testbench in Icarus around the real-number model
+(`MODEL=path` names another model file), in about 10 s. `make flow` takes the trim search
+through the kit's stock OpenROAD flow at the slow and fast cell corners in `build/flow`, in about
+4 minutes on two cores. `doc/trim_procedure.rst` tells the tester how to use it.
+
 The benches ramp VCC and VDD in 10 us, the soft start of the chip's regulators, and IREF arrives
 from 10 to 12 us. Every deck sets the code on one level source (`alter vcode dc = N`) and the
 state on another (`alter venable dc = 0`), which the fixture maps to the pins at VDD level
@@ -114,8 +119,10 @@ through 1 kohm.
 | Folder | Contents |
 |---|---|
 | `circuit/` | one block a file: gain_stage, steer_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
-| `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
+| `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures; the trim search's Icarus testbench in `benches/logic/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `scripts/` | the sweep and fit with its corner runner, the crossings, and the generators of the DAC and the soa bench |
 | `tests/` | unit tests of the measurement code, their inputs and the planted faults |
-| `doc/` | design notes, the design review, the sweep and the crossings data |
+| `doc/` | design notes, the design review, the trim procedure, the sweep and the crossings data |
+| `logic/` | the trim search, synthesisable SystemVerilog |
+| `flow/` | the trim search's settings and script for the kit's stock OpenROAD flow |
