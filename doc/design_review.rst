@@ -64,7 +64,8 @@ the pending list in ``signoff/pending``.
        noise, stop the trim search at the wrong code.
      - production trim
      - The search takes powers with the receiver's noise removed and a target loaded for
-       the die temperature. *Not yet covered*: the trim search is not built.
+       the die temperature. The logic bench has cases for both, and waits for the
+       real-number model.
      - logic bench (pending)
    * - R8
      - A model that cascades available gains reads up to 0.75 dB above the noise
@@ -132,8 +133,10 @@ the pending list in ``signoff/pending``.
      - The trim search has no handshake with the tester, so a power word can mix the two
        states.
      - risks production trim
-     - The search must hold EN and CODE from a request to a single valid reply, with a
-       stated settling time before averaging starts. *Not yet covered*.
+     - The search holds EN and CODE from a request to a single valid reply, with a
+       settling time of ``SETTLE_CYCLES`` (1000 cycles, 10 us) before the request, where
+       averaging starts. The logic bench checks both in every cycle, and waits for the
+       real-number model.
      - logic bench (pending)
    * - C4
      - Rows that must hold on the extracted core can be met with the schematic core.
