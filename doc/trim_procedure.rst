@@ -163,8 +163,8 @@ target for the die temperature at which the trim is made:
 with ENR_target = 10^(17.75 / 10) = 59.57, the lower end of the trim window. Take T_cold from
 the typical real-number model run at the die temperature, at the code that the model itself
 trims to. The part's own T_cold is not measured against a reference, so the process spread of
-T_cold at one temperature goes straight into the trimmed ENR. The model bench bounds it. The
-register value is round(256 x target).
+T_cold at one temperature goes straight into the trimmed ENR, and must stay within 0.25 dB.
+The register value is round(256 x target).
 
 .. list-table:: Target register for three values of T_cold (arithmetic examples)
    :header-rows: 1
