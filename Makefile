@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test sweep crossings soa-bench dac plots bench clean
+.PHONY: sim test sweep crossings soa-bench dac plots bench model model-parameters clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -11,6 +11,16 @@ sim:
 # any bench at one corner
 bench:
 	signoff sim signoff/spotnoise.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# model bench at one corner
+MODEL_RUN = build/signoff/spotnoise.sim.model/spec/model
+model:
+	signoff sim signoff/spotnoise.toml model --corner $(CORNER) --samples 0
+
+# the model's committed parameter set, from the model bench at tt
+model-parameters:
+	signoff sim signoff/spotnoise.toml model --corner tt --samples 0
+	cp $(MODEL_RUN)/tt/spotnoise_model_params.svh model/spotnoise_model_params.svh
 
 # what CI runs
 test:

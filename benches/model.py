@@ -344,8 +344,8 @@ def parameters_text(corner, temperature_c, dac, stage1, stage2, output, source):
     def real(value):
         return f"{value:.9g}" if "e" in f"{value:.9g}" or "." in f"{value:.9g}" else f"{value:.9g}.0"
 
-    lines = [f"// written by `python3 benches/model.py` (model bench) at corner {corner}, schematic or "
-             "extracted as the cell list of that run gave it",
+    lines = [f"// model parameters at {corner} ({temperature_c:g} C), written by benches/model.py in "
+             f"`signoff sim signoff/spotnoise.toml model --corner {corner} --samples 0`",
              f"localparam real PARAMETER_TEMP_C = {real(temperature_c)};",
              f"localparam real STAGE1_GAIN = {real(stage1['gain'])};",
              f"localparam real STAGE1_NOISE_K = {real(stage1['noise_k'])};",
