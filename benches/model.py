@@ -369,7 +369,8 @@ def parameters_text(corner, temperature_c, dac, stage1, stage2, output, source):
 
 
 def run_model(folder, temperature_c):
-    """Every code in both states from the model in Icarus, as {code: (t_hot_k, t_cold_k)}."""
+    """Every code in both states from the model in Icarus, as {code: (t_hot_k, t_cold_k)}, and the
+    temperature of the parameter set that Icarus found."""
     binary = folder / "spotnoise_model_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder), "-s", "spotnoise_model_tb",
                        f"-Pspotnoise_model_tb.TEMP_C={temperature_c}", str(MODEL), str(MODEL_BENCH)]
@@ -384,8 +385,9 @@ def run_model(folder, temperature_c):
     if result.returncode:
         raise MeasureError(f"vvp failed: {result.stdout[-1000:]}")
     names = [f"{state}_{code:02d}" for code in CODES for state in ("hot", "cold")]
-    values = read_results(result.stdout, names, "model.log")
-    return {code: (values[f"hot_{code:02d}"], values[f"cold_{code:02d}"]) for code in CODES}
+    values = read_results(result.stdout, names + ["parameter_temp_c"], "model.log")
+    table = {code: (values[f"hot_{code:02d}"], values[f"cold_{code:02d}"]) for code in CODES}
+    return table, values["parameter_temp_c"]
 
 
 def whole_circuit_search(bench, start, target=measure.ENR_TARGET_DB):
@@ -438,7 +440,10 @@ def main(argv=None):
             Path(options.parameters).write_text(text)
 
         # trim the model
-        model = run_model(folder, temperature_c)
+        model, parameter_temp_c = run_model(folder, temperature_c)
+        if abs(parameter_temp_c - temperature_c) > 1e-3:
+            raise MeasureError(f"the model compiled a parameter set for {parameter_temp_c:g} C, not this "
+                               f"corner's {temperature_c:g} C")
         enr_model = [measure.enr_db(model[code][0]) for code in CODES]
         code_model, _, model_not_found = measure.trim_search(enr_model)
 

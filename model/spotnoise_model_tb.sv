@@ -12,6 +12,7 @@ module spotnoise_model_tb;
 
   // print both states at every code, checking t_out_k against both
   initial begin
+    $display("model_result parameter_temp_c = %.6f", model.PARAMETER_TEMP_C);
     for (int value = 0; value < 32; value++) begin
       code = value[4:0];
       en = 1'b1;

@@ -148,7 +148,8 @@ def icarus(tmp_path):
 def test_model_known_answers(icarus):
     dac = write_parameters(icarus)
     print("test: running the model with a hand-made parameter set")
-    table = model.run_model(icarus, 26.85)
+    table, set_temperature = model.run_model(icarus, 26.85)
+    assert set_temperature == pytest.approx(26.85)
 
     # code 0 sits on the first stage-2 point: 1 x (10 x 1000 + 1000) behind stage 2
     assert table[0][0] == pytest.approx(0.5 * 11000 + 500, rel=1e-9)
@@ -167,7 +168,7 @@ def test_model_known_answers(icarus):
 
 def test_model_die_temperature_scales_the_termination_and_own_noise(icarus):
     write_parameters(icarus, temperature_c=26.85)
-    table = model.run_model(icarus, 326.85)
+    table, _ = model.run_model(icarus, 326.85)
     # at 600 K: 1 x (10 x (600 + 700) + 1000), own noise doubled
     assert table[0][0] == pytest.approx(0.5 * 14000 + 1000, rel=1e-9)
     assert table[0][1] == pytest.approx(0.001 * 14000 + 600, rel=1e-9)
@@ -175,7 +176,8 @@ def test_model_die_temperature_scales_the_termination_and_own_noise(icarus):
 
 def test_committed_parameter_set_runs(tmp_path):
     shutil.copy(ROOT / "model" / model.PARAMETERS, tmp_path / model.PARAMETERS)
-    table = model.run_model(tmp_path, 27.0)
+    table, set_temperature = model.run_model(tmp_path, 27.0)
+    assert set_temperature == 27.0
     enr = [measure.enr_db(table[code][0]) for code in range(32)]
     assert all(later > earlier for earlier, later in zip(enr, enr[1:]))
     assert 250 < table[31][1] < 580
