@@ -2,7 +2,6 @@
 # spotnoise model bench
 
 import argparse
-import cmath
 import math
 import os
 import re
@@ -300,7 +299,7 @@ class Bench:
             "rload rfout 0 50 noisy=0",
             ".control"]
         names = []
-        for state, level in (("hot", "{vdd_logic}"), ("cold", "0")):
+        for state in ("hot", "cold"):
             if state == "cold":
                 lines.append("alter venable dc = 0")
             lines += ["noise v(rfout) vsignal lin 1 150e9 150e9", "setplot noise1",

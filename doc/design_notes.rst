@@ -342,6 +342,157 @@ The HBT mirrors and the DAC move ENR at the nominal trimmed code by a sigma of 0
 17.26 dB at code 31. The fast_cold samples trim to 17.78 to 18.08 dB, with the largest step up to
 0.45 dB. No slow_hot sample trims.
 
+Real-number model
+-----------------
+
+The model (``model/spotnoise_model.sv``) is the cascade of three blocks at 150 GHz. The code
+selects alpha from the DAC's table. Stage 1, with Rterm as its source, and stage 2 are two-ports
+described by their available gain and noise temperature, and stage 2's pair is interpolated
+against alpha. The output block (output_core with its load, attenuator, choke, pad line, stub
+and pad) is described by its transducer gain into 50 ohm and the noise it delivers into 50 ohm
+by itself, in each state. The noise temperature behind stage 1 is its gain times the sum of the
+termination's temperature and its own noise temperature, stage 2 adds its own noise temperature
+to that and multiplies the sum by its gain, and the output block multiplies the result by its
+transducer gain and adds its own delivered noise. Because available gain does not depend on a
+block's load, each block is simulated with the output impedance of the blocks ahead of it as its
+source and needs no load, and the cascade is exact for linear noise up to the couplings that the
+blocks do not share (supply, bias lines and the DAC's own noise).
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``TEMP_C``
+     - parameter
+     - die temperature in C (default 27.0)
+   * - ``en``
+     - input
+     - 1 hot, 0 cold
+   * - ``code[4:0]``
+     - input
+     - trim code
+   * - ``t_hot_k``
+     - output, real
+     - noise temperature delivered into 50 ohm at 150 GHz at this code, EN high
+   * - ``t_cold_k``
+     - output, real
+     - the same with EN low
+   * - ``t_out_k``
+     - output, real
+     - ``t_hot_k`` or ``t_cold_k`` following ``en``, 0.0 while ``en`` or ``code`` is unknown
+
+The parameters come from the include file ``spotnoise_model_params.svh``, one set for one corner.
+The model bench writes a set into its run folder and compiles the model with that folder first
+in the include path. The committed set, ``model/spotnoise_model_params.svh``, is the one for tt at
+27 C, and ``make model-parameters`` remakes it. To use another set, put the folder that holds it
+ahead of ``model/`` in Icarus's include path. When ``TEMP_C`` differs from the set's own
+temperature, the termination and the output block's own noise are scaled with absolute
+temperature and every gain is held, so a set used away from its corner is an estimate.
+
+.. list-table:: Where each parameter comes from, all at 150 GHz and at the corner being run
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - alpha at each code, and I1, I2, I3 for the stages
+     - trim_dac alone, the code swept from 0 to 31 on its pins, I1, I2 and I3 into Nx = 1 diodes,
+       I2S and I2D held at VCC - 0.5 V
+   * - stage 1 gain and noise temperature
+     - gain_stage with its choke and line to stage 2, Rterm as the source, fed with I1, output
+       open: output impedance from .ac, open-circuit noise and transfer from .noise
+   * - stage 2 gain and noise temperature against alpha
+     - steer_stage with its choke, line and match capacitor, from a noiseless copy of stage 1's
+       output impedance, fed with I2 and with I2S + I2D split at 13 values of alpha from 0.18
+       to 0.99
+   * - output block gain and own noise, hot and cold
+     - output_core with the output choke, pad line, stub and pad into a noiseless 50 ohm, from a
+       noiseless copy of stage 2's output impedance at alpha 0.7, fed with I3, EN high and low
+
+The model bench (``benches/model.py``, a command bench) runs these simulations through the
+corner's header and the cell list's netlist, writes the parameter set, runs the model in Icarus
+at every code in both states and takes the model's trimmed code with the trim bench's search
+(17.75 dB, or code 31 when no code reaches it). It then runs the whole circuit with the trim
+bench's fixture at that code. To find the whole circuit's own trimmed code cheaply, it steps
+from the model's code, one code and one operating point at a time, until the code below misses
+the target and the code found meets it (at most 8 codes). It prints ``enr_model_db``,
+``enr_transistor_db``, the absolute ``enr_error_db``, ``code_model``, ``code_transistor`` and the
+model's ``t_cold_model_k``, and fails when a simulation fails or a figure cannot be read. Run it
+with ``make model CORNER=tt``.
+
+.. list-table:: Model bench at the five corners (``signoff sim signoff/spotnoise.toml model --corner C --samples 0``, schematic, 2026-12-21); the ENR figures are at the model's trimmed code, and CPU is the whole bench with two runs sharing the machine
+   :header-rows: 1
+
+   * - Corner
+     - Code, model
+     - Code, transistors
+     - ENR 150 GHz, model (dB)
+     - ENR 150 GHz, transistors (dB)
+     - Error (dB)
+     - CPU (s)
+   * - tt
+     - 25
+     - 25
+     - 17.788
+     - 17.818
+     - 0.030
+     - 95
+   * - slow_hot
+     - 31, not found
+     - 31, not found
+     - 14.926
+     - 14.910
+     - 0.016
+     - 107
+   * - slow_cold
+     - 31, not found
+     - 31, not found
+     - 15.120
+     - 15.116
+     - 0.004
+     - 82
+   * - fast_cold
+     - 17
+     - 17
+     - 17.767
+     - 17.894
+     - 0.128
+     - 92
+   * - fast_hot
+     - 12
+     - 12
+     - 17.926
+     - 17.922
+     - 0.004
+     - 41
+
+model_agreement (at most 0.5 dB) is met at every corner. The largest error, at fast_cold, is
+partly the output block's source: a scratch run that characterised the output block from stage
+2's output impedance at the trimmed alpha (0.557) read 0.091 dB instead of 0.128 dB. The rest is
+in the couplings that the blocks do not share. The DAC's sweep takes about 70 s of each run,
+because every code needs dynamic gmin stepping, and the blocks and the whole circuit take the
+rest. A finer sweep that ramped the code pins between codes, together or one bit at a time, lost
+its operating point at codes 7.55 and 19.6, and a transient staircase of codes was still 0.06 dB
+short of the final alpha after 30 ns a code, so the bench keeps one DC point a code.
+
+The model's T_cold at the trimmed code is 292.8 K at tt, 344.6 K and 351.5 K at slow_hot and
+fast_hot, and 224.4 K and 229.1 K at slow_cold and fast_cold, so its process spread at each end
+of the temperature range is 0.09 dB. The committed tt set, run in Icarus with ``TEMP_C`` at -40 and 85, reads
+227.5 K and 349.3 K (trimmed at codes 26 and 25), within 0.06 dB of both corners at each
+temperature.
+
+The row model_trim (the project's own) holds the transistors at the model's trimmed code to
+18 +/- 0.5 dB at tt, fast_cold and fast_hot, where a code reaches the target. The planted fault
+``tests/faults/stage1_mirror_ratio.patch`` gives stage 1's mirror reference eight emitters, so
+the mirror runs 1 to 1. In a patched copy at tt (model bench, schematic) stage 1's available gain
+fell from 8.33 dB to -2.10 dB, the model found no code, and the transistors read 14.75 dB at
+code 31, which misses model_trim. The model still agreed with them within 0.13 dB, because it
+was characterised from the same faulty stage.
+
+Note that ``signoff sim`` at slow_hot and slow_cold prints model_trim as missed and exits with 1,
+although ``signoff run`` judges that row only at its own corners.
+
 CI time
 -------
 
