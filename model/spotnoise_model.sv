@@ -25,28 +25,28 @@ module spotnoise_model #(parameter real TEMP_C = 27.0) (
     return $exp($ln(low) + share * ($ln(high) - $ln(low)));
   endfunction
 
-  real alpha, scale, source_k, stage1_k, stage2_k;
+  // delivered noise temperature at a code, hot or cold
+  function automatic real delivered_k(input logic [4:0] code, input bit hot);
+    real alpha, scale, stage1_k, stage2_k;
+    if ($isunknown(code))
+      return 0.0;
+    alpha = alpha_at_code(code);
 
-  always_comb begin
-    if ($isunknown(code)) begin
-      alpha    = 0.0;
-      t_hot_k  = 0.0;
-      t_cold_k = 0.0;
-    end else begin
-      // the termination and the output block's own noise follow the die temperature
-      alpha    = alpha_at_code(code);
-      scale    = (TEMP_C + KELVIN) / (PARAMETER_TEMP_C + KELVIN);
-      source_k = TEMP_C + KELVIN;
+    // the termination and the output block's own noise follow the die temperature
+    scale = (TEMP_C + KELVIN) / (PARAMETER_TEMP_C + KELVIN);
 
-      // available noise temperature behind each stage
-      stage1_k = STAGE1_GAIN * (source_k + STAGE1_NOISE_K);
-      stage2_k = stage2_at(alpha, 1'b0) * (stage1_k + stage2_at(alpha, 1'b1));
+    // available noise temperature behind each stage
+    stage1_k = STAGE1_GAIN * (TEMP_C + KELVIN + STAGE1_NOISE_K);
+    stage2_k = stage2_at(alpha, 1'b0) * (stage1_k + stage2_at(alpha, 1'b1));
 
-      // delivered into 50 ohm through the output block
-      t_hot_k  = OUTPUT_GAIN_HOT * stage2_k + OUTPUT_NOISE_HOT_K * scale;
-      t_cold_k = OUTPUT_GAIN_COLD * stage2_k + OUTPUT_NOISE_COLD_K * scale;
-    end
-    t_out_k = en === 1'b1 ? t_hot_k : en === 1'b0 ? t_cold_k : 0.0;
-  end
+    // into 50 ohm through the output block
+    if (hot)
+      return OUTPUT_GAIN_HOT * stage2_k + OUTPUT_NOISE_HOT_K * scale;
+    return OUTPUT_GAIN_COLD * stage2_k + OUTPUT_NOISE_COLD_K * scale;
+  endfunction
+
+  assign t_hot_k  = delivered_k(code, 1'b1);
+  assign t_cold_k = delivered_k(code, 1'b0);
+  assign t_out_k  = en === 1'b1 ? t_hot_k : en === 1'b0 ? t_cold_k : 0.0;
 
 endmodule
