@@ -63,7 +63,7 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 | ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.77 to 17.96 dB, and 17.26 dB in sample 6 at code 31 | tt | missed in one sample |
 | Trim range, ten tt samples | at least 10 dB | 6.38 to 8.08 dB | tt | missed |
 | Steps, ten tt samples | 0 to 0.5 dB | 0.16 to 0.34 dB | tt | met |
-| Model against transistors | within 0.5 dB | | | the model is not built |
+| Model against transistors | within 0.5 dB | 0.128 dB, from `signoff sim` of the model bench at each corner, not yet a sign-off run | fast_cold | met |
 | \|S22\| stretch | below -12 dB | -8.25 dB | slow_cold | missed (stretch) |
 | ENR flatness stretch | within 4 dB | 2.97 dB at tt, 5.01 dB worst | fast_cold | missed (stretch) |
 
@@ -92,6 +92,7 @@ pending list in `signoff/pending`.
 ```
 make sim      # trim bench at typical: ENR against code and the trimmed ENR at 150 GHz
 make test     # what CI runs: the unit tests, then signoff run on signoff/spotnoise.toml
+make model    # model bench at typical: the real-number model against the whole circuit
 ```
 
 `make sim CORNER=slow_hot` runs the trim bench at another corner, and
@@ -100,8 +101,9 @@ sweeps ENR at 150 GHz against alpha (the signal share of stage 2's current) and 
 stage-1 current at the five corners from ideal bias currents, writes `doc/sweep.csv` and
 `doc/sweep.png`, refits the code law in `circuit/trim_law.csv` (alpha for each code) and
 regenerates `circuit/trim_dac.sp`. It takes about half a minute with three ngspice processes.
-After a circuit change, run `make soa-bench` to regenerate the device-limit bench from the
-circuit files. `make crossings` runs each block's shortest bench at the crossings of the supply,
+`make model-parameters` remakes the model's committed parameter set
+(`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench. After a circuit change,
+run `make soa-bench` to regenerate the device-limit bench from the circuit files. `make crossings` runs each block's shortest bench at the crossings of the supply,
 temperature and process ranges, outside CI, and records them in `doc/crossings.csv`.
 
 The benches ramp VCC and VDD in 10 us, the soft start of the chip's regulators, and IREF arrives
