@@ -103,13 +103,17 @@ def source_elements(impedance):
 
 
 def read_results(text, names, where):
+    """The "model_result NAME = VALUE" lines of a log, each once and each a finite number."""
     values = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match:
             if match.group(1) in values:
                 raise MeasureError(f"{where}: {match.group(1)} printed twice")
-            values[match.group(1)] = measure.parse_number(match.group(2))
+            try:
+                values[match.group(1)] = measure.parse_number(match.group(2))
+            except MeasureError as error:
+                raise MeasureError(f"{where}: {match.group(1)}: {error}") from None
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{where}: no {', '.join(missing)} in the log")
