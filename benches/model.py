@@ -199,26 +199,33 @@ class Bench:
             lines.append(f"rc{bit} c{bit}_drive c{bit} 1k")
         lines += [
             "xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac",
-            "* I1, I2 and I3 into mirror references, I2S and I2D near the replica bases",
-            "vi1 i1 load1 0", "vi2 i2 load2 0", "vi3 i3 load3 0",
-            "xload1 load1 load1 0 0 npn13G2 Nx=1",
-            "xload2 load2 load2 0 0 npn13G2 Nx=1",
-            "xload3 load3 load3 0 0 npn13G2 Nx=1",
+            "* I1, I2 and I3 held near the mirror references' base, I2S and I2D near the replica bases",
+            "* The outputs' currents move by less than 0.1 % over these voltages, and diode-connected",
+            "* HBTs in their place double the time at slow_hot, where their self-heating needs gmin stepping.",
+            "vi1 i1 0 0.9", "vi2 i2 0 0.9", "vi3 i3 0 0.9",
             "vi2s i2s 0 {vdd-0.5}", "vi2d i2d 0 {vdd-0.5}",
-            "* The default gmin halves the time of the dynamic gmin stepping that every code needs",
+            "* The default gmin shortens the dynamic gmin stepping that some codes need",
             ".option gmin=1e-12",
-            ".control", "dc vcode 0 31 1"]
+            "* Sweep down from code 31. Upwards, 26 of the 32 codes need gmin stepping and the",
+            "* sweep takes about three times as long.",
+            ".control", "dc vcode 31 0 -1"]
         names = []
         for code in CODES:
+            index = CODES[-1] - code
+            lines.append(f"let value = v(code)[{index}]")
+            lines.append(f"echo model_result code_{code:02d} = $&value")
+            names.append(f"code_{code:02d}")
             for current in ("i1", "i2", "i3", "i2s", "i2d"):
                 name = f"{current}_{code:02d}"
-                lines.append(f"let value = i(v{current})[{code}]")
+                lines.append(f"let value = i(v{current})[{index}]")
                 lines.append(f"echo model_result {name} = $&value")
                 names.append(name)
         lines.append(".endc")
         values = self.run("dac", lines, names)
         table = []
         for code in CODES:
+            if abs(values[f"code_{code:02d}"] - code) > 1e-6:
+                raise MeasureError(f"dac: the sweep's point for code {code} holds code {values[f'code_{code:02d}']:g}")
             row = {current: values[f"{current}_{code:02d}"] for current in ("i1", "i2", "i3", "i2s", "i2d")}
             if min(row.values()) <= 0:
                 raise MeasureError(f"dac: a current at code {code} is not positive: {row}")

@@ -397,8 +397,8 @@ temperature and every gain is held, so a set used away from its corner is an est
    * - Parameter
      - Block simulation
    * - alpha at each code, and I1, I2, I3 for the stages
-     - trim_dac alone, the code swept from 0 to 31 on its pins, I1, I2 and I3 into Nx = 1 diodes,
-       I2S and I2D held at VCC - 0.5 V
+     - trim_dac alone, the code swept from 31 down to 0 on its pins, I1, I2 and I3 held at 0.9 V
+       and I2S and I2D at VCC - 0.5 V, near the voltages that the stages give them
    * - stage 1 gain and noise temperature
      - gain_stage with its choke and line to stage 2, Rterm as the source, fed with I1, output
        open: output impedance from .ac, open-circuit noise and transfer from .noise
@@ -434,47 +434,51 @@ with ``make model CORNER=tt``.
    * - tt
      - 25
      - 25
-     - 17.788
+     - 17.787
      - 17.818
-     - 0.030
-     - 95
+     - 0.031
+     - 26
    * - slow_hot
      - 31, not found
      - 31, not found
-     - 14.926
+     - 14.924
      - 14.910
-     - 0.016
-     - 107
+     - 0.014
+     - 64
    * - slow_cold
      - 31, not found
      - 31, not found
-     - 15.120
+     - 15.122
      - 15.116
-     - 0.004
-     - 82
+     - 0.006
+     - 48
    * - fast_cold
      - 17
      - 17
      - 17.767
      - 17.894
-     - 0.128
-     - 92
+     - 0.127
+     - 32
    * - fast_hot
      - 12
      - 12
-     - 17.926
+     - 17.921
      - 17.922
-     - 0.004
-     - 41
+     - 0.002
+     - 21
 
 model_agreement (at most 0.5 dB) is met at every corner. The largest error, at fast_cold, is
 partly the output block's source: a scratch run that characterised the output block from stage
-2's output impedance at the trimmed alpha (0.557) read 0.091 dB instead of 0.128 dB. The rest is
-in the couplings that the blocks do not share. The DAC's sweep takes about 70 s of each run,
-because every code needs dynamic gmin stepping, and the blocks and the whole circuit take the
-rest. A finer sweep that ramped the code pins between codes, together or one bit at a time, lost
-its operating point at codes 7.55 and 19.6, and a transient staircase of codes was still 0.06 dB
-short of the final alpha after 30 ns a code, so the bench keeps one DC point a code.
+2's output impedance at the trimmed alpha (0.557) read 0.091 dB instead of 0.128 dB (a run before
+the DAC's loads became voltage sources, which moved the figure by less than 0.001 dB). The rest is
+in the couplings that the blocks do not share. The DAC's sweep takes most of each run. Swept
+down from code 31, most codes converge from the code before (8 of the 32 need dynamic gmin
+stepping at tt, 22 at slow_hot), while an upward sweep needs it at 26 codes at tt and takes about
+three times as long. A finer sweep that ramped the code pins between codes, together or one bit
+at a time, lost its operating point at codes 7.55 and 19.6, and a transient staircase of codes
+was still 0.06 dB short of the final alpha after 30 ns a code, so the bench keeps one DC point a
+code. Diode-connected HBTs as the DAC's loads doubled the sweep's time at slow_hot, because of
+their self-heating, and moved the currents by less than 0.1 %, so the loads are voltage sources.
 
 The model's T_cold at the trimmed code is 292.8 K at tt, 344.6 K and 351.5 K at slow_hot and
 fast_hot, and 224.4 K and 229.1 K at slow_cold and fast_cold, so its process spread at each end

@@ -63,7 +63,7 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 | ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.77 to 17.96 dB, and 17.26 dB in sample 6 at code 31 | tt | missed in one sample |
 | Trim range, ten tt samples | at least 10 dB | 6.38 to 8.08 dB | tt | missed |
 | Steps, ten tt samples | 0 to 0.5 dB | 0.16 to 0.34 dB | tt | met |
-| Model against transistors | within 0.5 dB | 0.128 dB, from `signoff sim` of the model bench at each corner, not yet a sign-off run | fast_cold | met |
+| Model against transistors | within 0.5 dB | 0.127 dB, from `signoff sim` of the model bench at each corner, not yet a sign-off run | fast_cold | met |
 | \|S22\| stretch | below -12 dB | -8.25 dB | slow_cold | missed (stretch) |
 | ENR flatness stretch | within 4 dB | 2.97 dB at tt, 5.01 dB worst | fast_cold | missed (stretch) |
 
