@@ -489,12 +489,13 @@ temperature.
 The row model_trim (the project's own) holds the transistors at the model's trimmed code to
 18 +/- 0.5 dB at tt, fast_cold and fast_hot, where a code reaches the target. The planted fault
 ``tests/faults/stage1_mirror_ratio.patch`` gives stage 1's mirror reference eight emitters, so
-the mirror runs 1 to 1. In a patched copy at tt (model bench, schematic) stage 1's available gain
-fell from 8.33 dB to -2.10 dB, the model found no code, and the transistors read 14.75 dB at
-code 31, which misses model_trim. The model still agreed with them within 0.13 dB, because it
-was characterised from the same faulty stage. At fast_hot the same fault left the transistors at
-17.57 dB at code 31, inside the window, with the model 0.37 dB above them, so tt is the corner
-that catches it.
+the mirror runs 1 to 1. In a patched copy (model bench, schematic) stage 1's available gain at
+tt fell from 8.33 dB to -2.10 dB, the model found no code, and the transistors read 14.75 dB at
+code 31 at tt and 14.76 dB at fast_cold, which misses model_trim at both corners. The model still
+agreed with them within 0.13 and 0.29 dB, because it was characterised from the same faulty
+stage. At fast_hot the same fault left the transistors at 17.57 dB at code 31, inside the
+window, with the model 0.37 dB above them (a run before the DAC's loads became voltage
+sources).
 
 Note that ``signoff sim`` at slow_hot and slow_cold prints model_trim as missed and exits with 1,
 although ``signoff run`` judges that row only at its own corners.
