@@ -172,11 +172,12 @@ class Bench:
         path = self.deck(name, lines)
         print(f"model: simulating {name}", file=sys.stderr, flush=True)
         environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(self.folder))
+        # Keep stderr apart, so that its notes cannot split a printed figure.
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=environment, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE)
         log = self.folder / f"{name}.log"
-        log.write_text(result.stdout)
-        bad = [line for line in result.stdout.splitlines()
+        log.write_text(result.stdout + result.stderr)
+        bad = [line for line in (result.stdout + result.stderr).splitlines()
                if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
         if result.returncode or bad:
             raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {bad[:3]}")
@@ -337,9 +338,9 @@ class Bench:
                 line = f".include {ROOT / 'circuit' / (match.group(1) + '.sp')}"
             lines.append(line)
         lines += ["xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise",
-                  "rload rfout 0 50 noisy=0", ".control"]
+                  "rload rfout 0 50 noisy=0", f".include {ROOT / 'benches' / 'nodeset.inc'}", ".control"]
         for code in codes:
-            lines += [f"alter vcode dc = {code}", "noise v(rfout) vvcc lin 1 150e9 150e9", "setplot noise1",
+            lines += [f"alterparam code={code}", "reset", "noise v(rfout) vvcc lin 1 150e9 150e9", "setplot noise1",
                       "let value = onoise_spectrum", f"echo model_result onoise_{code:02d} = $&value",
                       "setplot const", "destroy all"]
         lines.append(".endc")

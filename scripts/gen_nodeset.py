@@ -70,7 +70,7 @@ def mask(bits):
 
 def bit(number):
     """Expression of bit `code` of a constant."""
-    return f"(floor({number}/pow(2,code)) - 2*floor({number}/pow(2,code+1)))"
+    return f"(floor({number}/nodeset_weight) - 2*floor({number}/nodeset_weight/2))"
 
 
 def polynomial(values):
@@ -91,6 +91,8 @@ def guess(table):
     # logic nodes, high or low by the code's bit in a mask for each state
     if max(values) - min(values) > LOGIC_SWING and all(min(abs(v), abs(v - VDD_LOGIC)) < RAIL for v in values):
         masks = {state: mask([v > VDD_LOGIC / 2 for v in table[state]]) for state in STATES}
+        if masks[1] == masks[0]:
+            return f"vdd_logic*{bit(masks[1])}", 0.0
         return f"vdd_logic*(en*{bit(masks[1])} + (1-en)*{bit(masks[0])})", 0.0
 
     # analog nodes, a cubic in the code for each state
@@ -141,6 +143,7 @@ def main():
              "* code and state; run `make nodeset` after a change of its nodes. The guesses",
              "* only start Newton near the answer and are released before it converges. They",
              "* scale with the supplies' start, so a power-up from 0 V starts from 0 V."]
+    lines.append(".param nodeset_weight={pow(2, code)}")
     worst = 0.0
     for name in names:
         expression, error = guess(tables[name])
