@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test sweep crossings soa-bench dac plots bench clean
+.PHONY: sim test layout sweep crossings soa-bench dac plots bench clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -13,9 +13,14 @@ bench:
 	signoff sim signoff/spotnoise.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # what CI runs
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/output_core.toml
 	signoff run signoff/spotnoise.toml
+
+# output_core's GDS under build/layout and its picture in doc/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/output_core.py
 
 # ENR against alpha and stage-1 current at five corners, the code law fitted to it, and the DAC
 sweep:

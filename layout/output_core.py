@@ -1,0 +1,407 @@
+# output_core layout
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "layout", "output_core.gds")
+PNG = os.path.join(ROOT, "doc", "output_core_layout.png")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+       "Metal5": (67, 2), "TopMetal1": (126, 2)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("output_core")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layer(name)).insert(box)
+    return box
+
+
+def box_rect(name, box, grow=0.0):
+    return rect(name, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+
+
+def vias(name, x0, y0, x1, y1):
+    # fill a box with a via array, inset by the enclosure of the metals around it
+    size, pitch, inset = (0.42, 1.0, 0.42) if name == "TopVia1" else (0.19, 0.48, 0.1)
+    x0, x1 = min(x0, x1) + inset, max(x0, x1) - inset
+    y0, y1 = min(y0, y1) + inset, max(y0, y1) - inset
+    columns = max(1, int((x1 - x0 - size) / pitch) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch) + 1)
+    left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
+    bottom = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(name, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    # draw metal from low to high over one box, with every via between
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last + 1):
+        rect(METALS[index], x0, y0, x1, y1)
+    for index in range(first, last):
+        vias(VIAS[index], x0, y0, x1, y1)
+
+
+def label(text, name, x0, y0, x1, y1):
+    # put a port label and its pin shape on the metal
+    rect(name, x0, y0, x1, y1)
+    pin = layout.layer(*PIN[name])
+    top.shapes(pin).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+    top.shapes(pin).insert(db.DText(text, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+
+
+def place(pcell, x, y, rotation=0, **parameters):
+    cell = layout.create_cell(pcell, "SG13_dev", parameters)
+    if cell is None:
+        sys.exit(f"layout: no PCell {pcell}")
+    trans = db.DTrans(rotation, False, snap(x), snap(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def pins(device):
+    # Metal1 pins of a resistor PCell, in top-cell coordinates, low end first
+    cell, trans = device
+    boxes = [trans * db.DBox(shape.box).transformed(db.DCplxTrans(layout.dbu))
+             for shape in cell.shapes(layout.layer(8, 2)).each()]
+    return sorted(boxes, key=lambda box: (box.left + box.bottom))
+
+
+def npn(x, y, nx):
+    # npn13G2 turned so that the base faces the input and the collector the output
+    device = place("npn13G2", x, y, 3, Nx=nx)
+    span = 1.85 * (nx - 1)
+    trans = device[1]
+    base = trans * db.DBox(-0.975, -1.26, span + 0.975, -1.02)
+    emitter = trans * db.DBox(-0.925, -0.785, span + 0.925, 0.77)
+    collector = trans * db.DBox(-0.925, 1.02 if nx > 1 else 1.01, span + 0.925, 1.46 if nx > 1 else 1.25)
+    return base, emitter, collector
+
+
+def mos(pcell, x, y, width, length, fingers, thick=False):
+    # MOS PCell with its gates strapped above and its sources strapped below
+    finger = width / fingers
+    place(pcell, x, y, 0, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
+    pitch = 0.38 + length
+    strips = [x + 0.07 + pitch * index for index in range(fingers + 1)]
+    gates = [x + 0.34 + pitch * index for index in range(fingers)]
+    top_edge = y + finger
+
+    # strap the gates with a poly bar and contacts above the channel
+    poly_left, poly_right = gates[0] - 0.09, gates[-1] + length + 0.09
+    rect("GatPoly", poly_left, top_edge + 0.1, poly_right, top_edge + 0.52)
+    for gate in gates:
+        centre = gate + length / 2
+        rect("Cont", centre - 0.08, top_edge + 0.23, centre + 0.08, top_edge + 0.39)
+    gate_bar = rect("Metal1", poly_left, top_edge + 0.2, poly_right, top_edge + 0.45)
+    if thick:
+        rect("ThickGateOx", x - 0.27, y - 0.52, strips[-1] + 0.43, top_edge + 0.9)
+
+    # tie the even strips together below the channel
+    for strip in strips[0::2]:
+        rect("Metal1", strip, y - 0.7, strip + 0.16, y)
+    source_bar = rect("Metal1", strips[0], y - 1.0, strips[-1] + 0.16 if fingers % 2 == 0 else strips[-2] + 0.16, y - 0.7)
+
+    # take the odd strips up on Metal2 above the gate bar
+    for strip in strips[1::2]:
+        centre = strip + 0.08
+        rect("Metal1", centre - 0.145, y, centre + 0.145, top_edge)
+        rect("Metal2", centre - 0.145, y, centre + 0.145, top_edge + 1.2)
+        vias("Via1", centre - 0.2, y, centre + 0.2, top_edge)
+    drain_bar = rect("Metal2", strips[1] - 0.065, top_edge + 0.7, strips[-1] + 0.225 if fingers % 2 == 1 else strips[-2] + 0.225, top_edge + 1.2)
+    return gate_bar, source_bar, drain_bar
+
+
+def mim(x, y, size):
+    # cap_cmim: Metal5 bottom plate and TopMetal1 top plate
+    cell, trans = place("cmim", x, y, 0, w=f"{size:g}u", l=f"{size:g}u")
+    plate = [shape.dbox for shape in cell.shapes(layer("TopMetal1")).each()][0]
+    return db.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6), trans * plate
+
+
+def resistor(pcell, x, y, width, length, rotation=0):
+    parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "ps": "0.18u"}
+    if pcell != "rsil":
+        parameters["b"] = 0
+    return pins(place(pcell, x, y, rotation, **parameters))
+
+
+def tap(x, y):
+    # substrate tie, strapped on Metal1
+    place("ptap1", x, y, 0, w="1u", l="1u")
+    return db.DBox(x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+
+
+# input, DC block and base
+label("IN", "TopMetal1", 0.0, -2.0, 6.0, 2.0)
+base_plate, _ = mim(3.0, -10.0, 20.0)
+rect("Metal5", 23.0, -5.6, 25.2, 5.6)
+stack(24.0, -5.6, 25.2, 5.6, "Metal1", "Metal5")
+
+# output cascode
+q1_base, q1_emitter, q1_collector = npn(27.0, 4.625, 6)
+q2_base, q2_emitter, q2_collector = npn(34.5, 4.625, 6)
+rect("Metal1", 24.0, q1_base.bottom, q1_base.right, q1_base.top)
+
+# mid: xq1 collector up to Metal2, across to the xq2 emitter
+rect("Metal2", q1_collector.left, q1_emitter.bottom, q2_emitter.right, q1_emitter.top)
+vias("Via1", q1_collector.left, q1_emitter.bottom + 0.2, q1_collector.right, q1_emitter.top - 0.2)
+
+# collector: widen the bar and climb to TopMetal1
+rect("Metal1", q2_collector.left, q2_collector.bottom, 38.3, q2_collector.top)
+stack(36.3, q2_collector.bottom, 38.3, q2_collector.top, "Metal1", "TopMetal1")
+
+# collector load and DC block on one TopMetal1 plate
+load_plate, _ = mim(40.0, -8.0, 16.0)
+att_plate, _ = mim(58.0, -10.0, 20.0)
+rect("TopMetal1", 36.3, -3.0, 62.0, 3.0)
+
+# collector port at the east edge, above the caps
+rect("TopMetal1", 36.3, 0.0, 38.3, 18.0)
+label("COL", "TopMetal1", 36.3, 16.0, 88.0, 18.0)
+
+# load resistor under the load cap
+rect("Metal5", 45.25, -10.6, 50.75, -8.0)
+stack(45.25, -10.6, 50.75, -9.2, "Metal1", "Metal5")
+load_low, load_high = resistor("rppd", 45.25, -12.0, 5.5, 1.0)
+rect("Metal1", load_high.left, load_high.bottom, load_high.right, -9.2)
+stack(load_low.left, -14.0, load_low.right, load_low.top, "Metal1", "Metal3")
+rect("Metal3", 46.0, -23.5, 48.0, -14.0)
+
+# attenuator: series leg in line, shunt legs alike under each end
+rect("Metal5", 77.9, -13.9, 79.8, 13.9)
+stack(78.6, -13.9, 79.8, 13.9, "Metal1", "Metal5")
+series_att, series_out = resistor("rppd", 81.83, -14.0, 28.0, 1.0, rotation=1)
+rect("Metal1", 78.6, series_att.bottom, series_att.right, series_att.top)
+stack(82.6, -13.9, 84.6, 13.9, "Metal1", "TopMetal1")
+rect("Metal1", series_out.left, series_out.bottom, 84.6, series_out.top)
+label("OUT", "TopMetal1", 82.6, -2.0, 88.0, 2.0)
+for x in (78.7, 83.1):
+    low, high = resistor("rppd", x, -16.2, 1.0, 1.43)
+    rect("Metal1", high.left, high.bottom, high.right, series_att.bottom + 0.3)
+    rect("Metal1", low.left, -18.2, low.right, low.top)
+rect("Metal1", 77.0, -18.5, 86.0, -17.7)
+stack(80.0, -23.5, 82.0, -17.7, "Metal1", "Metal3")
+
+# mid up to the hold divider
+rect("Metal2", 29.5, q1_emitter.top, 31.5, 14.45)
+rect("Metal2", 29.02, 13.8, 31.98, 14.45)
+rmid_low, rmid_high = resistor("rhigh", 29.0, 14.6, 1.0, 3.49)
+rmidlow_low, rmidlow_high = resistor("rhigh", 31.0, 14.6, 1.0, 7.58)
+for terminal in (rmid_low, rmidlow_low):
+    rect("Metal1", terminal.left, 13.8, terminal.right, terminal.top)
+    vias("Via1", terminal.left, 13.8, terminal.right, terminal.top)
+
+# cascode base: spine from the xq2 base bar, Metal2 bus above the divider
+rect("Metal1", 33.1, q2_base.top - 0.3, 33.6, 19.5)
+vias("Via1", 33.1, 19.0, 33.6, 19.5)
+rect("Metal2", 13.0, 19.0, 36.43, 19.5)
+rect("Metal2", rmid_high.left, rmid_high.bottom, rmid_high.right, 19.5)
+vias("Via1", rmid_high.left, rmid_high.bottom - 0.05, rmid_high.right, rmid_high.top + 0.05)
+rtop_low, rtop_high = resistor("rppd", 21.0, 13.0, 4.0, 7.43)
+rect("Metal2", 22.5, rtop_low.bottom, 23.5, 19.5)
+vias("Via1", 22.5, rtop_low.bottom - 0.05, 23.5, rtop_low.top + 0.05)
+
+# cascode base decoupling to VSS
+cbot_bottom, cbot_top = mim(14.5, 14.0, 3.6)
+rect("TopMetal1", cbot_top.center().x, cbot_top.bottom, 19.2, cbot_top.top)
+stack(19.2, 14.0, 20.9, 19.5, "Metal2", "TopMetal1")
+rect("Metal5", 14.5, 11.0, 16.5, 13.5)
+stack(14.5, 11.0, 16.5, 12.5, "Metal3", "Metal5")
+
+# cascode base to FEED through the damping resistor
+rect("Metal1", 33.1, 11.1, 47.1, 11.45)
+rdamp_low, rdamp_high = resistor("rsil", 47.0, 11.5, 8.0, 1.0)
+rect("Metal2", 54.0, rdamp_high.bottom, 60.8, 13.0)
+vias("Via1", 54.0, rdamp_high.bottom - 0.05, 54.98, rdamp_high.top + 0.05)
+rect("Metal2", 59.0, 12.5, 60.8, 26.0)
+stack(59.0, 22.0, 60.8, 26.0, "Metal2", "TopMetal1")
+_, ccb_top = mim(62.0, 22.0, 18.2)
+rect("TopMetal1", 59.0, 22.0, ccb_top.left + 2.0, 26.0)
+
+# cascode base divider to VSS
+rbot_vss, rbot_base = resistor("rppd", 36.0, 27.5, 2.0, 33.1, rotation=1)
+rect("Metal2", 34.0, 19.0, rbot_base.right, rbot_base.top)
+vias("Via1", rbot_base.left, rbot_base.bottom, rbot_base.right, rbot_base.top)
+stack(0.8, 26.5, rbot_vss.right, 30.8, "Metal1", "Metal5")
+
+# supply decoupling of FEED, and FEED to the east edge
+mim(1.0, 31.0, 52.0)
+rect("Metal5", 56.0, 36.0, 61.6, 40.0)
+stack(56.0, 36.0, 58.0, 40.0, "Metal5", "TopMetal1")
+rect("TopMetal1", 52.0, 36.0, 58.0, 40.0)
+rect("TopMetal1", 56.0, 36.0, 58.0, 44.0)
+label("FEED", "TopMetal1", 56.0, 42.0, 88.0, 44.0)
+rfeed_feed, rfeed_vcc = resistor("rsil", 62.0, 46.0, 10.0, 7.0)
+rect("Metal1", rfeed_feed.left, 42.2, rfeed_feed.right, rfeed_feed.top)
+stack(63.0, 42.2, 71.0, 45.0, "Metal1", "TopMetal1")
+
+# VCC on Metal3 from the base divider and the feed resistor to the east edge
+stack(rtop_high.left, rtop_high.bottom, rtop_high.right, 21.4, "Metal1", "Metal3")
+rect("Metal3", 22.0, 20.5, 24.0, 55.0)
+rect("Metal1", rfeed_vcc.left, rfeed_vcc.bottom, rfeed_vcc.right, 55.0)
+stack(63.0, 54.0, 71.0, 55.0, "Metal1", "Metal3")
+label("VCC", "Metal3", 22.0, 54.0, 88.0, 55.0)
+
+# VSS north: from the xq1 emitter on Metal3 to the divider, the caps and the taps
+rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, 12.5)
+vias("Via2", q1_emitter.left, 11.0, q1_emitter.right, 12.5)
+rect("Metal3", 0.8, 11.0, 32.0, 12.5)
+rect("Metal3", 0.8, 11.0, 2.2, 30.4)
+rect("Metal3", 31.0, 11.0, 32.0, 23.1)
+stack(rmidlow_high.left, rmidlow_high.bottom, rmidlow_high.right, 23.1, "Metal1", "Metal3")
+
+# mirror reference beside xq1, its emitter on the same VSS strip
+qref_base, qref_emitter, qref_collector = npn(27.0, -12.0, 1)
+rect("Metal2", q1_emitter.left, -23.5, q1_emitter.right, q1_emitter.bottom)
+vias("Via2", q1_emitter.left, -23.5, q1_emitter.right, -22.5)
+rect("Metal3", 0.8, -23.5, 86.0, -22.5)
+label("VSS", "Metal3", 0.8, -23.5, 4.0, -22.5)
+
+# ref: collector column, base feed to the DC block, base-current resistor
+rect("Metal1", 28.0, -17.48, 28.6, -10.0)
+rb_ref, rb_base = resistor("rppd", 22.0, -10.0, 1.0, 3.6)
+rect("Metal1", rb_base.left, rb_base.bottom, 25.2, -5.4)
+stack(rb_ref.left, -10.6, rb_ref.right, rb_ref.top, "Metal1", "Metal3")
+rect("Metal3", rb_ref.left, -10.6, 28.6, -10.0)
+stack(28.0, -10.6, 28.6, -10.0, "Metal1", "Metal3")
+rbref_refb, rbref_ref = resistor("rppd", 28.0, -17.5, 1.0, 18.0, rotation=1)
+vias("Via1", rbref_refb.left, rbref_refb.bottom, rbref_refb.right, rbref_refb.top)
+rect("Metal2", rbref_refb.left - 0.1, rbref_refb.bottom, rbref_refb.right + 0.1, -15.1)
+rect("Metal2", rbref_refb.left - 0.1, -15.6, 25.98, -15.1)
+rect("Metal1", 25.5, -15.6, qref_base.right, qref_base.bottom + 0.2)
+vias("Via1", 25.5, -15.6, 25.98, -15.1)
+
+# reference switch on ref
+sref_gate, sref_source, sref_drain = mos("nmos", 31.5, -19.5, 20.0, 0.13, 4)
+rect("Metal2", 28.0, sref_drain.bottom, sref_drain.right, sref_drain.top)
+vias("Via1", 28.0, sref_drain.bottom, 28.6, sref_drain.top)
+rect("Metal1", 30.7, sref_gate.bottom, sref_gate.left, sref_gate.top)
+rect("Metal1", 30.7, -14.8, 31.25, sref_gate.top)
+vias("Via1", 30.7, -14.8, 31.25, -14.3)
+rect("Metal2", 30.7, -40.3, 31.25, -14.3)
+stack(32.0, -23.5, sref_source.right, sref_source.top, "Metal1", "Metal3")
+
+# cascode base down to the cold-state divider
+rect("Metal1", q2_base.left, -9.5, q2_base.right, q2_base.bottom + 0.3)
+rect("Metal1", q2_base.left, -9.5, 36.0, -9.0)
+rect("Metal1", 35.5, -22.4, 36.0, -9.0)
+rlow_switch, rlow_base = resistor("rppd", 34.5, -34.0, 4.0, 11.6)
+scb_gate, scb_source, scb_drain = mos("nmosHV", 34.0, -47.0, 60.0, 0.45, 6, thick=True)
+rect("Metal2", scb_drain.left, scb_drain.bottom, scb_drain.right, rlow_switch.top)
+vias("Via1", scb_drain.left, rlow_switch.bottom, scb_drain.right, rlow_switch.top)
+rect("Metal1", 30.7, scb_gate.bottom, scb_gate.left, scb_gate.top)
+rect("Metal1", 30.7, -37.1, 31.25, scb_gate.top)
+vias("Via1", 30.7, -37.1, 31.25, scb_gate.top)
+stack(scb_source.left, -50.5, scb_source.right, scb_source.top, "Metal1", "Metal3")
+
+# IB feed resistor into ref, IB to the south edge on Metal4
+rin_ib, rin_ref = resistor("rppd", 27.0, -37.0, 3.0, 3.55)
+rect("Metal2", 28.0, rin_ref.bottom - 0.05, 28.6, -16.45)
+vias("Via1", 28.0, rin_ref.bottom, 28.6, rin_ref.top)
+vias("Via1", 28.0, -17.48, 28.6, -16.6)
+stack(rin_ib.left + 0.1, -37.9, rin_ib.right - 0.1, rin_ib.top, "Metal1", "Metal4")
+label("IB", "Metal4", 28.0, -75.0, 29.0, -37.5)
+
+# ref decoupling, reached on Metal4 over the switch and divider
+_, cref_top = mim(42.0, -73.0, 45.0)
+stack(28.0, -26.6, 28.6, -26.0, "Metal2", "Metal4")
+rect("Metal4", 28.0, -26.6, 41.1, -26.0)
+stack(39.4, -30.0, 41.1, -26.0, "Metal4", "TopMetal1")
+rect("TopMetal1", 39.4, -30.0, cref_top.left + 2.0, -26.0)
+rect("Metal5", 39.5, -73.6, 42.0, -68.0)
+stack(39.5, -73.6, 41.4, -68.0, "Metal3", "Metal5")
+rect("Metal3", 39.5, -73.6, 41.4, -49.5)
+
+# VSS south: second bus under the switch, inverter and filter, west column to the first
+rect("Metal3", 0.8, -50.5, 41.4, -49.5)
+rect("Metal3", 0.8, -61.0, 2.2, -22.5)
+
+# EN inverter on VDD, n device below, p device above with its well tap
+inv_n_gate, inv_n_source, inv_n_drain = mos("nmos", 22.0, -47.0, 1.0, 0.13, 1)
+inv_p_gate, inv_p_source, inv_p_drain = mos("pmos", 22.0, -43.0, 2.0, 0.13, 1)
+place("ntap1", 20.0, -43.2, 0, w="1u", l="1u")
+rect("NWell", 19.7, -43.45, 23.12, -40.69)
+rect("Metal1", 20.08, -44.0, inv_p_source.right, -43.7)
+rect("Metal1", 20.08, -44.0, 20.92, -42.23)
+vias("Via1", 20.1, -44.0, 20.9, -43.4)
+label("VDD", "Metal2", 20.1, -75.0, 20.9, -43.4)
+rect("Metal2", inv_n_drain.left, inv_n_drain.bottom, inv_n_drain.right, inv_p_drain.top)
+rect("Metal2", 1.9, -40.3, 31.25, -39.8)
+rect("Metal1", inv_n_gate.left, inv_n_gate.bottom, 23.8, inv_n_gate.top)
+rect("Metal1", inv_p_gate.left, inv_p_gate.bottom, 23.8, inv_p_gate.top)
+rect("Metal1", 23.2, -51.0, 23.8, inv_p_gate.top)
+stack(21.8, -50.5, 22.8, inv_n_source.top, "Metal1", "Metal3")
+
+# enb pull-down at the west edge
+rpd_vss, rpd_enb = resistor("rhigh", 2.0, -60.0, 0.5, 30.0)
+rect("Metal1", 1.0, -61.0, rpd_vss.right, rpd_vss.top)
+stack(1.0, -61.0, rpd_vss.right, rpd_vss.bottom, "Metal1", "Metal3")
+rect("Metal2", 1.9, -40.3, 2.6, rpd_enb.top)
+vias("Via1", rpd_enb.left, rpd_enb.bottom, rpd_enb.right, rpd_enb.top)
+
+# EN filter: the cap's top plate joins the inverter gates and the filter resistor
+_, cfilter_top = mim(24.5, -62.0, 10.0)
+stack(21.2, -55.0, 23.5, -51.0, "Metal1", "TopMetal1")
+rect("TopMetal1", 21.2, -55.0, cfilter_top.left + 2.0, -51.0)
+rect("Metal5", 30.0, -51.4, 32.0, -49.5)
+stack(30.0, -50.5, 32.0, -49.5, "Metal3", "Metal5")
+rfilter_en, rfilter_node = resistor("rhigh", 38.0, -64.0, 0.5, 6.7)
+stack(35.4, -58.0, 37.1, -54.0, "Metal1", "TopMetal1")
+rect("TopMetal1", cfilter_top.right - 2.0, -58.0, 37.1, -54.0)
+rect("Metal1", 35.4, rfilter_node.bottom, rfilter_node.right, rfilter_node.top)
+vias("Via1", rfilter_en.left, rfilter_en.bottom, rfilter_en.right, rfilter_en.top)
+label("EN", "Metal2", 38.0, -75.0, 38.5, rfilter_en.top)
+
+# substrate ties on the VSS buses
+for x, y in ((12.0, -23.5), (52.0, -23.5), (70.0, -23.5), (12.0, -50.5), (6.0, 11.0), (10.0, 11.0)):
+    tie = tap(x, y)
+    stack(tie.left, tie.bottom, tie.right, tie.top, "Metal1", "Metal3")
+tie = tap(26.5, 8.5)
+stack(tie.left, tie.bottom, tie.right, tie.top, "Metal1", "Metal2")
+rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, tie.top)
+
+# write the GDS
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+print(f"layout: wrote {GDS}")
+
+# render a small picture for the notes
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(GDS, False)
+lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 900, 900)
+print(f"layout: wrote {PNG}")
