@@ -77,6 +77,11 @@ def label(text, name, x0, y0, x1, y1):
     top.shapes(pin).insert(db.DText(text, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
 
 
+def name(text, metal, x, y):
+    # name an inner net for the benches' probes, without making it a port
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
 def place(pcell, x, y, rotation=0, **parameters):
     cell = layout.create_cell(pcell, "SG13_dev", parameters)
     if cell is None:
@@ -159,9 +164,12 @@ def tap(x, y):
     return db.DBox(x + 0.08, y + 0.03, x + 0.92, y + 0.97)
 
 
+# core outline: the RF line runs along the north edge, bias and decoupling lie south of it
+WEST, EAST, NORTH = -11.6, 88.1, 14.2
+
 # input, DC block and base
-label("IN", "TopMetal1", 0.0, -2.0, 6.0, 2.0)
-base_plate, _ = mim(3.0, -10.0, 20.0)
+label("IN", "TopMetal1", WEST, -2.0, 6.0, 2.0)
+mim(3.0, -10.0, 20.0)
 rect("Metal5", 23.0, -5.6, 25.2, 5.6)
 stack(24.0, -5.6, 25.2, 5.6, "Metal1", "Metal5")
 
@@ -171,118 +179,71 @@ q2_base, q2_emitter, q2_collector = npn(34.5, 4.625, 6)
 rect("Metal1", 24.0, q1_base.bottom, q1_base.right, q1_base.top)
 
 # mid: xq1 collector up to Metal2, across to the xq2 emitter
-rect("Metal2", q1_collector.left, q1_emitter.bottom, q2_emitter.right, q1_emitter.top)
+# Over xq2 the sheet narrows to a bridge, because Metal2 over its collector couples mid to COL
+# and lets the cold state leak past the off cascode.
+rect("Metal2", q1_collector.left, q1_emitter.bottom, 31.2, q1_emitter.top)
+rect("Metal2", 31.2, -1.5, q2_emitter.left + 0.3, 1.5)
 vias("Via1", q1_collector.left, q1_emitter.bottom + 0.2, q1_collector.right, q1_emitter.top - 0.2)
 
-# collector: widen the bar and climb to TopMetal1
-rect("Metal1", q2_collector.left, q2_collector.bottom, 38.3, q2_collector.top)
-stack(36.3, q2_collector.bottom, 38.3, q2_collector.top, "Metal1", "TopMetal1")
+# collector: widen the bar, climb to TopMetal1 and leave by the north edge
+rect("Metal1", q2_collector.left, q2_collector.bottom, 38.1, q2_collector.top)
+stack(36.4, q2_collector.bottom, 38.1, q2_collector.top, "Metal1", "TopMetal1")
+label("COL", "TopMetal1", 36.4, 0.0, 38.1, NORTH)
 
 # collector load and DC block on one TopMetal1 plate
-load_plate, _ = mim(40.0, -8.0, 16.0)
-att_plate, _ = mim(58.0, -10.0, 20.0)
-rect("TopMetal1", 36.3, -3.0, 62.0, 3.0)
-
-# collector port at the east edge, above the caps
-rect("TopMetal1", 36.3, 0.0, 38.3, 18.0)
-label("COL", "TopMetal1", 36.3, 16.0, 88.0, 18.0)
+mim(40.0, -8.0, 16.0)
+mim(58.0, -10.0, 20.0)
+rect("TopMetal1", 36.4, -0.85, 62.0, 0.85)
 
 # load resistor under the load cap
-rect("Metal5", 45.25, -10.6, 50.75, -8.0)
-stack(45.25, -10.6, 50.75, -9.2, "Metal1", "Metal5")
-load_low, load_high = resistor("rppd", 45.25, -12.0, 5.5, 1.0)
-rect("Metal1", load_high.left, load_high.bottom, load_high.right, -9.2)
-stack(load_low.left, -14.0, load_low.right, load_low.top, "Metal1", "Metal3")
+rect("Metal5", 47.0, -10.6, 49.0, -8.0)
+stack(47.0, -10.6, 49.0, -9.2, "Metal1", "Metal5")
+load_vss, load_plate = resistor("rppd", 45.25, -12.0, 5.5, 1.0)
+rect("Metal1", 47.0, load_plate.bottom, 49.0, -9.2)
+stack(load_vss.left, -14.0, load_vss.right, load_vss.top, "Metal1", "Metal3")
 rect("Metal3", 46.0, -23.5, 48.0, -14.0)
 
-# attenuator: series leg in line, shunt legs alike under each end
-rect("Metal5", 77.9, -13.9, 79.8, 13.9)
-stack(78.6, -13.9, 79.8, 13.9, "Metal1", "Metal5")
+# attenuator: series leg in line with narrow straps on its ends
+# The straps carry the current along the 28 um ends on Metal1 and Metal2 only, and the
+# ports climb higher only where they must, which keeps the capacitance of att and OUT down.
 series_att, series_out = resistor("rppd", 81.83, -14.0, 28.0, 1.0, rotation=1)
-rect("Metal1", 78.6, series_att.bottom, series_att.right, series_att.top)
-stack(82.6, -13.9, 84.6, 13.9, "Metal1", "TopMetal1")
-rect("Metal1", series_out.left, series_out.bottom, 84.6, series_out.top)
-label("OUT", "TopMetal1", 82.6, -2.0, 88.0, 2.0)
-for x in (78.7, 83.1):
-    low, high = resistor("rppd", x, -16.2, 1.0, 1.43)
-    rect("Metal1", high.left, high.bottom, high.right, series_att.bottom + 0.3)
-    rect("Metal1", low.left, -18.2, low.right, low.top)
-rect("Metal1", 77.0, -18.5, 86.0, -17.7)
-stack(80.0, -23.5, 82.0, -17.7, "Metal1", "Metal3")
+for end in (series_att, series_out):
+    rect("Metal2", end.left, end.bottom, end.right, end.top)
+    vias("Via1", end.left - 0.05, end.bottom, end.right + 0.05, end.top)
+rect("Metal5", 78.0, -3.0, series_att.right, 3.0)
+stack(series_att.left, -3.0, series_att.right, 3.0, "Metal2", "Metal5")
+name("att", "Metal2", series_att.center().x, 5.0)
+rect("Metal2", series_out.left, -0.85, 84.1, 0.85)
+stack(82.4, -0.85, 84.1, 0.85, "Metal2", "TopMetal1")
+label("OUT", "TopMetal1", 82.4, -0.85, EAST, 0.85)
 
-# mid up to the hold divider
-rect("Metal2", 29.5, q1_emitter.top, 31.5, 14.45)
-rect("Metal2", 29.02, 13.8, 31.98, 14.45)
-rmid_low, rmid_high = resistor("rhigh", 29.0, 14.6, 1.0, 3.49)
-rmidlow_low, rmidlow_high = resistor("rhigh", 31.0, 14.6, 1.0, 7.58)
-for terminal in (rmid_low, rmidlow_low):
-    rect("Metal1", terminal.left, 13.8, terminal.right, terminal.top)
-    vias("Via1", terminal.left, 13.8, terminal.right, terminal.top)
+# shunt legs alike, mirrored about the series leg, to one VSS rail
+for x, end in ((79.7, series_att), (81.96, series_out)):
+    leg_vss, leg_top = resistor("rppd", x, -17.3, 1.0, 1.43)
+    rect("Metal1", end.left, leg_top.bottom, end.right, end.bottom + 0.1)
+    rect("Metal1", leg_vss.left, -19.0, leg_vss.right, leg_vss.top)
+rect("Metal1", 79.5, -19.0, 83.2, -18.3)
+stack(80.5, -23.5, 82.0, -18.3, "Metal1", "Metal3")
 
-# cascode base: spine from the xq2 base bar, Metal2 bus above the divider
-rect("Metal1", 33.1, q2_base.top - 0.3, 33.6, 19.5)
-vias("Via1", 33.1, 19.0, 33.6, 19.5)
-rect("Metal2", 13.0, 19.0, 36.43, 19.5)
-rect("Metal2", rmid_high.left, rmid_high.bottom, rmid_high.right, 19.5)
-vias("Via1", rmid_high.left, rmid_high.bottom - 0.05, rmid_high.right, rmid_high.top + 0.05)
-rtop_low, rtop_high = resistor("rppd", 21.0, 13.0, 4.0, 7.43)
-rect("Metal2", 22.5, rtop_low.bottom, 23.5, 19.5)
-vias("Via1", 22.5, rtop_low.bottom - 0.05, 23.5, rtop_low.top + 0.05)
-
-# cascode base decoupling to VSS
-cbot_bottom, cbot_top = mim(14.5, 14.0, 3.6)
-rect("TopMetal1", cbot_top.center().x, cbot_top.bottom, 19.2, cbot_top.top)
-stack(19.2, 14.0, 20.9, 19.5, "Metal2", "TopMetal1")
-rect("Metal5", 14.5, 11.0, 16.5, 13.5)
-stack(14.5, 11.0, 16.5, 12.5, "Metal3", "Metal5")
-
-# cascode base to FEED through the damping resistor
-rect("Metal1", 33.1, 11.1, 47.1, 11.45)
-rdamp_low, rdamp_high = resistor("rsil", 47.0, 11.5, 8.0, 1.0)
-rect("Metal2", 54.0, rdamp_high.bottom, 60.8, 13.0)
-vias("Via1", 54.0, rdamp_high.bottom - 0.05, 54.98, rdamp_high.top + 0.05)
-rect("Metal2", 59.0, 12.5, 60.8, 26.0)
-stack(59.0, 22.0, 60.8, 26.0, "Metal2", "TopMetal1")
-_, ccb_top = mim(62.0, 22.0, 18.2)
-rect("TopMetal1", 59.0, 22.0, ccb_top.left + 2.0, 26.0)
-
-# cascode base divider to VSS
-rbot_vss, rbot_base = resistor("rppd", 36.0, 27.5, 2.0, 33.1, rotation=1)
-rect("Metal2", 34.0, 19.0, rbot_base.right, rbot_base.top)
-vias("Via1", rbot_base.left, rbot_base.bottom, rbot_base.right, rbot_base.top)
-stack(0.8, 26.5, rbot_vss.right, 30.8, "Metal1", "Metal5")
-
-# supply decoupling of FEED, and FEED to the east edge
-mim(1.0, 31.0, 52.0)
-rect("Metal5", 56.0, 36.0, 61.6, 40.0)
-stack(56.0, 36.0, 58.0, 40.0, "Metal5", "TopMetal1")
-rect("TopMetal1", 52.0, 36.0, 58.0, 40.0)
-rect("TopMetal1", 56.0, 36.0, 58.0, 44.0)
-label("FEED", "TopMetal1", 56.0, 42.0, 88.0, 44.0)
-rfeed_feed, rfeed_vcc = resistor("rsil", 62.0, 46.0, 10.0, 7.0)
-rect("Metal1", rfeed_feed.left, 42.2, rfeed_feed.right, rfeed_feed.top)
-stack(63.0, 42.2, 71.0, 45.0, "Metal1", "TopMetal1")
-
-# VCC on Metal3 from the base divider and the feed resistor to the east edge
-stack(rtop_high.left, rtop_high.bottom, rtop_high.right, 21.4, "Metal1", "Metal3")
-rect("Metal3", 22.0, 20.5, 24.0, 55.0)
-rect("Metal1", rfeed_vcc.left, rfeed_vcc.bottom, rfeed_vcc.right, 55.0)
-stack(63.0, 54.0, 71.0, 55.0, "Metal1", "Metal3")
-label("VCC", "Metal3", 22.0, 54.0, 88.0, 55.0)
-
-# VSS north: from the xq1 emitter on Metal3 to the divider, the caps and the taps
-rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, 12.5)
-vias("Via2", q1_emitter.left, 11.0, q1_emitter.right, 12.5)
-rect("Metal3", 0.8, 11.0, 32.0, 12.5)
-rect("Metal3", 0.8, 11.0, 2.2, 30.4)
-rect("Metal3", 31.0, 11.0, 32.0, 23.1)
-stack(rmidlow_high.left, rmidlow_high.bottom, rmidlow_high.right, 23.1, "Metal1", "Metal3")
+# mid hold divider in the strip north of the cascode
+mid_vss, mid_low = resistor("rhigh", 30.6, 11.0, 1.0, 7.58, rotation=1)
+mid_high, mid_cbase = resistor("rhigh", 35.7, 11.0, 1.0, 3.49, rotation=1)
+rect("Metal2", 30.8, q1_emitter.top, 31.8, 11.7)
+rect("Metal1", mid_low.left, 11.3, mid_high.right, 11.7)
+vias("Via1", 30.8, 11.3, 31.8, 11.7)
+rect("Metal1", q2_base.left - 0.14, q2_base.top - 0.3, q2_base.right + 0.12, 9.5)
+rect("Metal1", q2_base.left - 0.14, 9.0, mid_cbase.right, 9.5)
+rect("Metal1", mid_cbase.left - 0.25, 9.0, mid_cbase.right, mid_cbase.top)
+rect("Metal1", mid_vss.left, mid_vss.bottom, mid_vss.right, 13.0)
+rect("Metal1", mid_vss.left, 12.6, q1_emitter.right, 13.0)
+rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, 13.0)
+vias("Via1", q1_emitter.left + 0.1, 12.6, q1_emitter.right - 0.1, 13.0)
 
 # mirror reference beside xq1, its emitter on the same VSS strip
 qref_base, qref_emitter, qref_collector = npn(27.0, -12.0, 1)
 rect("Metal2", q1_emitter.left, -23.5, q1_emitter.right, q1_emitter.bottom)
 vias("Via2", q1_emitter.left, -23.5, q1_emitter.right, -22.5)
-rect("Metal3", 0.8, -23.5, 86.0, -22.5)
+rect("Metal3", 0.8, -23.5, EAST, -22.5)
 label("VSS", "Metal3", 0.8, -23.5, 4.0, -22.5)
 
 # ref: collector column, base feed to the DC block, base-current resistor
@@ -322,27 +283,17 @@ rect("Metal1", 30.7, -37.1, 31.25, scb_gate.top)
 vias("Via1", 30.7, -37.1, 31.25, scb_gate.top)
 stack(scb_source.left, -50.5, scb_source.right, scb_source.top, "Metal1", "Metal3")
 
-# IB feed resistor into ref, IB to the south edge on Metal4
+# IB feed resistor into ref, IB to the west edge on Metal4
 rin_ib, rin_ref = resistor("rppd", 27.0, -37.0, 3.0, 3.55)
 rect("Metal2", 28.0, rin_ref.bottom - 0.05, 28.6, -16.45)
 vias("Via1", 28.0, rin_ref.bottom, 28.6, rin_ref.top)
 vias("Via1", 28.0, -17.48, 28.6, -16.6)
-stack(rin_ib.left + 0.1, -37.9, rin_ib.right - 0.1, rin_ib.top, "Metal1", "Metal4")
-label("IB", "Metal4", 28.0, -75.0, 29.0, -37.5)
-
-# ref decoupling, reached on Metal4 over the switch and divider
-_, cref_top = mim(42.0, -73.0, 45.0)
-stack(28.0, -26.6, 28.6, -26.0, "Metal2", "Metal4")
-rect("Metal4", 28.0, -26.6, 41.1, -26.0)
-stack(39.4, -30.0, 41.1, -26.0, "Metal4", "TopMetal1")
-rect("TopMetal1", 39.4, -30.0, cref_top.left + 2.0, -26.0)
-rect("Metal5", 39.5, -73.6, 42.0, -68.0)
-stack(39.5, -73.6, 41.4, -68.0, "Metal3", "Metal5")
-rect("Metal3", 39.5, -73.6, 41.4, -49.5)
+stack(rin_ib.left + 0.1, -38.0, rin_ib.right - 0.1, rin_ib.top, "Metal1", "Metal4")
+label("IB", "Metal4", WEST, -38.0, rin_ib.right - 0.1, -37.5)
 
 # VSS south: second bus under the switch, inverter and filter, west column to the first
-rect("Metal3", 0.8, -50.5, 41.4, -49.5)
-rect("Metal3", 0.8, -61.0, 2.2, -22.5)
+rect("Metal3", -4.0, -50.5, 41.4, -49.5)
+rect("Metal3", 0.8, -77.0, 2.2, -22.5)
 
 # EN inverter on VDD, n device below, p device above with its well tap
 inv_n_gate, inv_n_source, inv_n_drain = mos("nmos", 22.0, -47.0, 1.0, 0.13, 1)
@@ -352,41 +303,99 @@ rect("NWell", 19.7, -43.45, 23.12, -40.69)
 rect("Metal1", 20.08, -44.0, inv_p_source.right, -43.7)
 rect("Metal1", 20.08, -44.0, 20.92, -42.23)
 vias("Via1", 20.1, -44.0, 20.9, -43.4)
-label("VDD", "Metal2", 20.1, -75.0, 20.9, -43.4)
+label("VDD", "Metal2", WEST, -44.0, 20.9, -43.4)
 rect("Metal2", inv_n_drain.left, inv_n_drain.bottom, inv_n_drain.right, inv_p_drain.top)
-rect("Metal2", 1.9, -40.3, 31.25, -39.8)
+rect("Metal2", 3.9, -40.3, 31.25, -39.8)
 rect("Metal1", inv_n_gate.left, inv_n_gate.bottom, 23.8, inv_n_gate.top)
 rect("Metal1", inv_p_gate.left, inv_p_gate.bottom, 23.8, inv_p_gate.top)
 rect("Metal1", 23.2, -51.0, 23.8, inv_p_gate.top)
 stack(21.8, -50.5, 22.8, inv_n_source.top, "Metal1", "Metal3")
 
-# enb pull-down at the west edge
-rpd_vss, rpd_enb = resistor("rhigh", 2.0, -60.0, 0.5, 30.0)
+# enb pull-down
+rpd_vss, rpd_enb = resistor("rhigh", 4.0, -60.0, 0.5, 30.0)
 rect("Metal1", 1.0, -61.0, rpd_vss.right, rpd_vss.top)
 stack(1.0, -61.0, rpd_vss.right, rpd_vss.bottom, "Metal1", "Metal3")
-rect("Metal2", 1.9, -40.3, 2.6, rpd_enb.top)
+rect("Metal2", 3.9, -40.3, 4.6, rpd_enb.top)
 vias("Via1", rpd_enb.left, rpd_enb.bottom, rpd_enb.right, rpd_enb.top)
 
-# EN filter: the cap's top plate joins the inverter gates and the filter resistor
-_, cfilter_top = mim(24.5, -62.0, 10.0)
+# EN filter at the west edge: the cap's top plate joins the inverter gates and the resistor
+_, cfilter_top = mim(-8.0, -62.0, 10.0)
 stack(21.2, -55.0, 23.5, -51.0, "Metal1", "TopMetal1")
-rect("TopMetal1", 21.2, -55.0, cfilter_top.left + 2.0, -51.0)
-rect("Metal5", 30.0, -51.4, 32.0, -49.5)
-stack(30.0, -50.5, 32.0, -49.5, "Metal3", "Metal5")
-rfilter_en, rfilter_node = resistor("rhigh", 38.0, -64.0, 0.5, 6.7)
-stack(35.4, -58.0, 37.1, -54.0, "Metal1", "TopMetal1")
-rect("TopMetal1", cfilter_top.right - 2.0, -58.0, 37.1, -54.0)
-rect("Metal1", 35.4, rfilter_node.bottom, rfilter_node.right, rfilter_node.top)
-vias("Via1", rfilter_en.left, rfilter_en.bottom, rfilter_en.right, rfilter_en.top)
-label("EN", "Metal2", 38.0, -75.0, 38.5, rfilter_en.top)
+rect("TopMetal1", cfilter_top.right - 2.0, -55.0, 23.5, -53.0)
+rect("Metal5", -4.0, -52.0, -2.0, -49.5)
+stack(-4.0, -51.2, -2.0, -49.5, "Metal3", "Metal5")
+rfilter_en, rfilter_node = resistor("rhigh", -10.0, -72.0, 0.5, 6.7)
+stack(-10.6, -66.6, -8.4, rfilter_node.top, "Metal1", "TopMetal1")
+rect("TopMetal1", -10.6, -66.6, cfilter_top.left + 2.0, -60.0)
+label("EN", "Metal1", WEST, rfilter_en.bottom, rfilter_en.right, rfilter_en.top)
+
+# cascode base network east of the switch
+rect("Metal1", 35.5, rlow_base.bottom, 41.0, rlow_base.top)
+rect("Metal1", 40.5, -25.0, 41.0, rlow_base.top)
+vias("Via1", 40.5, -25.0, 41.0, -24.5)
+rect("Metal2", 40.5, -25.0, 60.6, -24.5)
+_, cbot_top = mim(44.0, -30.5, 3.6)
+stack(41.0, -30.0, 42.9, -26.5, "Metal2", "TopMetal1")
+rect("Metal2", 41.0, -26.5, 42.9, -24.5)
+rect("TopMetal1", 41.0, -30.0, cbot_top.center().x, -28.0)
+rect("Metal5", 45.0, -26.9, 47.0, -22.5)
+stack(45.0, -24.0, 47.0, -22.5, "Metal3", "Metal5")
+rbot_base, rbot_vss = resistor("rppd", 87.5, -33.0, 2.0, 33.1, rotation=1)
+rect("Metal2", rbot_base.left - 0.1, rbot_base.bottom, rbot_base.right + 0.1, -24.5)
+vias("Via1", rbot_base.left, rbot_base.bottom, rbot_base.right, rbot_base.top)
+rect("Metal1", rbot_vss.left, rbot_vss.bottom, EAST, rbot_vss.top)
+stack(rbot_vss.left, rbot_vss.bottom, EAST, -22.5, "Metal1", "Metal3")
+rtop_vcc, rtop_base = resistor("rppd", 44.0, -45.0, 4.0, 7.43)
+rect("Metal2", 45.5, rtop_base.bottom, 46.5, -24.5)
+vias("Via1", 45.5, rtop_base.bottom - 0.05, 46.5, rtop_base.top + 0.05)
+
+# cascode base to FEED through the damping resistor
+rdamp_node, rdamp_base = resistor("rsil", 66.0, -55.5, 8.0, 1.0)
+rect("Metal2", 60.0, rdamp_base.bottom, 60.6, -24.5)
+rect("Metal2", 60.0, rdamp_base.bottom, 67.0, rdamp_base.top)
+vias("Via1", 66.02, rdamp_base.bottom - 0.05, 67.0, rdamp_base.top + 0.05)
+_, ccb_top = mim(66.0, -76.0, 18.2)
+rect("Metal1", 62.0, rdamp_node.bottom, 67.0, rdamp_node.top)
+stack(62.0, -57.0, 64.0, -55.3, "Metal1", "TopMetal1")
+rect("TopMetal1", 62.0, -59.0, ccb_top.left + 2.0, -55.3)
+
+# supply decoupling of FEED, FEED to the east edge
+_, cfeed_top = mim(35.5, -132.0, 52.0)
+rect("Metal5", 62.0, -78.0, 66.0, -74.0)
+stack(62.0, -78.0, 64.0, -74.0, "Metal5", "TopMetal1")
+rect("TopMetal1", 62.0, cfeed_top.top - 1.5, 64.0, -74.0)
+label("FEED", "TopMetal1", cfeed_top.right - 2.0, -106.0, EAST, -104.0)
+rect("Metal5", 40.0, -79.5, 41.4, -77.0)
+stack(40.0, -78.3, 41.4, -77.0, "Metal3", "Metal5")
+rect("Metal3", 40.0, -78.3, 41.4, -49.5)
+
+# feed resistor and VCC
+rfeed_feed, rfeed_vcc = resistor("rsil", 44.0, -70.0, 10.0, 7.0)
+rect("Metal1", rfeed_feed.left, -78.0, rfeed_feed.right, rfeed_feed.top)
+stack(45.0, -78.0, 53.0, -71.0, "Metal1", "TopMetal1")
+rect("TopMetal1", 45.0, cfeed_top.top - 1.5, 53.0, -71.0)
+stack(rtop_vcc.left, -45.6, rtop_vcc.right, rtop_vcc.top, "Metal1", "Metal3")
+stack(rfeed_vcc.left, rfeed_vcc.bottom, 46.0, -62.4, "Metal1", "Metal3")
+rect("Metal3", 44.5, -62.9, 45.5, -45.13)
+label("VCC", "Metal3", 44.5, -53.0, EAST, -52.0)
+
+# ref decoupling under the bias, reached on Metal4
+_, cref_top = mim(-11.0, -122.0, 45.0)
+stack(28.0, -26.6, 28.6, -26.0, "Metal2", "Metal4")
+rect("Metal4", 28.0, -26.6, 33.6, -26.0)
+rect("Metal4", 33.0, -77.9, 33.6, -26.0)
+rect("Metal4", 33.0, -77.9, 36.8, -75.6)
+stack(35.0, -77.9, 36.8, -75.6, "Metal4", "TopMetal1")
+rect("TopMetal1", cref_top.right - 2.0, -77.9, 36.8, -75.6)
+rect("Metal5", 0.8, -77.0, 2.2, -75.0)
+stack(0.8, -76.3, 2.2, -75.0, "Metal3", "Metal5")
 
 # substrate ties on the VSS buses
-for x, y in ((12.0, -23.5), (52.0, -23.5), (70.0, -23.5), (12.0, -50.5), (6.0, 11.0), (10.0, 11.0)):
+for x, y in ((12.0, -23.5), (52.0, -23.5), (70.0, -23.5), (12.0, -50.5)):
     tie = tap(x, y)
     stack(tie.left, tie.bottom, tie.right, tie.top, "Metal1", "Metal3")
 tie = tap(26.5, 8.5)
 stack(tie.left, tie.bottom, tie.right, tie.top, "Metal1", "Metal2")
-rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, tie.top)
 
 # write the GDS
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
