@@ -3,14 +3,10 @@
 
 * input DC block
 xcin IN base cap_cmim w=20u l=20u           ; 0.6 pF, 1.8 ohm against a 7 ohm base at 150 GHz
-xwin IN VSS cparasitic c=5f                 ; wire estimate, from the interstage line
-xwbase base VSS cparasitic c=6f             ; wire estimate, DC block to base
 
 * output cascode
 xq1 mid base VSS VSS npn13G2 Nx=6           ; 8 mA at 1.33 mA per emitter
 xq2 COL cbase mid VSS npn13G2 Nx=6          ; same size, junctions near 50 C at tt
-xwmid mid VSS cparasitic c=4f               ; wire estimate, stacked devices
-xwcol COL VSS cparasitic c=8f               ; wire estimate, choke, load and DC block taps
 
 * hold mid while both devices are off
 * With no collector current (cold, or before I3 arrives) mid would float up to cbase and
@@ -35,7 +31,6 @@ xrbot cbase VSS VSS rppd w=2u l=33.1u       ; 4.3k, 0.5 mA for a 0.3 ns settling
 xrdamp cbase cbdamp VSS rsil w=8u l=1u      ; 2 ohm damping
 xccb cbdamp FEED cap_cmim w=18.2u l=18.2u   ; 0.5 pF, RF ground of the base through FEED
 xcbot cbase VSS cap_cmim w=3.6u l=3.6u      ; 20 fF, with the parasitics 65 fF to VSS
-xwcbase cbase VSS cparasitic c=5f           ; wire estimate
 
 * enable filter and inverter
 * The RC slows the 50 ps EN edge to about 3 ns, which keeps the inverter's Miller kick
@@ -60,7 +55,6 @@ xscb cbsw enb VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6 ad=11.4p as=14.4p pd=62.3u
 * collector load
 xcload COL load cap_cmim w=16u l=16u        ; 0.38 pF
 xrload load VSS VSS rppd w=5.5u l=1u        ; 59 ohm, reflection behind the attenuator under 0.5
-xwload load VSS cparasitic c=3f             ; wire estimate
 
 * supply feed
 xrfeed VCC FEED VSS rsil w=10u l=7u         ; 5.8 ohm, 46 mV at 8 mA, 10 um for the current
@@ -68,7 +62,6 @@ xcfeed FEED VSS cap_cmim w=52u l=52u        ; 4 pF, FEED 27 dB below VCC at 150 
 
 * DC block and attenuator
 xcout COL att cap_cmim w=20u l=20u          ; 0.6 pF
-xwatt att VSS cparasitic c=5f               ; wire estimate
 xatt att OUT VSS output_core_attenuator
 .ends output_core
 
@@ -78,5 +71,4 @@ xatt att OUT VSS output_core_attenuator
 xrshunta A VSS VSS rppd w=1u l=1.43u        ; 437 ohm
 xrseries A B VSS rppd w=28u l=1u            ; 11.6 ohm
 xrshuntb B VSS VSS rppd w=1u l=1.43u        ; 437 ohm
-xwire B VSS cparasitic c=5f                 ; wire estimate, to the pad line
 .ends output_core_attenuator

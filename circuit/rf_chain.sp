@@ -34,8 +34,10 @@ xrq COL FEED VSS rppd w=0.5u l=3.66u        ; 2.03k, keeps stage 2's mu above 1.
 
 * output choke, pad line, stub and pad
 .subckt rf_chain_pad OUT COL FEED RFOUT VSS
-xchoke COL FEED VSS tline l=29p c=4f
-xline OUT RFOUT VSS tline l=20p c=4f
+* The choke and the line are tuned for the extracted output_core, whose collector side
+* carries about 10 fF more than the wire estimates of its schematic.
+xchoke COL FEED VSS tline l=25p c=4f
+xline OUT RFOUT VSS tline l=33p c=4f
 xstub RFOUT VSS stub l=42p
 xpad RFOUT VSS rf_pad
 .ends rf_chain_pad

@@ -1,5 +1,5 @@
 output_core at the pad: output match, on-to-off ratio and attenuator loss
-.param en=1 padded=1 choke_l=29p choke_c=4f line_l=20p stub_l=42p
+.param en=1 padded=1 choke_l=25p choke_c=4f line_l=33p stub_l=42p
 
 * supplies, enable and the PTAT bias current I3
 Vsupply vccs 0 dc {vdd}

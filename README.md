@@ -91,8 +91,13 @@ pending list in `signoff/pending`.
 
 ```
 make sim      # trim bench at typical: ENR against code and the trimmed ENR at 150 GHz
-make test     # what CI runs: the unit tests, then signoff run on signoff/spotnoise.toml
+make layout   # output_core's GDS under build/layout, which every bench simulates extracted
+make test     # what CI runs: the layout, the unit tests, then signoff run on both configurations
 ```
+
+You need KLayout (0.28 or later, with its Python module) for `make layout`. `signoff extract
+signoff/output_core.toml` matches the drawn core against `circuit/output_core.sp` in a few
+seconds and writes the extracted netlist to `build/extracted/output_core.spice`.
 
 `make sim CORNER=slow_hot` runs the trim bench at another corner, and
 `make bench BENCH=cold CORNER=fast_hot` runs any bench, each through `signoff sim`. `make sweep`
@@ -114,8 +119,9 @@ through 1 kohm.
 | Folder | Contents |
 |---|---|
 | `circuit/` | one block a file: gain_stage, steer_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
+| `layout/` | `output_core.py`, the klayout.db script that draws output_core (`make layout` writes `build/layout/output_core.gds` and `doc/output_core_layout.png`) |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`spotnoise.toml` for the whole circuit, `output_core.toml` for the drawn core), the locked limits and the pending list |
 | `scripts/` | the sweep and fit with its corner runner, the crossings, and the generators of the DAC and the soa bench |
 | `tests/` | unit tests of the measurement code, their inputs and the planted faults |
 | `doc/` | design notes, the design review, the sweep and the crossings data |
