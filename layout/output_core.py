@@ -45,7 +45,7 @@ def box_rect(name, box, grow=0.0):
 
 
 def vias(name, x0, y0, x1, y1):
-    # fill a box with a via array, inset by the enclosure of the metals around it
+    # fill a box with vias, inset by the metals' enclosure
     size, pitch, inset = (0.42, 1.0, 0.42) if name == "TopVia1" else (0.19, 0.48, 0.1)
     x0, x1 = min(x0, x1) + inset, max(x0, x1) - inset
     y0, y1 = min(y0, y1) + inset, max(y0, y1) - inset
@@ -61,7 +61,7 @@ def vias(name, x0, y0, x1, y1):
 
 
 def stack(x0, y0, x1, y1, low, high):
-    # draw metal from low to high over one box, with every via between
+    # stack metals and vias over one box
     first, last = METALS.index(low), METALS.index(high)
     for index in range(first, last + 1):
         rect(METALS[index], x0, y0, x1, y1)
@@ -70,7 +70,7 @@ def stack(x0, y0, x1, y1, low, high):
 
 
 def label(text, name, x0, y0, x1, y1):
-    # put a port label and its pin shape on the metal
+    # label a port on its metal
     rect(name, x0, y0, x1, y1)
     pin = layout.layer(*PIN[name])
     top.shapes(pin).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
@@ -78,7 +78,7 @@ def label(text, name, x0, y0, x1, y1):
 
 
 def name(text, metal, x, y):
-    # name an inner net for the benches' probes, without making it a port
+    # name an inner net for probes, without a port
     top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
@@ -92,7 +92,7 @@ def place(pcell, x, y, rotation=0, **parameters):
 
 
 def pins(device):
-    # Metal1 pins of a resistor PCell, in top-cell coordinates, low end first
+    # list a resistor's Metal1 pins, low end first
     cell, trans = device
     boxes = [trans * db.DBox(shape.box).transformed(db.DCplxTrans(layout.dbu))
              for shape in cell.shapes(layout.layer(8, 2)).each()]
@@ -100,7 +100,7 @@ def pins(device):
 
 
 def npn(x, y, nx):
-    # npn13G2 turned so that the base faces the input and the collector the output
+    # turn the npn13G2 so its base faces the input
     device = place("npn13G2", x, y, 3, Nx=nx)
     span = 1.85 * (nx - 1)
     trans = device[1]
@@ -111,7 +111,7 @@ def npn(x, y, nx):
 
 
 def mos(pcell, x, y, width, length, fingers, thick=False):
-    # MOS PCell with its gates strapped above and its sources strapped below
+    # place a MOS, gates strapped above, sources below
     finger = width / fingers
     place(pcell, x, y, 0, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
     pitch = 0.38 + length
@@ -119,7 +119,7 @@ def mos(pcell, x, y, width, length, fingers, thick=False):
     gates = [x + 0.34 + pitch * index for index in range(fingers)]
     top_edge = y + finger
 
-    # strap the gates with a poly bar and contacts above the channel
+    # strap the gates above the channel
     poly_left, poly_right = gates[0] - 0.09, gates[-1] + length + 0.09
     rect("GatPoly", poly_left, top_edge + 0.1, poly_right, top_edge + 0.52)
     for gate in gates:
@@ -129,12 +129,12 @@ def mos(pcell, x, y, width, length, fingers, thick=False):
     if thick:
         rect("ThickGateOx", x - 0.27, y - 0.52, strips[-1] + 0.43, top_edge + 0.9)
 
-    # tie the even strips together below the channel
+    # tie the even strips below the channel
     for strip in strips[0::2]:
         rect("Metal1", strip, y - 0.7, strip + 0.16, y)
     source_bar = rect("Metal1", strips[0], y - 1.0, strips[-1] + 0.16 if fingers % 2 == 0 else strips[-2] + 0.16, y - 0.7)
 
-    # take the odd strips up on Metal2 above the gate bar
+    # take the odd strips up on Metal2
     for strip in strips[1::2]:
         centre = strip + 0.08
         rect("Metal1", centre - 0.145, y, centre + 0.145, top_edge)
@@ -145,7 +145,7 @@ def mos(pcell, x, y, width, length, fingers, thick=False):
 
 
 def mim(x, y, size):
-    # cap_cmim: Metal5 bottom plate and TopMetal1 top plate
+    # place a cap_cmim and return its plates
     cell, trans = place("cmim", x, y, 0, w=f"{size:g}u", l=f"{size:g}u")
     plate = [shape.dbox for shape in cell.shapes(layer("TopMetal1")).each()][0]
     return db.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6), trans * plate
@@ -159,43 +159,43 @@ def resistor(pcell, x, y, width, length, rotation=0):
 
 
 def tap(x, y):
-    # substrate tie, strapped on Metal1
+    # place a substrate tie
     place("ptap1", x, y, 0, w="1u", l="1u")
     return db.DBox(x + 0.08, y + 0.03, x + 0.92, y + 0.97)
 
 
-# core outline: the RF line runs along the north edge, bias and decoupling lie south of it
+# set the outline: RF line along the north edge, bias to the south
 WEST, EAST, NORTH = -11.6, 88.1, 14.2
 
-# input, DC block and base
+# place the input DC block and base stack
 label("IN", "TopMetal1", WEST, -2.0, 6.0, 2.0)
 mim(3.0, -10.0, 20.0)
 rect("Metal5", 23.0, -5.6, 25.2, 5.6)
 stack(24.0, -5.6, 25.2, 5.6, "Metal1", "Metal5")
 
-# output cascode
+# place the output cascode
 q1_base, q1_emitter, q1_collector = npn(27.0, 4.625, 6)
 q2_base, q2_emitter, q2_collector = npn(34.5, 4.625, 6)
 rect("Metal1", 24.0, q1_base.bottom, q1_base.right, q1_base.top)
 
-# mid: xq1 collector up to Metal2, across to the xq2 emitter
+# join xq1's collector to xq2's emitter on Metal2
 # Over xq2 the sheet narrows to a bridge, because Metal2 over its collector couples mid to COL
 # and lets the cold state leak past the off cascode.
 rect("Metal2", q1_collector.left, q1_emitter.bottom, 31.2, q1_emitter.top)
 rect("Metal2", 31.2, -1.5, q2_emitter.left + 0.3, 1.5)
 vias("Via1", q1_collector.left, q1_emitter.bottom + 0.2, q1_collector.right, q1_emitter.top - 0.2)
 
-# collector: widen the bar, climb to TopMetal1 and leave by the north edge
+# take the collector up to TopMetal1 and the north edge
 rect("Metal1", q2_collector.left, q2_collector.bottom, 38.1, q2_collector.top)
 stack(36.4, q2_collector.bottom, 38.1, q2_collector.top, "Metal1", "TopMetal1")
 label("COL", "TopMetal1", 36.4, 0.0, 38.1, NORTH)
 
-# collector load and DC block on one TopMetal1 plate
+# join the load and DC block top plates
 mim(40.0, -8.0, 16.0)
 mim(58.0, -10.0, 20.0)
 rect("TopMetal1", 36.4, -0.85, 62.0, 0.85)
 
-# load resistor under the load cap
+# place the load resistor under its cap
 rect("Metal5", 47.0, -10.6, 49.0, -8.0)
 stack(47.0, -10.6, 49.0, -9.2, "Metal1", "Metal5")
 load_vss, load_plate = resistor("rppd", 45.25, -12.0, 5.5, 1.0)
@@ -203,7 +203,7 @@ rect("Metal1", 47.0, load_plate.bottom, 49.0, -9.2)
 stack(load_vss.left, -14.0, load_vss.right, load_vss.top, "Metal1", "Metal3")
 rect("Metal3", 46.0, -23.5, 48.0, -14.0)
 
-# attenuator: series leg in line with narrow straps on its ends
+# place the attenuator's series leg in line
 # The straps carry the current along the 28 um ends on Metal1 and Metal2 only, and the
 # ports climb higher only where they must, which keeps the capacitance of att and OUT down.
 series_att, series_out = resistor("rppd", 81.83, -14.0, 28.0, 1.0, rotation=1)
@@ -217,7 +217,7 @@ rect("Metal2", series_out.left, -0.85, 84.1, 0.85)
 stack(82.4, -0.85, 84.1, 0.85, "Metal2", "TopMetal1")
 label("OUT", "TopMetal1", 82.4, -0.85, EAST, 0.85)
 
-# shunt legs alike, mirrored about the series leg, to one VSS rail
+# mirror the shunt legs about the series leg
 for x, end in ((79.7, series_att), (81.96, series_out)):
     leg_vss, leg_top = resistor("rppd", x, -17.3, 1.0, 1.43)
     rect("Metal1", end.left, leg_top.bottom, end.right, end.bottom + 0.1)
@@ -225,7 +225,7 @@ for x, end in ((79.7, series_att), (81.96, series_out)):
 rect("Metal1", 79.5, -19.0, 83.2, -18.3)
 stack(80.5, -23.5, 82.0, -18.3, "Metal1", "Metal3")
 
-# mid hold divider in the strip north of the cascode
+# place the mid hold divider north of the cascode
 mid_vss, mid_low = resistor("rhigh", 30.6, 11.0, 1.0, 7.58, rotation=1)
 mid_high, mid_cbase = resistor("rhigh", 35.7, 11.0, 1.0, 3.49, rotation=1)
 rect("Metal2", 30.8, q1_emitter.top, 31.8, 11.7)
@@ -239,14 +239,14 @@ rect("Metal1", mid_vss.left, 12.6, q1_emitter.right, 13.0)
 rect("Metal2", q1_emitter.left, q1_emitter.top, q1_emitter.right, 13.0)
 vias("Via1", q1_emitter.left + 0.1, 12.6, q1_emitter.right - 0.1, 13.0)
 
-# mirror reference beside xq1, its emitter on the same VSS strip
+# place the mirror reference beside xq1
 qref_base, qref_emitter, qref_collector = npn(27.0, -12.0, 1)
 rect("Metal2", q1_emitter.left, -23.5, q1_emitter.right, q1_emitter.bottom)
 vias("Via2", q1_emitter.left, -23.5, q1_emitter.right, -22.5)
 rect("Metal3", 0.8, -23.5, EAST, -22.5)
 label("VSS", "Metal3", 0.8, -23.5, 4.0, -22.5)
 
-# ref: collector column, base feed to the DC block, base-current resistor
+# wire ref, the base feed and the base-current resistor
 rect("Metal1", 28.0, -17.48, 28.6, -10.0)
 rb_ref, rb_base = resistor("rppd", 22.0, -10.0, 1.0, 3.6)
 rect("Metal1", rb_base.left, rb_base.bottom, 25.2, -5.4)
@@ -260,7 +260,7 @@ rect("Metal2", rbref_refb.left - 0.1, -15.6, 25.98, -15.1)
 rect("Metal1", 25.5, -15.6, qref_base.right, qref_base.bottom + 0.2)
 vias("Via1", 25.5, -15.6, 25.98, -15.1)
 
-# reference switch on ref
+# place the reference switch
 sref_gate, sref_source, sref_drain = mos("nmos", 31.5, -19.5, 20.0, 0.13, 4)
 rect("Metal2", 28.0, sref_drain.bottom, sref_drain.right, sref_drain.top)
 vias("Via1", 28.0, sref_drain.bottom, 28.6, sref_drain.top)
@@ -270,7 +270,7 @@ vias("Via1", 30.7, -14.8, 31.25, -14.3)
 rect("Metal2", 30.7, -40.3, 31.25, -14.3)
 stack(32.0, -23.5, sref_source.right, sref_source.top, "Metal1", "Metal3")
 
-# cascode base down to the cold-state divider
+# take the cascode base down to the cold-state divider
 rect("Metal1", q2_base.left, -9.5, q2_base.right, q2_base.bottom + 0.3)
 rect("Metal1", q2_base.left, -9.5, 36.0, -9.0)
 rect("Metal1", 35.5, -22.4, 36.0, -9.0)
@@ -283,7 +283,7 @@ rect("Metal1", 30.7, -37.1, 31.25, scb_gate.top)
 vias("Via1", 30.7, -37.1, 31.25, scb_gate.top)
 stack(scb_source.left, -50.5, scb_source.right, scb_source.top, "Metal1", "Metal3")
 
-# IB feed resistor into ref, IB to the west edge on Metal4
+# feed IB into ref from the west edge
 rin_ib, rin_ref = resistor("rppd", 27.0, -37.0, 3.0, 3.55)
 rect("Metal2", 28.0, rin_ref.bottom - 0.05, 28.6, -16.45)
 vias("Via1", 28.0, rin_ref.bottom, 28.6, rin_ref.top)
@@ -291,11 +291,11 @@ vias("Via1", 28.0, -17.48, 28.6, -16.6)
 stack(rin_ib.left + 0.1, -38.0, rin_ib.right - 0.1, rin_ib.top, "Metal1", "Metal4")
 label("IB", "Metal4", WEST, -38.0, rin_ib.right - 0.1, -37.5)
 
-# VSS south: second bus under the switch, inverter and filter, west column to the first
+# run the southern VSS buses
 rect("Metal3", -4.0, -50.5, 41.4, -49.5)
 rect("Metal3", 0.8, -77.0, 2.2, -22.5)
 
-# EN inverter on VDD, n device below, p device above with its well tap
+# place the EN inverter with its well tap
 inv_n_gate, inv_n_source, inv_n_drain = mos("nmos", 22.0, -47.0, 1.0, 0.13, 1)
 inv_p_gate, inv_p_source, inv_p_drain = mos("pmos", 22.0, -43.0, 2.0, 0.13, 1)
 place("ntap1", 20.0, -43.2, 0, w="1u", l="1u")
@@ -311,14 +311,14 @@ rect("Metal1", inv_p_gate.left, inv_p_gate.bottom, 23.8, inv_p_gate.top)
 rect("Metal1", 23.2, -51.0, 23.8, inv_p_gate.top)
 stack(21.8, -50.5, 22.8, inv_n_source.top, "Metal1", "Metal3")
 
-# enb pull-down
+# place the enb pull-down
 rpd_vss, rpd_enb = resistor("rhigh", 4.0, -60.0, 0.5, 30.0)
 rect("Metal1", 1.0, -61.0, rpd_vss.right, rpd_vss.top)
 stack(1.0, -61.0, rpd_vss.right, rpd_vss.bottom, "Metal1", "Metal3")
 rect("Metal2", 3.9, -40.3, 4.6, rpd_enb.top)
 vias("Via1", rpd_enb.left, rpd_enb.bottom, rpd_enb.right, rpd_enb.top)
 
-# EN filter at the west edge: the cap's top plate joins the inverter gates and the resistor
+# place the EN filter at the west edge
 _, cfilter_top = mim(-8.0, -62.0, 10.0)
 stack(21.2, -55.0, 23.5, -51.0, "Metal1", "TopMetal1")
 rect("TopMetal1", cfilter_top.right - 2.0, -55.0, 23.5, -53.0)
@@ -329,7 +329,7 @@ stack(-10.6, -66.6, -8.4, rfilter_node.top, "Metal1", "TopMetal1")
 rect("TopMetal1", -10.6, -66.6, cfilter_top.left + 2.0, -60.0)
 label("EN", "Metal1", WEST, rfilter_en.bottom, rfilter_en.right, rfilter_en.top)
 
-# cascode base network east of the switch
+# place the cascode base network
 rect("Metal1", 35.5, rlow_base.bottom, 41.0, rlow_base.top)
 rect("Metal1", 40.5, -25.0, 41.0, rlow_base.top)
 vias("Via1", 40.5, -25.0, 41.0, -24.5)
@@ -349,7 +349,7 @@ rtop_vcc, rtop_base = resistor("rppd", 44.0, -45.0, 4.0, 7.43)
 rect("Metal2", 45.5, rtop_base.bottom, 46.5, -24.5)
 vias("Via1", 45.5, rtop_base.bottom - 0.05, 46.5, rtop_base.top + 0.05)
 
-# cascode base to FEED through the damping resistor
+# decouple the cascode base to FEED
 rdamp_node, rdamp_base = resistor("rsil", 66.0, -55.5, 8.0, 1.0)
 rect("Metal2", 60.0, rdamp_base.bottom, 60.6, -24.5)
 rect("Metal2", 60.0, rdamp_base.bottom, 67.0, rdamp_base.top)
@@ -359,7 +359,7 @@ rect("Metal1", 62.0, rdamp_node.bottom, 67.0, rdamp_node.top)
 stack(62.0, -57.0, 64.0, -55.3, "Metal1", "TopMetal1")
 rect("TopMetal1", 62.0, -59.0, ccb_top.left + 2.0, -55.3)
 
-# supply decoupling of FEED, FEED to the east edge
+# decouple FEED and take it to the east edge
 _, cfeed_top = mim(35.5, -132.0, 52.0)
 rect("Metal5", 62.0, -78.0, 66.0, -74.0)
 stack(62.0, -78.0, 64.0, -74.0, "Metal5", "TopMetal1")
@@ -369,7 +369,7 @@ rect("Metal5", 40.0, -79.5, 41.4, -77.0)
 stack(40.0, -78.3, 41.4, -77.0, "Metal3", "Metal5")
 rect("Metal3", 40.0, -78.3, 41.4, -49.5)
 
-# feed resistor and VCC
+# place the feed resistor and VCC
 rfeed_feed, rfeed_vcc = resistor("rsil", 44.0, -70.0, 10.0, 7.0)
 rect("Metal1", rfeed_feed.left, -78.0, rfeed_feed.right, rfeed_feed.top)
 stack(45.0, -78.0, 53.0, -71.0, "Metal1", "TopMetal1")
@@ -379,7 +379,7 @@ stack(rfeed_vcc.left, rfeed_vcc.bottom, 46.0, -62.4, "Metal1", "Metal3")
 rect("Metal3", 44.5, -62.9, 45.5, -45.13)
 label("VCC", "Metal3", 44.5, -53.0, EAST, -52.0)
 
-# ref decoupling under the bias, reached on Metal4
+# decouple ref under the bias
 _, cref_top = mim(-11.0, -122.0, 45.0)
 stack(28.0, -26.6, 28.6, -26.0, "Metal2", "Metal4")
 rect("Metal4", 28.0, -26.6, 33.6, -26.0)
@@ -390,7 +390,7 @@ rect("TopMetal1", cref_top.right - 2.0, -77.9, 36.8, -75.6)
 rect("Metal5", 0.8, -77.0, 2.2, -75.0)
 stack(0.8, -76.3, 2.2, -75.0, "Metal3", "Metal5")
 
-# substrate ties on the VSS buses
+# tie the substrate to the VSS buses
 for x, y in ((12.0, -23.5), (52.0, -23.5), (70.0, -23.5), (12.0, -50.5)):
     tie = tap(x, y)
     stack(tie.left, tie.bottom, tie.right, tie.top, "Metal1", "Metal3")
