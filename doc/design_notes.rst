@@ -2,8 +2,9 @@ Design notes
 ============
 
 These notes record how spotnoise was sized and each failure met on the way,
-with its cause and fix. Every figure names the run that made it. All of them come from the
-schematic, with estimated wire loads, because no block is drawn yet.
+with its cause and fix. Every figure names the run that made it. They come from the schematic,
+with estimated wire loads, except in the section on the output core's layout, which says for
+each figure whether it comes from the extracted core.
 
 Steered stage 2
 ---------------
@@ -617,6 +618,216 @@ Bias DAC of the first cut
    * Plain HV PMOS outputs drifted 3 % against the law over the codes. Every PMOS now has a
      low-voltage cascode, with the main devices' Vsd set by a resistor, and the cascode bias is
      held by a MIM capacitor to VCC.
+
+Output core layout
+------------------
+
+output_core is drawn by ``layout/output_core.py``, a klayout.db script that places the kit's
+PCells and draws every wire itself. ``make layout`` writes ``build/layout/output_core.gds`` and
+the picture ``doc/output_core_layout.png``. The RF line runs along the north edge in one
+straight row: IN at the west edge on TopMetal1, the input DC block, xq1 and xq2 (both turned so
+that the base faces the input and the collector the output), the load capacitor, the output DC
+block, and the attenuator, whose 28 um series leg ends at OUT on the east edge. COL leaves by the
+north edge straight above xq2's collector. The mirror reference xqref sits under xq1 and shares
+its emitter strip, so both run at the same temperature, and the reference switch lies beside it.
+The cascode base network, the cold-state switch, the EN inverter and filter and the large
+decoupling capacitors lie south of the RF line. EN, IB and VDD enter at the west edge, VCC and
+FEED at the east edge, and VSS is labelled on its Metal3 bus. The two shunt legs of the
+attenuator are the same PCell, mirrored about the series leg, each joined straight to its end of
+it. Substrate ties sit on the VSS buses and under xq1's emitter strip.
+
+The core measures 99.7 um by 146.8 um (14,637 um2, ``signoff run signoff/output_core.toml``).
+Most of it is the 4 pF FEED and 3 pF ref decoupling, which lie under the bias.
+
+Sign-off of the core
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff/output_core.toml`` checks DRC with the kit's deck, LVS against
+``circuit/output_core.sp`` and the core's own rows on its extracted netlist (capacitance only).
+Its bench, ``benches/blocks/output_core_pad.sp``, feeds the core from a 50 ohm port and a PTAT
+bias current, loads it with the output choke, the pad line, the stub and the pad of
+``rf_chain``, and reads the attenuator loss with OUT into 50 ohm. The figures below are from
+``signoff run signoff/output_core.toml`` (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure, worst corner
+     - Range over the corners
+   * - \|S22\| at the pad, both states, 130 to 170 GHz
+     - at most -8 dB
+     - -10.24 dB, fast_hot
+     - -10.98 to -10.24 dB
+   * - attenuator loss at 150 GHz
+     - 1.8 to 2.3 dB
+     - 2.21 dB, slow_cold
+     - 1.93 to 2.21 dB
+   * - on-to-off ratio of the transmission to the pad
+     - at least 32 dB
+     - 30.40 dB, slow_hot
+     - 30.40 to 38.35 dB
+
+The ratio row is missed and stays on the pending list (see below). The layout fault
+``tests/faults/attenuator_short_leg.patch`` draws the series leg 0.8 um long instead of 1 um.
+LVS passes it, because resistor bodies are not compared, and the attenuator loss falls to 1.65
+to 1.89 dB, outside its row at three corners.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The extracted netlist carries 230 fF of wiring capacitance in all. On the RF nets it compares
+with the schematic's former estimates as follows (``signoff extract``, capacitance to VSS, and
+in brackets the total with coupling to other nets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+   * - IN
+     - 5
+     - 4.0 (5.6)
+   * - base
+     - 6
+     - 9.9 (12.0)
+   * - mid
+     - 4
+     - 5.9 (9.7)
+   * - COL
+     - 8
+     - 8.4 (14.4)
+   * - load
+     - 3
+     - 5.2 (8.8)
+   * - att
+     - 5
+     - 10.4 (16.1)
+   * - OUT
+     - 5
+     - 5.9 (9.1)
+
+The excess on base, load and att is mostly the Metal5 bottom plates of the three MIM capacitors
+(about 5.5 fF under each 20 um capacitor and 4 fF under the 16 um one), which the estimates left
+out. COL couples 2.0 fF to mid. Narrowing mid's Metal2 over xq2 took off only 0.2 fF, so most of
+the rest is thought to lie in xq2's own PCell wiring.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-circuit trim, cold and sparam benches now simulate the extracted core at every
+corner, so enr_band, enr_150, tcold, s22_on and s22_off are judged on it. Each was run once a
+corner with ``signoff sim signoff/spotnoise.toml BENCH --corner C --samples 0``, the schematic
+with ``--schematic``, on 2026-12-21. The schematic runs are of the core with its former wire
+estimates and the former output network (29 pH choke, 20 pH pad line), and the extracted runs
+of the core as drawn with the retuned network (25 pH, 33 pH, see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENR at 150 GHz, trimmed (code), schematic / extracted
+     - ENR at the schematic's code, extracted
+     - Band minimum (dB), schematic / extracted
+     - T_cold max (K), schematic / extracted
+     - \|S22\| on / off (dB), schematic, then extracted
+   * - tt
+     - 17.82 (25) / 17.88 (26)
+     - 17.62
+     - 15.99 / 15.78
+     - 295.7 / 293.6
+     - -9.08 / -9.65, then -10.75 / -11.00
+   * - slow_hot
+     - 14.91 (31) / 14.74 (31)
+     - 14.74
+     - 12.80 / 12.58
+     - 352.7 / 350.2
+     - -8.36 / -8.69, then -10.54 / -11.09
+   * - slow_cold
+     - 15.12 (31) / 15.03 (31)
+     - 15.03
+     - 13.45 / 13.05
+     - 229.8 / 228.3
+     - -8.25 / -8.61, then -10.40 / -10.98
+   * - fast_cold
+     - 17.89 (17) / 17.96 (18)
+     - 17.65
+     - 15.95 / 15.78
+     - 229.6 / 228.0
+     - -10.30 / -10.92, then -10.38 / -10.30
+   * - fast_hot
+     - 17.92 (12) / 17.95 (13)
+     - 17.65
+     - 16.13 / 15.98
+     - 352.4 / 350.3
+     - -10.18 / -10.94, then -10.46 / -10.24
+
+The drawn core costs 0.08 to 0.27 dB of ENR at a fixed code, which the trim takes up with one
+more code at tt and at the fast corners. The slow corners stay at code 31 and lose 0.08 to
+0.17 dB more of the gain that they already lack. T_cold moves by less than 3 K. The worst
+\|S22\| improves from -8.25 dB to -10.24 dB with the retuned network.
+
+The CPU time of the runs, from ``/usr/bin/time`` around each ``signoff sim`` (seconds,
+schematic / extracted, in the order tt, slow_hot, slow_cold, fast_cold, fast_hot): trim 115 / 89,
+119 / 158, 125 / 110, 128 / 110, 90 / 110, 578 / 577 in all; sparam 174 / 193, 288 / 255,
+180 / 253, 210 / 246, 219 / 262, 1069 / 1208 in all; cold 42 / 67 in all. The three benches
+together took 1688 s on the schematic and 1851 s extracted, 9.7 % more. The runs shared the
+machine with other work, and single runs of the same bench differ by up to 30 % (the trim bench
+at slow_hot took 121 s and 158 s on the extracted core with the two shunts), so this figure is
+known to about 10 %. The extracted netlist holds 122 capacitors and 16 floating nets, the
+bodies of the resistors, besides the devices.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+IB shorted to VSS
+   The first extraction found IB and VSS shorted (``signoff extract``). A Metal3 to Metal5 stack
+   that ties the filter capacitor's bottom plate to VSS also drew Metal4, across the IB column on
+   Metal4. The stack was moved clear of it.
+
+Notches at the MIM top plates
+   DRC found TopMetal1 notches of under 1.64 um where wires met the capacitors' top plates. The
+   kit's cmim PCell insets its TopMetal1 from the MIM edge by an amount that depends on the size
+   (0.55 um at 20 um, 0.04 um beyond it at 10 um). The script now reads each plate from the PCell
+   and overlaps it by 2 um.
+
+Wire estimates refused by LVS
+   The full LVS check refused the schematic's estimated wire loads (``cparasitic``) as ideal
+   elements that cannot be drawn, although ``signoff extract`` had matched. They were removed
+   from ``circuit/output_core.sp``, since the extracted netlist carries the wiring itself.
+
+Output match lost to the layout's capacitance
+   The first floorplan took COL 52 um along the east edge on TopMetal1 and climbed to TopMetal1
+   over the full 28 um of both attenuator ends. COL read 10.7 fF, att 12.9 fF and OUT 11.5 fF,
+   and the pad bench read \|S22\| of -5.2 dB at tt against -10.2 dB on the schematic. With the
+   RF line on the north edge (COL 14 um long) and narrow Metal2 straps on the attenuator ends, the
+   pad bench read -6.8 dB, and the whole circuit -6.56 dB at slow_cold (sparam, extracted, former
+   network) against -8.25 dB on the schematic. The rest is the MIM bottom plates, about 10 fF
+   more on the collector side than the estimates, which detunes the output choke. A sweep of the
+   choke and the pad line on the pad bench at the five corners put the choke at 25 pH (from
+   29 pH) and the line at 33 pH (from 20 pH), in ``circuit/rf_chain.sp``, and the whole circuit
+   then reads -10.24 dB worst (sparam, extracted, fast_hot).
+
+Operating point lost in the cold state at fast_hot
+   With the extracted core the sparam bench at fast_hot lost the cold state's operating point
+   at code 13 (dynamic gmin, true gmin and source stepping and the transient operating point all
+   failed, ``signoff sim``, extracted, 1 Gohm shunt). A scratch run of that code alone failed the
+   same way and converged with a 0.5 Gohm shunt at every node, as it did with the extracted
+   resistor bodies taken out. The shunt is now 0.5 Gohm (4 nA at 2 V) in both configurations.
+   The schematic runs of the comparison above had 1 Gohm, the extracted ones 0.5 Gohm, which
+   moved ENR at tt by 0.02 dB on the extracted core.
+
+On-to-off ratio below its budget
+   The pad bench reads 30.4 dB of on-to-off ratio at slow_hot on the extracted core against
+   35.9 dB on the schematic. About 2 fF couple COL to mid and let the off state leak past the
+   cascode. Narrowing mid's Metal2 over xq2 to a bridge took off only 0.2 fF, so most of the
+   coupling is thought to lie in xq2's own PCell wiring (the emitter's Metal2 strip and fingers
+   beside the collector bar), which the kit's model may already hold in part. This was not
+   checked further. T_cold stays below 351 K at
+   every corner (cold bench, extracted), far under 580 K, so the row stays open without a
+   further change.
 
 Steered bias DAC
 ----------------
