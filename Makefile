@@ -18,7 +18,7 @@ test: layout
 	signoff run signoff/output_core.toml
 	signoff run signoff/spotnoise.toml
 
-# output_core's GDS under build/layout and its picture in doc/
+# draw output_core's GDS under build/layout and its picture in doc/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/output_core.py
 

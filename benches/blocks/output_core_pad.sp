@@ -1,7 +1,7 @@
 output_core at the pad: output match, on-to-off ratio and attenuator loss
 .param en=1 padded=1 choke_l=25p choke_c=4f line_l=33p stub_l=42p
 
-* supplies, enable and the PTAT bias current I3
+* feed the supplies, EN and the PTAT bias current I3
 Vsupply vccs 0 dc {vdd}
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -14,7 +14,7 @@ Renable EN 0 1k
 Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rbias VCC IB 1meg
 
-* block with its choke, and either the line, stub and pad or a plain 50 ohm load
+* load the core with its choke, and either the line, stub and pad or 50 ohm
 xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
 xchoke COL FEED 0 tline l={choke_l} c={choke_c}
 .if (padded == 1)
@@ -36,7 +36,7 @@ Rload OUT 0 50
 .control
 set num_threads=1
 
-* match and transmission at the pad, hot then cold
+* take the match and transmission at the pad, hot then cold
 sp lin 41 130e9 170e9 0
 let s21_hot = db(s_2_1)
 let s22_hot = db(s_2_2)
@@ -46,14 +46,14 @@ sp lin 41 130e9 170e9 0
 let s21_cold = db(s_2_1)
 let s22_cold = db(s_2_2)
 
-* attenuator loss at 150 GHz with OUT into 50 ohm, hot
+* take the attenuator loss at 150 GHz with OUT into 50 ohm, hot
 alterparam en=1
 alterparam padded=0
 reset
 ac lin 1 150e9 150e9
 let att_loss_db = -db(v(OUT) / v(xdut.att))
 
-* band figures
+* reduce to band figures
 let s22_on_max_db = vecmax(sp1.s22_hot)
 let s22_off_max_db = vecmax(sp2.s22_cold)
 let s22_max_db = max(s22_on_max_db, s22_off_max_db)
