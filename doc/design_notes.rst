@@ -779,6 +779,13 @@ at slow_hot took 121 s and 158 s on the extracted core with the two shunts), so 
 known to about 10 %. The extracted netlist holds 122 capacitors and 16 floating nets, the
 bodies of the resistors, besides the devices.
 
+The other benches were run on the extracted core at one or two corners only, with ``signoff
+sim``: stability at fast_hot and fast_cold (mu 1.110 for the amplifier and the output stage in
+both states, stage 2 1.1105 at fast_cold, with the 1 Gohm shunt), kick at fast_cold (0.134, the
+dump base as before) and soa at fast_hot (Vce 1.509 V, junction 112.2 C, 1.66 mA per emitter,
+LV MOS 1.32 V, HV MOS 2.40 V). Their other corners, and the power, dac_loop and dac_startup
+benches, were not run on it.
+
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
 
