@@ -5,10 +5,6 @@ xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
 rload rfout 0 50
 .include benches/nodeset.inc
 
-* KLU solves these transients about a fifth faster with the same figures. It is
-* kept out of the noise benches, where it gives wrong results.
-.options klu
-
 * one 1 fC pulse a node, 510 ps apart
 * Each node is judged in its own 510 ps period, from 10 ps before its kick to the next
 * kick, so one transient a state serves every node.

@@ -5,8 +5,8 @@ xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise
 rload rfout 0 50
 .include benches/nodeset.inc
 
-* KLU solves these transients about a fifth faster with the same figures. It is
-* kept out of the noise benches, where it gives wrong results.
+* KLU solves this power-up about an eighth faster with the same figures (soa bench at
+* tt). It is kept out of the noise benches, where it gives wrong results.
 .options klu
 
 .control

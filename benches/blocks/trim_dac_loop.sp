@@ -25,7 +25,7 @@ xload3 i3 i3 0 0 npn13G2 Nx=1
 vsignal i2s 0 {vdd-0.3}
 vdump i2d 0 {vdd-0.3}
 
-.options method=gear reltol=1e-4 noopiter klu
+.options method=gear reltol=1e-4 noopiter
 .control
 save v(xdac.shaper_feedback) v(xdac.shaper_input)
 tran 5n 15u

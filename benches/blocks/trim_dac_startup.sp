@@ -28,7 +28,7 @@ xload3 load3 load3 0 0 npn13G2 Nx=1
 vsignal i2s 0 {vdd-0.3}
 vdump i2d 0 {vdd-0.3}
 
-.options method=gear reltol=1e-4 noopiter klu
+.options method=gear reltol=1e-4 noopiter
 .control
 
 * reference currents from the operating point with every source at its final value
