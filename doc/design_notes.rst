@@ -676,9 +676,30 @@ Operating points that fail at the corners
    its critical voltage (about 20 mA a device) and its thermal limiter allows 100 K an
    iteration. At -40 C nodes fed by an ideal current land near 500 V in the first step, which
    the kit's MOS models accept unlimited. In the DAC a chain of five minimum inverters already
-   returns NaN. Every whole-circuit operating point therefore still takes dynamic gmin stepping,
-   about 1000 iterations and 4.5 s at tt, and that sets the CPU time of CI. The tt samples that
-   failed in the first cut now converge.
+   returns NaN. Every whole-circuit operating point therefore took dynamic gmin stepping, about
+   1000 iterations and 4.5 s at tt, and that set the CPU time of CI. The tt samples that failed
+   in the first cut now converge.
+
+Operating points started from guesses
+   Scratch decks at tt, fast_hot and slow_hot (whole circuit, code 25, plain Newton with gmin and
+   source stepping turned off) showed which starting values Newton needs. With every node set
+   from a converged solution it converges in 11 to 16 iterations at all three corners, even with
+   the typical solution at the hot corners. It fails again when the decoder's nodes are left
+   out, when the DAC's analog nodes are left out, when the fixture's code and supply nodes are
+   left out, or at 85 C when the output stage's three thermal nodes are left out. The decoder's
+   nodes must also match the code: code 25's values at code 26 fail. ``scripts/gen_nodeset.py``
+   therefore takes the whole circuit's operating point at every code in both states at tt and
+   writes ``benches/nodeset.inc``: logic nodes as the bit of the code in a mask, other nodes as a
+   cubic in the code for each state (largest error 0.31 K on a thermal node, 80 mV on a voltage),
+   all scaled by the supplies' start so that a power-up starts from 0 V. Inside output_core only
+   the HBTs' thermal nodes are kept, because the drawn core names its other inner nodes
+   differently. The whole-circuit decks set each code and state with ``alterparam`` and
+   ``reset``, which reads the guesses again. No operating point of the trim, sparam, kick, soa,
+   cold or power benches then needs gmin stepping at tt, fast_hot and slow_cold, and the figures
+   are unchanged (trim bench at tt: 17.818 dB at code 25, range 7.1725 dB, as before). Each code
+   now costs about 1.3 s of parsing and 0.6 s of analysis instead of 5 to 7 s. The guesses only
+   start Newton and are released before it converges, so a stale file slows a bench but does not
+   change a figure; ``make nodeset`` remakes it after a change of the circuit's nodes.
 
 Stage 2 with a steered cascode
    These were met while stage 2 was built and its chain retuned (sweep bench and scratch decks

@@ -120,8 +120,11 @@ stage-1 current at the five corners from ideal bias currents, writes `doc/sweep.
 regenerates `circuit/trim_dac.sp`. It takes about half a minute with three ngspice processes.
 `make model-parameters` remakes the model's committed parameter set
 (`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench. After a circuit change,
-run `make soa-bench` to regenerate the device-limit bench from the circuit files. `make crossings` runs each block's shortest bench at the crossings of the supply,
-temperature and process ranges, outside CI, and records them in `doc/crossings.csv`.
+run `make soa-bench` to regenerate the device-limit bench from the circuit files, and after a
+change of the circuit's nodes run `make nodeset` (about 4 minutes), which writes the operating-point
+guesses that let every whole-circuit bench converge without gmin stepping. `make crossings` runs
+each block's shortest bench at the crossings of the supply, temperature and process ranges,
+outside CI, and records them in `doc/crossings.csv`.
 
 `make logic` runs the trim search's testbench in Icarus around the real-number model
 (`MODEL=path` names another model file), in about 10 s. `make flow` takes the trim search
