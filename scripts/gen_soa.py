@@ -92,6 +92,15 @@ def main():
     devices = []
     flatten(found, TOP[0], TOP[1], {"VSS": "0", "RFOUT": "rfout", "VCC": "vcc", "VDD": "vdd", "EN": "en", "IREF": "iref",
                                       **{f"C{k}": f"c{k}" for k in range(5)}}, devices)
+    def peaks(lines):
+        """The same let lines reduced to each column's largest magnitude over the transient."""
+        reduced = []
+        for line in lines:
+            _, name, _, expression = line.split(" ", 3)
+            function = "vecmax" if name.startswith("dtj_") else "vecmax(abs"
+            reduced.append(f"let {name} = {function}({expression})" + (")" if function != "vecmax" else ""))
+        return reduced
+
     def writes(lines, stem):
         """wrdata lines of at most CHUNK columns each, every file with its temp_c."""
         names = [line.split()[1] for line in lines]
@@ -156,8 +165,12 @@ def main():
         "  alterparam en=$states[$&index]",
         "  reset",
         "  tran 10n 20u 0 5n",
-        "  let temp_c = v(tempnode)",
-        *("  " + line for line in without),
+        "",
+        "  * keep each column's peak, which is all that is judged, as one row",
+        "  let temp_c = vecmax(v(tempnode))",
+        *("  " + line for line in peaks(without)),
+        "  let time = 0*temp_c",
+        "  setscale time",
         *writes(without, "soa_{$run}"),
         "  destroy all",
         "  let index = index + 1",
