@@ -504,54 +504,29 @@ although ``signoff run`` judges that row only at its own corners.
 CI time
 -------
 
-``.ci/run`` on a clean clone with an empty HOME took 27.7 minutes of wall time and 204 minutes
-of CPU on 8 cores, 51 unit tests and then ``signoff run`` ending SIGNOFF OPEN (2026-12-21). The
-project's limit is 100 minutes of CPU, so a machine with 2 cores would need about 100 minutes of
-wall time, close to CI's 120. The time of each
-bench, from its run folder's first and last files in the run of 2026-12-20 that had the same
-benches (wall time with eight runs in parallel, which reads about a third above CPU time):
+The first sign-off run of the steered design, on a clean clone with an empty HOME, took 27.7
+minutes of wall time and 204 minutes of CPU on 8 cores, against the project's 100 minutes of CPU.
+Every whole-circuit operating point took dynamic gmin stepping, about 1000 iterations and 3 to
+5 s, and the trim bench alone (35 runs with 34 operating points each) took about 90 minutes.
+Four causes were mended, each checked against the figures it produces:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Each (s)
-   * - trim, corners and mismatch samples
-     - 35
-     - 230 to 240
-   * - sparam
-     - 5
-     - 333
-   * - soa
-     - 5
-     - 305
-   * - kick
-     - 5
-     - 240
-   * - stability
-     - 5
-     - 174
-   * - dac_startup
-     - 5
-     - 56
-   * - dac_loop
-     - 5
-     - 41
-   * - power
-     - 1
-     - 26
-   * - cold
-     - 5
-     - 14
-
-Every whole-circuit operating point takes dynamic gmin stepping, about 1000 iterations and 3 to
-5 s, and the analyses after it cost little. The trim bench now takes one point at 150 GHz a code
-and the band and T_cold at the trimmed code only (34 operating points instead of 64, 72 s
-instead of 181 s at tt on the first cut), and the kick bench one transient a state for all
-eleven nodes (2 operating points instead of 18). What remains is set by the operating points,
-so the CPU limit stays open until the DAC's decoder and the HBTs at 85 C converge with fewer
-iterations.
+* Operating points start from nodeset guesses for their code and state (Failures met on the
+  way, Operating points started from guesses). The trim bench at tt went from about 230 s to
+  45 s and its mismatch samples from 235 s to 45 s, with the same figures.
+* The stability bench's single analysis with eight ports took thirty times as long as two
+  analyses with four ports each (a scratch run of 30 frequencies: 5.1 s against 0.15 s for the
+  analysis alone). The ports are now placed four at a time with ``.if`` on a parameter, the
+  others closed by their 50 ohm, and the bench at fast_cold went from 195 s to 58 s with every
+  figure unchanged.
+* The soa bench wrote every time step of 3171 columns for each power-up (884 MB a corner) and
+  read them back in 76 s. ngspice now keeps each column's peak, which is all the rows judge, and
+  the bench writes 2.5 MB. The table of worst cases then gives the power-up run and column, but
+  not the time. Its 3171 ``let`` lines a point took 10 s in the plot of the analysis, whose
+  vectors ngspice searches one by one, and 3.4 s in a new plot that reads the analysis's plot by
+  name (scratch run of one operating point at slow_cold).
+* KLU solves the power-up transients of the soa and power benches about an eighth faster (soa at
+  tt, 335 s against 385 s, same figures). It made no difference to the kick bench and is not used
+  in the noise benches, where it gives wrong results.
 
 Crossings
 ---------

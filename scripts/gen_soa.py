@@ -73,10 +73,10 @@ def vectors(devices, currents):
     lines = []
     for path, model, (one, two, three, four), params in devices:
         label = path.replace(".", "_")
-        voltage = lambda node: "0" if node in ("0", "VSS") else f"v({node})"
+        voltage = lambda node: "0" if node in ("0", "VSS") else f"{{$simplot}}.v({node})"
         if model == "npn13G2":
             lines.append(f"let vce_{label} = {voltage(one)} - {voltage(three)}")
-            lines.append(f"let dtj_{label} = v({path}.t)")
+            lines.append(f"let dtj_{label} = {{$simplot}}.v({path}.t)")
             if currents:
                 nx = number(params.get("Nx", "1"))
                 lines.append(f"let icpe_{label} = @q.{path}.qnpn13g2[ic] / {nx:g}")
@@ -143,7 +143,11 @@ def main():
         "  alterparam en=$states[$&index]",
         "  reset",
         "  op",
-        "  let temp_c = v(tempnode)",
+        "",
+        "  * Work in a plot of its own, which keeps ngspice's vector lookups short.",
+        "  set simplot = $curplot",
+        "  setplot new",
+        "  let temp_c = {$simplot}.v(tempnode)",
         "  let time = 0*temp_c",
         "  setscale time",
         *("  " + line for line in with_current),
@@ -167,7 +171,9 @@ def main():
         "  tran 10n 20u 0 5n",
         "",
         "  * keep each column's peak, which is all that is judged, as one row",
-        "  let temp_c = vecmax(v(tempnode))",
+        "  set simplot = $curplot",
+        "  setplot new",
+        "  let temp_c = vecmax({$simplot}.v(tempnode))",
         *("  " + line for line in peaks(without)),
         "  let time = 0*temp_c",
         "  setscale time",
