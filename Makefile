@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters clean
+.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -41,6 +41,10 @@ sweep:
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.csv, not run in CI
 crossings:
 	$(PYTHON) scripts/crossings.py --dir build/crossings
+
+# ENR at 150 GHz against temperature at the code trimmed at 27 C, for tt, slow and fast process
+temperature:
+	$(PYTHON) scripts/temperature.py --dir build/temperature
 
 # generated sources
 soa-bench:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: ENR against alpha and stage-1 current, and ENR against code per corner."""
+"""Datasheet plots: ENR against alpha and stage-1 current, ENR against code and frequency, and |S22|."""
 import argparse
 import csv
 import sys
@@ -45,7 +45,7 @@ def sweep(output):
     figure.savefig(output)
 
 
-def trim(output, folders):
+def trim(output, folders, title="trim bench, schematic"):
     """ENR at 150 GHz against code, one curve for each CORNER=FOLDER of trim bench data."""
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
     for item in folders:
@@ -60,23 +60,72 @@ def trim(output, folders):
     axes.set_ylabel("ENR at 150 GHz (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("trim bench, schematic", fontsize=9)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def band(output, folders, title):
+    """ENR against frequency at the trimmed code, one curve for each CORNER=FOLDER of trim bench data."""
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
+    for item in folders:
+        corner, folder = item.split("=", 1)
+        code = int(measure.family(Path(folder), "trim_band_hot_*.dat")[0].stem.rsplit("_", 1)[1])
+        path = measure.band_file(Path(folder), "hot", code)
+        enr = [measure.enr_db(temperature) for temperature in measure.band_temperatures(path)]
+        axes.plot([frequency / 1e9 for frequency in measure.BAND_HZ], enr, label=f"{corner}, code {code}")
+    axes.axhline(15, color="grey", linewidth=0.8)
+    axes.axhspan(17.5, 18.5, color="grey", alpha=0.2)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("ENR (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def s22(output, folders, title, code=31):
+    """|S22| against frequency in both states at one code, for each CORNER=FOLDER of sparam bench data."""
+    figure, (on, off) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90, sharey=True)
+    for item in folders:
+        corner, folder = item.split("=", 1)
+        for axes, state in ((on, "on"), (off, "off")):
+            path = Path(folder) / f"s22_{state}_{code:02d}.dat"
+            columns = measure.read_table(path, ["frequency", "s22_re", "s22_im"])
+            magnitude = [measure.magnitude_db(real, imaginary)
+                         for real, imaginary in zip(columns["s22_re"], columns["s22_im"])]
+            axes.plot([frequency / 1e9 for frequency in columns["frequency"]], magnitude, label=corner)
+    for axes, state in ((on, "on"), (off, "off")):
+        axes.axhline(-8, color="grey", linewidth=0.8)
+        axes.set_xlabel("frequency (GHz)")
+        axes.set_title(f"EN {1 if state == 'on' else 0} ({state}), code {code}", fontsize=9)
+        axes.grid(True, alpha=0.3)
+    on.set_ylabel("|S22| (dB)")
+    on.legend(fontsize=8)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["sweep", "trim"])
+    parser.add_argument("plot", choices=["sweep", "trim", "band", "s22"])
     parser.add_argument("output")
-    parser.add_argument("folders", nargs="*", help="for trim: CORNER=FOLDER of a trim bench run")
+    parser.add_argument("folders", nargs="*", help="for the others: CORNER=FOLDER of a trim or sparam bench run")
+    parser.add_argument("--title", help="title naming the bench, the view and the run")
+    parser.add_argument("--code", type=int, default=31, help="for s22: the code plotted")
     args = parser.parse_args()
     if args.plot == "sweep":
         sweep(args.output)
     elif not args.folders:
-        sys.exit("plots: trim needs at least one CORNER=FOLDER")
+        sys.exit(f"plots: {args.plot} needs at least one CORNER=FOLDER")
+    elif args.plot == "trim":
+        trim(args.output, args.folders, *([args.title] if args.title else []))
+    elif args.plot == "band":
+        band(args.output, args.folders, args.title or "trim bench")
     else:
-        trim(args.output, args.folders)
+        s22(args.output, args.folders, args.title or "sparam bench", args.code)
     print(f"plots: wrote {args.output}", file=sys.stderr)
 
 
