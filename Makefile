@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature clean
+.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature datasheet-plots clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -77,6 +77,18 @@ TRIM = build/signoff/spotnoise/spec/trim
 plots:
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
 	$(PYTHON) scripts/plots.py trim doc/enr_code.png $(foreach c,tt slow_hot slow_cold fast_cold fast_hot,$(c)=$(TRIM)/$(c))
+
+# datasheet plots, from one signoff sim run of each bench at each corner in build/signoff/BENCH_CORNER
+CORNERS = tt slow_hot slow_cold fast_cold fast_hot
+RUNS = build/signoff
+SIM_TITLE = extracted, signoff sim --samples 0 at each corner
+datasheet-plots:
+	$(PYTHON) scripts/plots.py trim doc/datasheet_enr_code.png --title "trim bench, $(SIM_TITLE)" \
+	  $(foreach c,$(CORNERS),$(c)=$(RUNS)/trim_$(c)/spec/trim/$(c))
+	$(PYTHON) scripts/plots.py band doc/datasheet_enr_band.png --title "trim bench, $(SIM_TITLE)" \
+	  $(foreach c,$(CORNERS),$(c)=$(RUNS)/trim_$(c)/spec/trim/$(c))
+	$(PYTHON) scripts/plots.py s22 doc/datasheet_s22.png --title "sparam bench, $(SIM_TITLE)" \
+	  $(foreach c,$(CORNERS),$(c)=$(RUNS)/sparam_$(c)/spec/sparam/$(c))
 
 clean:
 	rm -rf build spec

@@ -85,21 +85,23 @@ def band(output, folders, title):
     figure.savefig(output)
 
 
-def s22(output, folders, title, code=31):
-    """|S22| against frequency in both states at one code, for each CORNER=FOLDER of sparam bench data."""
+def s22(output, folders, title):
+    """Highest |S22| over the 32 codes in both states, for each CORNER=FOLDER of sparam bench data."""
     figure, (on, off) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90, sharey=True)
     for item in folders:
         corner, folder = item.split("=", 1)
         for axes, state in ((on, "on"), (off, "off")):
-            path = Path(folder) / f"s22_{state}_{code:02d}.dat"
-            columns = measure.read_table(path, ["frequency", "s22_re", "s22_im"])
-            magnitude = [measure.magnitude_db(real, imaginary)
-                         for real, imaginary in zip(columns["s22_re"], columns["s22_im"])]
-            axes.plot([frequency / 1e9 for frequency in columns["frequency"]], magnitude, label=corner)
+            highest = None
+            for path in measure.code_files(Path(folder), f"s22_{state}"):
+                columns = measure.read_table(path, ["frequency", "s22_re", "s22_im"])
+                magnitude = [measure.magnitude_db(real, imaginary)
+                             for real, imaginary in zip(columns["s22_re"], columns["s22_im"])]
+                highest = magnitude if highest is None else [max(pair) for pair in zip(highest, magnitude)]
+            axes.plot([frequency / 1e9 for frequency in columns["frequency"]], highest, label=corner)
     for axes, state in ((on, "on"), (off, "off")):
         axes.axhline(-8, color="grey", linewidth=0.8)
         axes.set_xlabel("frequency (GHz)")
-        axes.set_title(f"EN {1 if state == 'on' else 0} ({state}), code {code}", fontsize=9)
+        axes.set_title(f"{state} state (EN {int(state == 'on')}), highest over the codes", fontsize=9)
         axes.grid(True, alpha=0.3)
     on.set_ylabel("|S22| (dB)")
     on.legend(fontsize=8)
@@ -114,7 +116,6 @@ def main():
     parser.add_argument("output")
     parser.add_argument("folders", nargs="*", help="for the others: CORNER=FOLDER of a trim or sparam bench run")
     parser.add_argument("--title", help="title naming the bench, the view and the run")
-    parser.add_argument("--code", type=int, default=31, help="for s22: the code plotted")
     args = parser.parse_args()
     if args.plot == "sweep":
         sweep(args.output)
@@ -125,7 +126,7 @@ def main():
     elif args.plot == "band":
         band(args.output, args.folders, args.title or "trim bench")
     else:
-        s22(args.output, args.folders, args.title or "sparam bench", args.code)
+        s22(args.output, args.folders, args.title or "sparam bench")
     print(f"plots: wrote {args.output}", file=sys.stderr)
 
 
