@@ -116,7 +116,7 @@ def main():
     parser.add_argument("output")
     parser.add_argument("folders", nargs="*", help="for the others: CORNER=FOLDER of a trim or sparam bench run")
     parser.add_argument("--title", help="title naming the bench, the view and the run")
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()
     if args.plot == "sweep":
         sweep(args.output)
     elif not args.folders:

@@ -93,6 +93,12 @@ attempts raised ENR at the top code at slow_hot from 12.9 to 15.1 dB on the swee
 18.5 dB needed. The design notes give the analysis. Closing these rows needs more gain ahead of
 stage 2 than the specification's three-stage cascode gives at slow_hot.
 
+## Documents
+
+- [Datasheet](doc/datasheet.rst): ports, results at every corner, ENR against frequency, code
+  and temperature, and the output match
+- [Trim procedure](doc/trim_procedure.rst): how the tester trims ENR with the trim search
+
 ## Getting started
 
 You need ngspice (45 or later), the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with pytest
@@ -106,6 +112,7 @@ make sim      # trim bench at typical: ENR against code and the trimmed ENR at 1
 make layout   # output_core's GDS under build/layout, which every bench simulates extracted
 make test     # what CI runs: the layout, the unit tests, then signoff run on both configurations
 make model    # model bench at typical: the real-number model against the whole circuit
+make temperature   # ENR at 150 GHz from -40 to 85 C at the code trimmed at 27 C, tt, slow and fast
 ```
 
 You need KLayout (0.28 or later, with its Python module) for `make layout`. `signoff extract
@@ -126,6 +133,13 @@ guesses that let every whole-circuit bench converge without gmin stepping. `make
 each block's shortest bench at the crossings of the supply, temperature and process ranges,
 outside CI, and records them in `doc/crossings.csv`.
 
+`make temperature` finds the code trimmed at 27 C with the trim bench at the tt, slow_hot and
+fast_cold process, supply and passives, then takes one noise point at 150 GHz at that code at
+-40, 0, 27, 55 and 85 C on the whole circuit with the extracted core, and writes
+`doc/temperature.csv`. It takes about 4 minutes on one core. `make datasheet-plots` draws the
+datasheet's figures from `signoff sim` runs of the trim and sparam benches at the five corners,
+each in `build/signoff/BENCH_CORNER` (`--out`).
+
 `make logic` runs the trim search's testbench in Icarus around the real-number model
 (`MODEL=path` names another model file), in about 10 s. `make flow` takes the trim search
 through the kit's stock OpenROAD flow at the slow and fast cell corners in `build/flow`, in about
@@ -144,8 +158,8 @@ through 1 kohm.
 | `layout/` | `output_core.py`, the klayout.db script that draws output_core (`make layout` writes `build/layout/output_core.gds` and `doc/output_core_layout.png`) |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures; the trim search's Icarus testbench in `benches/logic/` |
 | `signoff/` | the sign-off configurations (`spotnoise.toml` for the whole circuit, `output_core.toml` for the drawn core), the locked limits and the pending list |
-| `scripts/` | the sweep and fit with its corner runner, the crossings, and the generators of the DAC and the soa bench |
+| `scripts/` | the sweep and fit with its corner runner, the crossings, the temperature table, the plots, and the generators of the DAC and the soa bench |
 | `tests/` | unit tests of the measurement code, their inputs and the planted faults |
-| `doc/` | design notes, the design review, the trim procedure, the sweep and the crossings data |
+| `doc/` | the datasheet and its figures, design notes, the design review, the trim procedure, the sweep, crossings and temperature data |
 | `logic/` | the trim search, synthesisable SystemVerilog |
 | `flow/` | the trim search's settings and script for the kit's stock OpenROAD flow |
