@@ -76,7 +76,7 @@ flow:
 TRIM = build/signoff/spotnoise/spec/trim
 plots:
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
-	$(PYTHON) scripts/plots.py trim doc/enr_code.png $(foreach c,tt slow_hot slow_cold fast_cold fast_hot,$(c)=$(TRIM)/$(c))
+	$(PYTHON) scripts/plots.py trim doc/enr_code.png --title "trim bench, extracted output_core, sign-off run" $(foreach c,tt slow_hot slow_cold fast_cold fast_hot,$(c)=$(TRIM)/$(c))
 
 # datasheet plots, from one signoff sim run of each bench at each corner in build/signoff/BENCH_CORNER
 CORNERS = tt slow_hot slow_cold fast_cold fast_hot

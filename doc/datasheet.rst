@@ -93,7 +93,7 @@ The limits are the specification's, and the slow corners miss the ENR rows (see 
      - fast_cold
      - fast_hot
    * - Trimmed code
-     - 
+     - first code at 17.75 dB or above
      - 26
      - 31, not found
      - 31, not found
@@ -228,8 +228,10 @@ drawn core (``signoff run signoff/output_core.toml``, extracted).
 Rows not met
 ~~~~~~~~~~~~
 
-These rows are open on the project's pending list. The first four come from the lack of gain at
-150 GHz at the slow corners, where the chain gives about 3 dB at slow_hot against 11 dB at tt.
+These rows are open on the project's pending list. The ENR and Y rows at the slow corners miss
+for lack of gain at 150 GHz, where the chain gives about 3 dB at slow_hot against 11 dB at tt.
+The trim range is short at every corner, because the signal cascode passes its share of stage
+2's own shot noise, which moves ENR almost linearly with the share instead of with its square.
 
 - ENR at 150 GHz, trimmed: no code reaches the window at slow_hot (14.74 dB at code 31) and
   slow_cold (15.03 dB).
