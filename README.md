@@ -146,9 +146,10 @@ through the kit's stock OpenROAD flow at the slow and fast cell corners in `buil
 4 minutes on two cores. `doc/trim_procedure.rst` tells the tester how to use it.
 
 The benches ramp VCC and VDD in 10 us, the soft start of the chip's regulators, and IREF arrives
-from 10 to 12 us. Every deck sets the code on one level source (`alter vcode dc = N`) and the
-state on another (`alter venable dc = 0`), which the fixture maps to the pins at VDD level
-through 1 kohm.
+from 10 to 12 us. Every deck sets the code on one level source and the state on another, which
+the fixture maps to the pins at VDD level through 1 kohm. The whole-circuit decks change them with
+`alterparam code=N`, `alterparam en=0` and `reset`, which also reads the operating-point guesses
+of `benches/nodeset.inc` for that code and state.
 
 ## Layout of the repository
 
