@@ -676,6 +676,18 @@ Operating points started from guesses
    start Newton and are released before it converges, so a stale file slows a bench but does not
    change a figure; ``make nodeset`` remakes it after a change of the circuit's nodes.
 
+A planted fault in a drawn cell
+   The sign-off run of 2026-12-21 on a clean clone lost the fault ``switch_polarity``, which
+   turns output_core's cold-state switches in ``circuit/output_core.sp``. In the patched copy the
+   schematic no longer matches the layout, so the extracted core came back with the extractor's
+   own device and net names, and the nodeset on the output stage's thermal nodes stopped every
+   deck ('.nodeset syntax error' on a missing node, which ngspice only forgives for a plain
+   number). Each of those three names now has a 1e15 ohm anchor in ``benches/nodeset.inc``. A
+   patched copy then ran, but the benches simulate the extracted layout, which the patch does not
+   change, and tcold stayed met (293.6 K at tt). The fault stays listed as not caught, and
+   ``tests/faults/enable_tied_high.patch`` ties the output stage's EN to VDD in the chain, which is
+   not drawn: the cold bench then reads 32657 K at tt.
+
 Stage 2 with a steered cascode
    These were met while stage 2 was built and its chain retuned (sweep bench and scratch decks
    of the chain, schematic):

@@ -18,11 +18,11 @@ RAIL = 0.1
 FLAT = 0.005
 VDD_LOGIC = 1.2
 
-# Inside the output core only the HBTs' thermal nodes are kept, because the drawn and
-# extracted views share those names but not the names of other inner nodes. The thermal
-# nodes are the ones Newton needs at 85 C.
+# Inside the output core only its nets and the HBTs' thermal nodes are kept, because the
+# extracted view takes those names from the schematic but names the devices' inner nodes
+# its own way. Newton needs them at 85 C.
 CORE = "xdut.xamp.xchain.x3."
-CORE_KEPT = re.compile(r"^xdut\.xamp\.xchain\.x3\.xq[a-z0-9]*\.t$")
+CORE_KEPT = re.compile(r"^xdut\.xamp\.xchain\.x3\.([a-z0-9_]+|xq[a-z0-9]*\.t)$")
 
 
 def kept(name):
@@ -144,11 +144,27 @@ def main():
              "* only start Newton near the answer and are released before it converges. They",
              "* scale with the supplies' start, so a power-up from 0 V starts from 0 V."]
     lines.append(".param nodeset_weight={pow(2, code)}")
+
+    # anchor the output core's kept nodes
+    lines += ["* The output core's nodes keep these names only where its extracted view matches",
+              "* its schematic. A 1e15 ohm anchor gives each name a node in any view, because a",
+              "* nodeset on a missing node stops the deck."]
+    anchored = [name for name in names if name.startswith(CORE)]
+    lines += [f"rnodeset_{index} {name} 0 1e15 noisy=0" for index, name in enumerate(anchored, 1)]
     worst = 0.0
+    hot_only = []
     for name in names:
         expression, error = guess(tables[name])
         worst = max(worst, error)
-        lines.append(f".nodeset v({name})={{start*({expression})}}")
+        line = f".nodeset v({name})={{start*({expression})}}"
+        if name.startswith(CORE) and not name.endswith(".t"):
+            hot_only.append(line)
+        else:
+            lines.append(line)
+
+    # The output core's nets help Newton in the hot state at slow_hot and hinder it in the
+    # cold state there, so they are guessed only in the hot state.
+    lines += [".if (en == 1)", *hot_only, ".endif"]
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"gen_nodeset: largest fit error {worst * 1e3:.1f} mV", file=sys.stderr)
     print(f"gen_nodeset: {len(names)} nodes written to {OUTPUT.relative_to(ROOT)}", file=sys.stderr)
