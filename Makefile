@@ -23,10 +23,12 @@ model-parameters:
 	cp $(MODEL_RUN)/tt/spotnoise_model_params.svh model/spotnoise_model_params.svh
 
 # what CI runs
+# Four runs at a time: with eight, each run took about 1.5 times the CPU that it takes alone,
+# and the whole run went over its CPU budget.
 test: layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/output_core.toml
-	signoff run signoff/spotnoise.toml
+	signoff run signoff/spotnoise.toml -j 4
 
 # draw output_core's GDS under build/layout and its picture in doc/
 layout:
