@@ -511,8 +511,8 @@ Every whole-circuit operating point took dynamic gmin stepping, about 1000 itera
 Four causes were mended, each checked against the figures it produces:
 
 * Operating points start from nodeset guesses for their code and state (Failures met on the
-  way, Operating points started from guesses). The trim bench at tt went from about 230 s to
-  45 s and its mismatch samples from 235 s to 45 s, with the same figures.
+  way, Operating points started from guesses). A trim run went from 230 to 240 s in that
+  sign-off run to 42 to 46 s in signoff sim runs at tt with two samples, with the same figures.
 * The stability bench's single analysis with eight ports took thirty times as long as two
   analyses with four ports each (a scratch run of 30 frequencies: 5.1 s against 0.15 s for the
   analysis alone). The ports are now placed four at a time with ``.if`` on a parameter, the
@@ -527,6 +527,64 @@ Four causes were mended, each checked against the figures it produces:
 * KLU solves the power-up transients of the soa and power benches about an eighth faster (soa at
   tt, 335 s against 385 s, same figures). It made no difference to the kick bench and is not used
   in the noise benches, where it gives wrong results.
+
+The next sign-off run on a clean clone, with eight runs at a time, took 24.6 minutes of wall time
+and 175 minutes of CPU. Its slow_hot trim runs still fell back to gmin stepping (365 s each, see
+Operating points started from guesses), and every run took about 1.5 times the CPU it takes
+alone (soa at tt 355 s against 206 s, trim at tt 63 s against 45 s). With the output core's nets
+guessed in the hot state and ``signoff run -j 4`` in ``make test``, the run of 2026-12-21 on a
+clean clone (commit 6e6fe4b, empty HOME) took 27.0 minutes of wall time and 104 minutes of CPU
+(102.8 user, 1.2 system), still 4 % over the project's 100 minutes. The time of each bench, from
+its run folders' first and last files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - All (min)
+   * - trim, corners and mismatch samples
+     - 35
+     - 57
+     - 33.2
+   * - soa
+     - 5
+     - 270
+     - 22.5
+   * - kick
+     - 5
+     - 146
+     - 12.2
+   * - sparam
+     - 5
+     - 117
+     - 9.8
+   * - dac_startup and dac_loop
+     - 10
+     - 43
+     - 7.2
+   * - stability
+     - 5
+     - 49
+     - 4.1
+   * - flow
+     - 1
+     - 241
+     - 4.0
+   * - model
+     - 5
+     - 44
+     - 3.7
+   * - power, cold, logic
+     - 7
+     - 8
+     - 0.9
+
+The faults took 98 s of wall time and the output core's own sign-off, the layout and the unit
+tests about 1.5 minutes. What remains is ngspice reading the circuit again at each code (about
+1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a 5 ns step, and the
+kick bench's 1 ps step over 5.6 ns, so the CPU limit stays open.
 
 Crossings
 ---------
@@ -667,14 +725,22 @@ Operating points started from guesses
    writes ``benches/nodeset.inc``: logic nodes as the bit of the code in a mask, other nodes as a
    cubic in the code for each state (largest error 0.31 K on a thermal node, 80 mV on a voltage),
    all scaled by the supplies' start so that a power-up starts from 0 V. Inside output_core only
-   the HBTs' thermal nodes are kept, because the drawn core names its other inner nodes
-   differently. The whole-circuit decks set each code and state with ``alterparam`` and
-   ``reset``, which reads the guesses again. No operating point of the trim, sparam, kick, soa,
-   cold or power benches then needs gmin stepping at tt, fast_hot and slow_cold, and the figures
-   are unchanged (trim bench at tt: 17.818 dB at code 25, range 7.1725 dB, as before). Each code
-   now costs about 1.3 s of parsing and 0.6 s of analysis instead of 5 to 7 s. The guesses only
-   start Newton and are released before it converges, so a stale file slows a bench but does not
-   change a figure; ``make nodeset`` remakes it after a change of the circuit's nodes.
+   its nets and the HBTs' thermal nodes are kept, because the extracted core takes those names
+   from the schematic but names its devices' inner nodes its own way. The whole-circuit decks
+   set each code and state with ``alterparam`` and ``reset``, which reads the guesses again, and
+   the figures are unchanged (trim bench at tt: 17.818 dB at code 25, range 7.1725 dB, as
+   before). Each code now costs about 1.3 s of parsing and 0.6 s of analysis instead of 5 to 7 s.
+   The guesses only start Newton and are released before it converges, so a stale file slows a
+   bench but does not change a figure; ``make nodeset`` remakes it after a change of the
+   circuit's nodes.
+
+   The first sign-off run with the guesses showed that slow_hot still fell back to gmin stepping
+   in the hot state (33 of 34 operating points of every slow_hot trim run), where the output
+   core's nets were not guessed. With them, slow_hot's hot state converges in 20 iterations, but
+   its cold state then fails, because the typical cold-state guesses of the core (its switch node
+   at 0.16 V against 0.51 V there) lead Newton astray. The core's nets are therefore guessed in
+   the hot state only, inside ``.if (en == 1)``, and every trim, sparam and kick operating point
+   at slow_hot then converges (signoff sim runs of each at slow_hot and of sparam at fast_hot).
 
 A planted fault in a drawn cell
    The sign-off run of 2026-12-21 on a clean clone lost the fault ``switch_polarity``, which
@@ -682,7 +748,7 @@ A planted fault in a drawn cell
    schematic no longer matches the layout, so the extracted core came back with the extractor's
    own device and net names, and the nodeset on the output stage's thermal nodes stopped every
    deck ('.nodeset syntax error' on a missing node, which ngspice only forgives for a plain
-   number). Each of those three names now has a 1e15 ohm anchor in ``benches/nodeset.inc``. A
+   number). Each output-core name in ``benches/nodeset.inc`` now has a 1e15 ohm anchor. A
    patched copy then ran, but the benches simulate the extracted layout, which the patch does not
    change, and tcold stayed met (293.6 K at tt). The fault stays listed as not caught, and
    ``tests/faults/enable_tied_high.patch`` ties the output stage's EN to VDD in the chain, which is
