@@ -45,6 +45,17 @@ def sweep(output):
     figure.savefig(output)
 
 
+def finish(figure, axes, xlabel, ylabel, title, output):
+    """Label, title and write a plot of one set of axes."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def trim(output, folders, title="trim bench, schematic"):
     """ENR at 150 GHz against code, one curve for each CORNER=FOLDER of trim bench data."""
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
@@ -56,13 +67,7 @@ def trim(output, folders, title="trim bench, schematic"):
             enr.append(measure.enr_db(temperature))
         axes.plot(list(measure.CODES), enr, marker=".", label=corner)
     axes.axhspan(17.5, 18.5, color="grey", alpha=0.2)
-    axes.set_xlabel("CODE")
-    axes.set_ylabel("ENR at 150 GHz (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, "CODE", "ENR at 150 GHz (dB)", title, output)
 
 
 def band(output, folders, title):
@@ -76,13 +81,7 @@ def band(output, folders, title):
         axes.plot([frequency / 1e9 for frequency in measure.BAND_HZ], enr, label=f"{corner}, code {code}")
     axes.axhline(15, color="grey", linewidth=0.8)
     axes.axhspan(17.5, 18.5, color="grey", alpha=0.2)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("ENR (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, "frequency (GHz)", "ENR (dB)", title, output)
 
 
 def s22(output, folders, title):
