@@ -582,7 +582,9 @@ its run folders' first and last files:
      - 0.9
 
 The faults took 98 s of wall time and the output core's own sign-off, the layout and the unit
-tests about 1.5 minutes. What remains is ngspice reading the circuit again at each code (about
+tests about 1.5 minutes. A second run of the same benches on a clean clone (commit 900d45d, which
+changed only documents) took 30.3 minutes of wall time and 116 minutes of CPU, so the machine's
+load moves the figure by about a tenth. What remains is ngspice reading the circuit again at each code (about
 1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a 5 ns step, and the
 kick bench's 1 ps step over 5.6 ns, so the CPU limit stays open.
 
