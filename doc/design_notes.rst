@@ -744,6 +744,18 @@ Operating points started from guesses
    the hot state only, inside ``.if (en == 1)``, and every trim, sparam and kick operating point
    at slow_hot then converges (signoff sim runs of each at slow_hot and of sparam at fast_hot).
 
+A stability run that did not end
+   The first cut of the split stability bench ran its third point again and again (signoff sim
+   at fast_cold, stopped after 3 minutes). Its inner loop skipped a two-port with ``continue``,
+   and ngspice carried that ``continue`` to the outer loop, whose index had not moved. The write
+   is now guarded by ``if`` instead, and the bench runs its four points once.
+
+A figure split by a note
+   The model bench at fast_hot stopped with 'no zre_04 in the log' once plain Newton was tried
+   before gmin stepping: ngspice's note on stderr had landed inside a printed figure, because the
+   bench read stdout and stderr as one stream. It now keeps them apart, as scripts/spice_run.py
+   does.
+
 A planted fault in a drawn cell
    The sign-off run of 2026-12-21 on a clean clone lost the fault ``switch_polarity``, which
    turns output_core's cold-state switches in ``circuit/output_core.sp``. In the patched copy the

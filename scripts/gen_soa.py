@@ -97,8 +97,8 @@ def main():
         reduced = []
         for line in lines:
             _, name, _, expression = line.split(" ", 3)
-            function = "vecmax" if name.startswith("dtj_") else "vecmax(abs"
-            reduced.append(f"let {name} = {function}({expression})" + (")" if function != "vecmax" else ""))
+            peak = "vecmax({})" if name.startswith("dtj_") else "vecmax(abs({}))"
+            reduced.append(f"let {name} = {peak.format(expression)}")
         return reduced
 
     def writes(lines, stem):
