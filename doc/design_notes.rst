@@ -588,6 +588,12 @@ load moves the figure by about a tenth. What remains is ngspice reading the circ
 1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a 5 ns step, and the
 kick bench's 1 ps step over 5.6 ns, so the CPU limit stays open.
 
+The soa bench's power-ups are limited to a 20 ns step again instead of 5 ns. The limit set the
+step through most of each run (4010 points against 1013), and at 20 ns every corner runs through
+(``signoff sim`` of the soa bench at the five corners, 2026-12-21): every figure moved by at most
+1.5 mV or 0.02 C from the sign-off run at 5 ns (vce_max_v 1.5103 V against 1.5088 V at fast_hot),
+and a run takes 105 to 153 s instead of about 270 s.
+
 Crossings
 ---------
 
@@ -817,7 +823,8 @@ Power-up transient stopped at slow_cold
    The soa bench's power-up at slow_cold stopped at 4.54 us of the supply ramp with 'timestep
    too small' in stage 1's lower device (sign-off run, after stage 1's mid node got its hold
    divider). With the transient's step limited to 5 ns instead of 20 ns it runs through, and the
-   worst Vce there is 1.39 V.
+   worst Vce there is 1.39 V. Once the operating points started from guesses, the power-ups ran
+   through at every corner with a 20 ns limit again, and the bench went back to it (see CI time).
 
 Slow tail at stage 2's dump base
    The kick bench now kicks stage 2's signal and dump cascode bases and its tail too. The dump
