@@ -588,6 +588,17 @@ load moves the figure by about a tenth. What remains is ngspice reading the circ
 1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a 5 ns step, and the
 kick bench's 1 ps step over 5.6 ns, so the CPU limit stays open.
 
+Reading the circuit again at each code cost 1.57 s at tt (ten ``reset`` commands in a scratch
+deck), and a profile showed half of it in string compares. Each of the kit's MOS instances carries
+its own copies of the model cards, which ngspice parses again on every reset, and the DAC's
+decoder held 388 of the circuit's 542 devices. The decoder's fifth level (30 AND and OR gates with
+output inverters, 214 devices) was replaced by the units' own switches, two on each side of a unit
+(see Bias DAC), which adds 60 switches. The circuit now has 388 devices, a reset takes 0.98 s, and
+the trim bench at tt went from 74 s to 42 s with every figure the same to the fourth digit
+(``signoff sim``, code 26, ENR 17.877 dB). The DAC's codes bench at tt gives the same alpha at every
+code to within 0.0004, no decoder error and no backward step, and its step bench at fast_hot reads
+the same worst LV device as before (the second level's output inverter, 1.426 V against 1.424 V).
+
 The soa bench's power-ups are limited to a 20 ns step again instead of 5 ns. The limit set the
 step through most of each run (4010 points against 1013), and at 20 ns every corner runs through
 (``signoff sim`` of the soa bench at the five corners, 2026-12-21): every figure moved by at most
@@ -1106,8 +1117,11 @@ rsil to rppd ratio. The array holds 400 LV unit fingers (0.3 um by 8 um): an 84-
 share that always feeds the signal sum, a 12-finger dump share, and 31 units of 4 to 19 fingers.
 Each unit is steered by a pair of LV nMOS switches into one of two sum nodes, and an HV nMOS
 common-gate cascode above each sum node keeps the sum nodes' swing off the LV switches. Matched
-HV PMOS mirrors (ratio 2) give I2S and I2D. The decoder drives each switch pair from the
-output and the complement of one thermometer gate.
+HV PMOS mirrors (ratio 2) give I2S and I2D. A thermometer decoder of the four lower bits gives
+each level and its complement, and the top bit is combined in each unit's own switches. Below
+half scale a unit goes to the signal side when the top bit or its lower level is high, so its two
+signal switches are in parallel and its two dump switches in series. Above half scale the
+reverse holds, and unit 16 has one switch on each side, driven by the top bit.
 
 .. list-table:: Output currents at 27 C, set in ``scripts/gen_trim_dac.py``
    :header-rows: 1

@@ -68,15 +68,15 @@ def number(text):
     return float(match[1]) * scale.get(match[2].lower(), 1)
 
 
-def vectors(devices, currents):
-    """ngspice let lines for every column of the soa files."""
+def vectors(devices, currents, plot="{$simplot}."):
+    """ngspice let lines for every column of the soa files, reading node voltages from plot."""
     lines = []
     for path, model, (one, two, three, four), params in devices:
         label = path.replace(".", "_")
-        voltage = lambda node: "0" if node in ("0", "VSS") else f"{{$simplot}}.v({node})"
+        voltage = lambda node: "0" if node in ("0", "VSS") else f"{plot}v({node})"
         if model == "npn13G2":
             lines.append(f"let vce_{label} = {voltage(one)} - {voltage(three)}")
-            lines.append(f"let dtj_{label} = {{$simplot}}.v({path}.t)")
+            lines.append(f"let dtj_{label} = {plot}v({path}.t)")
             if currents:
                 nx = number(params.get("Nx", "1"))
                 lines.append(f"let icpe_{label} = @q.{path}.qnpn13g2[ic] / {nx:g}")

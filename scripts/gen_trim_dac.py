@@ -154,27 +154,49 @@ def decoder():
         lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} logic VSS trim_dac_inv")
 
     # Build each level from the one below: bit n-1 ORed into the lower half, ANDed into the upper.
-    lines += ["", "* Thermometer decoder, output k high when the code is k or more, and its complement"]
+    # The top bit is combined in each unit's own switches, so the gates stop one level short.
+    lines += ["", "* Thermometer decoder of the lower bits, output k high when they are k or more, and its complement"]
     nodes = {1: "bit_0"}
-    for level in range(2, BITS + 1):
+    for level in range(2, BITS):
         half = 2 ** (level - 1)
         top = f"bit_{level - 1}"
         upper = {half: top}
         for k in range(1, 2 ** level):
             if k == half:
                 continue
-            node = f"therm_{k:02d}" if level == BITS else f"level{level}_{k:02d}"
+            node = f"level{level}_{k:02d}"
             kind, lower = ("or2", nodes[k]) if k < half else ("and2", nodes[k - half])
             lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar logic VSS trim_dac_{kind}")
             upper[k] = node
         nodes = upper
-
-    # Buffer the middle output too, so that every switch gate has its own node.
-    middle = 2 ** (BITS - 1)
-    lines.append(f"xlevel{BITS}_{middle:02d}a bit_{BITS - 1} therm_{middle:02d}_bar logic VSS trim_dac_inv")
-    lines.append(f"xlevel{BITS}_{middle:02d}b therm_{middle:02d}_bar therm_{middle:02d} logic VSS trim_dac_inv")
-    nodes[middle] = f"therm_{middle:02d}"
     return lines, nodes
+
+
+def unit_switches(code, fingers, lower):
+    """Switches of unit k, which steer it to the signal side when the code is k or more.
+
+    Below half scale the unit is on the signal side if the top bit or the lower bits say so, so its
+    signal switches are in parallel and its dump switches in series; above half scale the reverse.
+    """
+    top = f"bit_{BITS - 1}"
+    half = 2 ** (BITS - 1)
+    unit = f"unit_{code:02d}"
+    if code == half:
+        return [mos(f"xsignal_{code:02d}", "signal_low", top, unit, "VSS", "sg13_lv_nmos", SWITCH, fingers),
+                mos(f"xdump_{code:02d}", "dump_low", f"{top}_bar", unit, "VSS", "sg13_lv_nmos", SWITCH, fingers)]
+    gate = lower[code % half]
+    sides = {"signal": ("signal_low", top, gate), "dump": ("dump_low", f"{top}_bar", f"{gate}_bar")}
+    series = "dump" if code < half else "signal"
+    lines = []
+    for side, (sum_node, first, second) in sides.items():
+        if side == series:
+            middle = f"{side}_{code:02d}_middle"
+            lines += [mos(f"x{side}_{code:02d}a", sum_node, first, middle, "VSS", "sg13_lv_nmos", SWITCH, fingers),
+                      mos(f"x{side}_{code:02d}b", middle, second, unit, "VSS", "sg13_lv_nmos", SWITCH, fingers)]
+        else:
+            lines += [mos(f"x{side}_{code:02d}a", sum_node, first, unit, "VSS", "sg13_lv_nmos", SWITCH, fingers),
+                      mos(f"x{side}_{code:02d}b", sum_node, second, unit, "VSS", "sg13_lv_nmos", SWITCH, fingers)]
+    return lines
 
 
 def resistors():
@@ -203,7 +225,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
     lines += [f".param trim_law_{code:02d} = {alpha:.6f}" for code, alpha in enumerate(alphas)]
     lines += [""] + gate_library()
 
-    decoder_lines, thermometer = decoder()
+    decoder_lines, lower = decoder()
     lines += [
         ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I2S I2D I3",
         "",
@@ -285,10 +307,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         if code == 0:
             lines.append(mos("xsignal_00", "signal_low", "logic", "unit_00", "VSS", lv_n, SWITCH, fingers))
         else:
-            lines.append(mos(f"xsignal_{code:02d}", "signal_low", thermometer[code], f"unit_{code:02d}", "VSS",
-                             lv_n, SWITCH, fingers))
-            lines.append(mos(f"xdump_{code:02d}", "dump_low", f"{thermometer[code]}_bar", f"unit_{code:02d}", "VSS",
-                             lv_n, SWITCH, fingers))
+            lines += unit_switches(code, fingers, lower)
     lines += [
         mos("xunit_dump", "unit_dump", "unit_gate", "VSS", "VSS", lv_n, UNIT, dump_fingers,
             "dump share, always on the dump side"),
@@ -328,7 +347,7 @@ def device_checks(output):
     lines = ["* trim_dac: largest voltage across two terminals of every MOS",
              "* Written by scripts/gen_trim_dac.py, and sourced by the DAC's own benches after their runs.",
              ".control", "set lv_max = 0", "set hv_max = 0", "set lv_device = none", "set hv_device = none"]
-    for line in gen_soa.vectors(devices, False):
+    for line in gen_soa.vectors(devices, False, plot=""):
         name, expression = line.split()[1], line.split("=", 1)[1].strip()
         kind = "lv" if name.startswith("vlv") else "hv"
         lines += [f"let across = vecmax(abs({expression}))",

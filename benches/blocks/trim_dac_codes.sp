@@ -107,6 +107,7 @@ set backwards = 0
 set decoder_errors = 0
 set ends = ( corner room cold hot )
 set temperatures = ( 0 27 -40 85 )
+set lower_nodes = ( level4_01 level4_02 level4_03 level4_04 level4_05 level4_06 level4_07 bit_3 level4_09 level4_10 level4_11 level4_12 level4_13 level4_14 level4_15 )
 set count = 1
 foreach end $ends
   if $count gt 1
@@ -126,14 +127,38 @@ foreach end $ends
   let count = $backwards + mean(step le 0)*length(step)
   set backwards = "$&count"
 
-  * check the switch gates against the code
-  foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let expected = v(code) ge $k - 0.5
-    let high = v(xdac.therm_$k)/v(vdd)
-    let low = v(xdac.therm_{$k}_bar)/v(vdd)
-    let wrong = (abs(expected - high) gt 0.1) + (abs(1 - expected - low) gt 0.1)
+  * check each unit's switch gates against the code
+  * Below half scale a unit's signal switches are in parallel, so either gate turns it on, and its
+  * dump switches in series; above half scale the reverse. Unit 16 has the top bit alone.
+  let top = v(xdac.bit_4)/v(vdd)
+  let top_bar = v(xdac.bit_4_bar)/v(vdd)
+  let k = 1
+  while k le 31
+    let expected = v(code) ge k - 0.5
+    if k eq 16
+      let signal_on = top
+      let dump_on = top_bar
+    else
+      let j = k - 16*(k gt 16)
+      set lower = $lower_nodes[$&j]
+      let low = v(xdac.{$lower})/v(vdd)
+      let low_bar = v(xdac.{$lower}_bar)/v(vdd)
+      let either = (top + low + abs(top - low))/2
+      let both = (top + low - abs(top - low))/2
+      let either_bar = (top_bar + low_bar + abs(top_bar - low_bar))/2
+      let both_bar = (top_bar + low_bar - abs(top_bar - low_bar))/2
+      if k lt 16
+        let signal_on = either
+        let dump_on = both_bar
+      else
+        let signal_on = both
+        let dump_on = either_bar
+      end
+    end
+    let wrong = (abs(expected - signal_on) gt 0.1) + (abs(1 - expected - dump_on) gt 0.1)
     let count = $decoder_errors + mean(wrong)*length(wrong)
     set decoder_errors = "$&count"
+    let k = k + 1
   end
 
   * keep the code 31 figures

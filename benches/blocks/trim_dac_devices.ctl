@@ -755,65 +755,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_01)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_dg
+  set lv_device = xdac_xsignal_01a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_ds
+  set lv_device = xdac_xsignal_01a_ds
 end
-let across = vecmax(abs(v(xdac.therm_01) - v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_gs
+  set lv_device = xdac_xsignal_01a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_db
+  set lv_device = xdac_xsignal_01a_db
 end
 let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_sb
+  set lv_device = xdac_xsignal_01a_sb
 end
-let across = vecmax(abs(v(xdac.therm_01) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_01_gb
+  set lv_device = xdac_xsignal_01a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_01_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_01)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_dg
+  set lv_device = xdac_xsignal_01b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_ds
+  set lv_device = xdac_xsignal_01b_ds
 end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_gs
+  set lv_device = xdac_xsignal_01b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_01b_db
+end
+let across = vecmax(abs(v(xdac.unit_01) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_01b_sb
+end
+let across = vecmax(abs(v(xdac.level4_01) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_01b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_01_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_01_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_db
+  set lv_device = xdac_xdump_01a_db
+end
+let across = vecmax(abs(v(xdac.dump_01_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01a_gb
+end
+let across = vecmax(abs(v(xdac.dump_01_middle) - v(xdac.level4_01_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01b_dg
+end
+let across = vecmax(abs(v(xdac.dump_01_middle) - v(xdac.unit_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01b_ds
+end
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.unit_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01b_gs
+end
+let across = vecmax(abs(v(xdac.dump_01_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_01b_db
 end
 let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_sb
+  set lv_device = xdac_xdump_01b_sb
 end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_01_gb
+  set lv_device = xdac_xdump_01b_gb
 end
 let across = vecmax(abs(v(xdac.unit_02) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -845,65 +905,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_02)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_dg
+  set lv_device = xdac_xsignal_02a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_ds
+  set lv_device = xdac_xsignal_02a_ds
 end
-let across = vecmax(abs(v(xdac.therm_02) - v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_gs
+  set lv_device = xdac_xsignal_02a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_db
+  set lv_device = xdac_xsignal_02a_db
 end
 let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_sb
+  set lv_device = xdac_xsignal_02a_sb
 end
-let across = vecmax(abs(v(xdac.therm_02) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_02_gb
+  set lv_device = xdac_xsignal_02a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_02_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_02)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_dg
+  set lv_device = xdac_xsignal_02b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_ds
+  set lv_device = xdac_xsignal_02b_ds
 end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_gs
+  set lv_device = xdac_xsignal_02b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_02b_db
+end
+let across = vecmax(abs(v(xdac.unit_02) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_02b_sb
+end
+let across = vecmax(abs(v(xdac.level4_02) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_02b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_02_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_02_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_db
+  set lv_device = xdac_xdump_02a_db
+end
+let across = vecmax(abs(v(xdac.dump_02_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02a_gb
+end
+let across = vecmax(abs(v(xdac.dump_02_middle) - v(xdac.level4_02_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02b_dg
+end
+let across = vecmax(abs(v(xdac.dump_02_middle) - v(xdac.unit_02)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02b_ds
+end
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.unit_02)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02b_gs
+end
+let across = vecmax(abs(v(xdac.dump_02_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_02b_db
 end
 let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_sb
+  set lv_device = xdac_xdump_02b_sb
 end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_02_gb
+  set lv_device = xdac_xdump_02b_gb
 end
 let across = vecmax(abs(v(xdac.unit_03) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -935,65 +1055,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_03)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_dg
+  set lv_device = xdac_xsignal_03a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_ds
+  set lv_device = xdac_xsignal_03a_ds
 end
-let across = vecmax(abs(v(xdac.therm_03) - v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_gs
+  set lv_device = xdac_xsignal_03a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_db
+  set lv_device = xdac_xsignal_03a_db
 end
 let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_sb
+  set lv_device = xdac_xsignal_03a_sb
 end
-let across = vecmax(abs(v(xdac.therm_03) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_03_gb
+  set lv_device = xdac_xsignal_03a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_03_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_03)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_dg
+  set lv_device = xdac_xsignal_03b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_ds
+  set lv_device = xdac_xsignal_03b_ds
 end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_gs
+  set lv_device = xdac_xsignal_03b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_03b_db
+end
+let across = vecmax(abs(v(xdac.unit_03) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_03b_sb
+end
+let across = vecmax(abs(v(xdac.level4_03) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_03b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_03_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_03_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_db
+  set lv_device = xdac_xdump_03a_db
+end
+let across = vecmax(abs(v(xdac.dump_03_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03a_gb
+end
+let across = vecmax(abs(v(xdac.dump_03_middle) - v(xdac.level4_03_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03b_dg
+end
+let across = vecmax(abs(v(xdac.dump_03_middle) - v(xdac.unit_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03b_ds
+end
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.unit_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03b_gs
+end
+let across = vecmax(abs(v(xdac.dump_03_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_03b_db
 end
 let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_sb
+  set lv_device = xdac_xdump_03b_sb
 end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_03_gb
+  set lv_device = xdac_xdump_03b_gb
 end
 let across = vecmax(abs(v(xdac.unit_04) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1025,65 +1205,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_04)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_dg
+  set lv_device = xdac_xsignal_04a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_ds
+  set lv_device = xdac_xsignal_04a_ds
 end
-let across = vecmax(abs(v(xdac.therm_04) - v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_gs
+  set lv_device = xdac_xsignal_04a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_db
+  set lv_device = xdac_xsignal_04a_db
 end
 let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_sb
+  set lv_device = xdac_xsignal_04a_sb
 end
-let across = vecmax(abs(v(xdac.therm_04) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_04_gb
+  set lv_device = xdac_xsignal_04a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_04_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_04)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_dg
+  set lv_device = xdac_xsignal_04b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_ds
+  set lv_device = xdac_xsignal_04b_ds
 end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_gs
+  set lv_device = xdac_xsignal_04b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_04b_db
+end
+let across = vecmax(abs(v(xdac.unit_04) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_04b_sb
+end
+let across = vecmax(abs(v(xdac.level4_04) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_04b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_04_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_04_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_db
+  set lv_device = xdac_xdump_04a_db
+end
+let across = vecmax(abs(v(xdac.dump_04_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04a_gb
+end
+let across = vecmax(abs(v(xdac.dump_04_middle) - v(xdac.level4_04_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04b_dg
+end
+let across = vecmax(abs(v(xdac.dump_04_middle) - v(xdac.unit_04)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04b_ds
+end
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.unit_04)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04b_gs
+end
+let across = vecmax(abs(v(xdac.dump_04_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_04b_db
 end
 let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_sb
+  set lv_device = xdac_xdump_04b_sb
 end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_04_gb
+  set lv_device = xdac_xdump_04b_gb
 end
 let across = vecmax(abs(v(xdac.unit_05) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1115,65 +1355,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_05)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_dg
+  set lv_device = xdac_xsignal_05a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_ds
+  set lv_device = xdac_xsignal_05a_ds
 end
-let across = vecmax(abs(v(xdac.therm_05) - v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_gs
+  set lv_device = xdac_xsignal_05a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_db
+  set lv_device = xdac_xsignal_05a_db
 end
 let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_sb
+  set lv_device = xdac_xsignal_05a_sb
 end
-let across = vecmax(abs(v(xdac.therm_05) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_05_gb
+  set lv_device = xdac_xsignal_05a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_05_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_05)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_dg
+  set lv_device = xdac_xsignal_05b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_ds
+  set lv_device = xdac_xsignal_05b_ds
 end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_gs
+  set lv_device = xdac_xsignal_05b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_05b_db
+end
+let across = vecmax(abs(v(xdac.unit_05) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_05b_sb
+end
+let across = vecmax(abs(v(xdac.level4_05) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_05b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_05_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_05_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_db
+  set lv_device = xdac_xdump_05a_db
+end
+let across = vecmax(abs(v(xdac.dump_05_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05a_gb
+end
+let across = vecmax(abs(v(xdac.dump_05_middle) - v(xdac.level4_05_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05b_dg
+end
+let across = vecmax(abs(v(xdac.dump_05_middle) - v(xdac.unit_05)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05b_ds
+end
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.unit_05)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05b_gs
+end
+let across = vecmax(abs(v(xdac.dump_05_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_05b_db
 end
 let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_sb
+  set lv_device = xdac_xdump_05b_sb
 end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_05_gb
+  set lv_device = xdac_xdump_05b_gb
 end
 let across = vecmax(abs(v(xdac.unit_06) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1205,65 +1505,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_06)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_dg
+  set lv_device = xdac_xsignal_06a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_ds
+  set lv_device = xdac_xsignal_06a_ds
 end
-let across = vecmax(abs(v(xdac.therm_06) - v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_gs
+  set lv_device = xdac_xsignal_06a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_db
+  set lv_device = xdac_xsignal_06a_db
 end
 let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_sb
+  set lv_device = xdac_xsignal_06a_sb
 end
-let across = vecmax(abs(v(xdac.therm_06) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_06_gb
+  set lv_device = xdac_xsignal_06a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_06_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_06)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_dg
+  set lv_device = xdac_xsignal_06b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_ds
+  set lv_device = xdac_xsignal_06b_ds
 end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_gs
+  set lv_device = xdac_xsignal_06b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_06b_db
+end
+let across = vecmax(abs(v(xdac.unit_06) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_06b_sb
+end
+let across = vecmax(abs(v(xdac.level4_06) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_06b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_06_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_06_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_db
+  set lv_device = xdac_xdump_06a_db
+end
+let across = vecmax(abs(v(xdac.dump_06_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06a_gb
+end
+let across = vecmax(abs(v(xdac.dump_06_middle) - v(xdac.level4_06_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06b_dg
+end
+let across = vecmax(abs(v(xdac.dump_06_middle) - v(xdac.unit_06)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06b_ds
+end
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.unit_06)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06b_gs
+end
+let across = vecmax(abs(v(xdac.dump_06_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_06b_db
 end
 let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_sb
+  set lv_device = xdac_xdump_06b_sb
 end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_06_gb
+  set lv_device = xdac_xdump_06b_gb
 end
 let across = vecmax(abs(v(xdac.unit_07) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1295,65 +1655,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_07)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_dg
+  set lv_device = xdac_xsignal_07a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_ds
+  set lv_device = xdac_xsignal_07a_ds
 end
-let across = vecmax(abs(v(xdac.therm_07) - v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_gs
+  set lv_device = xdac_xsignal_07a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_db
+  set lv_device = xdac_xsignal_07a_db
 end
 let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_sb
+  set lv_device = xdac_xsignal_07a_sb
 end
-let across = vecmax(abs(v(xdac.therm_07) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_07_gb
+  set lv_device = xdac_xsignal_07a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_07_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_07)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_dg
+  set lv_device = xdac_xsignal_07b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_ds
+  set lv_device = xdac_xsignal_07b_ds
 end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_gs
+  set lv_device = xdac_xsignal_07b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_07b_db
+end
+let across = vecmax(abs(v(xdac.unit_07) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_07b_sb
+end
+let across = vecmax(abs(v(xdac.level4_07) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_07b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_07_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_07_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_db
+  set lv_device = xdac_xdump_07a_db
+end
+let across = vecmax(abs(v(xdac.dump_07_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07a_gb
+end
+let across = vecmax(abs(v(xdac.dump_07_middle) - v(xdac.level4_07_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07b_dg
+end
+let across = vecmax(abs(v(xdac.dump_07_middle) - v(xdac.unit_07)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07b_ds
+end
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.unit_07)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07b_gs
+end
+let across = vecmax(abs(v(xdac.dump_07_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_07b_db
 end
 let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_sb
+  set lv_device = xdac_xdump_07b_sb
 end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_07_gb
+  set lv_device = xdac_xdump_07b_gb
 end
 let across = vecmax(abs(v(xdac.unit_08) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1385,65 +1805,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_08)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_dg
+  set lv_device = xdac_xsignal_08a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_ds
+  set lv_device = xdac_xsignal_08a_ds
 end
-let across = vecmax(abs(v(xdac.therm_08) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_gs
+  set lv_device = xdac_xsignal_08a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_db
+  set lv_device = xdac_xsignal_08a_db
 end
 let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_sb
+  set lv_device = xdac_xsignal_08a_sb
 end
-let across = vecmax(abs(v(xdac.therm_08) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_08_gb
+  set lv_device = xdac_xsignal_08a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_08_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_3)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_dg
+  set lv_device = xdac_xsignal_08b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_ds
+  set lv_device = xdac_xsignal_08b_ds
 end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_gs
+  set lv_device = xdac_xsignal_08b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_08b_db
+end
+let across = vecmax(abs(v(xdac.unit_08) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_08b_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_08b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_08_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_08_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_db
+  set lv_device = xdac_xdump_08a_db
+end
+let across = vecmax(abs(v(xdac.dump_08_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08a_gb
+end
+let across = vecmax(abs(v(xdac.dump_08_middle) - v(xdac.bit_3_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08b_dg
+end
+let across = vecmax(abs(v(xdac.dump_08_middle) - v(xdac.unit_08)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08b_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.unit_08)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08b_gs
+end
+let across = vecmax(abs(v(xdac.dump_08_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_08b_db
 end
 let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_sb
+  set lv_device = xdac_xdump_08b_sb
 end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_08_gb
+  set lv_device = xdac_xdump_08b_gb
 end
 let across = vecmax(abs(v(xdac.unit_09) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1475,65 +1955,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_09)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_dg
+  set lv_device = xdac_xsignal_09a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_ds
+  set lv_device = xdac_xsignal_09a_ds
 end
-let across = vecmax(abs(v(xdac.therm_09) - v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_gs
+  set lv_device = xdac_xsignal_09a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_db
+  set lv_device = xdac_xsignal_09a_db
 end
 let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_sb
+  set lv_device = xdac_xsignal_09a_sb
 end
-let across = vecmax(abs(v(xdac.therm_09) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_09_gb
+  set lv_device = xdac_xsignal_09a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_09_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_09)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_dg
+  set lv_device = xdac_xsignal_09b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_ds
+  set lv_device = xdac_xsignal_09b_ds
 end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_gs
+  set lv_device = xdac_xsignal_09b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_09b_db
+end
+let across = vecmax(abs(v(xdac.unit_09) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_09b_sb
+end
+let across = vecmax(abs(v(xdac.level4_09) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_09b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_09_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_09_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_db
+  set lv_device = xdac_xdump_09a_db
+end
+let across = vecmax(abs(v(xdac.dump_09_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09a_gb
+end
+let across = vecmax(abs(v(xdac.dump_09_middle) - v(xdac.level4_09_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09b_dg
+end
+let across = vecmax(abs(v(xdac.dump_09_middle) - v(xdac.unit_09)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09b_ds
+end
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.unit_09)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09b_gs
+end
+let across = vecmax(abs(v(xdac.dump_09_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_09b_db
 end
 let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_sb
+  set lv_device = xdac_xdump_09b_sb
 end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_09_gb
+  set lv_device = xdac_xdump_09b_gb
 end
 let across = vecmax(abs(v(xdac.unit_10) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1565,65 +2105,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_10)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_dg
+  set lv_device = xdac_xsignal_10a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_ds
+  set lv_device = xdac_xsignal_10a_ds
 end
-let across = vecmax(abs(v(xdac.therm_10) - v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_gs
+  set lv_device = xdac_xsignal_10a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_db
+  set lv_device = xdac_xsignal_10a_db
 end
 let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_sb
+  set lv_device = xdac_xsignal_10a_sb
 end
-let across = vecmax(abs(v(xdac.therm_10) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_10_gb
+  set lv_device = xdac_xsignal_10a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_10_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_10)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_dg
+  set lv_device = xdac_xsignal_10b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_ds
+  set lv_device = xdac_xsignal_10b_ds
 end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_gs
+  set lv_device = xdac_xsignal_10b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_10b_db
+end
+let across = vecmax(abs(v(xdac.unit_10) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_10b_sb
+end
+let across = vecmax(abs(v(xdac.level4_10) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_10b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_10_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_10_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_db
+  set lv_device = xdac_xdump_10a_db
+end
+let across = vecmax(abs(v(xdac.dump_10_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10a_gb
+end
+let across = vecmax(abs(v(xdac.dump_10_middle) - v(xdac.level4_10_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10b_dg
+end
+let across = vecmax(abs(v(xdac.dump_10_middle) - v(xdac.unit_10)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10b_ds
+end
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.unit_10)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10b_gs
+end
+let across = vecmax(abs(v(xdac.dump_10_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_10b_db
 end
 let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_sb
+  set lv_device = xdac_xdump_10b_sb
 end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_10_gb
+  set lv_device = xdac_xdump_10b_gb
 end
 let across = vecmax(abs(v(xdac.unit_11) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1655,65 +2255,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_11)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_dg
+  set lv_device = xdac_xsignal_11a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_ds
+  set lv_device = xdac_xsignal_11a_ds
 end
-let across = vecmax(abs(v(xdac.therm_11) - v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_gs
+  set lv_device = xdac_xsignal_11a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_db
+  set lv_device = xdac_xsignal_11a_db
 end
 let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_sb
+  set lv_device = xdac_xsignal_11a_sb
 end
-let across = vecmax(abs(v(xdac.therm_11) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_11_gb
+  set lv_device = xdac_xsignal_11a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_11_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_11)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_dg
+  set lv_device = xdac_xsignal_11b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_ds
+  set lv_device = xdac_xsignal_11b_ds
 end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_gs
+  set lv_device = xdac_xsignal_11b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_11b_db
+end
+let across = vecmax(abs(v(xdac.unit_11) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_11b_sb
+end
+let across = vecmax(abs(v(xdac.level4_11) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_11b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_11_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_11_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_db
+  set lv_device = xdac_xdump_11a_db
+end
+let across = vecmax(abs(v(xdac.dump_11_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11a_gb
+end
+let across = vecmax(abs(v(xdac.dump_11_middle) - v(xdac.level4_11_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11b_dg
+end
+let across = vecmax(abs(v(xdac.dump_11_middle) - v(xdac.unit_11)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11b_ds
+end
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.unit_11)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11b_gs
+end
+let across = vecmax(abs(v(xdac.dump_11_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_11b_db
 end
 let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_sb
+  set lv_device = xdac_xdump_11b_sb
 end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_11_gb
+  set lv_device = xdac_xdump_11b_gb
 end
 let across = vecmax(abs(v(xdac.unit_12) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1745,65 +2405,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_12)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_dg
+  set lv_device = xdac_xsignal_12a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_ds
+  set lv_device = xdac_xsignal_12a_ds
 end
-let across = vecmax(abs(v(xdac.therm_12) - v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_gs
+  set lv_device = xdac_xsignal_12a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_db
+  set lv_device = xdac_xsignal_12a_db
 end
 let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_sb
+  set lv_device = xdac_xsignal_12a_sb
 end
-let across = vecmax(abs(v(xdac.therm_12) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_12_gb
+  set lv_device = xdac_xsignal_12a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_12_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_12)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_dg
+  set lv_device = xdac_xsignal_12b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_ds
+  set lv_device = xdac_xsignal_12b_ds
 end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_gs
+  set lv_device = xdac_xsignal_12b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_12b_db
+end
+let across = vecmax(abs(v(xdac.unit_12) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_12b_sb
+end
+let across = vecmax(abs(v(xdac.level4_12) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_12b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_12_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_12_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_db
+  set lv_device = xdac_xdump_12a_db
+end
+let across = vecmax(abs(v(xdac.dump_12_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12a_gb
+end
+let across = vecmax(abs(v(xdac.dump_12_middle) - v(xdac.level4_12_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12b_dg
+end
+let across = vecmax(abs(v(xdac.dump_12_middle) - v(xdac.unit_12)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12b_ds
+end
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.unit_12)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12b_gs
+end
+let across = vecmax(abs(v(xdac.dump_12_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_12b_db
 end
 let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_sb
+  set lv_device = xdac_xdump_12b_sb
 end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_12_gb
+  set lv_device = xdac_xdump_12b_gb
 end
 let across = vecmax(abs(v(xdac.unit_13) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1835,65 +2555,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_13)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_dg
+  set lv_device = xdac_xsignal_13a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_ds
+  set lv_device = xdac_xsignal_13a_ds
 end
-let across = vecmax(abs(v(xdac.therm_13) - v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_gs
+  set lv_device = xdac_xsignal_13a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_db
+  set lv_device = xdac_xsignal_13a_db
 end
 let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_sb
+  set lv_device = xdac_xsignal_13a_sb
 end
-let across = vecmax(abs(v(xdac.therm_13) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_13_gb
+  set lv_device = xdac_xsignal_13a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_13_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_13)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_dg
+  set lv_device = xdac_xsignal_13b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_ds
+  set lv_device = xdac_xsignal_13b_ds
 end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_gs
+  set lv_device = xdac_xsignal_13b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_13b_db
+end
+let across = vecmax(abs(v(xdac.unit_13) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_13b_sb
+end
+let across = vecmax(abs(v(xdac.level4_13) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_13b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_13_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_13_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_db
+  set lv_device = xdac_xdump_13a_db
+end
+let across = vecmax(abs(v(xdac.dump_13_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13a_gb
+end
+let across = vecmax(abs(v(xdac.dump_13_middle) - v(xdac.level4_13_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13b_dg
+end
+let across = vecmax(abs(v(xdac.dump_13_middle) - v(xdac.unit_13)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13b_ds
+end
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.unit_13)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13b_gs
+end
+let across = vecmax(abs(v(xdac.dump_13_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_13b_db
 end
 let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_sb
+  set lv_device = xdac_xdump_13b_sb
 end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_13_gb
+  set lv_device = xdac_xdump_13b_gb
 end
 let across = vecmax(abs(v(xdac.unit_14) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -1925,65 +2705,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_14)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_dg
+  set lv_device = xdac_xsignal_14a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_ds
+  set lv_device = xdac_xsignal_14a_ds
 end
-let across = vecmax(abs(v(xdac.therm_14) - v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_gs
+  set lv_device = xdac_xsignal_14a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_db
+  set lv_device = xdac_xsignal_14a_db
 end
 let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_sb
+  set lv_device = xdac_xsignal_14a_sb
 end
-let across = vecmax(abs(v(xdac.therm_14) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_14_gb
+  set lv_device = xdac_xsignal_14a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_14_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_14)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_dg
+  set lv_device = xdac_xsignal_14b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_ds
+  set lv_device = xdac_xsignal_14b_ds
 end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_gs
+  set lv_device = xdac_xsignal_14b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_14b_db
+end
+let across = vecmax(abs(v(xdac.unit_14) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_14b_sb
+end
+let across = vecmax(abs(v(xdac.level4_14) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_14b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_14_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_14_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_db
+  set lv_device = xdac_xdump_14a_db
+end
+let across = vecmax(abs(v(xdac.dump_14_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14a_gb
+end
+let across = vecmax(abs(v(xdac.dump_14_middle) - v(xdac.level4_14_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14b_dg
+end
+let across = vecmax(abs(v(xdac.dump_14_middle) - v(xdac.unit_14)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14b_ds
+end
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.unit_14)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14b_gs
+end
+let across = vecmax(abs(v(xdac.dump_14_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_14b_db
 end
 let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_sb
+  set lv_device = xdac_xdump_14b_sb
 end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_14_gb
+  set lv_device = xdac_xdump_14b_gb
 end
 let across = vecmax(abs(v(xdac.unit_15) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2015,65 +2855,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_15)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_dg
+  set lv_device = xdac_xsignal_15a_dg
 end
 let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_ds
+  set lv_device = xdac_xsignal_15a_ds
 end
-let across = vecmax(abs(v(xdac.therm_15) - v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_gs
+  set lv_device = xdac_xsignal_15a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_db
+  set lv_device = xdac_xsignal_15a_db
 end
 let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_sb
+  set lv_device = xdac_xsignal_15a_sb
 end
-let across = vecmax(abs(v(xdac.therm_15) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_15_gb
+  set lv_device = xdac_xsignal_15a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_15_bar)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_15)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_dg
+  set lv_device = xdac_xsignal_15b_dg
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_ds
+  set lv_device = xdac_xsignal_15b_ds
 end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_gs
+  set lv_device = xdac_xsignal_15b_gs
+end
+let across = vecmax(abs(v(xdac.signal_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_15b_db
+end
+let across = vecmax(abs(v(xdac.unit_15) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_15b_sb
+end
+let across = vecmax(abs(v(xdac.level4_15) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_15b_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15a_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.dump_15_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15a_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_15_middle)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_db
+  set lv_device = xdac_xdump_15a_db
+end
+let across = vecmax(abs(v(xdac.dump_15_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15a_gb
+end
+let across = vecmax(abs(v(xdac.dump_15_middle) - v(xdac.level4_15_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15b_dg
+end
+let across = vecmax(abs(v(xdac.dump_15_middle) - v(xdac.unit_15)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15b_ds
+end
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.unit_15)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15b_gs
+end
+let across = vecmax(abs(v(xdac.dump_15_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_15b_db
 end
 let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_sb
+  set lv_device = xdac_xdump_15b_sb
 end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_15_gb
+  set lv_device = xdac_xdump_15b_gb
 end
 let across = vecmax(abs(v(xdac.unit_16) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2105,7 +3005,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_16)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_dg
@@ -2115,7 +3015,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_ds
 end
-let across = vecmax(abs(v(xdac.therm_16) - v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gs
@@ -2130,12 +3030,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_sb
 end
-let across = vecmax(abs(v(xdac.therm_16) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_16_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_dg
@@ -2145,7 +3045,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_ds
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gs
@@ -2160,7 +3060,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_sb
 end
-let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gb
@@ -2195,65 +3095,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_17)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_dg
+  set lv_device = xdac_xsignal_17a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_17_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_ds
+  set lv_device = xdac_xsignal_17a_ds
 end
-let across = vecmax(abs(v(xdac.therm_17) - v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_17_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_gs
+  set lv_device = xdac_xsignal_17a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_db
+  set lv_device = xdac_xsignal_17a_db
+end
+let across = vecmax(abs(v(xdac.signal_17_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17a_gb
+end
+let across = vecmax(abs(v(xdac.signal_17_middle) - v(xdac.level4_01)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17b_dg
+end
+let across = vecmax(abs(v(xdac.signal_17_middle) - v(xdac.unit_17)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17b_ds
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.unit_17)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17b_gs
+end
+let across = vecmax(abs(v(xdac.signal_17_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_17b_db
 end
 let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_sb
+  set lv_device = xdac_xsignal_17b_sb
 end
-let across = vecmax(abs(v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_17_gb
+  set lv_device = xdac_xsignal_17b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_17_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_dg
+  set lv_device = xdac_xdump_17a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_ds
+  set lv_device = xdac_xdump_17a_ds
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_gs
+  set lv_device = xdac_xdump_17a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_db
+  set lv_device = xdac_xdump_17a_db
 end
 let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_sb
+  set lv_device = xdac_xdump_17a_sb
 end
-let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_17_gb
+  set lv_device = xdac_xdump_17a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_01_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_17)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_ds
+end
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.unit_17)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_db
+end
+let across = vecmax(abs(v(xdac.unit_17) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_sb
+end
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_17b_gb
 end
 let across = vecmax(abs(v(xdac.unit_18) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2285,65 +3245,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_18)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_dg
+  set lv_device = xdac_xsignal_18a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_18_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_ds
+  set lv_device = xdac_xsignal_18a_ds
 end
-let across = vecmax(abs(v(xdac.therm_18) - v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_18_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_gs
+  set lv_device = xdac_xsignal_18a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_db
+  set lv_device = xdac_xsignal_18a_db
+end
+let across = vecmax(abs(v(xdac.signal_18_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18a_gb
+end
+let across = vecmax(abs(v(xdac.signal_18_middle) - v(xdac.level4_02)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18b_dg
+end
+let across = vecmax(abs(v(xdac.signal_18_middle) - v(xdac.unit_18)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18b_ds
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.unit_18)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18b_gs
+end
+let across = vecmax(abs(v(xdac.signal_18_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_18b_db
 end
 let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_sb
+  set lv_device = xdac_xsignal_18b_sb
 end
-let across = vecmax(abs(v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_18_gb
+  set lv_device = xdac_xsignal_18b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_18_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_dg
+  set lv_device = xdac_xdump_18a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_ds
+  set lv_device = xdac_xdump_18a_ds
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_gs
+  set lv_device = xdac_xdump_18a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_db
+  set lv_device = xdac_xdump_18a_db
 end
 let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_sb
+  set lv_device = xdac_xdump_18a_sb
 end
-let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_18_gb
+  set lv_device = xdac_xdump_18a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_02_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_18)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_ds
+end
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.unit_18)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_db
+end
+let across = vecmax(abs(v(xdac.unit_18) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_sb
+end
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_18b_gb
 end
 let across = vecmax(abs(v(xdac.unit_19) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2375,65 +3395,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_19)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_dg
+  set lv_device = xdac_xsignal_19a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_19_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_ds
+  set lv_device = xdac_xsignal_19a_ds
 end
-let across = vecmax(abs(v(xdac.therm_19) - v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_19_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_gs
+  set lv_device = xdac_xsignal_19a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_db
+  set lv_device = xdac_xsignal_19a_db
+end
+let across = vecmax(abs(v(xdac.signal_19_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19a_gb
+end
+let across = vecmax(abs(v(xdac.signal_19_middle) - v(xdac.level4_03)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19b_dg
+end
+let across = vecmax(abs(v(xdac.signal_19_middle) - v(xdac.unit_19)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19b_ds
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.unit_19)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19b_gs
+end
+let across = vecmax(abs(v(xdac.signal_19_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_19b_db
 end
 let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_sb
+  set lv_device = xdac_xsignal_19b_sb
 end
-let across = vecmax(abs(v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_19_gb
+  set lv_device = xdac_xsignal_19b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_19_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_dg
+  set lv_device = xdac_xdump_19a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_ds
+  set lv_device = xdac_xdump_19a_ds
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_gs
+  set lv_device = xdac_xdump_19a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_db
+  set lv_device = xdac_xdump_19a_db
 end
 let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_sb
+  set lv_device = xdac_xdump_19a_sb
 end
-let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_19_gb
+  set lv_device = xdac_xdump_19a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_03_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_19)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_ds
+end
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.unit_19)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_db
+end
+let across = vecmax(abs(v(xdac.unit_19) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_sb
+end
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_19b_gb
 end
 let across = vecmax(abs(v(xdac.unit_20) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2465,65 +3545,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_20)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_dg
+  set lv_device = xdac_xsignal_20a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_20_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_ds
+  set lv_device = xdac_xsignal_20a_ds
 end
-let across = vecmax(abs(v(xdac.therm_20) - v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_20_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_gs
+  set lv_device = xdac_xsignal_20a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_db
+  set lv_device = xdac_xsignal_20a_db
+end
+let across = vecmax(abs(v(xdac.signal_20_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20a_gb
+end
+let across = vecmax(abs(v(xdac.signal_20_middle) - v(xdac.level4_04)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20b_dg
+end
+let across = vecmax(abs(v(xdac.signal_20_middle) - v(xdac.unit_20)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20b_ds
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.unit_20)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20b_gs
+end
+let across = vecmax(abs(v(xdac.signal_20_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_20b_db
 end
 let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_sb
+  set lv_device = xdac_xsignal_20b_sb
 end
-let across = vecmax(abs(v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_20_gb
+  set lv_device = xdac_xsignal_20b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_20_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_dg
+  set lv_device = xdac_xdump_20a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_ds
+  set lv_device = xdac_xdump_20a_ds
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_gs
+  set lv_device = xdac_xdump_20a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_db
+  set lv_device = xdac_xdump_20a_db
 end
 let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_sb
+  set lv_device = xdac_xdump_20a_sb
 end
-let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_20_gb
+  set lv_device = xdac_xdump_20a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_04_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_20)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_ds
+end
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.unit_20)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_db
+end
+let across = vecmax(abs(v(xdac.unit_20) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_sb
+end
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_20b_gb
 end
 let across = vecmax(abs(v(xdac.unit_21) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2555,65 +3695,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_21)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_dg
+  set lv_device = xdac_xsignal_21a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_21_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_ds
+  set lv_device = xdac_xsignal_21a_ds
 end
-let across = vecmax(abs(v(xdac.therm_21) - v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_21_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_gs
+  set lv_device = xdac_xsignal_21a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_db
+  set lv_device = xdac_xsignal_21a_db
+end
+let across = vecmax(abs(v(xdac.signal_21_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21a_gb
+end
+let across = vecmax(abs(v(xdac.signal_21_middle) - v(xdac.level4_05)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21b_dg
+end
+let across = vecmax(abs(v(xdac.signal_21_middle) - v(xdac.unit_21)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21b_ds
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.unit_21)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21b_gs
+end
+let across = vecmax(abs(v(xdac.signal_21_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_21b_db
 end
 let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_sb
+  set lv_device = xdac_xsignal_21b_sb
 end
-let across = vecmax(abs(v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_21_gb
+  set lv_device = xdac_xsignal_21b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_21_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_dg
+  set lv_device = xdac_xdump_21a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_ds
+  set lv_device = xdac_xdump_21a_ds
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_gs
+  set lv_device = xdac_xdump_21a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_db
+  set lv_device = xdac_xdump_21a_db
 end
 let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_sb
+  set lv_device = xdac_xdump_21a_sb
 end
-let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_21_gb
+  set lv_device = xdac_xdump_21a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_05_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_21)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_ds
+end
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.unit_21)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_db
+end
+let across = vecmax(abs(v(xdac.unit_21) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_sb
+end
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_21b_gb
 end
 let across = vecmax(abs(v(xdac.unit_22) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2645,65 +3845,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_22)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_dg
+  set lv_device = xdac_xsignal_22a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_22_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_ds
+  set lv_device = xdac_xsignal_22a_ds
 end
-let across = vecmax(abs(v(xdac.therm_22) - v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_22_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_gs
+  set lv_device = xdac_xsignal_22a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_db
+  set lv_device = xdac_xsignal_22a_db
+end
+let across = vecmax(abs(v(xdac.signal_22_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22a_gb
+end
+let across = vecmax(abs(v(xdac.signal_22_middle) - v(xdac.level4_06)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22b_dg
+end
+let across = vecmax(abs(v(xdac.signal_22_middle) - v(xdac.unit_22)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22b_ds
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.unit_22)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22b_gs
+end
+let across = vecmax(abs(v(xdac.signal_22_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_22b_db
 end
 let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_sb
+  set lv_device = xdac_xsignal_22b_sb
 end
-let across = vecmax(abs(v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_22_gb
+  set lv_device = xdac_xsignal_22b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_22_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_dg
+  set lv_device = xdac_xdump_22a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_ds
+  set lv_device = xdac_xdump_22a_ds
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_gs
+  set lv_device = xdac_xdump_22a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_db
+  set lv_device = xdac_xdump_22a_db
 end
 let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_sb
+  set lv_device = xdac_xdump_22a_sb
 end
-let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_22_gb
+  set lv_device = xdac_xdump_22a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_06_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_22)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_ds
+end
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.unit_22)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_db
+end
+let across = vecmax(abs(v(xdac.unit_22) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_sb
+end
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_22b_gb
 end
 let across = vecmax(abs(v(xdac.unit_23) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2735,65 +3995,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_23)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_dg
+  set lv_device = xdac_xsignal_23a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_23_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_ds
+  set lv_device = xdac_xsignal_23a_ds
 end
-let across = vecmax(abs(v(xdac.therm_23) - v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_23_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_gs
+  set lv_device = xdac_xsignal_23a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_db
+  set lv_device = xdac_xsignal_23a_db
+end
+let across = vecmax(abs(v(xdac.signal_23_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23a_gb
+end
+let across = vecmax(abs(v(xdac.signal_23_middle) - v(xdac.level4_07)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23b_dg
+end
+let across = vecmax(abs(v(xdac.signal_23_middle) - v(xdac.unit_23)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23b_ds
+end
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.unit_23)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23b_gs
+end
+let across = vecmax(abs(v(xdac.signal_23_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_23b_db
 end
 let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_sb
+  set lv_device = xdac_xsignal_23b_sb
 end
-let across = vecmax(abs(v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_23_gb
+  set lv_device = xdac_xsignal_23b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_23_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_dg
+  set lv_device = xdac_xdump_23a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_ds
+  set lv_device = xdac_xdump_23a_ds
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_gs
+  set lv_device = xdac_xdump_23a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_db
+  set lv_device = xdac_xdump_23a_db
 end
 let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_sb
+  set lv_device = xdac_xdump_23a_sb
 end
-let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_23_gb
+  set lv_device = xdac_xdump_23a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_07_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_23)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_ds
+end
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.unit_23)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_db
+end
+let across = vecmax(abs(v(xdac.unit_23) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_sb
+end
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_23b_gb
 end
 let across = vecmax(abs(v(xdac.unit_24) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2825,65 +4145,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_24)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_dg
+  set lv_device = xdac_xsignal_24a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_24_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_ds
+  set lv_device = xdac_xsignal_24a_ds
 end
-let across = vecmax(abs(v(xdac.therm_24) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_24_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_gs
+  set lv_device = xdac_xsignal_24a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_db
+  set lv_device = xdac_xsignal_24a_db
+end
+let across = vecmax(abs(v(xdac.signal_24_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24a_gb
+end
+let across = vecmax(abs(v(xdac.signal_24_middle) - v(xdac.bit_3)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24b_dg
+end
+let across = vecmax(abs(v(xdac.signal_24_middle) - v(xdac.unit_24)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24b_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.unit_24)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24b_gs
+end
+let across = vecmax(abs(v(xdac.signal_24_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_24b_db
 end
 let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_sb
+  set lv_device = xdac_xsignal_24b_sb
 end
-let across = vecmax(abs(v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_24_gb
+  set lv_device = xdac_xsignal_24b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_24_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_dg
+  set lv_device = xdac_xdump_24a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_ds
+  set lv_device = xdac_xdump_24a_ds
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_gs
+  set lv_device = xdac_xdump_24a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_db
+  set lv_device = xdac_xdump_24a_db
 end
 let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_sb
+  set lv_device = xdac_xdump_24a_sb
 end
-let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_24_gb
+  set lv_device = xdac_xdump_24a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_3_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_24)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.unit_24)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_db
+end
+let across = vecmax(abs(v(xdac.unit_24) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_24b_gb
 end
 let across = vecmax(abs(v(xdac.unit_25) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -2915,65 +4295,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_25)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_dg
+  set lv_device = xdac_xsignal_25a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_25_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_ds
+  set lv_device = xdac_xsignal_25a_ds
 end
-let across = vecmax(abs(v(xdac.therm_25) - v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_25_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_gs
+  set lv_device = xdac_xsignal_25a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_db
+  set lv_device = xdac_xsignal_25a_db
+end
+let across = vecmax(abs(v(xdac.signal_25_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25a_gb
+end
+let across = vecmax(abs(v(xdac.signal_25_middle) - v(xdac.level4_09)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25b_dg
+end
+let across = vecmax(abs(v(xdac.signal_25_middle) - v(xdac.unit_25)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25b_ds
+end
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.unit_25)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25b_gs
+end
+let across = vecmax(abs(v(xdac.signal_25_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_25b_db
 end
 let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_sb
+  set lv_device = xdac_xsignal_25b_sb
 end
-let across = vecmax(abs(v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_25_gb
+  set lv_device = xdac_xsignal_25b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_25_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_dg
+  set lv_device = xdac_xdump_25a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_ds
+  set lv_device = xdac_xdump_25a_ds
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_gs
+  set lv_device = xdac_xdump_25a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_db
+  set lv_device = xdac_xdump_25a_db
 end
 let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_sb
+  set lv_device = xdac_xdump_25a_sb
 end
-let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_25_gb
+  set lv_device = xdac_xdump_25a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_09_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_25)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_ds
+end
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.unit_25)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_db
+end
+let across = vecmax(abs(v(xdac.unit_25) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_sb
+end
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_25b_gb
 end
 let across = vecmax(abs(v(xdac.unit_26) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3005,65 +4445,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_26)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_dg
+  set lv_device = xdac_xsignal_26a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_26_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_ds
+  set lv_device = xdac_xsignal_26a_ds
 end
-let across = vecmax(abs(v(xdac.therm_26) - v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_26_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_gs
+  set lv_device = xdac_xsignal_26a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_db
+  set lv_device = xdac_xsignal_26a_db
+end
+let across = vecmax(abs(v(xdac.signal_26_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26a_gb
+end
+let across = vecmax(abs(v(xdac.signal_26_middle) - v(xdac.level4_10)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26b_dg
+end
+let across = vecmax(abs(v(xdac.signal_26_middle) - v(xdac.unit_26)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26b_ds
+end
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.unit_26)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26b_gs
+end
+let across = vecmax(abs(v(xdac.signal_26_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_26b_db
 end
 let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_sb
+  set lv_device = xdac_xsignal_26b_sb
 end
-let across = vecmax(abs(v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_26_gb
+  set lv_device = xdac_xsignal_26b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_26_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_dg
+  set lv_device = xdac_xdump_26a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_ds
+  set lv_device = xdac_xdump_26a_ds
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_gs
+  set lv_device = xdac_xdump_26a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_db
+  set lv_device = xdac_xdump_26a_db
 end
 let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_sb
+  set lv_device = xdac_xdump_26a_sb
 end
-let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_26_gb
+  set lv_device = xdac_xdump_26a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_10_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_26)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_ds
+end
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.unit_26)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_db
+end
+let across = vecmax(abs(v(xdac.unit_26) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_sb
+end
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_26b_gb
 end
 let across = vecmax(abs(v(xdac.unit_27) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3095,65 +4595,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_27)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_dg
+  set lv_device = xdac_xsignal_27a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_27_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_ds
+  set lv_device = xdac_xsignal_27a_ds
 end
-let across = vecmax(abs(v(xdac.therm_27) - v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_27_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_gs
+  set lv_device = xdac_xsignal_27a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_db
+  set lv_device = xdac_xsignal_27a_db
+end
+let across = vecmax(abs(v(xdac.signal_27_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27a_gb
+end
+let across = vecmax(abs(v(xdac.signal_27_middle) - v(xdac.level4_11)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27b_dg
+end
+let across = vecmax(abs(v(xdac.signal_27_middle) - v(xdac.unit_27)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27b_ds
+end
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.unit_27)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27b_gs
+end
+let across = vecmax(abs(v(xdac.signal_27_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_27b_db
 end
 let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_sb
+  set lv_device = xdac_xsignal_27b_sb
 end
-let across = vecmax(abs(v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_27_gb
+  set lv_device = xdac_xsignal_27b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_27_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_dg
+  set lv_device = xdac_xdump_27a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_ds
+  set lv_device = xdac_xdump_27a_ds
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_gs
+  set lv_device = xdac_xdump_27a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_db
+  set lv_device = xdac_xdump_27a_db
 end
 let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_sb
+  set lv_device = xdac_xdump_27a_sb
 end
-let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_27_gb
+  set lv_device = xdac_xdump_27a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_11_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_27)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_ds
+end
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.unit_27)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_db
+end
+let across = vecmax(abs(v(xdac.unit_27) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_sb
+end
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_27b_gb
 end
 let across = vecmax(abs(v(xdac.unit_28) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3185,65 +4745,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_28)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_dg
+  set lv_device = xdac_xsignal_28a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_28_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_ds
+  set lv_device = xdac_xsignal_28a_ds
 end
-let across = vecmax(abs(v(xdac.therm_28) - v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_28_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_gs
+  set lv_device = xdac_xsignal_28a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_db
+  set lv_device = xdac_xsignal_28a_db
+end
+let across = vecmax(abs(v(xdac.signal_28_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28a_gb
+end
+let across = vecmax(abs(v(xdac.signal_28_middle) - v(xdac.level4_12)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28b_dg
+end
+let across = vecmax(abs(v(xdac.signal_28_middle) - v(xdac.unit_28)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28b_ds
+end
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.unit_28)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28b_gs
+end
+let across = vecmax(abs(v(xdac.signal_28_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_28b_db
 end
 let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_sb
+  set lv_device = xdac_xsignal_28b_sb
 end
-let across = vecmax(abs(v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_28_gb
+  set lv_device = xdac_xsignal_28b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_28_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_dg
+  set lv_device = xdac_xdump_28a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_ds
+  set lv_device = xdac_xdump_28a_ds
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_gs
+  set lv_device = xdac_xdump_28a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_db
+  set lv_device = xdac_xdump_28a_db
 end
 let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_sb
+  set lv_device = xdac_xdump_28a_sb
 end
-let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_28_gb
+  set lv_device = xdac_xdump_28a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_12_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_28)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_ds
+end
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.unit_28)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_db
+end
+let across = vecmax(abs(v(xdac.unit_28) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_sb
+end
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_28b_gb
 end
 let across = vecmax(abs(v(xdac.unit_29) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3275,65 +4895,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_29)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_dg
+  set lv_device = xdac_xsignal_29a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_29_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_ds
+  set lv_device = xdac_xsignal_29a_ds
 end
-let across = vecmax(abs(v(xdac.therm_29) - v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_29_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_gs
+  set lv_device = xdac_xsignal_29a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_db
+  set lv_device = xdac_xsignal_29a_db
+end
+let across = vecmax(abs(v(xdac.signal_29_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29a_gb
+end
+let across = vecmax(abs(v(xdac.signal_29_middle) - v(xdac.level4_13)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29b_dg
+end
+let across = vecmax(abs(v(xdac.signal_29_middle) - v(xdac.unit_29)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29b_ds
+end
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.unit_29)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29b_gs
+end
+let across = vecmax(abs(v(xdac.signal_29_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_29b_db
 end
 let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_sb
+  set lv_device = xdac_xsignal_29b_sb
 end
-let across = vecmax(abs(v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_29_gb
+  set lv_device = xdac_xsignal_29b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_29_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_dg
+  set lv_device = xdac_xdump_29a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_ds
+  set lv_device = xdac_xdump_29a_ds
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_gs
+  set lv_device = xdac_xdump_29a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_db
+  set lv_device = xdac_xdump_29a_db
 end
 let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_sb
+  set lv_device = xdac_xdump_29a_sb
 end
-let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_29_gb
+  set lv_device = xdac_xdump_29a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_13_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_29)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_ds
+end
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.unit_29)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_db
+end
+let across = vecmax(abs(v(xdac.unit_29) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_sb
+end
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_29b_gb
 end
 let across = vecmax(abs(v(xdac.unit_30) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3365,65 +5045,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_30)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_dg
+  set lv_device = xdac_xsignal_30a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_30_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_ds
+  set lv_device = xdac_xsignal_30a_ds
 end
-let across = vecmax(abs(v(xdac.therm_30) - v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_30_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_gs
+  set lv_device = xdac_xsignal_30a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_db
+  set lv_device = xdac_xsignal_30a_db
+end
+let across = vecmax(abs(v(xdac.signal_30_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30a_gb
+end
+let across = vecmax(abs(v(xdac.signal_30_middle) - v(xdac.level4_14)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30b_dg
+end
+let across = vecmax(abs(v(xdac.signal_30_middle) - v(xdac.unit_30)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30b_ds
+end
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.unit_30)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30b_gs
+end
+let across = vecmax(abs(v(xdac.signal_30_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_30b_db
 end
 let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_sb
+  set lv_device = xdac_xsignal_30b_sb
 end
-let across = vecmax(abs(v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_30_gb
+  set lv_device = xdac_xsignal_30b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_30_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_dg
+  set lv_device = xdac_xdump_30a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_ds
+  set lv_device = xdac_xdump_30a_ds
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_gs
+  set lv_device = xdac_xdump_30a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_db
+  set lv_device = xdac_xdump_30a_db
 end
 let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_sb
+  set lv_device = xdac_xdump_30a_sb
 end
-let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_30_gb
+  set lv_device = xdac_xdump_30a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_14_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_30)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_ds
+end
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.unit_30)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_db
+end
+let across = vecmax(abs(v(xdac.unit_30) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_sb
+end
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_30b_gb
 end
 let across = vecmax(abs(v(xdac.unit_31) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -3455,65 +5195,125 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_31)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_dg
+  set lv_device = xdac_xsignal_31a_dg
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.signal_31_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_ds
+  set lv_device = xdac_xsignal_31a_ds
 end
-let across = vecmax(abs(v(xdac.therm_31) - v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_31_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_gs
+  set lv_device = xdac_xsignal_31a_gs
 end
 let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_db
+  set lv_device = xdac_xsignal_31a_db
+end
+let across = vecmax(abs(v(xdac.signal_31_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31a_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31a_gb
+end
+let across = vecmax(abs(v(xdac.signal_31_middle) - v(xdac.level4_15)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31b_dg
+end
+let across = vecmax(abs(v(xdac.signal_31_middle) - v(xdac.unit_31)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31b_ds
+end
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.unit_31)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31b_gs
+end
+let across = vecmax(abs(v(xdac.signal_31_middle) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xsignal_31b_db
 end
 let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_sb
+  set lv_device = xdac_xsignal_31b_sb
 end
-let across = vecmax(abs(v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xsignal_31_gb
+  set lv_device = xdac_xsignal_31b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_31_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_dg
+  set lv_device = xdac_xdump_31a_dg
 end
 let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_ds
+  set lv_device = xdac_xdump_31a_ds
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_gs
+  set lv_device = xdac_xdump_31a_gs
 end
 let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_db
+  set lv_device = xdac_xdump_31a_db
 end
 let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_sb
+  set lv_device = xdac_xdump_31a_sb
 end
-let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
-  set lv_device = xdac_xdump_31_gb
+  set lv_device = xdac_xdump_31a_gb
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_15_bar)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_dg
+end
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_31)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_ds
+end
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.unit_31)))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_gs
+end
+let across = vecmax(abs(v(xdac.dump_low) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_db
+end
+let across = vecmax(abs(v(xdac.unit_31) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_sb
+end
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
+if across gt $lv_max
+  set lv_max = "$&across"
+  set lv_device = xdac_xdump_31b_gb
 end
 let across = vecmax(abs(v(xdac.unit_dump) - v(xdac.unit_gate)))
 if across gt $lv_max
@@ -8914,6426 +10714,6 @@ let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xlevel4_15_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.level4_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.xlevel5_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.xlevel5_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.level4_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_01) - v(xdac.therm_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_01) - v(xdac.therm_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_01_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.level4_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.xlevel5_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.xlevel5_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.level4_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_02) - v(xdac.therm_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_02) - v(xdac.therm_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_02_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.level4_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.xlevel5_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.xlevel5_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.level4_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_03) - v(xdac.therm_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_03) - v(xdac.therm_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_03_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.level4_04)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.xlevel5_04.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.xlevel5_04.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.level4_04)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_04) - v(xdac.therm_04_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_04) - v(xdac.therm_04_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_04_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.level4_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.xlevel5_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.xlevel5_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.level4_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_05) - v(xdac.therm_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_05) - v(xdac.therm_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_05_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.level4_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.xlevel5_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.xlevel5_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.level4_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_06) - v(xdac.therm_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_06) - v(xdac.therm_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_06_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.level4_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.xlevel5_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.xlevel5_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.level4_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_07) - v(xdac.therm_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_07) - v(xdac.therm_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_07_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.xlevel5_08.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel5_08.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_08) - v(xdac.therm_08_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_08) - v(xdac.therm_08_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_08) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_08) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_08_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.level4_09)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.xlevel5_09.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.xlevel5_09.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.level4_09)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_09) - v(xdac.therm_09_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_09) - v(xdac.therm_09_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_09_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.level4_10)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.xlevel5_10.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.xlevel5_10.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.level4_10)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_10) - v(xdac.therm_10_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_10) - v(xdac.therm_10_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_10_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.level4_11)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.xlevel5_11.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.xlevel5_11.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.level4_11)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_11) - v(xdac.therm_11_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_11) - v(xdac.therm_11_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_11_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.level4_12)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.xlevel5_12.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.xlevel5_12.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.level4_12)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_12) - v(xdac.therm_12_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_12) - v(xdac.therm_12_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_12_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.level4_13)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.xlevel5_13.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.xlevel5_13.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.level4_13)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_13) - v(xdac.therm_13_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_13) - v(xdac.therm_13_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_13_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.level4_14)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.xlevel5_14.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.xlevel5_14.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.level4_14)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_14) - v(xdac.therm_14_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_14) - v(xdac.therm_14_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_14_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.level4_15)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.xlevel5_15.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.xlevel5_15.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xna_gb
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.level4_15)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_dg
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_gs
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_15) - v(xdac.therm_15_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_15) - v(xdac.therm_15_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_15_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.level4_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.xlevel5_17.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_17.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.level4_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.level4_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_17) - v(xdac.therm_17_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_17) - v(xdac.therm_17_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_17) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_17) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_17_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.level4_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.xlevel5_18.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_18.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.level4_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.level4_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_18) - v(xdac.therm_18_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_18) - v(xdac.therm_18_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_18) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_18) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_18_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.level4_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.xlevel5_19.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_19.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.level4_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.level4_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_19) - v(xdac.therm_19_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_19) - v(xdac.therm_19_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_19) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_19) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_19_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.level4_04)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.xlevel5_20.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_20.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.level4_04)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.level4_04)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_20) - v(xdac.therm_20_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_20) - v(xdac.therm_20_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_20) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_20) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_20_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.level4_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.xlevel5_21.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_21.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.level4_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.level4_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_21) - v(xdac.therm_21_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_21) - v(xdac.therm_21_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_21) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_21) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_21_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.level4_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.xlevel5_22.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_22.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.level4_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.level4_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_22) - v(xdac.therm_22_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_22) - v(xdac.therm_22_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_22) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_22) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_22_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.level4_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.xlevel5_23.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_23.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.level4_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.level4_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_23) - v(xdac.therm_23_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_23) - v(xdac.therm_23_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_23) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_23) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_23_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.xlevel5_24.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_24.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_24) - v(xdac.therm_24_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_24) - v(xdac.therm_24_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_24) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_24) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_24_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.level4_09)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.xlevel5_25.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_25.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.level4_09)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.level4_09)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_25) - v(xdac.therm_25_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_25) - v(xdac.therm_25_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_25) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_25) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_25_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.level4_10)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.xlevel5_26.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_26.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.level4_10)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.level4_10)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_26) - v(xdac.therm_26_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_26) - v(xdac.therm_26_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_26) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_26) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_26_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.level4_11)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.xlevel5_27.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_27.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.level4_11)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.level4_11)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_27) - v(xdac.therm_27_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_27) - v(xdac.therm_27_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_27) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_27) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_27_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.level4_12)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.xlevel5_28.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_28.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.level4_12)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.level4_12)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_28) - v(xdac.therm_28_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_28) - v(xdac.therm_28_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_28) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_28) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_28_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.level4_13)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.xlevel5_29.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_29.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.level4_13)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.level4_13)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_29) - v(xdac.therm_29_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_29) - v(xdac.therm_29_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_29) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_29) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_29_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.level4_14)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.xlevel5_30.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_30.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.level4_14)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.level4_14)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_30) - v(xdac.therm_30_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_30) - v(xdac.therm_30_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_30) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_30) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_30_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_dg
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_gs
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpa_gb
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.level4_15)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_dg
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_gs
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xpb_gb
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_dg
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.xlevel5_31.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_31.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_gs
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_db
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xna_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.level4_15)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_ds
-end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_sb
-end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.level4_15)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.therm_31) - v(xdac.therm_31_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_31) - v(xdac.therm_31_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_31) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_31) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_31_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.bit_4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_ds
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_sb
-end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16a_xn_gb
-end
-let across = vecmax(abs(v(xdac.therm_16) - v(xdac.therm_16_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_dg
-end
-let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_ds
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_gs
-end
-let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_sb
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xp_gb
-end
-let across = vecmax(abs(v(xdac.therm_16) - v(xdac.therm_16_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_dg
-end
-let across = vecmax(abs(v(xdac.therm_16) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_ds
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_gs
-end
-let across = vecmax(abs(v(xdac.therm_16) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_sb
-end
-let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel5_16b_xn_gb
 end
 .endc
 .end
