@@ -593,7 +593,8 @@ deck), and a profile showed half of it in string compares. Each of the kit's MOS
 its own copies of the model cards, which ngspice parses again on every reset, and the DAC's
 decoder held 388 of the circuit's 542 devices. The decoder's fifth level (30 AND and OR gates with
 output inverters, 214 devices) was replaced by the units' own switches, two on each side of a unit
-(see Bias DAC), which adds 60 switches. The circuit now has 388 devices, a reset takes 0.98 s, and
+(see Bias DAC), which adds 60 switches. The whole circuit now has 388 devices instead of 542, a
+reset takes 0.98 s, and
 the trim bench at tt went from 74 s to 42 s with every figure the same to the fourth digit
 (``signoff sim``, code 26, ENR 17.877 dB). The DAC's codes bench at tt gives the same alpha at every
 code to within 0.0004, no decoder error and no backward step, and its step bench at fast_hot reads
@@ -846,6 +847,13 @@ Slow tail at stage 2's dump base
    0.130 at tt (scratch run), so the replicas' RC is not the cause, and that change was not
    kept. The next suspect is stage 2's base bias (1 kohm from the mirror against the base
    capacitances), which was not examined.
+
+DAC device checks that named a plot
+   The soa generator's voltage lines read each node from the plot of the analysis by name, and
+   the DAC generator takes the same lines for the device checks of the DAC's own benches, which
+   have no such plot. The DAC was not regenerated after that change until its decoder changed,
+   and then the step bench stopped with 'simplot: no such variable' (fast_hot). The generator now
+   gives the plot's name to the soa bench only.
 
 Devices missing from the soa bench
    The generator of the soa bench read only ';' comments, so it took the words of every '$'
