@@ -186,14 +186,26 @@ rect("Metal2", 31.2, -1.5, q2_emitter.left + 0.3, 1.5)
 vias("Via1", q1_collector.left, q1_emitter.bottom + 0.2, q1_collector.right, q1_emitter.top - 0.2)
 
 # take the collector up to TopMetal1 and the north edge
-rect("Metal1", q2_collector.left, q2_collector.bottom, 38.1, q2_collector.top)
-stack(36.4, q2_collector.bottom, 38.1, q2_collector.top, "Metal1", "TopMetal1")
-label("COL", "TopMetal1", 36.4, 0.0, 38.1, NORTH)
+# The climb stands 0.6 um east of the collector strip and spans only the middle 5.5 um of it.
+# Drawn beside the whole strip, its upper metals coupled 0.5 fF more to xq2's emitter (mid).
+rect("Metal1", q2_collector.left, -2.75, 38.3, 2.75)
+stack(36.6, -2.75, 38.3, 2.75, "Metal1", "TopMetal1")
+label("COL", "TopMetal1", 36.6, 0.0, 38.3, NORTH)
+
+# shield xq2's emitter from its collector with VSS
+# The PCell's emitter sheet on Metal2 ends 0.25 um from its collector strip on Metal1, the main
+# path of the off state past the cascode. A Metal2 strip over the collector strip and a Metal3
+# sheet over the emitter, both on VSS, take that coupling from 1.5 fF to 0.9 fF.
+rect("Metal2", 35.5, q2_collector.bottom, 36.0, 13.8)
+rect("Metal3", 33.6, q2_collector.bottom, 36.0, q2_collector.top)
+vias("Via2", 35.5, q2_collector.bottom, 36.0, q2_collector.top)
+rect("Metal2", q1_emitter.left, 13.3, 36.0, 13.8)
+rect("Metal2", q1_emitter.left, 12.6, q1_emitter.right, 13.8)
 
 # join the load and DC block top plates
 mim(40.0, -8.0, 16.0)
 mim(58.0, -10.0, 20.0)
-rect("TopMetal1", 36.4, -0.85, 62.0, 0.85)
+rect("TopMetal1", 36.6, -0.85, 62.0, 0.85)
 
 # place the load resistor under its cap
 rect("Metal5", 47.0, -10.6, 49.0, -8.0)
