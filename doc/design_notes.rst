@@ -764,9 +764,19 @@ A planted fault in a drawn cell
    deck ('.nodeset syntax error' on a missing node, which ngspice only forgives for a plain
    number). Each output-core name in ``benches/nodeset.inc`` now has a 1e15 ohm anchor. A
    patched copy then ran, but the benches simulate the extracted layout, which the patch does not
-   change, and tcold stayed met (293.6 K at tt). The fault stays listed as not caught, and
-   ``tests/faults/enable_tied_high.patch`` ties the output stage's EN to VDD in the chain, which is
-   not drawn: the cold bench then reads 32657 K at tt.
+   change, and tcold stayed met (293.6 K at tt). ``tests/faults/enable_tied_high.patch`` ties
+   the output stage's EN to VDD in the chain, which is not drawn: the cold bench then reads
+   32657 K at tt.
+
+   The patch now makes the same slip in ``layout/output_core.py`` as in the schematic: the enb
+   wire to the switches' gate column is cut, and EN is brought to it on Metal4. Its entry in
+   ``signoff/spotnoise.toml`` has ``build = "make layout"``, so the patched copy's GDS is drawn
+   again before the cold bench runs. The drawn cell matches the patched schematic (``signoff
+   run signoff/output_core.toml --only drc,lvs`` in a patched copy, DRC clean), and the cold
+   bench in the fault's copy reads 32099 K at tt, 8875 K at slow_hot, 10305 K at slow_cold,
+   98332 K at fast_cold and 111369 K at fast_hot (``signoff run signoff/spotnoise.toml --only
+   faults``, extracted). That command also starts a spec run of a clean copy, which was stopped
+   before it ended. On the unpatched tree the cold bench reads at most 349.4 K.
 
 Stage 2 with a steered cascode
    These were met while stage 2 was built and its chain retuned (sweep bench and scratch decks
@@ -873,8 +883,9 @@ PCells and draws every wire itself. ``make layout`` writes ``build/layout/output
 the picture ``doc/output_core_layout.png``. The RF line runs along the north edge in one
 straight row: IN at the west edge on TopMetal1, the input DC block, xq1 and xq2 (both turned so
 that the base faces the input and the collector the output), the load capacitor, the output DC
-block, and the attenuator, whose 28 um series leg ends at OUT on the east edge. COL leaves by the
-north edge straight above xq2's collector. The mirror reference xqref sits under xq1 and shares
+block, and the attenuator, whose 28 um series leg ends at OUT on the east edge. COL climbs to
+TopMetal1 just east of xq2's collector and leaves by the north edge. VSS shields xq2's emitter
+from its collector (see Off-state coupling past the cascode). The mirror reference xqref sits under xq1 and shares
 its emitter strip, so both run at the same temperature, and the reference switch lies beside it.
 The cascode base network, the cold-state switch, the EN inverter and filter and the large
 decoupling capacitors lie south of the RF line. EN, IB and VDD enter at the west edge, VCC and
@@ -904,18 +915,18 @@ bias current, loads it with the output choke, the pad line, the stub and the pad
      - Range over the corners
    * - \|S22\| at the pad, both states, 130 to 170 GHz
      - at most -8 dB
-     - -10.24 dB, fast_hot
-     - -10.98 to -10.24 dB
+     - -10.17 dB, fast_hot
+     - -10.92 to -10.17 dB
    * - attenuator loss at 150 GHz
      - 1.8 to 2.3 dB
      - 2.21 dB, slow_cold
      - 1.93 to 2.21 dB
    * - on-to-off ratio of the transmission to the pad
      - at least 32 dB
-     - 30.40 dB, slow_hot
-     - 30.40 to 38.35 dB
+     - 34.14 dB, slow_hot
+     - 34.14 to 44.11 dB
 
-The ratio row is missed and stays on the pending list (see below). The layout fault
+All three rows are met. The layout fault
 ``tests/faults/attenuator_short_leg.patch`` draws the series leg 0.8 um long instead of 1 um.
 LVS passes it, because resistor bodies are not compared, and the attenuator loss falls to 1.65
 to 1.89 dB, outside its row at three corners.
@@ -923,7 +934,7 @@ to 1.89 dB, outside its row at three corners.
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extracted netlist carries 230 fF of wiring capacitance in all. On the RF nets it compares
+The extracted netlist carries 233 fF of wiring capacitance in all. On the RF nets it compares
 with the schematic's former estimates as follows (``signoff extract``, capacitance to VSS, and
 in brackets the total with coupling to other nets):
 
@@ -941,13 +952,13 @@ in brackets the total with coupling to other nets):
      - 9.9 (12.0)
    * - mid
      - 4
-     - 5.9 (9.7)
+     - 9.7 (12.3)
    * - COL
      - 8
-     - 8.4 (14.4)
+     - 8.8 (13.3)
    * - load
      - 3
-     - 5.2 (8.8)
+     - 5.3 (8.6)
    * - att
      - 5
      - 10.4 (16.1)
@@ -957,8 +968,95 @@ in brackets the total with coupling to other nets):
 
 The excess on base, load and att is mostly the Metal5 bottom plates of the three MIM capacitors
 (about 5.5 fF under each 20 um capacitor and 4 fF under the 16 um one), which the estimates left
-out. COL couples 2.0 fF to mid. Narrowing mid's Metal2 over xq2 took off only 0.2 fF, so most of
-the rest is thought to lie in xq2's own PCell wiring.
+out. mid carries 3.8 fF more to VSS than before the shield of the next section, and COL couples
+0.9 fF to mid.
+
+Off-state coupling past the cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the cold state both cascode devices are off. The input still reaches xq1's base and couples
+through xq1's base-collector capacitance to mid, and any capacitance from mid to COL then
+bypasses the off xq2. The pad bench at slow_hot reads 34.0 dB of on-to-off ratio on the
+schematic (``signoff sim signoff/output_core.toml pad --corner slow_hot --schematic``), so the
+circuit meets its 32 dB and the shortfall of the first layout was in the wiring.
+
+A scan of the first layout's extracted netlist found the path. Each coupling capacitor between
+two signal nets was removed in turn from the pad bench's deck at slow_hot (scratch runs,
+extracted). Only COL to mid mattered: without its 2.0 fF the ratio read 36.4 dB, against
+30.4 dB with it, and no other coupling moved the ratio by more than 0.2 dB. The 2.0 fF had two
+parts. The collector's via stack to TopMetal1 and the COL column stood beside the whole 11 um of
+xq2's collector strip, about 1.1 um from the emitter's Metal2 sheet, and gave 0.5 fF. The rest
+lies in the PCell itself, whose emitter sheet on Metal2 ends 0.25 um from the collector strip on
+Metal1.
+
+Three changes to ``layout/output_core.py`` mend it. The collector's climb now stands 0.6 um
+east of the strip and covers only its middle 5.5 um, with the COL column above it (36.6 to
+38.3 um). The TopMetal1 spacing to the load capacitor's plate keeps it from moving further
+east. A VSS strip on Metal2, 0.5 um wide, lies over the collector strip, and a VSS sheet on
+Metal3 over xq2's emitter. Both are joined by Via2 and tied to xq1's emitter on Metal2 at the
+north edge. COL to mid falls to 1.5 fF with the climb moved and to 0.9 fF with the shield. The
+Metal2 strip alone gave 33.1 dB at slow_hot and the Metal3 sheet alone 32.6 dB.
+
+The ratio before and after, from the pad bench on the extracted core (before: ``signoff sim
+signoff/output_core.toml pad`` with the former layout, after: ``signoff run
+signoff/output_core.toml``, both on 2026-12-21), with the schematic beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Former layout (dB)
+     - Shielded layout (dB)
+     - Schematic (dB)
+   * - tt
+     - 34.65
+     - 39.30
+     - 40.02
+   * - slow_hot
+     - 30.40
+     - 34.14
+     - 34.00
+   * - slow_cold
+     - 33.15
+     - 37.38
+     - 38.05
+   * - fast_cold
+     - 38.35
+     - 44.11
+     - 46.80
+   * - fast_hot
+     - 36.43
+     - 41.69
+     - 42.90
+
+The shielded layout beats the schematic at slow_hot because mid now has 3.8 fF more to VSS, which
+shunts it in the off state. In the hot state mid is xq2's emitter, a node of a few ohms, so this
+costs little. COL's own capacitance to VSS rose by 0.4 fF, and its total with couplings fell from
+14.4 fF to 13.3 fF. The area is unchanged. The whole circuit, run with ``signoff sim
+signoff/spotnoise.toml BENCH --corner C --samples 0`` on the former and the shielded layout on the
+same day (extracted), moved as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Former layout
+     - Shielded layout
+   * - trim, tt: code, ENR at 150 GHz, band minimum
+     - 26, 17.88 dB, 15.78 dB
+     - 26, 17.84 dB, 15.80 dB
+   * - trim, slow_hot: code, ENR at 150 GHz, band minimum
+     - 31, 14.74 dB, 12.58 dB
+     - 31, 14.71 dB, 12.58 dB
+   * - cold, fast_hot: T_cold
+     - 350.3 K
+     - 347.9 K
+   * - cold, slow_hot: T_cold
+     - 350.2 K
+     - 349.4 K
+
+T_cold on the shielded layout is 292.5 K at tt, 227.8 K at slow_cold and 226.7 K at fast_cold.
+The sparam, stability, kick and soa benches were not run again on the shielded layout.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1073,14 +1171,13 @@ Operating point lost in the cold state at fast_hot
    moved ENR at tt by 0.02 dB on the extracted core.
 
 On-to-off ratio below its budget
-   The pad bench reads 30.4 dB of on-to-off ratio at slow_hot on the extracted core against
-   35.9 dB on the schematic. About 2 fF couple COL to mid and let the off state leak past the
-   cascode. Narrowing mid's Metal2 over xq2 to a bridge took off only 0.2 fF, so most of the
-   coupling is thought to lie in xq2's own PCell wiring (the emitter's Metal2 strip and fingers
-   beside the collector bar), which the kit's model may already hold in part. This was not
-   checked further. T_cold stays below 351 K at
-   every corner (cold bench, extracted), far under 580 K, so the row stays open without a
-   further change.
+   The pad bench read 30.4 dB of on-to-off ratio at slow_hot on the extracted core against
+   34.0 dB on the schematic. 2.0 fF from COL to mid let the off state leak past the cascode.
+   Narrowing mid's Metal2 over xq2 to a bridge took off only 0.2 fF. A scan of the couplings
+   showed that the collector's climb beside the whole collector strip and the PCell's own
+   emitter sheet held the rest. The climb was moved off the strip and xq2's emitter shielded with
+   VSS on Metal2 and Metal3, and the pad bench now reads 34.14 dB (``signoff run
+   signoff/output_core.toml``, extracted). See Off-state coupling past the cascode.
 
 Steered bias DAC
 ----------------
