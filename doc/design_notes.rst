@@ -773,10 +773,10 @@ A planted fault in a drawn cell
    ``signoff/spotnoise.toml`` has ``build = "make layout"``, so the patched copy's GDS is drawn
    again before the cold bench runs. The drawn cell matches the patched schematic (``signoff
    run signoff/output_core.toml --only drc,lvs`` in a patched copy, DRC clean), and the cold
-   bench in the fault's copy reads 32099 K at tt, 8875 K at slow_hot, 10305 K at slow_cold,
-   98332 K at fast_cold and 111369 K at fast_hot (``signoff run signoff/spotnoise.toml --only
+   bench in the fault's copy reads 31661 K at tt, 8822 K at slow_hot, 10180 K at slow_cold,
+   97001 K at fast_cold and 109827 K at fast_hot (``signoff run signoff/spotnoise.toml --only
    faults``, extracted). That command also starts a spec run of a clean copy, which was stopped
-   before it ended. On the unpatched tree the cold bench reads at most 349.4 K.
+   before it ended. On the unpatched tree the cold bench reads at most 349.0 K.
 
 Stage 2 with a steered cascode
    These were met while stage 2 was built and its chain retuned (sweep bench and scratch decks
@@ -915,16 +915,16 @@ bias current, loads it with the output choke, the pad line, the stub and the pad
      - Range over the corners
    * - \|S22\| at the pad, both states, 130 to 170 GHz
      - at most -8 dB
-     - -10.17 dB, fast_hot
-     - -10.92 to -10.17 dB
+     - -10.32 dB, fast_hot
+     - -10.78 to -10.32 dB
    * - attenuator loss at 150 GHz
      - 1.8 to 2.3 dB
      - 2.21 dB, slow_cold
      - 1.93 to 2.21 dB
    * - on-to-off ratio of the transmission to the pad
      - at least 32 dB
-     - 34.14 dB, slow_hot
-     - 34.14 to 44.11 dB
+     - 34.13 dB, slow_hot
+     - 34.13 to 44.10 dB
 
 All three rows are met. The layout fault
 ``tests/faults/attenuator_short_leg.patch`` draws the series leg 0.8 um long instead of 1 um.
@@ -934,7 +934,7 @@ to 1.89 dB, outside its row at three corners.
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extracted netlist carries 233 fF of wiring capacitance in all. On the RF nets it compares
+The extracted netlist carries 235 fF of wiring capacitance in all. On the RF nets it compares
 with the schematic's former estimates as follows (``signoff extract``, capacitance to VSS, and
 in brackets the total with coupling to other nets):
 
@@ -955,10 +955,10 @@ in brackets the total with coupling to other nets):
      - 9.7 (12.3)
    * - COL
      - 8
-     - 8.8 (13.3)
+     - 9.7 (15.0)
    * - load
      - 3
-     - 5.3 (8.6)
+     - 5.3 (9.4)
    * - att
      - 5
      - 10.4 (16.1)
@@ -985,17 +985,20 @@ two signal nets was removed in turn from the pad bench's deck at slow_hot (scrat
 extracted). Only COL to mid mattered: without its 2.0 fF the ratio read 36.4 dB, against
 30.4 dB with it, and no other coupling moved the ratio by more than 0.2 dB. The 2.0 fF had two
 parts. The collector's via stack to TopMetal1 and the COL column stood beside the whole 11 um of
-xq2's collector strip, about 1.1 um from the emitter's Metal2 sheet, and gave 0.5 fF. The rest
+xq2's collector strip, about 1.1 um from the emitter's Metal2 sheet, and gave 0.4 fF. The rest
 lies in the PCell itself, whose emitter sheet on Metal2 ends 0.25 um from the collector strip on
 Metal1.
 
-Three changes to ``layout/output_core.py`` mend it. The collector's climb now stands 0.6 um
-east of the strip and covers only its middle 5.5 um, with the COL column above it (36.6 to
-38.3 um). The TopMetal1 spacing to the load capacitor's plate keeps it from moving further
-east. A VSS strip on Metal2, 0.5 um wide, lies over the collector strip, and a VSS sheet on
-Metal3 over xq2's emitter. Both are joined by Via2 and tied to xq1's emitter on Metal2 at the
-north edge. COL to mid falls to 1.5 fF with the climb moved and to 0.9 fF with the shield. The
-Metal2 strip alone gave 33.1 dB at slow_hot and the Metal3 sheet alone 32.6 dB.
+Two changes to ``layout/output_core.py`` mend it. Metal1 still takes the current off the whole
+collector strip, but the climb to TopMetal1 now starts 0.6 um east of the strip and covers only
+its middle 5.5 um. Up to Metal5 it is 2.5 um wide, as far as the load capacitor allows, and
+TopVia1 and the COL column above it are 1.7 um wide (36.6 to 38.3 um), which the TopMetal1
+spacing to the load capacitor's plate sets. Each lower via level of the climb has 55 vias (69
+before) and TopVia1 has 5 (10 before). Then VSS shields the emitter: a Metal2 strip 0.5 um wide
+over the collector strip, and a Metal3 sheet over xq2's emitter, joined by Via2 and tied to
+xq1's emitter on Metal2 at the north edge. COL to mid falls to 1.6 fF with the climb moved
+(31.3 dB at slow_hot) and to 0.9 fF with the shield. The Metal2 strip alone gave 33.1 dB and the
+Metal3 sheet alone 32.3 dB.
 
 The ratio before and after, from the pad bench on the extracted core (before: ``signoff sim
 signoff/output_core.toml pad`` with the former layout, after: ``signoff run
@@ -1010,11 +1013,11 @@ signoff/output_core.toml``, both on 2026-12-21), with the schematic beside them:
      - Schematic (dB)
    * - tt
      - 34.65
-     - 39.30
+     - 39.29
      - 40.02
    * - slow_hot
      - 30.40
-     - 34.14
+     - 34.13
      - 34.00
    * - slow_cold
      - 33.15
@@ -1022,17 +1025,17 @@ signoff/output_core.toml``, both on 2026-12-21), with the schematic beside them:
      - 38.05
    * - fast_cold
      - 38.35
-     - 44.11
+     - 44.10
      - 46.80
    * - fast_hot
      - 36.43
-     - 41.69
+     - 41.68
      - 42.90
 
 The shielded layout beats the schematic at slow_hot because mid now has 3.8 fF more to VSS, which
 shunts it in the off state. In the hot state mid is xq2's emitter, a node of a few ohms, so this
-costs little. COL's own capacitance to VSS rose by 0.4 fF, and its total with couplings fell from
-14.4 fF to 13.3 fF. The area is unchanged. The whole circuit, run with ``signoff sim
+costs little. COL's own capacitance to VSS rose by 1.3 fF: the shield adds 1.9 fF and the
+shorter climb takes off 0.7 fF. The area is unchanged. The whole circuit, run with ``signoff sim
 signoff/spotnoise.toml BENCH --corner C --samples 0`` on the former and the shielded layout on the
 same day (extracted), moved as follows:
 
@@ -1044,19 +1047,24 @@ same day (extracted), moved as follows:
      - Shielded layout
    * - trim, tt: code, ENR at 150 GHz, band minimum
      - 26, 17.88 dB, 15.78 dB
-     - 26, 17.84 dB, 15.80 dB
+     - 26, 17.81 dB, 15.84 dB
    * - trim, slow_hot: code, ENR at 150 GHz, band minimum
      - 31, 14.74 dB, 12.58 dB
-     - 31, 14.71 dB, 12.58 dB
+     - 31, 14.68 dB, 12.51 dB
    * - cold, fast_hot: T_cold
      - 350.3 K
-     - 347.9 K
+     - 347.2 K
    * - cold, slow_hot: T_cold
      - 350.2 K
-     - 349.4 K
+     - 349.0 K
 
-T_cold on the shielded layout is 292.5 K at tt, 227.8 K at slow_cold and 226.7 K at fast_cold.
-The sparam, stability, kick and soa benches were not run again on the shielded layout.
+T_cold on the shielded layout is 292.1 K at tt, 227.5 K at slow_cold and 226.3 K at fast_cold.
+The stability bench at fast_cold (mu 1.110 for the amplifier and the output stage in both
+states, stage 2 1.1103), the kick bench at fast_cold (0.134) and the soa bench at fast_hot
+(Vce 1.509 V, junction 112.2 C, 1.66 mA per emitter) read as before on the shielded layout. The
+sparam bench and the other corners were not run again. A climb with Metal1 also cut to the
+middle 5.5 um gave 0.03 dB more ENR at slow_hot, but it made the collector current run along
+the PCell's 0.44 um strip, so it was not kept.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1176,7 +1184,7 @@ On-to-off ratio below its budget
    Narrowing mid's Metal2 over xq2 to a bridge took off only 0.2 fF. A scan of the couplings
    showed that the collector's climb beside the whole collector strip and the PCell's own
    emitter sheet held the rest. The climb was moved off the strip and xq2's emitter shielded with
-   VSS on Metal2 and Metal3, and the pad bench now reads 34.14 dB (``signoff run
+   VSS on Metal2 and Metal3, and the pad bench now reads 34.13 dB (``signoff run
    signoff/output_core.toml``, extracted). See Off-state coupling past the cascode.
 
 Steered bias DAC

@@ -186,16 +186,18 @@ rect("Metal2", 31.2, -1.5, q2_emitter.left + 0.3, 1.5)
 vias("Via1", q1_collector.left, q1_emitter.bottom + 0.2, q1_collector.right, q1_emitter.top - 0.2)
 
 # take the collector up to TopMetal1 and the north edge
-# The climb stands 0.6 um east of the collector strip and spans only the middle 5.5 um of it.
-# Drawn beside the whole strip, its upper metals coupled 0.5 fF more to xq2's emitter (mid).
-rect("Metal1", q2_collector.left, -2.75, 38.3, 2.75)
-stack(36.6, -2.75, 38.3, 2.75, "Metal1", "TopMetal1")
+# The climb stands 0.6 um east of the collector strip and spans only the middle 5.5 um of it,
+# widened to the load capacitor below TopVia1. Drawn beside the whole strip, its upper metals
+# and the COL column coupled 0.4 fF more to xq2's emitter (mid).
+rect("Metal1", q2_collector.left, q2_collector.bottom, 38.3, q2_collector.top)
+stack(36.6, -2.75, 39.1, 2.75, "Metal1", "Metal5")
+stack(36.6, -2.75, 38.3, 2.75, "Metal5", "TopMetal1")
 label("COL", "TopMetal1", 36.6, 0.0, 38.3, NORTH)
 
 # shield xq2's emitter from its collector with VSS
 # The PCell's emitter sheet on Metal2 ends 0.25 um from its collector strip on Metal1, the main
 # path of the off state past the cascode. A Metal2 strip over the collector strip and a Metal3
-# sheet over the emitter, both on VSS, take that coupling from 1.5 fF to 0.9 fF.
+# sheet over the emitter, both on VSS, take that coupling from 1.6 fF to 0.9 fF.
 rect("Metal2", 35.5, q2_collector.bottom, 36.0, 13.8)
 rect("Metal3", 33.6, q2_collector.bottom, 36.0, q2_collector.top)
 vias("Via2", 35.5, q2_collector.bottom, 36.0, q2_collector.top)
