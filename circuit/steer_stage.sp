@@ -78,11 +78,11 @@ xwbd IBD VSS cparasitic c=4f                ; wire estimate
 
 * damped bulk capacitor on the dump base
 * At code 31 the dump replicas run at about 1.5 uA each, so IBD sits behind about 5.7 kohm
-* and settles in about 3 ns after a disturbance. The capacitor takes most of a kick's charge
-* through its resistor within about 8 ps, which leaves a smaller tail. The resistor keeps it
-* out of the 150 GHz decoupling.
+* and settles over about 3 ns. This capacitor takes most of a kick's charge through its
+* resistor within about 15 ps and leaves a smaller tail. The resistor keeps it out of the
+* 150 GHz decoupling.
 xcsd IBD snd cap_cmim w=14u l=14u           ; 0.3 pF
-xrsd snd VSS VSS rsil w=2u l=10u            ; 39 ohm
+xrsd snd VSS VSS rsil w=1u l=10u            ; 78 ohm
 
 * choke feed, decoupled at its cold end
 xcfeed FEED VSS cap_cmim w=26u l=26u        ; 1 pF, 1 ohm at 150 GHz
