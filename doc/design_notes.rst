@@ -820,14 +820,105 @@ Power-up transient stopped at slow_cold
    worst Vce there is 1.39 V.
 
 Slow tail at stage 2's dump base
-   The kick bench now kicks stage 2's signal and dump cascode bases and its tail too. The dump
-   base leaves 12 to 14 % of its first swing after 500 ps at every corner (sign-off run), against
-   the project's 10 %. It is a tail with no zero crossing: the node drifts back over about 1 ns,
-   and it still carries part of the signal base's kick 510 ps earlier. Raising I2S + I2D from
-   0.2 to 1.0 mA, which lowers the replicas' impedance five times, moved it only from 0.141 to
-   0.130 at tt (scratch run), so the replicas' RC is not the cause, and that change was not
-   kept. The next suspect is stage 2's base bias (1 kohm from the mirror against the base
-   capacitances), which was not examined.
+   The kick bench kicks stage 2's signal and dump cascode bases and its tail. In the sign-off
+   run of 2026-12-21 the dump base (IBD) left 0.114 to 0.137 of its first swing after 500 ps at
+   the five corners, against the project's 0.1, as a drift with no zero crossing (0.129 at tt in
+   a ``signoff sim`` run of the same circuit). It is the settling of the dump replicas' bias,
+   not ringing. At code 31 the four dump replicas share about 6 uA of I2D, so each shows about
+   17 kohm of emitter resistance, and with their 0.8 kohm resistors and the replica emitter
+   node (1.1 kohm and a diode) about 5.6 kohm lies behind IBD. Against it sit about 0.55 pF:
+   the 0.3 pF decoupling and about 0.25 pF of the DAC's output drain, the replicas and the dump
+   cascodes. A scratch .ac deck of the whole circuit (tt, code 31, hot state, schematic) read
+   5.64 kohm at 10 MHz and 282 ohm at 1 GHz at IBD, and 245 fF once the decoupling was taken
+   out, so the tail's time constant is about 3 ns. The bench reads the swing left against the
+   mean of each period's last 20 ps, and a single pole slower than about 0.35 ns reads more
+   than 0.1 however small its swing is. By estimate, five times I2S + I2D lowers the replicas'
+   share to about 1 kohm, but the replica emitter node's 1.1 kohm does not scale, so the time
+   constant stays near 1 ns, which is why that attempt moved the figure only from 0.141 to
+   0.130.
+
+   A shorter time constant needs a hold with a loop gain of about 10 at slow_cold, because a
+   diode-connected load cannot fall below Vt / I2D. A stage that drives the cascode bases from
+   such a loop needs its input about one Vbe above them, near 2.5 V, while VCC is 2.2 V at the
+   slow corners, so no loop was built. The dump base carries a damped bulk capacitor instead
+   (0.3 pF in series with 78 ohm of rsil) beside its 0.3 pF decoupling. A kick now spends most
+   of its first swing in a share with that capacitor, with a time constant of about 15 ps, and
+   the bias tail behind it is smaller because the node holds more capacitance (17.7 uV against
+   45 uV in the late window for the 1 fC kick at tt). The tail's own time constant is not
+   shorter (about 4.8 ns by estimate, against about 3 ns). At 150 GHz the 78 ohm branch leaves
+   the 1 ohm decoupling as it was.
+
+   The attempts were compared on a scratch deck that kicks only the signal base at 10 ps and the
+   dump base at 520 ps, in the hot state, with the schematic output core (0.129 at tt without
+   a change, as in the bench).
+
+   .. list-table:: Attempts at the dump base, scratch kick deck, schematic
+      :header-rows: 1
+
+      * - Change at IBD
+        - Dump base at tt (other corners)
+        - Result
+      * - Decoupling damped by 9.2, 18 or 25 ohm instead of 1 ohm
+        - 0.165, 0.142, 0.107 (0.113 at fast_hot)
+        - not kept, too little of the first swing is shared
+      * - Decoupling damped by 39, 50 or 78 ohm
+        - 0.066, 0.052, 0.025 (0.075 and 0.061 at fast_hot)
+        - not kept, at 39 ohm the base impedance at 150 GHz went from 2.7 ohm at -70 degrees
+          to 8.3 ohm at -50 degrees (scratch .ac deck)
+      * - About 100 ohm between the DAC's output and the stage's dump base
+        - 0.027
+        - not kept, the tail stays whole at the stage's own dump base, which the bench does
+          not kick
+      * - Damped bulk capacitor of 0.15 pF with 39 ohm, or 0.3 pF with 25 ohm
+        - 0.090, 0.059
+        - not kept, too little margin
+      * - Damped bulk capacitor of 0.3 pF with 39 ohm
+        - 0.043 (0.055 at fast_hot, 0.032 at slow_cold)
+        - replaced by the next
+      * - Damped bulk capacitor of 0.3 pF with 78 ohm
+        - 0.031 (0.040 at fast_hot)
+        - kept, its slower share depends less on where the early window starts
+
+   With the capacitor, ``signoff sim`` of the kick bench (schematic, extracted output core)
+   reads the following. The signal base sets the row at every corner, in the cold state.
+
+   .. list-table:: Kick bench with the damped bulk capacitor, signoff sim, no mismatch
+      :header-rows: 1
+
+      * - Corner
+        - kick_decay_max
+        - Dump base, hot and cold state
+      * - tt
+        - 0.0932
+        - 0.0306, 0.0307
+      * - slow_hot
+        - 0.0898
+        - 0.0259, 0.0260
+      * - slow_cold
+        - 0.0903
+        - 0.0224, 0.0224
+      * - fast_cold
+        - 0.0962
+        - 0.0369, 0.0370
+      * - fast_hot
+        - 0.0944
+        - 0.0395, 0.0395
+
+   The other rows of stage 2 hold (``signoff sim``, no mismatch). Stage 2's mu is 1.1103 at code
+   31 and 1.1125 at code 0 at fast_cold, and 1.1599 and 1.1512 at tt, each within 0.0001 of the
+   same runs without the capacitor. The trim bench reads 17.876 dB at code 26 and a range of
+   7.096 dB at tt, 17.957 dB at code 18 and 9.344 dB at fast_cold, and 14.740 dB at code 31 (not
+   found) and 4.468 dB at slow_hot, with steps of at most 0.348 dB. Each ENR is 0.001 dB lower
+   and each range up to 0.002 dB narrower than before. The soa bench at fast_hot reads 1.509 V
+   at the dump cascode, as before.
+
+   The signal base now sets the row, at up to 0.096 (fast_cold). A like capacitor there brought
+   it to 0.069 (78 ohm), 0.059 (150 ohm) or 0.052 (300 ohm) on the scratch deck at fast_cold in
+   the cold state, but lowered stage 2's mu at fast_cold by 0.0010, 0.0006 and 0.0004 on the
+   stability bench, where the margin is 0.010, so it was not kept. The kick bench's figures also
+   move with its 1 ps step limit. At fast_cold (scratch copies of the bench, schematic output
+   core) the row reads 0.0941 with a 0.5 ps limit, 0.0969 with 1 ps and 0.0959 with 2 ps, and the
+   dump base 0.034, 0.037 and 0.039.
 
 Devices missing from the soa bench
    The generator of the soa bench read only ';' comments, so it took the words of every '$'
