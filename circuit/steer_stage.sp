@@ -77,9 +77,9 @@ xrcd cbd VSS VSS rsil w=16u l=1u            ; 1 ohm damping
 xwbd IBD VSS cparasitic c=4f                ; wire estimate
 
 * damped bulk capacitor on the dump base
-* At code 31 IBD sits behind about 5.7 kohm of replicas and settles over about 3 ns. The
-* resistor lets this capacitor take a kick's charge within about 15 ps and keeps it out of
-* the 150 GHz decoupling.
+* At code 31 IBD sits behind about 5.6 kohm of replica bias and settles over about 3 ns.
+* The resistor lets this capacitor take a third of a kick's charge within about 15 ps and
+* keeps it out of the 150 GHz decoupling.
 xcsd IBD snd cap_cmim w=14u l=14u           ; 0.3 pF
 xrsd snd VSS VSS rsil w=1u l=10u            ; 78 ohm
 

@@ -841,9 +841,10 @@ Slow tail at stage 2's dump base
    diode-connected load cannot fall below Vt / I2D. A stage that drives the cascode bases from
    such a loop needs its input about one Vbe above them, near 2.5 V, while VCC is 2.2 V at the
    slow corners, so no loop was built. The dump base carries a damped bulk capacitor instead
-   (0.3 pF in series with 78 ohm of rsil) beside its 0.3 pF decoupling. A kick now spends most
-   of its first swing in a share with that capacitor, with a time constant of about 15 ps, and
-   the bias tail behind it is smaller because the node holds more capacitance (17.7 uV against
+   (0.3 pF in series with 78 ohm of rsil) beside its 0.3 pF decoupling. About a third of a
+   kick's charge now moves into that capacitor with a time constant of about 15 ps, which makes
+   most of the first swing that the bench reads, and the bias tail behind it is smaller because
+   the node holds more capacitance (17.7 uV against
    45 uV in the late window for the 1 fC kick at tt). The tail's own time constant is not
    shorter (about 4.8 ns by estimate, against about 3 ns). At 150 GHz the 78 ohm branch leaves
    the 1 ohm decoupling as it was.
