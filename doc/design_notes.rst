@@ -837,16 +837,16 @@ Slow tail at stage 2's dump base
    constant stays near 1 ns, which is why that attempt moved the figure only from 0.141 to
    0.130.
 
-   A shorter time constant needs a hold with a loop gain of about 10 at slow_cold, because a diode-
-   connected load cannot fall below Vt / I2D. A stage that drives the cascode bases from such a
-   loop needs its input about one Vbe above them, near 2.5 V, while VCC is 2.2 V at the slow
-   corners, so no loop was built. The dump base carries a damped bulk capacitor instead (0.3 pF in
-   series with 78 ohm of rsil) beside its 0.3 pF decoupling. About a third of a kick's charge now
-   moves into that capacitor with a time constant of about 15 ps, which makes most of the first
-   swing that the bench reads, and the bias tail behind it is smaller because the node holds more
-   capacitance (17.7 uV against 45 uV in the late window for the 1 fC kick at tt). The tail's own
-   time constant is not shorter (about 4.8 ns by estimate, against about 3 ns). At 150 GHz the 78
-   ohm branch leaves the 1 ohm decoupling as it was.
+   A shorter time constant needs a hold with a loop gain of about 10 at slow_cold, because a
+   diode-connected load cannot fall below Vt / I2D. A stage that drives the cascode bases from
+   such a loop needs its input about one Vbe above them, near 2.5 V, while VCC is 2.2 V at the
+   slow corners, so no loop was built. The dump base carries a damped bulk capacitor instead (0.3
+   pF in series with 78 ohm of rsil) beside its 0.3 pF decoupling. About a third of a kick's
+   charge now moves into that capacitor with a time constant of about 15 ps, which makes most of
+   the first swing that the bench reads, and the bias tail behind it is smaller because the node
+   holds more capacitance (17.7 uV against 45 uV in the late window for the 1 fC kick at tt). The
+   tail's own time constant is not shorter (about 4.8 ns by estimate, against about 3 ns). At 150
+   GHz the 78 ohm branch leaves the 1 ohm decoupling as it was.
 
    The attempts were compared on a scratch deck that kicks only the signal base at 10 ps and the
    dump base at 520 ps, in the hot state, with the schematic output core (0.129 at tt without
