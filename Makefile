@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature datasheet-plots clean
+.PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature ratio-trim datasheet-plots clean
 
 # trim bench at one corner, with its figures
 sim:
@@ -47,6 +47,10 @@ crossings:
 # ENR at 150 GHz against temperature at the code trimmed at 27 C, for tt, slow and fast process
 temperature:
 	$(PYTHON) scripts/temperature.py --dir build/temperature
+
+# trim by the hot-to-cold ratio at every corner, with the typical model's target for the die temperature
+ratio-trim:
+	$(PYTHON) scripts/ratio_trim.py --dir build/ratio_trim
 
 # generated sources
 soa-bench:
