@@ -108,6 +108,7 @@ make layout   # output_core's GDS under build/layout, which every bench simulate
 make test     # what CI runs: the layout, the unit tests, then signoff run on both configurations
 make model    # model bench at typical: the real-number model against the whole circuit
 make temperature   # ENR at 150 GHz from -40 to 85 C at the code trimmed at 27 C, tt, slow and fast
+make ratio-trim    # the trim by hot-to-cold ratio on transistors at every corner, with the model's target
 ```
 
 You need KLayout (0.28 or later, with its Python module) for `make layout`. `signoff extract
@@ -134,6 +135,12 @@ fast_cold process, supply and passives, then takes one noise point at 150 GHz at
 `doc/temperature.csv`. It takes about 4 minutes on one core. `make datasheet-plots` draws the
 datasheet's figures from `signoff sim` runs of the trim and sparam benches at the five corners,
 each in `build/signoff/BENCH_CORNER` (`--out`).
+
+`make ratio-trim` trims the whole circuit at each of the five corners the way the tester does: it
+takes T_cold of the typical real-number model at the corner's die temperature, forms the ratio
+target of the trim procedure, and finds the first code whose hot-to-cold ratio on transistors
+(trim bench, then a cold point at 150 GHz at every code beside it, extracted core) meets it. It
+writes `doc/ratio_trim.csv` in about 5 minutes with three ngspice processes.
 
 `make logic` runs the trim search's testbench in Icarus around the real-number model
 (`MODEL=path` names another model file), in about 10 s. `make flow` takes the trim search
