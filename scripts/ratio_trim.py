@@ -3,7 +3,6 @@
 import argparse
 import csv
 import datetime
-import os
 import re
 import subprocess
 import sys
@@ -137,21 +136,13 @@ def run_corner(folder, corner):
 
     print(f"ratio_trim: {corner}: cold noise at every code", flush=True)
     cold = folder / f"cold_{corner}"
-    cold.mkdir(parents=True, exist_ok=True)
-    spice_run.spiceinit(cold)
-    (cold / "cells.spice").write_text((trim_folder / "cells.spice").read_text())
     for old in cold.glob("ratio_cold_*.dat"):
         old.unlink()
     netlist = (trim_folder / "run.sp").read_text()
-    (cold / "cold.sp").write_text(cold_deck(netlist))
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(cold))
-    result = subprocess.run(["ngspice", "-b", "cold.sp"], cwd=cold, env=env, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (cold / "run.log").write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
-    if result.returncode or bad:
-        sys.exit(f"ratio_trim: {corner}: cold sweep failed ({result.returncode}): {bad[:3]}")
+    try:
+        spice_run.run_beside(trim_folder, cold, "cold.sp", cold_deck(netlist))
+    except RuntimeError as error:
+        sys.exit(f"ratio_trim: {corner}: cold sweep: {error}")
     return trim_folder, cold, die_temperature(netlist)
 
 

@@ -68,6 +68,23 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_beside(run_folder, folder, name, deck):
+    """Run a deck made from a signoff run beside a copy of that run's cells, and return ngspice's output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "cells.spice").write_text((run_folder / "cells.spice").read_text())
+    (folder / name).write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / "run.log").write_text(result.stdout)
+    bad = [line for line in result.stdout.splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    if result.returncode or bad:
+        raise RuntimeError(f"ngspice failed ({result.returncode}): {bad[:3]}, log in {folder / 'run.log'}")
+    return result.stdout
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")

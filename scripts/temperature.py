@@ -3,7 +3,6 @@
 import argparse
 import csv
 import datetime
-import os
 import re
 import subprocess
 import sys
@@ -79,21 +78,13 @@ def run_trim(name, corner, folder):
 def run_point(name, trim_folder, temp_c, code, folder):
     # write the deck and run ngspice beside the trim run's cells
     point = folder / f"{name}_{temp_c}"
-    point.mkdir(parents=True, exist_ok=True)
-    spice_run.spiceinit(point)
-    (point / "cells.spice").write_text((trim_folder / "cells.spice").read_text())
     data = "temperature.dat"
     (point / data).unlink(missing_ok=True)
     deck = temperature_deck((trim_folder / "run.sp").read_text(), temp_c, code, data)
-    (point / "temperature.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(point))
-    result = subprocess.run(["ngspice", "-b", "temperature.sp"], cwd=point, env=env, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (point / "run.log").write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
-    if result.returncode or bad:
-        sys.exit(f"temperature: {name} at {temp_c} C: ngspice failed ({result.returncode}): {bad[:3]}")
+    try:
+        spice_run.run_beside(trim_folder, point, "temperature.sp", deck)
+    except RuntimeError as error:
+        sys.exit(f"temperature: {name} at {temp_c} C: {error}")
     return enr_150(point / data)
 
 

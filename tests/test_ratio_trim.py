@@ -30,6 +30,19 @@ def hot_for_enr(enr_db):
     return 290 * (1 + 10 ** (enr_db / 10))
 
 
+def corner_folders(tmp_path, enr, cold_k):
+    """Hot files for ENR at each code and cold files at cold_k, in folders of their own."""
+    hot, cold = tmp_path / "hot", tmp_path / "cold"
+    hot.mkdir()
+    cold.mkdir()
+    write_codes(hot, "trim_hot", [hot_for_enr(value) for value in enr])
+    write_codes(cold, "ratio_cold", cold_k)
+    return hot, cold
+
+
+RAMP = [15.0 + 0.25 * code for code in range(32)]
+
+
 # Known answers
 
 def test_target_at_300_k():
@@ -67,13 +80,7 @@ def test_search_flags_both_ends():
 
 def test_corner_row_trims_by_ratio(tmp_path):
     print("ratio trim test: a corner whose own T_cold is 5 % above the model's")
-    hot, cold = tmp_path / "hot", tmp_path / "cold"
-    hot.mkdir()
-    cold.mkdir()
-    enr = [15.0 + 0.25 * code for code in range(32)]
-    write_codes(hot, "trim_hot", [hot_for_enr(value) for value in enr])
-    write_codes(cold, "ratio_cold", [315.0] * 32)
-    row = ratio_trim.corner_row("tt", hot, cold, 300.0)
+    row = ratio_trim.corner_row("tt", *corner_folders(tmp_path, RAMP, [315.0] * 32), 300.0)
 
     # The target is 58.581, so T_hot must reach 18,453 K, which is 17.97 dB: code 12 at 18.0 dB.
     assert row["target"] == pytest.approx(58.581, abs=0.001)
@@ -86,13 +93,7 @@ def test_corner_row_trims_by_ratio(tmp_path):
 
 def test_corner_row_with_cold_at_model_matches_absolute_trim(tmp_path):
     print("ratio trim test: cold equal to the model's gives the absolute trim within a code")
-    hot, cold = tmp_path / "hot", tmp_path / "cold"
-    hot.mkdir()
-    cold.mkdir()
-    enr = [15.0 + 0.25 * code for code in range(32)]
-    write_codes(hot, "trim_hot", [hot_for_enr(value) for value in enr])
-    write_codes(cold, "ratio_cold", [290.0] * 32)
-    row = ratio_trim.corner_row("tt", hot, cold, 290.0)
+    row = ratio_trim.corner_row("tt", *corner_folders(tmp_path, RAMP, [290.0] * 32), 290.0)
     assert row["ratio_code"] == row["absolute_code"] == 11
     assert row["in_window"] == 1
 
@@ -121,13 +122,9 @@ def test_target_needs_a_positive_t_cold():
 
 def test_missing_cold_code_fails(tmp_path):
     print("ratio trim test: a missing cold file must fail")
-    hot, cold = tmp_path / "hot", tmp_path / "cold"
-    hot.mkdir()
-    cold.mkdir()
-    write_codes(hot, "trim_hot", [hot_for_enr(18.0)] * 32)
-    write_codes(cold, "ratio_cold", [300.0] * 31)
+    folders = corner_folders(tmp_path, [18.0] * 32, [300.0] * 31)
     with pytest.raises(measure.MeasureError):
-        ratio_trim.corner_row("tt", hot, cold, 300.0)
+        ratio_trim.corner_row("tt", *folders, 300.0)
 
 
 def test_search_needs_every_code():
