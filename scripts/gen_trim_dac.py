@@ -53,6 +53,17 @@ PAIR = (4.0, 2.0)
 LOAD = (1.0, 4.0)
 BIAS_FEED = (1.0, 1.0)
 
+# decoder devices, widths in um, pull-up first
+DECODER_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+GATE_LENGTH = 0.45
+INVERTER = (1.0, 0.5)
+NAND = (1.0, 1.0)
+NOR = (2.0, 0.5)
+LATE = (0.5, 0.5)
+DRIVER = (0.6, 1.0)
+TOP_BUFFER_FINGERS = 8
+EDGE_CAP = (4.5, 4.5)
+
 # decoder rail, resistors and capacitor in um
 RAIL_RESISTOR = (1.0, 3.64)
 RAIL_RESISTOR_OHM = 1000.0
@@ -115,43 +126,105 @@ def mos(name, drain, gate, source, bulk, model, cell, fingers=1, note=""):
     return line + (f" $ {note}" if note else "")
 
 
-def gate_library():
-    lv_n, lv_p = "sg13_lv_nmos", "sg13_lv_pmos"
-    return [
-        "* Decoder gates, minimum length, the pull-up twice the pull-down",
-        ".subckt trim_dac_inv a y vdd vss",
-        mos("xp", "y", "a", "vdd", "vdd", lv_p, (1.0, 0.13)),
-        mos("xn", "y", "a", "vss", "vss", lv_n, (0.5, 0.13)),
-        ".ends trim_dac_inv",
-        "",
-        ".subckt trim_dac_and2 a b y y_bar vdd vss",
-        mos("xpa", "y_bar", "a", "vdd", "vdd", lv_p, (1.0, 0.13)),
-        mos("xpb", "y_bar", "b", "vdd", "vdd", lv_p, (1.0, 0.13)),
-        mos("xna", "y_bar", "a", "stack", "vss", lv_n, (1.0, 0.13)),
-        mos("xnb", "stack", "b", "vss", "vss", lv_n, (1.0, 0.13)),
-        mos("xkeep", "stack", "b", "vdd", "vdd", lv_p, (0.5, 0.13), note=(
-            "drives the stack while xnb is off, so no edge can kick it below VSS")),
-        "xout y_bar y vdd vss trim_dac_inv",
-        ".ends trim_dac_and2",
-        "",
-        ".subckt trim_dac_or2 a b y y_bar vdd vss",
-        mos("xpa", "stack", "a", "vdd", "vdd", lv_p, (2.0, 0.13)),
-        mos("xpb", "y_bar", "b", "stack", "vdd", lv_p, (2.0, 0.13)),
-        mos("xna", "y_bar", "a", "vss", "vss", lv_n, (0.5, 0.13)),
-        mos("xnb", "y_bar", "b", "vss", "vss", lv_n, (0.5, 0.13)),
-        mos("xkeep", "stack", "a", "vss", "vss", lv_n, (0.5, 0.13), note=(
-            "drives the stack while xpa is off, so no edge can kick it above VDD")),
-        "xout y_bar y vdd vss trim_dac_inv",
-        ".ends trim_dac_or2",
+def static_gate(kind):
+    n, p = DECODER_MODELS
+    length = GATE_LENGTH
+    lines = [f".subckt trim_dac_{kind} a b y y_bar vdd vss"]
+    if kind == "and2":
+        lines += [
+            mos("xpa", "y_bar", "a", "vdd", "vdd", p, (NAND[0], length)),
+            mos("xpb", "y_bar", "b", "vdd", "vdd", p, (NAND[0], length)),
+            mos("xna", "y_bar", "a", "stack", "vss", n, (NAND[1], length)),
+            mos("xnb", "stack", "b", "vss", "vss", n, (NAND[1], length)),
+        ]
+    else:
+        lines += [
+            mos("xpa", "stack", "a", "vdd", "vdd", p, (NOR[0], length)),
+            mos("xpb", "y_bar", "b", "stack", "vdd", p, (NOR[0], length)),
+            mos("xna", "y_bar", "a", "vss", "vss", n, (NOR[1], length)),
+            mos("xnb", "y_bar", "b", "vss", "vss", n, (NOR[1], length)),
+        ]
+    return lines + ["xout y_bar y vdd vss trim_dac_inv", f".ends trim_dac_{kind}", ""]
+
+
+def switch_driver(kind):
+    n, p = DECODER_MODELS
+    length = GATE_LENGTH
+    up, down = DRIVER
+    if kind == "buffer":
+        lines = [
+            ".subckt trim_dac_switch_buffer a a_bar y y_bar vdd vss",
+            mos("xlate_p", "late_bar", "a", "vdd", "vdd", p, (LATE[0], length)),
+            mos("xlate_n", "late_bar", "a", "vss", "vss", n, (LATE[1], length)),
+            mos("xdown", "y", "a_bar", "vss", "vss", n, (down, length)),
+            mos("xdown_bar", "y_bar", "a", "vss", "vss", n, (down, length)),
+        ]
+    elif kind == "and2":
+        lines = [
+            ".subckt trim_dac_switch_and2 a a_bar b b_bar y y_bar vdd vss",
+            mos("xlate_pa", "late_bar", "a", "vdd", "vdd", p, (LATE[0], length)),
+            mos("xlate_pb", "late_bar", "b", "vdd", "vdd", p, (LATE[0], length)),
+            mos("xlate_na", "late_bar", "a", "late_stack", "vss", n, (2 * LATE[1], length)),
+            mos("xlate_nb", "late_stack", "b", "vss", "vss", n, (2 * LATE[1], length)),
+            mos("xdown_a", "y", "a_bar", "vss", "vss", n, (down, length)),
+            mos("xdown_b", "y", "b_bar", "vss", "vss", n, (down, length)),
+            mos("xdown_bar_a", "y_bar", "a", "stack", "vss", n, (2 * down, length)),
+            mos("xdown_bar_b", "stack", "b", "vss", "vss", n, (2 * down, length)),
+        ]
+    else:
+        lines = [
+            ".subckt trim_dac_switch_or2 a a_bar b b_bar y y_bar vdd vss",
+            mos("xlate_pa", "late_stack", "a", "vdd", "vdd", p, (2 * LATE[0], length)),
+            mos("xlate_pb", "late_bar", "b", "late_stack", "vdd", p, (2 * LATE[0], length)),
+            mos("xlate_na", "late_bar", "a", "vss", "vss", n, (LATE[1], length)),
+            mos("xlate_nb", "late_bar", "b", "vss", "vss", n, (LATE[1], length)),
+            mos("xdown_a", "y", "a_bar", "stack", "vss", n, (2 * down, length)),
+            mos("xdown_b", "stack", "b_bar", "vss", "vss", n, (2 * down, length)),
+            mos("xdown_bar_a", "y_bar", "a", "vss", "vss", n, (down, length)),
+            mos("xdown_bar_b", "y_bar", "b", "vss", "vss", n, (down, length)),
+        ]
+    return lines + [
+        mos("xup", "y", "late_bar", "vdd", "vdd", p, (up, length),
+            note="let go only by the late complement, once the pull-down tree holds y"),
+        mos("xup_bar", "y_bar", "y", "vdd", "vdd", p, (up, length),
+            note="let go only once y has risen, after the pull-down tree holds y_bar"),
+        f".ends trim_dac_switch_{kind}",
         "",
     ]
 
 
+def gate_library():
+    n, p = DECODER_MODELS
+    length = GATE_LENGTH
+    lines = [
+        "* Decoder gates in HV devices, so that their own edges reach no LV device",
+        ".subckt trim_dac_inv a y vdd vss",
+        mos("xp", "y", "a", "vdd", "vdd", p, (INVERTER[0], length)),
+        mos("xn", "y", "a", "vss", "vss", n, (INVERTER[1], length)),
+        ".ends trim_dac_inv",
+        "",
+        ".subckt trim_dac_inv_wide a y vdd vss",
+        mos("xp", "y", "a", "vdd", "vdd", p, (INVERTER[0], length), TOP_BUFFER_FINGERS),
+        mos("xn", "y", "a", "vss", "vss", n, (INVERTER[1], length), TOP_BUFFER_FINGERS),
+        ".ends trim_dac_inv_wide",
+        "",
+    ]
+    lines += static_gate("and2") + static_gate("or2")
+    lines += [
+        "* Switch drivers. A pull-down tree takes each output from the inputs, and each pull-up is",
+        "* released only after that tree conducts, so that no pull-up dumps its channel into a held",
+        "* switch gate.",
+    ]
+    return lines + switch_driver("buffer") + switch_driver("and2") + switch_driver("or2")
+
+
 def decoder():
-    lines = ["* Input buffers"]
+    lines = ["* Input buffers. The top bit's second buffer is wide for its 31 drivers, and its first stays",
+             "* narrow, because a fast edge on bit_4_bar lifts held switch gates through the trees."]
     for bit in range(BITS):
+        second = "trim_dac_inv_wide" if bit == BITS - 1 else "trim_dac_inv"
         lines.append(f"xbuffer_{bit}a C{bit} bit_{bit}_bar logic VSS trim_dac_inv")
-        lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} logic VSS trim_dac_inv")
+        lines.append(f"xbuffer_{bit}b bit_{bit}_bar bit_{bit} logic VSS {second}")
 
     # Build each level from the one below: bit n-1 ORed into the lower half, ANDed into the upper.
     lines += ["", "* Thermometer decoder, output k high when the code is k or more, and its complement"]
@@ -165,15 +238,27 @@ def decoder():
                 continue
             node = f"therm_{k:02d}" if level == BITS else f"level{level}_{k:02d}"
             kind, lower = ("or2", nodes[k]) if k < half else ("and2", nodes[k - half])
-            lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar logic VSS trim_dac_{kind}")
+            if level == BITS:
+                lines.append(f"xlevel{level}_{k:02d} {top} {top}_bar {lower} {lower}_bar {node} {node}_bar logic VSS "
+                             f"trim_dac_switch_{kind}")
+            else:
+                lines.append(f"xlevel{level}_{k:02d} {top} {lower} {node} {node}_bar logic VSS trim_dac_{kind}")
             upper[k] = node
         nodes = upper
 
-    # Buffer the middle output too, so that every switch gate has its own node.
+    # Drive the middle pair from the top bit, so that every switch gate has its own node.
     middle = 2 ** (BITS - 1)
-    lines.append(f"xlevel{BITS}_{middle:02d}a bit_{BITS - 1} therm_{middle:02d}_bar logic VSS trim_dac_inv")
-    lines.append(f"xlevel{BITS}_{middle:02d}b therm_{middle:02d}_bar therm_{middle:02d} logic VSS trim_dac_inv")
+    lines.append(f"xlevel{BITS}_{middle:02d} bit_{BITS - 1} bit_{BITS - 1}_bar therm_{middle:02d} therm_{middle:02d}_bar "
+                 "logic VSS trim_dac_switch_buffer")
     nodes[middle] = f"therm_{middle:02d}"
+
+    # Load every driver input below the top bit.
+    lines += ["", "* Edge capacitors, about 30 fF. A fast input edge couples through the pull-down tree into a",
+              "* switch gate that its pull-up still holds, and would lift it above the rail."]
+    inputs = [f"level{BITS - 1}_{k:02d}" for k in range(1, middle) if k != middle // 2] + [f"bit_{BITS - 2}"]
+    for node in inputs:
+        for name in (node, f"{node}_bar"):
+            lines.append(f"xedge_{name} {name} VSS cap_cmim w={EDGE_CAP[0]:g}u l={EDGE_CAP[1]:g}u")
     return lines, nodes
 
 
