@@ -414,7 +414,8 @@ def device_checks(output):
              "* Written by scripts/gen_trim_dac.py, and sourced by the DAC's own benches after their runs.",
              ".control", "set lv_max = 0", "set hv_max = 0", "set lv_device = none", "set hv_device = none"]
     for line in gen_soa.vectors(devices, False):
-        name, expression = line.split()[1], line.split("=", 1)[1].strip()
+        # Read the plain vectors, because these benches keep a single plot.
+        name, expression = line.split()[1], line.split("=", 1)[1].strip().replace("{$simplot}.", "")
         kind = "lv" if name.startswith("vlv") else "hv"
         lines += [f"let across = vecmax(abs({expression}))",
                   f"if across gt ${kind}_max", f"  set {kind}_max = \"$&across\"",

@@ -5,22 +5,22 @@ set lv_max = 0
 set hv_max = 0
 set lv_device = none
 set hv_device = none
-let across = vecmax(abs({$simplot}.v(iref) - {$simplot}.v(iref)))
+let across = vecmax(abs(v(iref) - v(iref)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_dg
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_ds
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_gs
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_db
@@ -30,27 +30,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_sb
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xreference_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(iref)))
+let across = vecmax(abs(v(xdac.ptat) - v(iref)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - 0))
+let across = vecmax(abs(v(xdac.ptat) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_ds
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - 0))
+let across = vecmax(abs(v(xdac.ptat) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_db
@@ -60,207 +60,207 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_sb
 end
-let across = vecmax(abs({$simplot}.v(iref) - 0))
+let across = vecmax(abs(v(iref) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_sink_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(xdac.ptat)))
+let across = vecmax(abs(v(xdac.ptat) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_gb
 end
-let across = vecmax(abs({$simplot}.v(i3) - {$simplot}.v(xdac.ptat)))
+let across = vecmax(abs(v(i3) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_dg
 end
-let across = vecmax(abs({$simplot}.v(i3) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i3) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_gs
 end
-let across = vecmax(abs({$simplot}.v(i3) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i3) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_input) - {$simplot}.v(xdac.ptat)))
+let across = vecmax(abs(v(xdac.shaper_input) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_input) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_input) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_input) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_input) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_feed_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.tail) - {$simplot}.v(xdac.ptat)))
+let across = vecmax(abs(v(xdac.tail) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.tail) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.tail) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.tail) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.tail) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.ptat) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xtail_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - {$simplot}.v(xdac.shaper_input)))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - v(xdac.shaper_input)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - {$simplot}.v(xdac.tail)))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - v(xdac.tail)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_input) - {$simplot}.v(xdac.tail)))
+let across = vecmax(abs(v(xdac.shaper_input) - v(xdac.tail)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.tail) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.tail) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_input) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_input) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_input_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - {$simplot}.v(xdac.shaper_feedback)))
+let across = vecmax(abs(v(xdac.control) - v(xdac.shaper_feedback)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - {$simplot}.v(xdac.tail)))
+let across = vecmax(abs(v(xdac.control) - v(xdac.tail)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_feedback) - {$simplot}.v(xdac.tail)))
+let across = vecmax(abs(v(xdac.shaper_feedback) - v(xdac.tail)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.control) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.tail) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.tail) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_feedback) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_feedback) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xpair_feedback_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - {$simplot}.v(xdac.amplifier_mirror)))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - v(xdac.amplifier_mirror)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_db
@@ -270,27 +270,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_diode_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - {$simplot}.v(xdac.amplifier_mirror)))
+let across = vecmax(abs(v(xdac.control) - v(xdac.amplifier_mirror)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - 0))
+let across = vecmax(abs(v(xdac.control) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - 0))
+let across = vecmax(abs(v(xdac.control) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_db
@@ -300,27 +300,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.amplifier_mirror) - 0))
+let across = vecmax(abs(v(xdac.amplifier_mirror) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xload_output_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(xdac.control)))
+let across = vecmax(abs(v(xdac.shaped) - v(xdac.control)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - 0))
+let across = vecmax(abs(v(xdac.shaped) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - 0))
+let across = vecmax(abs(v(xdac.control) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - 0))
+let across = vecmax(abs(v(xdac.shaped) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_db
@@ -330,177 +330,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.control) - 0))
+let across = vecmax(abs(v(xdac.control) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdriver_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.shaped) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaped_diode_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_feedback) - {$simplot}.v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.shaper_feedback) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_feedback) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_feedback) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaper_feedback) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaper_feedback) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xshaper_mirror_gb
 end
-let across = vecmax(abs({$simplot}.v(i1) - {$simplot}.v(xdac.shaped)))
+let across = vecmax(abs(v(i1) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_dg
 end
-let across = vecmax(abs({$simplot}.v(i1) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i1) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_gs
 end
-let across = vecmax(abs({$simplot}.v(i1) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i1) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_gb
 end
-let across = vecmax(abs({$simplot}.v(i2) - {$simplot}.v(xdac.shaped_lag)))
+let across = vecmax(abs(v(i2) - v(xdac.shaped_lag)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_dg
 end
-let across = vecmax(abs({$simplot}.v(i2) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped_lag) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gs
 end
-let across = vecmax(abs({$simplot}.v(i2) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped_lag) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - {$simplot}.v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.unit_gate) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.unit_gate) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.unit_gate) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_gate) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_db
@@ -510,87 +510,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.shaped) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.cascode_bias)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.cascode_bias)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.bias_foot)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.bias_foot)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.bias_foot)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.bias_foot)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - 0))
+let across = vecmax(abs(v(xdac.cascode_bias) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - 0))
+let across = vecmax(abs(v(xdac.bias_foot) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - 0))
+let across = vecmax(abs(v(xdac.cascode_bias) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_cascode_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - {$simplot}.v(xdac.bias_foot)))
+let across = vecmax(abs(v(xdac.bias_foot) - v(xdac.bias_foot)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - 0))
+let across = vecmax(abs(v(xdac.bias_foot) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - 0))
+let across = vecmax(abs(v(xdac.bias_foot) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - 0))
+let across = vecmax(abs(v(xdac.bias_foot) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_db
@@ -600,87 +600,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bias_foot) - 0))
+let across = vecmax(abs(v(xdac.bias_foot) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xbias_foot_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(xdac.cascode_bias)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(xdac.cascode_bias)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(xdac.signal_low)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(xdac.signal_low)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.signal_low)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.signal_low)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - 0))
+let across = vecmax(abs(v(xdac.signal_sum) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - 0))
+let across = vecmax(abs(v(xdac.cascode_bias) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_cascode_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(xdac.cascode_bias)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(xdac.cascode_bias)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(xdac.dump_low)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(xdac.dump_low)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - {$simplot}.v(xdac.dump_low)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.dump_low)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - 0))
+let across = vecmax(abs(v(xdac.dump_sum) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.cascode_bias) - 0))
+let across = vecmax(abs(v(xdac.cascode_bias) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_cascode_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_00) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_00) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_00) - 0))
+let across = vecmax(abs(v(xdac.unit_00) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_00) - 0))
+let across = vecmax(abs(v(xdac.unit_00) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_db
@@ -690,57 +690,57 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_00_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_00)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_00)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.unit_00)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.unit_00)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_00) - 0))
+let across = vecmax(abs(v(xdac.unit_00) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - 0))
+let across = vecmax(abs(v(xdac.logic) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_00_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_01) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_01) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_01) - 0))
+let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_01) - 0))
+let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_db
@@ -750,87 +750,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_01)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_01) - 0))
+let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - 0))
+let across = vecmax(abs(v(xdac.therm_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_01_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_01_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_01) - 0))
+let across = vecmax(abs(v(xdac.unit_01) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_02) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_02) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_02) - 0))
+let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_02) - 0))
+let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_db
@@ -840,87 +840,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_02)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_02) - 0))
+let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - 0))
+let across = vecmax(abs(v(xdac.therm_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_02_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_02_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_02) - 0))
+let across = vecmax(abs(v(xdac.unit_02) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_03) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_03) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_03) - 0))
+let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_03) - 0))
+let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_db
@@ -930,87 +930,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_03)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_03) - 0))
+let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - 0))
+let across = vecmax(abs(v(xdac.therm_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_03_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_03_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_03) - 0))
+let across = vecmax(abs(v(xdac.unit_03) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_04) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_04) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_04) - 0))
+let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_04) - 0))
+let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_db
@@ -1020,87 +1020,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_04)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_04) - 0))
+let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - 0))
+let across = vecmax(abs(v(xdac.therm_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_04_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_04_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_04) - 0))
+let across = vecmax(abs(v(xdac.unit_04) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_05) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_05) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_05) - 0))
+let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_05) - 0))
+let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_db
@@ -1110,87 +1110,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_05)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_05) - 0))
+let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - 0))
+let across = vecmax(abs(v(xdac.therm_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_05_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_05_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_05) - 0))
+let across = vecmax(abs(v(xdac.unit_05) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_06) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_06) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_06) - 0))
+let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_06) - 0))
+let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_db
@@ -1200,87 +1200,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_06)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_06) - 0))
+let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - 0))
+let across = vecmax(abs(v(xdac.therm_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_06_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_06_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_06) - 0))
+let across = vecmax(abs(v(xdac.unit_06) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_07) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_07) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_07) - 0))
+let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_07) - 0))
+let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_db
@@ -1290,87 +1290,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_07)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_07) - 0))
+let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - 0))
+let across = vecmax(abs(v(xdac.therm_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_07_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_07_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_07) - 0))
+let across = vecmax(abs(v(xdac.unit_07) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_08) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_08) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_08) - 0))
+let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_08) - 0))
+let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_db
@@ -1380,87 +1380,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_08)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_08) - 0))
+let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - 0))
+let across = vecmax(abs(v(xdac.therm_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_08_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_08_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_08) - 0))
+let across = vecmax(abs(v(xdac.unit_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_09) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_09) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_09) - 0))
+let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_09) - 0))
+let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_db
@@ -1470,87 +1470,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_09)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_09) - 0))
+let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - 0))
+let across = vecmax(abs(v(xdac.therm_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_09_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_09_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_09) - 0))
+let across = vecmax(abs(v(xdac.unit_09) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_10) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_10) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_10) - 0))
+let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_10) - 0))
+let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_db
@@ -1560,87 +1560,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_10)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_10) - 0))
+let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - 0))
+let across = vecmax(abs(v(xdac.therm_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_10_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_10_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_10) - 0))
+let across = vecmax(abs(v(xdac.unit_10) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_11) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_11) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_11) - 0))
+let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_11) - 0))
+let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_db
@@ -1650,87 +1650,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_11)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_11) - 0))
+let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - 0))
+let across = vecmax(abs(v(xdac.therm_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_11_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_11_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_11) - 0))
+let across = vecmax(abs(v(xdac.unit_11) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_12) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_12) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_12) - 0))
+let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_12) - 0))
+let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_db
@@ -1740,87 +1740,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_12)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_12) - 0))
+let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - 0))
+let across = vecmax(abs(v(xdac.therm_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_12_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_12_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_12) - 0))
+let across = vecmax(abs(v(xdac.unit_12) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_13) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_13) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_13) - 0))
+let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_13) - 0))
+let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_db
@@ -1830,87 +1830,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_13)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_13) - 0))
+let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - 0))
+let across = vecmax(abs(v(xdac.therm_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_13_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_13_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_13) - 0))
+let across = vecmax(abs(v(xdac.unit_13) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_14) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_14) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_14) - 0))
+let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_14) - 0))
+let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_db
@@ -1920,87 +1920,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_14)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_14) - 0))
+let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - 0))
+let across = vecmax(abs(v(xdac.therm_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_14_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_14_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_14) - 0))
+let across = vecmax(abs(v(xdac.unit_14) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_15) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_15) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_15) - 0))
+let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_15) - 0))
+let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_db
@@ -2010,87 +2010,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_15)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_15) - 0))
+let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - 0))
+let across = vecmax(abs(v(xdac.therm_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_15_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_15_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_15) - 0))
+let across = vecmax(abs(v(xdac.unit_15) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_16) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_16) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_16) - 0))
+let across = vecmax(abs(v(xdac.unit_16) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_16) - 0))
+let across = vecmax(abs(v(xdac.unit_16) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_db
@@ -2100,87 +2100,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_16)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_16) - 0))
+let across = vecmax(abs(v(xdac.unit_16) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - 0))
+let across = vecmax(abs(v(xdac.therm_16) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_16_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_16_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - {$simplot}.v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_16) - 0))
+let across = vecmax(abs(v(xdac.unit_16) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_17) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_17) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_17) - 0))
+let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_17) - 0))
+let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_db
@@ -2190,87 +2190,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_17)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_17) - 0))
+let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.therm_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_17_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_17_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_17) - 0))
+let across = vecmax(abs(v(xdac.unit_17) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_18) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_18) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_18) - 0))
+let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_18) - 0))
+let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_db
@@ -2280,87 +2280,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_18)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_18) - 0))
+let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.therm_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_18_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_18_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_18) - 0))
+let across = vecmax(abs(v(xdac.unit_18) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_19) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_19) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_19) - 0))
+let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_19) - 0))
+let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_db
@@ -2370,87 +2370,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_19)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_19) - 0))
+let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.therm_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_19_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_19_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_19) - 0))
+let across = vecmax(abs(v(xdac.unit_19) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_20) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_20) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_20) - 0))
+let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_20) - 0))
+let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_db
@@ -2460,87 +2460,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_20)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_20) - 0))
+let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.therm_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_20_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_20_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_20) - 0))
+let across = vecmax(abs(v(xdac.unit_20) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_21) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_21) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_21) - 0))
+let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_21) - 0))
+let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_db
@@ -2550,87 +2550,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_21)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_21) - 0))
+let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.therm_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_21_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_21_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_21) - 0))
+let across = vecmax(abs(v(xdac.unit_21) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_22) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_22) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_22) - 0))
+let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_22) - 0))
+let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_db
@@ -2640,87 +2640,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_22)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_22) - 0))
+let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.therm_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_22_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_22_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_22) - 0))
+let across = vecmax(abs(v(xdac.unit_22) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_23) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_23) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_23) - 0))
+let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_23) - 0))
+let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_db
@@ -2730,87 +2730,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_23)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_23) - 0))
+let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.therm_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_23_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_23_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_23) - 0))
+let across = vecmax(abs(v(xdac.unit_23) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_24) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_24) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_24) - 0))
+let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_24) - 0))
+let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_db
@@ -2820,87 +2820,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_24)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_24) - 0))
+let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.therm_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_24_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_24_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_24) - 0))
+let across = vecmax(abs(v(xdac.unit_24) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_25) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_25) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_25) - 0))
+let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_25) - 0))
+let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_db
@@ -2910,87 +2910,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_25)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_25) - 0))
+let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.therm_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_25_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_25_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_25) - 0))
+let across = vecmax(abs(v(xdac.unit_25) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_26) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_26) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_26) - 0))
+let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_26) - 0))
+let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_db
@@ -3000,87 +3000,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_26)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_26) - 0))
+let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.therm_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_26_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_26_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_26) - 0))
+let across = vecmax(abs(v(xdac.unit_26) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_27) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_27) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_27) - 0))
+let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_27) - 0))
+let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_db
@@ -3090,87 +3090,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_27)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_27) - 0))
+let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.therm_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_27_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_27_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_27) - 0))
+let across = vecmax(abs(v(xdac.unit_27) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_28) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_28) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_28) - 0))
+let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_28) - 0))
+let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_db
@@ -3180,87 +3180,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_28)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_28) - 0))
+let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.therm_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_28_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_28_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_28) - 0))
+let across = vecmax(abs(v(xdac.unit_28) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_29) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_29) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_29) - 0))
+let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_29) - 0))
+let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_db
@@ -3270,87 +3270,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_29)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_29) - 0))
+let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.therm_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_29_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_29_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_29) - 0))
+let across = vecmax(abs(v(xdac.unit_29) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_30) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_30) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_30) - 0))
+let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_30) - 0))
+let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_db
@@ -3360,87 +3360,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_30)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_30) - 0))
+let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.therm_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_30_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_30_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_30) - 0))
+let across = vecmax(abs(v(xdac.unit_30) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_31) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_31) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_31) - 0))
+let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_31) - 0))
+let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_db
@@ -3450,87 +3450,87 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.therm_31)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.therm_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - {$simplot}.v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_low) - 0))
+let across = vecmax(abs(v(xdac.signal_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_31) - 0))
+let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.therm_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.therm_31_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.therm_31_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_31) - 0))
+let across = vecmax(abs(v(xdac.unit_31) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_dump) - {$simplot}.v(xdac.unit_gate)))
+let across = vecmax(abs(v(xdac.unit_dump) - v(xdac.unit_gate)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_dump) - 0))
+let across = vecmax(abs(v(xdac.unit_dump) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_dump) - 0))
+let across = vecmax(abs(v(xdac.unit_dump) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_db
@@ -3540,207 +3540,207 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_gate) - 0))
+let across = vecmax(abs(v(xdac.unit_gate) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_dump_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.logic)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - {$simplot}.v(xdac.unit_dump)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.unit_dump)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.unit_dump)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.unit_dump)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_low) - 0))
+let across = vecmax(abs(v(xdac.dump_low) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.unit_dump) - 0))
+let across = vecmax(abs(v(xdac.unit_dump) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - 0))
+let across = vecmax(abs(v(xdac.logic) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_fixed_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(xdac.signal_sum)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(xdac.signal_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_gb
 end
-let across = vecmax(abs({$simplot}.v(i2s) - {$simplot}.v(xdac.signal_sum)))
+let across = vecmax(abs(v(i2s) - v(xdac.signal_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_dg
 end
-let across = vecmax(abs({$simplot}.v(i2s) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2s) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_gs
 end
-let across = vecmax(abs({$simplot}.v(i2s) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2s) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.signal_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2s_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(xdac.dump_sum)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(xdac.dump_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_gb
 end
-let across = vecmax(abs({$simplot}.v(i2d) - {$simplot}.v(xdac.dump_sum)))
+let across = vecmax(abs(v(i2d) - v(xdac.dump_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_dg
 end
-let across = vecmax(abs({$simplot}.v(i2d) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2d) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_gs
 end
-let across = vecmax(abs({$simplot}.v(i2d) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(i2d) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_db
 end
-let across = vecmax(abs({$simplot}.v(vcc) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.dump_sum) - {$simplot}.v(vcc)))
+let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2d_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(c0)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(c0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(c0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(c0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(c0)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(c0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(c0) - 0))
+let across = vecmax(abs(v(c0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_db
@@ -3750,57 +3750,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(c0) - 0))
+let across = vecmax(abs(v(c0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0a_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.bit_0_bar)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.bit_0_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.bit_0_bar)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.bit_0_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_db
@@ -3810,57 +3810,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_0b_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(c1)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(c1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(c1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(c1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(c1)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(c1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(c1) - 0))
+let across = vecmax(abs(v(c1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_db
@@ -3870,57 +3870,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(c1) - 0))
+let across = vecmax(abs(v(c1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1a_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.bit_1_bar)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.bit_1_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.bit_1_bar)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.bit_1_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_db
@@ -3930,57 +3930,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_1b_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(c2)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(c2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(c2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(c2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(c2)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(c2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(c2) - 0))
+let across = vecmax(abs(v(c2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_db
@@ -3990,57 +3990,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(c2) - 0))
+let across = vecmax(abs(v(c2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2a_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.bit_2_bar)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.bit_2_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.bit_2_bar)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.bit_2_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_db
@@ -4050,57 +4050,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_2b_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(c3)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(c3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(c3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(c3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(c3)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(c3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(c3) - 0))
+let across = vecmax(abs(v(c3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_db
@@ -4110,57 +4110,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(c3) - 0))
+let across = vecmax(abs(v(c3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3a_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.bit_3_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.bit_3_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_db
@@ -4170,57 +4170,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_3b_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(c4)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(c4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(c4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(c4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(c4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(c4)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(c4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(c4) - 0))
+let across = vecmax(abs(v(c4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_db
@@ -4230,57 +4230,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(c4) - 0))
+let across = vecmax(abs(v(c4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4a_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_db
@@ -4290,87 +4290,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbuffer_4b_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_01.stack) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.bit_0)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.xlevel2_01.stack)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.xlevel2_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.xlevel2_01.stack)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.xlevel2_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_db
@@ -4380,27 +4380,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.bit_0)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_db
@@ -4410,57 +4410,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.level2_01_bar)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.level2_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.level2_01_bar)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.level2_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_db
@@ -4470,117 +4470,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_01_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.bit_0)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.xlevel2_03.stack)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.xlevel2_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.xlevel2_03.stack)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.xlevel2_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_03.stack) - {$simplot}.v(xdac.bit_0)))
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.bit_0)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel2_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_db
@@ -4590,57 +4590,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_0) - 0))
+let across = vecmax(abs(v(xdac.bit_0) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.level2_03_bar)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.level2_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.level2_03_bar)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.level2_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_db
@@ -4650,87 +4650,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel2_03_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_01.stack) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.level2_01)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.level2_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.xlevel3_01.stack)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.xlevel3_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.xlevel3_01.stack)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.xlevel3_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_db
@@ -4740,27 +4740,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.level2_01)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.level2_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_db
@@ -4770,57 +4770,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.level3_01_bar)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.level3_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.level3_01_bar)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.level3_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_db
@@ -4830,87 +4830,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_01_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_02.stack) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.xlevel3_02.stack)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.xlevel3_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.xlevel3_02.stack)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.xlevel3_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_db
@@ -4920,27 +4920,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_db
@@ -4950,57 +4950,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.level3_02_bar)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.level3_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.level3_02_bar)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.level3_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_db
@@ -5010,87 +5010,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_02_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_03.stack) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.level2_03)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.level2_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.xlevel3_03.stack)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.xlevel3_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.xlevel3_03.stack)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.xlevel3_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_db
@@ -5100,27 +5100,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.level2_03)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.level2_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_db
@@ -5130,57 +5130,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.level3_03_bar)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.level3_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.level3_03_bar)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.level3_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_db
@@ -5190,117 +5190,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_03_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.level2_01)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.level2_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.xlevel3_05.stack)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.xlevel3_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.xlevel3_05.stack)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_05.stack) - {$simplot}.v(xdac.level2_01)))
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.level2_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_db
@@ -5310,57 +5310,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_01) - 0))
+let across = vecmax(abs(v(xdac.level2_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.level3_05_bar)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.level3_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.level3_05_bar)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.level3_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_db
@@ -5370,117 +5370,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_05_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.xlevel3_06.stack)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.xlevel3_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.xlevel3_06.stack)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_06.stack) - {$simplot}.v(xdac.bit_1)))
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.bit_1)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_db
@@ -5490,57 +5490,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_1) - 0))
+let across = vecmax(abs(v(xdac.bit_1) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.level3_06_bar)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.level3_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.level3_06_bar)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.level3_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_db
@@ -5550,117 +5550,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_06_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.level2_03)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.level2_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.xlevel3_07.stack)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.xlevel3_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.xlevel3_07.stack)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_07.stack) - {$simplot}.v(xdac.level2_03)))
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.level2_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel3_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_db
@@ -5670,57 +5670,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level2_03) - 0))
+let across = vecmax(abs(v(xdac.level2_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.level3_07_bar)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.level3_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.level3_07_bar)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.level3_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_db
@@ -5730,87 +5730,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel3_07_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_01.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.level3_01)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.level3_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.xlevel4_01.stack)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.xlevel4_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.xlevel4_01.stack)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.xlevel4_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_01.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_db
@@ -5820,27 +5820,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.level3_01)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.level3_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_db
@@ -5850,57 +5850,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.level4_01_bar)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.level4_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.level4_01_bar)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.level4_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_db
@@ -5910,87 +5910,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_01_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_02.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.level3_02)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.level3_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.xlevel4_02.stack)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.xlevel4_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.xlevel4_02.stack)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.xlevel4_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_02.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_db
@@ -6000,27 +6000,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.level3_02)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.level3_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_db
@@ -6030,57 +6030,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.level4_02_bar)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.level4_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.level4_02_bar)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.level4_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_db
@@ -6090,87 +6090,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_02_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_03.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.level3_03)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.level3_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.xlevel4_03.stack)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.xlevel4_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.xlevel4_03.stack)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.xlevel4_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_03.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_db
@@ -6180,27 +6180,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.level3_03)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.level3_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_db
@@ -6210,57 +6210,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.level4_03_bar)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.level4_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.level4_03_bar)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.level4_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_db
@@ -6270,87 +6270,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_03_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_04.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_04.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_04.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.xlevel4_04.stack)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.xlevel4_04.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.xlevel4_04.stack)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel4_04.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_04.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_db
@@ -6360,27 +6360,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_db
@@ -6390,57 +6390,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.level4_04_bar)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.level4_04_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.level4_04_bar)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.level4_04_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_db
@@ -6450,87 +6450,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_04_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_05.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_05.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_05.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.level3_05)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.level3_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.xlevel4_05.stack)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.xlevel4_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.xlevel4_05.stack)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.xlevel4_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_05.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_db
@@ -6540,27 +6540,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.level3_05)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.level3_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_db
@@ -6570,57 +6570,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.level4_05_bar)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.level4_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.level4_05_bar)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.level4_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_db
@@ -6630,87 +6630,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_05_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_06.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_06.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_06.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.level3_06)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.level3_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.xlevel4_06.stack)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.xlevel4_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.xlevel4_06.stack)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.xlevel4_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_06.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_db
@@ -6720,27 +6720,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.level3_06)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.level3_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_db
@@ -6750,57 +6750,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.level4_06_bar)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.level4_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.level4_06_bar)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.level4_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_db
@@ -6810,87 +6810,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_06_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_07.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_07.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_07.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.level3_07)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.level3_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.xlevel4_07.stack)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.xlevel4_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.xlevel4_07.stack)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.xlevel4_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_07.stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_db
@@ -6900,27 +6900,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.level3_07)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.level3_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_db
@@ -6930,57 +6930,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.level4_07_bar)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.level4_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.level4_07_bar)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.level4_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_db
@@ -6990,117 +6990,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_07_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.level3_01)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.level3_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.xlevel4_09.stack)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.xlevel4_09.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_09.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_09.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_09.stack) - {$simplot}.v(xdac.level3_01)))
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.level3_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_db
@@ -7110,57 +7110,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_01) - 0))
+let across = vecmax(abs(v(xdac.level3_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.level4_09_bar)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level4_09_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.level4_09_bar)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level4_09_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_db
@@ -7170,117 +7170,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_09_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.level3_02)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.level3_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.xlevel4_10.stack)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.xlevel4_10.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_10.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_10.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_10.stack) - {$simplot}.v(xdac.level3_02)))
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.level3_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_db
@@ -7290,57 +7290,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_02) - 0))
+let across = vecmax(abs(v(xdac.level3_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.level4_10_bar)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level4_10_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.level4_10_bar)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level4_10_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_db
@@ -7350,117 +7350,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_10_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.level3_03)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.level3_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.xlevel4_11.stack)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.xlevel4_11.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_11.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_11.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_11.stack) - {$simplot}.v(xdac.level3_03)))
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.level3_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_db
@@ -7470,57 +7470,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_03) - 0))
+let across = vecmax(abs(v(xdac.level3_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.level4_11_bar)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level4_11_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.level4_11_bar)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level4_11_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_db
@@ -7530,117 +7530,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_11_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.xlevel4_12.stack)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.xlevel4_12.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_12.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_12.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_12.stack) - {$simplot}.v(xdac.bit_2)))
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.bit_2)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_db
@@ -7650,57 +7650,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_2) - 0))
+let across = vecmax(abs(v(xdac.bit_2) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.level4_12_bar)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.level4_12_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.level4_12_bar)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.level4_12_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_db
@@ -7710,117 +7710,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_12_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.level3_05)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.level3_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.xlevel4_13.stack)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.xlevel4_13.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_13.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_13.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_13.stack) - {$simplot}.v(xdac.level3_05)))
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.level3_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_db
@@ -7830,57 +7830,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_05) - 0))
+let across = vecmax(abs(v(xdac.level3_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.level4_13_bar)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level4_13_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.level4_13_bar)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level4_13_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_db
@@ -7890,117 +7890,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_13_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.level3_06)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.level3_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.xlevel4_14.stack)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.xlevel4_14.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_14.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_14.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_14.stack) - {$simplot}.v(xdac.level3_06)))
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.level3_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_db
@@ -8010,57 +8010,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_06) - 0))
+let across = vecmax(abs(v(xdac.level3_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.level4_14_bar)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level4_14_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.level4_14_bar)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level4_14_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_db
@@ -8070,117 +8070,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_14_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.level3_07)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.level3_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xpb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.xlevel4_15.stack)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.xlevel4_15.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel4_15.stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_15.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xna_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_15.stack) - {$simplot}.v(xdac.level3_07)))
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.level3_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel4_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_db
@@ -8190,57 +8190,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level3_07) - 0))
+let across = vecmax(abs(v(xdac.level3_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xnb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.level4_15_bar)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level4_15_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xp_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.level4_15_bar)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level4_15_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_db
@@ -8250,87 +8250,87 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel4_15_xout_xn_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.xlevel5_01.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.xlevel5_01.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.xlevel5_01.late_stack)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.xlevel5_01.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_db
@@ -8340,27 +8340,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_db
@@ -8370,57 +8370,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.xlevel5_01.stack)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.xlevel5_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_01.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_01.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - 0))
+let across = vecmax(abs(v(xdac.therm_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.stack) - {$simplot}.v(xdac.level4_01_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - v(xdac.level4_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_01.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_db
@@ -8430,27 +8430,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_db
@@ -8460,27 +8460,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_db
@@ -8490,147 +8490,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.xlevel5_01.late_bar)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.xlevel5_01.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_01.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_01.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.therm_01)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.therm_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_01_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.xlevel5_02.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.xlevel5_02.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.xlevel5_02.late_stack)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.xlevel5_02.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_db
@@ -8640,27 +8640,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_db
@@ -8670,57 +8670,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.xlevel5_02.stack)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.xlevel5_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_02.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_02.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - 0))
+let across = vecmax(abs(v(xdac.therm_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.stack) - {$simplot}.v(xdac.level4_02_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - v(xdac.level4_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_02.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_db
@@ -8730,27 +8730,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_db
@@ -8760,27 +8760,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_db
@@ -8790,147 +8790,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.xlevel5_02.late_bar)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.xlevel5_02.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_02.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_02.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.therm_02)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.therm_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_02_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.xlevel5_03.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.xlevel5_03.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.xlevel5_03.late_stack)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.xlevel5_03.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_db
@@ -8940,27 +8940,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_db
@@ -8970,57 +8970,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.xlevel5_03.stack)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.xlevel5_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_03.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_03.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - 0))
+let across = vecmax(abs(v(xdac.therm_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.stack) - {$simplot}.v(xdac.level4_03_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - v(xdac.level4_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_03.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_db
@@ -9030,27 +9030,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_db
@@ -9060,27 +9060,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_db
@@ -9090,147 +9090,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.xlevel5_03.late_bar)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.xlevel5_03.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_03.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_03.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.therm_03)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.therm_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_03_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.xlevel5_04.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.xlevel5_04.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.xlevel5_04.late_stack)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.xlevel5_04.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_db
@@ -9240,27 +9240,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_db
@@ -9270,57 +9270,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.xlevel5_04.stack)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.xlevel5_04.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_04.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_04.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - 0))
+let across = vecmax(abs(v(xdac.therm_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.stack) - {$simplot}.v(xdac.level4_04_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - v(xdac.level4_04_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_04.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_db
@@ -9330,27 +9330,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_db
@@ -9360,27 +9360,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_db
@@ -9390,147 +9390,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.xlevel5_04.late_bar)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.xlevel5_04.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_04.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_04.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.therm_04)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.therm_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_04_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.xlevel5_05.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.xlevel5_05.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.xlevel5_05.late_stack)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.xlevel5_05.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_db
@@ -9540,27 +9540,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_db
@@ -9570,57 +9570,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.xlevel5_05.stack)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.xlevel5_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_05.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_05.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - 0))
+let across = vecmax(abs(v(xdac.therm_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.stack) - {$simplot}.v(xdac.level4_05_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - v(xdac.level4_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_05.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_db
@@ -9630,27 +9630,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_db
@@ -9660,27 +9660,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_db
@@ -9690,147 +9690,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.xlevel5_05.late_bar)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.xlevel5_05.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_05.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_05.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.therm_05)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.therm_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_05_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.xlevel5_06.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.xlevel5_06.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.xlevel5_06.late_stack)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.xlevel5_06.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_db
@@ -9840,27 +9840,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_db
@@ -9870,57 +9870,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.xlevel5_06.stack)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.xlevel5_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_06.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_06.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - 0))
+let across = vecmax(abs(v(xdac.therm_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.stack) - {$simplot}.v(xdac.level4_06_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - v(xdac.level4_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_06.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_db
@@ -9930,27 +9930,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_db
@@ -9960,27 +9960,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_db
@@ -9990,147 +9990,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.xlevel5_06.late_bar)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.xlevel5_06.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_06.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_06.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.therm_06)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.therm_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_06_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.xlevel5_07.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.xlevel5_07.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.xlevel5_07.late_stack)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.xlevel5_07.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_db
@@ -10140,27 +10140,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_db
@@ -10170,57 +10170,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.xlevel5_07.stack)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.xlevel5_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_07.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_07.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - 0))
+let across = vecmax(abs(v(xdac.therm_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.stack) - {$simplot}.v(xdac.level4_07_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - v(xdac.level4_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_07.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_db
@@ -10230,27 +10230,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_db
@@ -10260,27 +10260,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_db
@@ -10290,147 +10290,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.xlevel5_07.late_bar)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.xlevel5_07.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_07.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_07.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.therm_07)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.therm_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_07_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.xlevel5_08.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.xlevel5_08.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.xlevel5_08.late_stack)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel5_08.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_db
@@ -10440,27 +10440,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_db
@@ -10470,57 +10470,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.xlevel5_08.stack)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.xlevel5_08.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_08.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_08.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - 0))
+let across = vecmax(abs(v(xdac.therm_08) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.stack) - {$simplot}.v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - v(xdac.bit_3_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_08.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_db
@@ -10530,27 +10530,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_db
@@ -10560,27 +10560,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_08_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_db
@@ -10590,147 +10590,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.xlevel5_08.late_bar)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.xlevel5_08.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_08.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_08.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.therm_08)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.therm_08)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_08) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_08) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_08_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.xlevel5_09.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.xlevel5_09.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.xlevel5_09.late_stack)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.xlevel5_09.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_db
@@ -10740,27 +10740,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_db
@@ -10770,57 +10770,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.xlevel5_09.stack)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.xlevel5_09.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_09.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_09.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - 0))
+let across = vecmax(abs(v(xdac.therm_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.stack) - {$simplot}.v(xdac.level4_09_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - v(xdac.level4_09_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_09.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_db
@@ -10830,27 +10830,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_db
@@ -10860,27 +10860,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_db
@@ -10890,147 +10890,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.xlevel5_09.late_bar)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.xlevel5_09.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_09.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_09.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.therm_09)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.therm_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_09_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.xlevel5_10.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.xlevel5_10.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.xlevel5_10.late_stack)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.xlevel5_10.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_db
@@ -11040,27 +11040,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_db
@@ -11070,57 +11070,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.xlevel5_10.stack)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.xlevel5_10.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_10.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_10.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - 0))
+let across = vecmax(abs(v(xdac.therm_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.stack) - {$simplot}.v(xdac.level4_10_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - v(xdac.level4_10_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_10.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_db
@@ -11130,27 +11130,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_db
@@ -11160,27 +11160,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_db
@@ -11190,147 +11190,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.xlevel5_10.late_bar)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.xlevel5_10.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_10.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_10.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.therm_10)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.therm_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_10_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.xlevel5_11.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.xlevel5_11.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.xlevel5_11.late_stack)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.xlevel5_11.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_db
@@ -11340,27 +11340,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_db
@@ -11370,57 +11370,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.xlevel5_11.stack)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.xlevel5_11.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_11.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_11.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - 0))
+let across = vecmax(abs(v(xdac.therm_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.stack) - {$simplot}.v(xdac.level4_11_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - v(xdac.level4_11_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_11.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_db
@@ -11430,27 +11430,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_db
@@ -11460,27 +11460,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_db
@@ -11490,147 +11490,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.xlevel5_11.late_bar)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.xlevel5_11.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_11.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_11.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.therm_11)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.therm_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_11_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.xlevel5_12.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.xlevel5_12.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.xlevel5_12.late_stack)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.xlevel5_12.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_db
@@ -11640,27 +11640,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_db
@@ -11670,57 +11670,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.xlevel5_12.stack)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.xlevel5_12.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_12.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_12.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - 0))
+let across = vecmax(abs(v(xdac.therm_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.stack) - {$simplot}.v(xdac.level4_12_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - v(xdac.level4_12_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_12.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_db
@@ -11730,27 +11730,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_db
@@ -11760,27 +11760,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_db
@@ -11790,147 +11790,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.xlevel5_12.late_bar)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.xlevel5_12.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_12.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_12.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.therm_12)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.therm_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_12_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.xlevel5_13.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.xlevel5_13.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.xlevel5_13.late_stack)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.xlevel5_13.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_db
@@ -11940,27 +11940,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_db
@@ -11970,57 +11970,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.xlevel5_13.stack)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.xlevel5_13.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_13.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_13.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - 0))
+let across = vecmax(abs(v(xdac.therm_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.stack) - {$simplot}.v(xdac.level4_13_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - v(xdac.level4_13_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_13.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_db
@@ -12030,27 +12030,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_db
@@ -12060,27 +12060,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_db
@@ -12090,147 +12090,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.xlevel5_13.late_bar)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.xlevel5_13.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_13.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_13.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.therm_13)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.therm_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_13_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.xlevel5_14.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.xlevel5_14.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.xlevel5_14.late_stack)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.xlevel5_14.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_db
@@ -12240,27 +12240,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_db
@@ -12270,57 +12270,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.xlevel5_14.stack)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.xlevel5_14.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_14.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_14.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - 0))
+let across = vecmax(abs(v(xdac.therm_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.stack) - {$simplot}.v(xdac.level4_14_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - v(xdac.level4_14_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_14.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_db
@@ -12330,27 +12330,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_db
@@ -12360,27 +12360,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_db
@@ -12390,147 +12390,147 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.xlevel5_14.late_bar)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.xlevel5_14.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_14.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_14.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.therm_14)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.therm_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_14_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_stack) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_stack) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.xlevel5_15.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.xlevel5_15.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.xlevel5_15.late_stack)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.xlevel5_15.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_stack) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_stack) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_db
@@ -12540,27 +12540,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_db
@@ -12570,57 +12570,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.xlevel5_15.stack)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.xlevel5_15.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - {$simplot}.v(xdac.xlevel5_15.stack)))
+let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.xlevel5_15.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - 0))
+let across = vecmax(abs(v(xdac.therm_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.stack) - {$simplot}.v(xdac.level4_15_bar)))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - v(xdac.level4_15_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_15.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_db
@@ -12630,27 +12630,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_db
@@ -12660,27 +12660,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_db
@@ -12690,177 +12690,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.xlevel5_15.late_bar)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.xlevel5_15.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_15.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_15.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.therm_15)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.therm_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_15_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.xlevel5_17.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.xlevel5_17.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_17.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_17.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_stack) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_stack) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_db
@@ -12870,27 +12870,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.therm_17) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.therm_17) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_db
@@ -12900,27 +12900,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.level4_01_bar)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.level4_01_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.therm_17) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - 0))
+let across = vecmax(abs(v(xdac.therm_17) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_db
@@ -12930,57 +12930,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.xlevel5_17.stack)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.xlevel5_17.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_17.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_17.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_17_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.stack) - {$simplot}.v(xdac.level4_01)))
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - v(xdac.level4_01)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_17.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_db
@@ -12990,177 +12990,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_01) - 0))
+let across = vecmax(abs(v(xdac.level4_01) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.xlevel5_17.late_bar)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.xlevel5_17.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_17.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_17.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.therm_17)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.therm_17)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_17) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_17) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_17_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.xlevel5_18.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.xlevel5_18.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_18.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_18.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_stack) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_stack) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_db
@@ -13170,27 +13170,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.therm_18) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.therm_18) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_db
@@ -13200,27 +13200,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.level4_02_bar)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.level4_02_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.therm_18) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - 0))
+let across = vecmax(abs(v(xdac.therm_18) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_db
@@ -13230,57 +13230,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.xlevel5_18.stack)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.xlevel5_18.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_18.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_18.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_18_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.stack) - {$simplot}.v(xdac.level4_02)))
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - v(xdac.level4_02)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_18.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_db
@@ -13290,177 +13290,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_02) - 0))
+let across = vecmax(abs(v(xdac.level4_02) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.xlevel5_18.late_bar)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.xlevel5_18.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_18.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_18.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.therm_18)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.therm_18)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_18) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_18) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_18_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.xlevel5_19.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.xlevel5_19.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_19.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_19.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_stack) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_stack) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_db
@@ -13470,27 +13470,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.therm_19) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.therm_19) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_db
@@ -13500,27 +13500,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.level4_03_bar)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.level4_03_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.therm_19) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - 0))
+let across = vecmax(abs(v(xdac.therm_19) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_db
@@ -13530,57 +13530,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.xlevel5_19.stack)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.xlevel5_19.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_19.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_19.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_19_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.stack) - {$simplot}.v(xdac.level4_03)))
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - v(xdac.level4_03)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_19.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_db
@@ -13590,177 +13590,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_03) - 0))
+let across = vecmax(abs(v(xdac.level4_03) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.xlevel5_19.late_bar)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.xlevel5_19.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_19.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_19.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.therm_19)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.therm_19)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_19) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_19) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_19_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.xlevel5_20.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.xlevel5_20.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_20.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_20.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_stack) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_stack) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_db
@@ -13770,27 +13770,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.therm_20) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.therm_20) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_db
@@ -13800,27 +13800,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.level4_04_bar)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.level4_04_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.therm_20) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - 0))
+let across = vecmax(abs(v(xdac.therm_20) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_db
@@ -13830,57 +13830,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.xlevel5_20.stack)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.xlevel5_20.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_20.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_20.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_20_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.stack) - {$simplot}.v(xdac.level4_04)))
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - v(xdac.level4_04)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_20.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_db
@@ -13890,177 +13890,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_04) - 0))
+let across = vecmax(abs(v(xdac.level4_04) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.xlevel5_20.late_bar)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.xlevel5_20.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_20.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_20.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.therm_20)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.therm_20)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_20) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_20) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_20_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.xlevel5_21.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.xlevel5_21.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_21.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_21.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_stack) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_stack) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_db
@@ -14070,27 +14070,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.therm_21) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.therm_21) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_db
@@ -14100,27 +14100,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.level4_05_bar)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.level4_05_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.therm_21) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - 0))
+let across = vecmax(abs(v(xdac.therm_21) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_db
@@ -14130,57 +14130,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.xlevel5_21.stack)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.xlevel5_21.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_21.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_21.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_21_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.stack) - {$simplot}.v(xdac.level4_05)))
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - v(xdac.level4_05)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_21.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_db
@@ -14190,177 +14190,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_05) - 0))
+let across = vecmax(abs(v(xdac.level4_05) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.xlevel5_21.late_bar)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.xlevel5_21.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_21.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_21.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.therm_21)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.therm_21)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_21) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_21) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_21_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.xlevel5_22.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.xlevel5_22.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_22.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_22.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_stack) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_stack) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_db
@@ -14370,27 +14370,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.therm_22) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.therm_22) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_db
@@ -14400,27 +14400,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.level4_06_bar)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.level4_06_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.therm_22) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - 0))
+let across = vecmax(abs(v(xdac.therm_22) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_db
@@ -14430,57 +14430,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.xlevel5_22.stack)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.xlevel5_22.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_22.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_22.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_22_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.stack) - {$simplot}.v(xdac.level4_06)))
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - v(xdac.level4_06)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_22.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_db
@@ -14490,177 +14490,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_06) - 0))
+let across = vecmax(abs(v(xdac.level4_06) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.xlevel5_22.late_bar)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.xlevel5_22.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_22.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_22.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.therm_22)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.therm_22)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_22) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_22) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_22_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.xlevel5_23.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.xlevel5_23.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_23.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_23.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_stack) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_stack) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_db
@@ -14670,27 +14670,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.therm_23) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.therm_23) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_db
@@ -14700,27 +14700,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.level4_07_bar)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.level4_07_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.therm_23) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - 0))
+let across = vecmax(abs(v(xdac.therm_23) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_db
@@ -14730,57 +14730,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.xlevel5_23.stack)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.xlevel5_23.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_23.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_23.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_23_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.stack) - {$simplot}.v(xdac.level4_07)))
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - v(xdac.level4_07)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_23.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_db
@@ -14790,177 +14790,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_07) - 0))
+let across = vecmax(abs(v(xdac.level4_07) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.xlevel5_23.late_bar)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.xlevel5_23.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_23.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_23.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.therm_23)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.therm_23)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_23) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_23) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_23_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.xlevel5_24.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.xlevel5_24.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_24.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_24.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_db
@@ -14970,27 +14970,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.therm_24) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.therm_24) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_db
@@ -15000,27 +15000,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.bit_3_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.therm_24) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - 0))
+let across = vecmax(abs(v(xdac.therm_24) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_db
@@ -15030,57 +15030,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.xlevel5_24.stack)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.xlevel5_24.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_24.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_24.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_24_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.stack) - {$simplot}.v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - v(xdac.bit_3)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_24.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_db
@@ -15090,177 +15090,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.bit_3) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.xlevel5_24.late_bar)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.xlevel5_24.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_24.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_24.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.therm_24)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.therm_24)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_24) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_24) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_24_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.xlevel5_25.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.xlevel5_25.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_25.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_25.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_stack) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_stack) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_db
@@ -15270,27 +15270,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.therm_25) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.therm_25) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_db
@@ -15300,27 +15300,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.level4_09_bar)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.level4_09_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.therm_25) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - 0))
+let across = vecmax(abs(v(xdac.therm_25) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_db
@@ -15330,57 +15330,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.xlevel5_25.stack)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.xlevel5_25.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_25.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_25.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_25_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.stack) - {$simplot}.v(xdac.level4_09)))
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - v(xdac.level4_09)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_25.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_db
@@ -15390,177 +15390,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_09) - 0))
+let across = vecmax(abs(v(xdac.level4_09) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.xlevel5_25.late_bar)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.xlevel5_25.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_25.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_25.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.therm_25)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.therm_25)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_25) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_25) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_25_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.xlevel5_26.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.xlevel5_26.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_26.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_26.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_stack) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_stack) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_db
@@ -15570,27 +15570,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.therm_26) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.therm_26) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_db
@@ -15600,27 +15600,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.level4_10_bar)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.level4_10_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.therm_26) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - 0))
+let across = vecmax(abs(v(xdac.therm_26) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_db
@@ -15630,57 +15630,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.xlevel5_26.stack)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.xlevel5_26.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_26.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_26.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_26_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.stack) - {$simplot}.v(xdac.level4_10)))
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - v(xdac.level4_10)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_26.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_db
@@ -15690,177 +15690,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_10) - 0))
+let across = vecmax(abs(v(xdac.level4_10) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.xlevel5_26.late_bar)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.xlevel5_26.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_26.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_26.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.therm_26)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.therm_26)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_26) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_26) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_26_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.xlevel5_27.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.xlevel5_27.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_27.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_27.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_stack) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_stack) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_db
@@ -15870,27 +15870,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.therm_27) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.therm_27) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_db
@@ -15900,27 +15900,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.level4_11_bar)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.level4_11_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.therm_27) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - 0))
+let across = vecmax(abs(v(xdac.therm_27) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_db
@@ -15930,57 +15930,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.xlevel5_27.stack)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.xlevel5_27.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_27.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_27.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_27_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.stack) - {$simplot}.v(xdac.level4_11)))
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - v(xdac.level4_11)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_27.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_db
@@ -15990,177 +15990,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_11) - 0))
+let across = vecmax(abs(v(xdac.level4_11) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.xlevel5_27.late_bar)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.xlevel5_27.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_27.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_27.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.therm_27)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.therm_27)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_27) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_27) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_27_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.xlevel5_28.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.xlevel5_28.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_28.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_28.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_stack) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_stack) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_db
@@ -16170,27 +16170,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.therm_28) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.therm_28) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_db
@@ -16200,27 +16200,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.level4_12_bar)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.level4_12_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.therm_28) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - 0))
+let across = vecmax(abs(v(xdac.therm_28) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_db
@@ -16230,57 +16230,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.xlevel5_28.stack)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.xlevel5_28.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_28.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_28.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_28_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.stack) - {$simplot}.v(xdac.level4_12)))
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - v(xdac.level4_12)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_28.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_db
@@ -16290,177 +16290,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_12) - 0))
+let across = vecmax(abs(v(xdac.level4_12) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.xlevel5_28.late_bar)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.xlevel5_28.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_28.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_28.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.therm_28)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.therm_28)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_28) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_28) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_28_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.xlevel5_29.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.xlevel5_29.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_29.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_29.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_stack) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_stack) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_db
@@ -16470,27 +16470,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.therm_29) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.therm_29) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_db
@@ -16500,27 +16500,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.level4_13_bar)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.level4_13_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.therm_29) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - 0))
+let across = vecmax(abs(v(xdac.therm_29) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_db
@@ -16530,57 +16530,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.xlevel5_29.stack)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.xlevel5_29.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_29.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_29.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_29_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.stack) - {$simplot}.v(xdac.level4_13)))
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - v(xdac.level4_13)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_29.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_db
@@ -16590,177 +16590,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_13) - 0))
+let across = vecmax(abs(v(xdac.level4_13) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.xlevel5_29.late_bar)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.xlevel5_29.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_29.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_29.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.therm_29)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.therm_29)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_29) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_29) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_29_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.xlevel5_30.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.xlevel5_30.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_30.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_30.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_stack) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_stack) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_db
@@ -16770,27 +16770,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.therm_30) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.therm_30) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_db
@@ -16800,27 +16800,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.level4_14_bar)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.level4_14_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.therm_30) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - 0))
+let across = vecmax(abs(v(xdac.therm_30) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_db
@@ -16830,57 +16830,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.xlevel5_30.stack)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.xlevel5_30.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_30.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_30.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_30_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.stack) - {$simplot}.v(xdac.level4_14)))
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - v(xdac.level4_14)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_30.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_db
@@ -16890,177 +16890,177 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_14) - 0))
+let across = vecmax(abs(v(xdac.level4_14) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.xlevel5_30.late_bar)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.xlevel5_30.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_30.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_30.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.therm_30)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.therm_30)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_30) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_30) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_30_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pa_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_pb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.xlevel5_31.late_stack)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.xlevel5_31.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_31.late_stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_31.late_stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_na_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_stack) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_stack) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_db
@@ -17070,27 +17070,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xlate_nb_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.therm_31) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.therm_31) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_db
@@ -17100,27 +17100,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.level4_15_bar)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.level4_15_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.therm_31) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - 0))
+let across = vecmax(abs(v(xdac.therm_31) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_db
@@ -17130,57 +17130,57 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.xlevel5_31.stack)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.xlevel5_31.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.xlevel5_31.stack)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.xlevel5_31.stack)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_31_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_a_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.stack) - {$simplot}.v(xdac.level4_15)))
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - v(xdac.level4_15)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.stack) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_31.stack) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_db
@@ -17190,117 +17190,117 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.level4_15) - 0))
+let across = vecmax(abs(v(xdac.level4_15) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xdown_bar_b_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.xlevel5_31.late_bar)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.xlevel5_31.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_31.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_31.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.therm_31)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.therm_31)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_31) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_31) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_31_xup_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_p_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - 0))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_db
@@ -17310,27 +17310,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xlate_n_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.bit_4_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - 0))
+let across = vecmax(abs(v(xdac.therm_16) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - 0))
+let across = vecmax(abs(v(xdac.therm_16) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_db
@@ -17340,27 +17340,27 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - {$simplot}.v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.bit_4)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - 0))
+let across = vecmax(abs(v(xdac.therm_16_bar) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_db
@@ -17370,67 +17370,67 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.bit_4) - 0))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xdown_bar_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.xlevel5_16.late_bar)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.xlevel5_16.late_bar)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.xlevel5_16.late_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.xlevel5_16.late_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_gb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - {$simplot}.v(xdac.therm_16)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.therm_16)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_dg
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_ds
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_gs
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16_bar) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16_bar) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_db
 end
-let across = vecmax(abs({$simplot}.v(xdac.logic) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_sb
 end
-let across = vecmax(abs({$simplot}.v(xdac.therm_16) - {$simplot}.v(xdac.logic)))
+let across = vecmax(abs(v(xdac.therm_16) - v(xdac.logic)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xlevel5_16_xup_bar_gb
