@@ -107,7 +107,7 @@ set backwards = 0
 set decoder_errors = 0
 set ends = ( corner room cold hot )
 set temperatures = ( 0 27 -40 85 )
-set lower_nodes = ( level4_01 level4_02 level4_03 level4_04 level4_05 level4_06 level4_07 bit_3 level4_09 level4_10 level4_11 level4_12 level4_13 level4_14 level4_15 )
+set lower_nodes = ( level4_01 level4_02 level4_03 level4_04 level4_05 level4_06 level4_07 level4_08 level4_09 level4_10 level4_11 level4_12 level4_13 level4_14 level4_15 )
 set count = 1
 foreach end $ends
   if $count gt 1
@@ -130,8 +130,8 @@ foreach end $ends
   * check each unit's switch gates against the code
   * Below half scale a unit's signal switches are in parallel, so either gate turns it on, and its
   * dump switches in series; above half scale the reverse. Unit 16 has the top bit alone.
-  let top = v(xdac.bit_4)/v(vdd)
-  let top_bar = v(xdac.bit_4_bar)/v(vdd)
+  let top = v(xdac.top)/v(vdd)
+  let top_bar = v(xdac.top_bar)/v(vdd)
   let k = 1
   while k le 31
     let expected = v(code) ge k - 0.5

@@ -755,7 +755,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_01_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01a_dg
@@ -765,7 +765,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_01)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_01)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01a_gs
@@ -780,7 +780,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01a_gb
@@ -815,7 +815,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_01b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01a_dg
@@ -825,7 +825,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_01_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_01_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01a_gs
@@ -840,7 +840,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_01a_gb
@@ -905,7 +905,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_02_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02a_dg
@@ -915,7 +915,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_02)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_02)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02a_gs
@@ -930,7 +930,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02a_gb
@@ -965,7 +965,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_02b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02a_dg
@@ -975,7 +975,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_02_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_02_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02a_gs
@@ -990,7 +990,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_02a_gb
@@ -1055,7 +1055,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_03_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03a_dg
@@ -1065,7 +1065,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_03)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_03)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03a_gs
@@ -1080,7 +1080,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03a_gb
@@ -1115,7 +1115,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_03b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03a_dg
@@ -1125,7 +1125,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_03_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_03_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03a_gs
@@ -1140,7 +1140,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_03a_gb
@@ -1205,7 +1205,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_04_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04a_dg
@@ -1215,7 +1215,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_04)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_04)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04a_gs
@@ -1230,7 +1230,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04a_gb
@@ -1265,7 +1265,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_04b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04a_dg
@@ -1275,7 +1275,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_04_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_04_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04a_gs
@@ -1290,7 +1290,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_04a_gb
@@ -1355,7 +1355,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_05_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05a_dg
@@ -1365,7 +1365,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_05)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_05)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05a_gs
@@ -1380,7 +1380,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05a_gb
@@ -1415,7 +1415,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_05b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05a_dg
@@ -1425,7 +1425,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_05_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_05_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05a_gs
@@ -1440,7 +1440,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_05a_gb
@@ -1505,7 +1505,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_06_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06a_dg
@@ -1515,7 +1515,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_06)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_06)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06a_gs
@@ -1530,7 +1530,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06a_gb
@@ -1565,7 +1565,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_06b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06a_dg
@@ -1575,7 +1575,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_06_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_06_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06a_gs
@@ -1590,7 +1590,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_06a_gb
@@ -1655,7 +1655,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_07_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07a_dg
@@ -1665,7 +1665,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_07)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_07)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07a_gs
@@ -1680,7 +1680,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07a_gb
@@ -1715,7 +1715,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_07b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07a_dg
@@ -1725,7 +1725,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_07_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_07_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07a_gs
@@ -1740,7 +1740,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_07a_gb
@@ -1805,7 +1805,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_08_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08a_dg
@@ -1815,7 +1815,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08a_gs
@@ -1830,12 +1830,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08a_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.level4_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08b_dg
@@ -1845,7 +1845,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08b_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08b_gs
@@ -1860,12 +1860,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08b_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.level4_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_08b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08a_dg
@@ -1875,7 +1875,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_08_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_08_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08a_gs
@@ -1890,12 +1890,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08a_gb
 end
-let across = vecmax(abs(v(xdac.dump_08_middle) - v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.dump_08_middle) - v(xdac.level4_08_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08b_dg
@@ -1905,7 +1905,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08b_ds
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.unit_08)))
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.unit_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08b_gs
@@ -1920,7 +1920,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08b_sb
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_08_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_08b_gb
@@ -1955,7 +1955,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_09_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09a_dg
@@ -1965,7 +1965,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_09)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_09)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09a_gs
@@ -1980,7 +1980,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09a_gb
@@ -2015,7 +2015,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_09b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09a_dg
@@ -2025,7 +2025,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_09_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_09_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09a_gs
@@ -2040,7 +2040,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_09a_gb
@@ -2105,7 +2105,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_10_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10a_dg
@@ -2115,7 +2115,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_10)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_10)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10a_gs
@@ -2130,7 +2130,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10a_gb
@@ -2165,7 +2165,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_10b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10a_dg
@@ -2175,7 +2175,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_10_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_10_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10a_gs
@@ -2190,7 +2190,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_10a_gb
@@ -2255,7 +2255,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_11_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11a_dg
@@ -2265,7 +2265,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_11)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_11)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11a_gs
@@ -2280,7 +2280,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11a_gb
@@ -2315,7 +2315,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_11b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11a_dg
@@ -2325,7 +2325,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_11_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_11_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11a_gs
@@ -2340,7 +2340,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_11a_gb
@@ -2405,7 +2405,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_12_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12a_dg
@@ -2415,7 +2415,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_12)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_12)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12a_gs
@@ -2430,7 +2430,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12a_gb
@@ -2465,7 +2465,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_12b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12a_dg
@@ -2475,7 +2475,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_12_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_12_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12a_gs
@@ -2490,7 +2490,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_12a_gb
@@ -2555,7 +2555,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_13_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13a_dg
@@ -2565,7 +2565,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_13)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_13)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13a_gs
@@ -2580,7 +2580,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13a_gb
@@ -2615,7 +2615,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_13b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13a_dg
@@ -2625,7 +2625,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_13_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_13_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13a_gs
@@ -2640,7 +2640,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_13a_gb
@@ -2705,7 +2705,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_14_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14a_dg
@@ -2715,7 +2715,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_14)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_14)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14a_gs
@@ -2730,7 +2730,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14a_gb
@@ -2765,7 +2765,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_14b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14a_dg
@@ -2775,7 +2775,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_14_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_14_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14a_gs
@@ -2790,7 +2790,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_14a_gb
@@ -2855,7 +2855,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_15_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15a_dg
@@ -2865,7 +2865,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_15)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_15)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15a_gs
@@ -2880,7 +2880,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15a_gb
@@ -2915,7 +2915,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_15b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15a_dg
@@ -2925,7 +2925,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.dump_15_middle)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.dump_15_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15a_gs
@@ -2940,7 +2940,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_15a_gb
@@ -3005,7 +3005,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_16_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_dg
@@ -3015,7 +3015,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gs
@@ -3030,12 +3030,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_16_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_dg
@@ -3045,7 +3045,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_16)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_16)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gs
@@ -3060,7 +3060,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_16_gb
@@ -3095,7 +3095,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_17_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17a_dg
@@ -3105,7 +3105,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_17_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_17_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17a_gs
@@ -3120,7 +3120,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17a_gb
@@ -3155,7 +3155,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_17b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17a_dg
@@ -3165,7 +3165,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_17)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_17)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17a_gs
@@ -3180,7 +3180,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_17a_gb
@@ -3245,7 +3245,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_18_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18a_dg
@@ -3255,7 +3255,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_18_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_18_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18a_gs
@@ -3270,7 +3270,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18a_gb
@@ -3305,7 +3305,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_18b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18a_dg
@@ -3315,7 +3315,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_18)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_18)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18a_gs
@@ -3330,7 +3330,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_18a_gb
@@ -3395,7 +3395,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_19_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19a_dg
@@ -3405,7 +3405,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_19_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_19_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19a_gs
@@ -3420,7 +3420,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19a_gb
@@ -3455,7 +3455,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_19b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19a_dg
@@ -3465,7 +3465,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_19)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_19)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19a_gs
@@ -3480,7 +3480,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_19a_gb
@@ -3545,7 +3545,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_20_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20a_dg
@@ -3555,7 +3555,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_20_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_20_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20a_gs
@@ -3570,7 +3570,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20a_gb
@@ -3605,7 +3605,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_20b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20a_dg
@@ -3615,7 +3615,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_20)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_20)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20a_gs
@@ -3630,7 +3630,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_20a_gb
@@ -3695,7 +3695,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_21_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21a_dg
@@ -3705,7 +3705,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_21_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_21_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21a_gs
@@ -3720,7 +3720,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21a_gb
@@ -3755,7 +3755,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_21b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21a_dg
@@ -3765,7 +3765,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_21)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_21)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21a_gs
@@ -3780,7 +3780,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_21a_gb
@@ -3845,7 +3845,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_22_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22a_dg
@@ -3855,7 +3855,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_22_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_22_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22a_gs
@@ -3870,7 +3870,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22a_gb
@@ -3905,7 +3905,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_22b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22a_dg
@@ -3915,7 +3915,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_22)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_22)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22a_gs
@@ -3930,7 +3930,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_22a_gb
@@ -3995,7 +3995,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_23_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23a_dg
@@ -4005,7 +4005,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_23_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_23_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23a_gs
@@ -4020,7 +4020,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23a_gb
@@ -4055,7 +4055,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_23b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23a_dg
@@ -4065,7 +4065,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_23)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_23)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23a_gs
@@ -4080,7 +4080,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_23a_gb
@@ -4145,7 +4145,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_24_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24a_dg
@@ -4155,7 +4155,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_24_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_24_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24a_gs
@@ -4170,12 +4170,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24a_gb
 end
-let across = vecmax(abs(v(xdac.signal_24_middle) - v(xdac.bit_3)))
+let across = vecmax(abs(v(xdac.signal_24_middle) - v(xdac.level4_08)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24b_dg
@@ -4185,7 +4185,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24b_ds
 end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24b_gs
@@ -4200,12 +4200,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24b_sb
 end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
+let across = vecmax(abs(v(xdac.level4_08) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_24b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24a_dg
@@ -4215,7 +4215,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24a_gs
@@ -4230,12 +4230,12 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24a_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_3_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.level4_08_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24b_dg
@@ -4245,7 +4245,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24b_ds
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.unit_24)))
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.unit_24)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24b_gs
@@ -4260,7 +4260,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24b_sb
 end
-let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+let across = vecmax(abs(v(xdac.level4_08_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_24b_gb
@@ -4295,7 +4295,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_25_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25a_dg
@@ -4305,7 +4305,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_25_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_25_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25a_gs
@@ -4320,7 +4320,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25a_gb
@@ -4355,7 +4355,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_25b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25a_dg
@@ -4365,7 +4365,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_25)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_25)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25a_gs
@@ -4380,7 +4380,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_25a_gb
@@ -4445,7 +4445,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_26_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26a_dg
@@ -4455,7 +4455,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_26_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_26_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26a_gs
@@ -4470,7 +4470,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26a_gb
@@ -4505,7 +4505,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_26b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26a_dg
@@ -4515,7 +4515,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_26)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_26)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26a_gs
@@ -4530,7 +4530,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_26a_gb
@@ -4595,7 +4595,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_27_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27a_dg
@@ -4605,7 +4605,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_27_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_27_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27a_gs
@@ -4620,7 +4620,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27a_gb
@@ -4655,7 +4655,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_27b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27a_dg
@@ -4665,7 +4665,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_27)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_27)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27a_gs
@@ -4680,7 +4680,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_27a_gb
@@ -4745,7 +4745,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_28_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28a_dg
@@ -4755,7 +4755,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_28_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_28_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28a_gs
@@ -4770,7 +4770,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28a_gb
@@ -4805,7 +4805,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_28b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28a_dg
@@ -4815,7 +4815,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_28)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_28)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28a_gs
@@ -4830,7 +4830,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_28a_gb
@@ -4895,7 +4895,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_29_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29a_dg
@@ -4905,7 +4905,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_29_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_29_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29a_gs
@@ -4920,7 +4920,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29a_gb
@@ -4955,7 +4955,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_29b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29a_dg
@@ -4965,7 +4965,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_29)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_29)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29a_gs
@@ -4980,7 +4980,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_29a_gb
@@ -5045,7 +5045,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_30_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30a_dg
@@ -5055,7 +5055,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_30_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_30_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30a_gs
@@ -5070,7 +5070,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30a_gb
@@ -5105,7 +5105,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_30b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30a_dg
@@ -5115,7 +5115,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_30)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_30)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30a_gs
@@ -5130,7 +5130,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_30a_gb
@@ -5195,7 +5195,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xunit_31_gb
 end
-let across = vecmax(abs(v(xdac.signal_low) - v(xdac.bit_4)))
+let across = vecmax(abs(v(xdac.signal_low) - v(xdac.top)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31a_dg
@@ -5205,7 +5205,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4) - v(xdac.signal_31_middle)))
+let across = vecmax(abs(v(xdac.top) - v(xdac.signal_31_middle)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31a_gs
@@ -5220,7 +5220,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4) - 0))
+let across = vecmax(abs(v(xdac.top) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31a_gb
@@ -5255,7 +5255,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xsignal_31b_gb
 end
-let across = vecmax(abs(v(xdac.dump_low) - v(xdac.bit_4_bar)))
+let across = vecmax(abs(v(xdac.dump_low) - v(xdac.top_bar)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31a_dg
@@ -5265,7 +5265,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31a_ds
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.unit_31)))
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.unit_31)))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31a_gs
@@ -5280,7 +5280,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31a_sb
 end
-let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+let across = vecmax(abs(v(xdac.top_bar) - 0))
 if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xdump_31a_gb
@@ -5496,5224 +5496,6604 @@ if across gt $hv_max
   set hv_device = xdac_xoutput_2d_gb
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(c0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_ds
 end
 let across = vecmax(abs(v(c0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_sb
 end
 let across = vecmax(abs(v(c0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(c0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_ds
 end
 let across = vecmax(abs(v(c0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_sb
 end
 let across = vecmax(abs(v(c0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0a_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0a_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.bit_0_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_ds
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_sb
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.bit_0_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_ds
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_sb
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_0b_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_0b_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(c1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_ds
 end
 let across = vecmax(abs(v(c1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_sb
 end
 let across = vecmax(abs(v(c1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(c1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_ds
 end
 let across = vecmax(abs(v(c1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_sb
 end
 let across = vecmax(abs(v(c1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1a_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1a_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.bit_1_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_ds
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_sb
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.bit_1_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_ds
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_sb
 end
 let across = vecmax(abs(v(xdac.bit_1_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_1b_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_1b_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(c2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_ds
 end
 let across = vecmax(abs(v(c2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_sb
 end
 let across = vecmax(abs(v(c2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(c2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_ds
 end
 let across = vecmax(abs(v(c2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_sb
 end
 let across = vecmax(abs(v(c2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2a_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2a_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.bit_2_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_ds
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_sb
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.bit_2_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_ds
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_sb
 end
 let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_2b_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_2b_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(c3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_ds
 end
 let across = vecmax(abs(v(c3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_sb
 end
 let across = vecmax(abs(v(c3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(c3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_ds
 end
 let across = vecmax(abs(v(c3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_sb
 end
 let across = vecmax(abs(v(c3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3a_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3a_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.bit_3_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_ds
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_sb
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.bit_3_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_ds
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_sb
 end
 let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_3b_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_3b_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(c4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_ds
 end
 let across = vecmax(abs(v(c4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_sb
 end
 let across = vecmax(abs(v(c4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(c4)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_ds
 end
 let across = vecmax(abs(v(c4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_sb
 end
 let across = vecmax(abs(v(c4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4a_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4a_xn_gb
 end
 let across = vecmax(abs(v(xdac.bit_4) - v(xdac.bit_4_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_dg
 end
 let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_ds
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_gs
 end
 let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_sb
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xp_gb
 end
 let across = vecmax(abs(v(xdac.bit_4) - v(xdac.bit_4_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_dg
 end
 let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_ds
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_gs
 end
 let across = vecmax(abs(v(xdac.bit_4) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_sb
 end
 let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xbuffer_4b_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xbuffer_4b_xn_gb
 end
 let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_dg
 end
 let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_gs
 end
 let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.xlevel2_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_ds
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.xlevel2_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_db
 end
 let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_sb
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_dg
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_gs
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xna_gb
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.bit_0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_dg
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_ds
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_gs
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_sb
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel2_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.level2_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.level2_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level2_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_01_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_01_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_dg
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_gs
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_ds
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_sb
 end
 let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_dg
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.xlevel2_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.xlevel2_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_gs
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_db
 end
 let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xna_gb
 end
 let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.bit_0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_dg
 end
 let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_ds
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_gs
 end
 let across = vecmax(abs(v(xdac.xlevel2_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_sb
 end
 let across = vecmax(abs(v(xdac.bit_0) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.bit_0)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel2_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_0) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.level2_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.level2_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level2_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel2_03_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel2_03_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.level2_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.xlevel3_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_ds
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.xlevel3_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_sb
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xna_gb
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.level2_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_dg
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_ds
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_gs
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_sb
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.level3_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.level3_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_01_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_01_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.xlevel3_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.xlevel3_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xna_gb
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_dg
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_gs
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.level3_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.level3_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_02_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_02_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.level2_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.xlevel3_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_ds
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.xlevel3_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_sb
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xna_gb
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.level2_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_dg
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_ds
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_gs
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_sb
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.level3_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.level3_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_03_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_03_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_dg
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_gs
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.level2_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_ds
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_sb
 end
 let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.xlevel3_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xna_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.level2_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_ds
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_sb
 end
 let across = vecmax(abs(v(xdac.level2_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.level2_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level2_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.level3_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.level3_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_05_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_05_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_dg
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_gs
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.xlevel3_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xna_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_ds
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_sb
 end
 let across = vecmax(abs(v(xdac.bit_1) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.bit_1)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_1) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.level3_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.level3_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_06_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_06_xout_xn_gb
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_dg
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_gs
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpa_gb
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.level2_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_dg
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_ds
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_gs
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_sb
 end
 let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xpb_gb
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_dg
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.xlevel3_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel3_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_gs
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_db
 end
 let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xna_gb
 end
 let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.level2_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_dg
 end
 let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_ds
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_gs
 end
 let across = vecmax(abs(v(xdac.xlevel3_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_sb
 end
 let across = vecmax(abs(v(xdac.level2_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xnb_gb
-end
-let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.level2_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel3_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level2_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xkeep_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xnb_gb
 end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.level3_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_dg
 end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_ds
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_gs
 end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_sb
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xp_gb
 end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.level3_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_dg
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_ds
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_gs
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_sb
 end
 let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel3_07_xout_xn_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel3_07_xout_xn_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_dg
+let across = vecmax(abs(v(xdac.xlevel4_01.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_ds
+let across = vecmax(abs(v(xdac.xlevel4_01.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_db
+let across = vecmax(abs(v(xdac.xlevel4_01.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.level3_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.level3_01)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.xlevel4_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_ds
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.xlevel4_01.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_ds
 end
-let across = vecmax(abs(v(xdac.level3_01) - v(xdac.xlevel4_01.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_gs
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.xlevel4_01.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_gs
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_db
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_01.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.level3_01)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_01) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_01) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.xlevel4_01.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_01.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_01) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.level3_01_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.level3_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_01.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.level4_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.xlevel4_01.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_01.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.level4_01)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_01) - v(xdac.level4_01_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_01_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_01_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_db
+let across = vecmax(abs(v(xdac.level4_01_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_01) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_01_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.level3_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_02.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.xlevel4_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.level3_02) - v(xdac.xlevel4_02.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.level3_02)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.xlevel4_02.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.xlevel4_02.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.level3_02)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_02) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_02) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.xlevel4_02.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_02.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_02) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.level3_02_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.level3_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_02.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.level4_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.xlevel4_02.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_02.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.level4_02)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_02) - v(xdac.level4_02_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_02_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_02_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_db
+let across = vecmax(abs(v(xdac.level4_02_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_02) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_02_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.level3_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_03.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.xlevel4_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.level3_03) - v(xdac.xlevel4_03.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.level3_03)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.xlevel4_03.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.xlevel4_03.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.level3_03)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_03) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_03) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.xlevel4_03.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_03.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_03) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.level3_03_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.level3_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_03.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.level4_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.xlevel4_03.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_03.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.level4_03)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_03) - v(xdac.level4_03_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_03_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_03_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_db
+let across = vecmax(abs(v(xdac.level4_03_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_03) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_03_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_04.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.xlevel4_04.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel4_04.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.bit_2)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.xlevel4_04.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.xlevel4_04.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.bit_2)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.xlevel4_04.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_04.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_04) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.bit_2_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_04.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.level4_04_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.xlevel4_04.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_04.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.level4_04)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_04) - v(xdac.level4_04_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_04) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_04_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_04_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_db
+let across = vecmax(abs(v(xdac.level4_04_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_04) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_04_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.level3_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_05.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.xlevel4_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.level3_05) - v(xdac.xlevel4_05.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.level3_05)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.xlevel4_05.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.xlevel4_05.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.level3_05)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_05) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_05) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.xlevel4_05.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_05.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_05) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.level3_05_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.level3_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_05.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.level4_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.xlevel4_05.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_05.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.level4_05)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_05) - v(xdac.level4_05_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_05_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_05_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_db
+let across = vecmax(abs(v(xdac.level4_05_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_05) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_05_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.level3_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_06.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.xlevel4_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.level3_06) - v(xdac.xlevel4_06.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.level3_06)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.xlevel4_06.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.xlevel4_06.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.level3_06)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_06) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_06) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.xlevel4_06.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_06.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_06) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.level3_06_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.level3_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_06.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.level4_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.xlevel4_06.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_06.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.level4_06)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_06) - v(xdac.level4_06_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_ds
-end
-let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_gs
-end
-let across = vecmax(abs(v(xdac.level4_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_sb
-end
-let across = vecmax(abs(v(xdac.level4_06_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_06_xout_xn_gb
-end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_db
+let across = vecmax(abs(v(xdac.level4_06_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_06) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_06_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_stack) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpa_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_gs
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.level3_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_dg
+let across = vecmax(abs(v(xdac.xlevel4_07.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_db
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.xlevel4_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_ds
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_sb
 end
-let across = vecmax(abs(v(xdac.level3_07) - v(xdac.xlevel4_07.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_gs
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pa_gb
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_db
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.level3_07)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_dg
 end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_sb
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.xlevel4_07.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.xlevel4_07.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_stack) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_sb
 end
 let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xpb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.level3_07)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_07) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_sb
+end
+let across = vecmax(abs(v(xdac.level3_07) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.xlevel4_07.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - v(xdac.xlevel4_07.stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_07) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.level3_07_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.level3_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_07.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_db
-end
-let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.level4_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.xlevel4_07.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_07.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.level4_07)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_07) - v(xdac.level4_07_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_07_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_07) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_07_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.level3_01)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.xlevel4_09.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_09.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_stack) - v(xdac.level3_01)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_01) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_07_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_07_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_01) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_09) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_09) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level3_01_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_09) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_09) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_01_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.level3_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.xlevel4_09.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_09.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.level3_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_09.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_01) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.level3_01)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_09.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_01) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level4_09_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.xlevel4_09.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_09.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.level4_09)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_09) - v(xdac.level4_09_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_09_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_09) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_09) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_09_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.level3_02)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.xlevel4_10.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_10.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_stack) - v(xdac.level3_02)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_02) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_09_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_09_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_02) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_10) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_10) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level3_02_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_10) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_10) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_02_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.level3_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.xlevel4_10.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_10.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.level3_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_10.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_02) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.level3_02)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_10.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_02) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level4_10_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.xlevel4_10.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_10.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.level4_10)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_10) - v(xdac.level4_10_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_10_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_10) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_10) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_10_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.level3_03)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.xlevel4_11.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_11.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_stack) - v(xdac.level3_03)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_03) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_10_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_10_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_03) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_11) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_11) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level3_03_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_11) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_11) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_03_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.level3_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.xlevel4_11.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_11.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.level3_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_11.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_03) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.level3_03)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_11.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_03) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level4_11_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.xlevel4_11.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_11.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.level4_11)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_11) - v(xdac.level4_11_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_11_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_11) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_11) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_11_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.bit_2)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.xlevel4_12.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_12.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_stack) - v(xdac.bit_2)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_11_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_11_xout_xn_gb
+let across = vecmax(abs(v(xdac.bit_2) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_12) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_12) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.bit_2_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_12) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_12) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.bit_2_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_ds
-end
-let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_sb
-end
-let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.xlevel4_12.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_12.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_12.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.bit_2) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.bit_2)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_12.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.bit_2) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.level4_12_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.xlevel4_12.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_12.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.level4_12)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_12) - v(xdac.level4_12_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_12_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_12) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_12) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_12_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.level3_05)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.xlevel4_13.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_13.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_stack) - v(xdac.level3_05)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_05) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_12_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_12_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_05) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_13) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_13) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level3_05_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_13) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_13) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_05_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.level3_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.xlevel4_13.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_13.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.level3_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_13.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_05) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.level3_05)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_13.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_05) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level4_13_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.xlevel4_13.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_13.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.level4_13)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_13) - v(xdac.level4_13_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_13_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_13) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_13) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_13_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.level3_06)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.xlevel4_14.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_14.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_stack) - v(xdac.level3_06)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_06) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_13_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_13_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_06) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_14) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_14) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level3_06_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_14) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_14) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_06_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.level3_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.xlevel4_14.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_14.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.level3_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_14.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_06) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.level3_06)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_14.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_06) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level4_14_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.xlevel4_14.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_14.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.level4_14)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_14) - v(xdac.level4_14_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_14_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_14) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_14) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_14_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pa_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.level3_07)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_ds
+end
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_sb
+end
+let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_pb_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.xlevel4_15.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_15.late_stack)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_db
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_na_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_stack) - v(xdac.level3_07)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_ds
+end
+let across = vecmax(abs(v(xdac.level3_07) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_stack) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_sb
 end
-let across = vecmax(abs(v(xdac.level4_14_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_14_xout_xn_gb
+let across = vecmax(abs(v(xdac.level3_07) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xlate_nb_gb
+end
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_dg
+end
+let across = vecmax(abs(v(xdac.level4_15) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_gs
+end
+let across = vecmax(abs(v(xdac.level4_15) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_a_gb
+end
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level3_07_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_dg
+end
+let across = vecmax(abs(v(xdac.level4_15) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_ds
+end
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_gs
+end
+let across = vecmax(abs(v(xdac.level4_15) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_sb
+end
+let across = vecmax(abs(v(xdac.level3_07_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_b_gb
 end
 let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_dg
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_ds
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_gs
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_sb
-end
-let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpa_gb
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.level3_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_dg
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_ds
-end
-let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_gs
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_sb
-end
-let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xpb_gb
-end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.bit_3)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_dg
 end
 let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.xlevel4_15.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_ds
 end
 let across = vecmax(abs(v(xdac.bit_3) - v(xdac.xlevel4_15.stack)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_gs
 end
 let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_db
 end
 let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_sb
 end
 let across = vecmax(abs(v(xdac.bit_3) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xna_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_a_gb
 end
 let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.level3_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_dg
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_dg
 end
 let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_ds
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_gs
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_gs
 end
 let across = vecmax(abs(v(xdac.xlevel4_15.stack) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_sb
 end
 let across = vecmax(abs(v(xdac.level3_07) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xnb_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xdown_bar_b_gb
 end
-let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.level3_07)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_dg
-end
-let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_ds
-end
-let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_gs
-end
-let across = vecmax(abs(v(xdac.xlevel4_15.stack) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_db
-end
-let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_sb
-end
-let across = vecmax(abs(v(xdac.level3_07) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xkeep_gb
-end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level4_15_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_dg
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.xlevel4_15.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_dg
 end
 let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_ds
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_ds
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_gs
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_gs
 end
 let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_db
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_db
 end
 let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_15.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.level4_15)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_dg
 end
 let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xp_gb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_ds
 end
-let across = vecmax(abs(v(xdac.level4_15) - v(xdac.level4_15_bar)))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_dg
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_gs
 end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_ds
+let across = vecmax(abs(v(xdac.level4_15_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_db
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_gs
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_sb
 end
-let across = vecmax(abs(v(xdac.level4_15) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_db
+let across = vecmax(abs(v(xdac.level4_15) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_15_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_p_gb
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_dg
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_gs
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_db
 end
 let across = vecmax(abs(0 - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_sb
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_sb
 end
-let across = vecmax(abs(v(xdac.level4_15_bar) - 0))
-if across gt $lv_max
-  set lv_max = "$&across"
-  set lv_device = xdac_xlevel4_15_xout_xn_gb
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xlate_n_gb
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.bit_3_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_dg
+end
+let across = vecmax(abs(v(xdac.level4_08) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_ds
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_gs
+end
+let across = vecmax(abs(v(xdac.level4_08) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_sb
+end
+let across = vecmax(abs(v(xdac.bit_3_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_gb
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.bit_3)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_dg
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_ds
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_gs
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_sb
+end
+let across = vecmax(abs(v(xdac.bit_3) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xdown_bar_gb
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.xlevel4_08.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_dg
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_ds
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_gs
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_sb
+end
+let across = vecmax(abs(v(xdac.xlevel4_08.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_gb
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.level4_08)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_dg
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_ds
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_gs
+end
+let across = vecmax(abs(v(xdac.level4_08_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.level4_08) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xlevel4_08_xup_bar_gb
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.bit_4)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_dg
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_gs
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_p_gb
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.bit_4)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_dg
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_gs
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xlate_n_gb
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.bit_4_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_dg
+end
+let across = vecmax(abs(v(xdac.top) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_ds
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_gs
+end
+let across = vecmax(abs(v(xdac.top) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_sb
+end
+let across = vecmax(abs(v(xdac.bit_4_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_gb
+end
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.bit_4)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_dg
+end
+let across = vecmax(abs(v(xdac.top_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_ds
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_gs
+end
+let across = vecmax(abs(v(xdac.top_bar) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_db
+end
+let across = vecmax(abs(0 - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_sb
+end
+let across = vecmax(abs(v(xdac.bit_4) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xdown_bar_gb
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.xtop.late_bar)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_dg
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_ds
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_gs
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_sb
+end
+let across = vecmax(abs(v(xdac.xtop.late_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_gb
+end
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.top)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_dg
+end
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_ds
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_gs
+end
+let across = vecmax(abs(v(xdac.top_bar) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_db
+end
+let across = vecmax(abs(v(xdac.logic) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_sb
+end
+let across = vecmax(abs(v(xdac.top) - v(xdac.logic)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xtop_xup_bar_gb
 end
 .endc
 .end
