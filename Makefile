@@ -40,8 +40,10 @@ sweep:
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
 	$(PYTHON) scripts/gen_trim_dac.py
 
-# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.csv, not run in CI
-crossings:
+# each block's shortest bench at the crossings of the ranges, on the extracted output_core, recorded in
+# doc/crossings.csv, not run in CI
+crossings: layout
+	signoff extract signoff/output_core.toml
 	$(PYTHON) scripts/crossings.py --dir build/crossings
 
 # ENR at 150 GHz against temperature at the code trimmed at 27 C, for tt, slow and fast process

@@ -3,8 +3,11 @@
 import argparse
 import datetime
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,13 +17,17 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 from sweep import bias_parameters  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3
 KELVIN_27C = 300.15
 SHAPER_PPM_PER_K = 2930e-6
 SHAPED_TOLERANCE = 0.02
 ALPHA_TOP = 0.97
 ALPHA_BOTTOM = 0.21
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+LAYOUT_SCRIPT = ROOT / "layout/output_core.py"
+LAYOUT = ROOT / "build/layout/output_core.gds"
+EXTRACTED = ROOT / "build/extracted/output_core.spice"
+SCHEMATIC = "circuit/output_core.sp"
 
 # crossings of process, passives, temperature and both supplies
 TYPICAL = dict(process="tt", res="typ", cap="typ", hbt="typ")
@@ -45,11 +52,14 @@ def shaped_law(celsius):
     return (celsius + 273.15) / KELVIN_27C * (1 + SHAPER_PPM_PER_K * (celsius - 27))
 
 
-# Each check is (figure, kind, limit): kind is max, min, above, equal, near or record.
+# Each check is (figure, kind, limit): kind is max, min, above, equal, near or record. A bench with
+# core=True holds output_core, which runs extracted unless --schematic is given. The benches are
+# listed longest first, so the pool starts the DAC's codes runs (about 4 minutes each) before the rest.
 STABILITY_CHECKS = [("mu_stage1_min", "min", 1.1), ("mu_stage2_min", "min", 1.1),
                     ("mu_core_min", "min", 1.1), ("mu_chain_min", "above", 1.0)]
 BENCHES = {
-    "trim_dac_codes": dict(block="trim_dac", deck="benches/blocks/trim_dac_codes.sp", params={}, checks=[
+    "trim_dac_codes": dict(block="trim_dac", deck="benches/blocks/trim_dac_codes.sp", params={}, core=False,
+                           checks=[
         ("alpha_backward_steps", "equal", 0), ("alpha_step_min_db", "above", 0.0),
         ("decoder_errors", "equal", 0),
         ("i1_factor_cold", "near", shaped_law(-40)), ("i1_factor_hot", "near", shaped_law(85)),
@@ -58,28 +68,31 @@ BENCHES = {
         ("alpha_error_max_db", "record", None), ("i3_ptat_error_cold_pct", "record", None),
         ("i3_ptat_error_hot_pct", "record", None)]),
     "rf_chain_stability_top": dict(block="rf_chain", deck="benches/blocks/rf_chain_stability.sp",
-                                   params=dict(alpha=ALPHA_TOP, en=1), checks=STABILITY_CHECKS),
+                                   params=dict(alpha=ALPHA_TOP, en=1), core=True, checks=STABILITY_CHECKS),
     "rf_chain_stability_bottom": dict(block="rf_chain", deck="benches/blocks/rf_chain_stability.sp",
-                                      params=dict(alpha=ALPHA_BOTTOM, en=1), checks=STABILITY_CHECKS),
-    "sweep_ends": dict(block="chain ENR", deck="benches/sweep.sp", params={}, checks=[
+                                      params=dict(alpha=ALPHA_BOTTOM, en=1), core=True, checks=STABILITY_CHECKS),
+    "output_core_noise": dict(block="output_core", deck="benches/blocks/output_core_noise.sp", params={},
+                              core=True, checks=[("tcold_max_k", "max", 580.0), ("thot_150_k", "record", None)]),
+    "output_core_sparam": dict(block="output_core", deck="benches/blocks/output_core_sparam.sp", params={},
+                               core=True, checks=[("s22_on_max_db", "max", -8.0), ("s22_off_max_db", "max", -8.0)]),
+    "sweep_ends": dict(block="chain ENR", deck="benches/sweep.sp", params={}, core=True, checks=[
         ("enr_150_alpha_0.97_db", "record", None), ("enr_150_alpha_0.21_db", "record", None),
         ("enr_band_min_alpha_0.97_db", "record", None)]),
-    "output_core_noise": dict(block="output_core", deck="benches/blocks/output_core_noise.sp", params={},
-                              checks=[("tcold_max_k", "max", 580.0), ("thot_150_k", "record", None)]),
-    "output_core_sparam": dict(block="output_core", deck="benches/blocks/output_core_sparam.sp", params={},
-                               checks=[("s22_on_max_db", "max", -8.0), ("s22_off_max_db", "max", -8.0)]),
 }
 
 
 def sweep_ends_deck(folder):
     """The sweep deck with only the two alpha ends, so a crossing costs two noise runs."""
     text = (ROOT / "benches/sweep.sp").read_text()
-    start = text.index("foreach value 0.9900 ")
+    start = text.find("foreach value 0.9900 ")
+    cut = text.find("* stage-1 current at alpha 0.97")
+    if start < 0 or cut < start:
+        sys.exit("crossings: benches/sweep.sp no longer has the alpha loop and stage-1 section that sweep_ends cuts")
     line_end = text.index("\n", start)
-    text = text[:start] + f"foreach value {ALPHA_TOP:.4f} {ALPHA_BOTTOM:.4f}" + text[line_end:]
-    cut = text.index("* stage-1 current at alpha 0.97")
+    text = text[:start] + f"foreach value {ALPHA_TOP:.4f} {ALPHA_BOTTOM:.4f}" + text[line_end:cut]
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sweep_ends.sp"
-    deck.write_text(text[:cut] + ".endc\n.end\n")
+    deck.write_text(text + ".endc\n.end\n")
     return deck
 
 
@@ -94,45 +107,104 @@ def sweep_figures(folder):
     return figures
 
 
+def check_netlist():
+    """Stop unless the extracted output_core is there and newer than its layout."""
+    if not LAYOUT.is_file():
+        sys.exit(f"crossings: no layout at {LAYOUT.relative_to(ROOT)}: run make layout")
+    if not EXTRACTED.is_file():
+        sys.exit(f"crossings: no extracted output_core at {EXTRACTED.relative_to(ROOT)}: "
+                 "run signoff extract signoff/output_core.toml")
+    if LAYOUT_SCRIPT.stat().st_mtime > LAYOUT.stat().st_mtime:
+        sys.exit("crossings: the layout script is newer than its GDS: run make layout")
+    if LAYOUT.stat().st_mtime > EXTRACTED.stat().st_mtime:
+        sys.exit("crossings: the extracted output_core is older than its layout: "
+                 "run signoff extract signoff/output_core.toml")
+
+
 def parts(crossing):
     return ",".join(f"{key}={value}" for key, value in CROSSINGS[crossing].items())
 
 
-def run(crossing, bench, top, keep):
-    """Run one bench at one crossing and return its figures, or the reason it gave none."""
+def core_of(bench, schematic):
+    if not BENCHES[bench]["core"]:
+        return "not in bench"
+    return "schematic" if schematic else "extracted"
+
+
+class Progress:
+    """Counts finished runs and prints one line a run."""
+
+    def __init__(self, total):
+        self.total = total
+        self.finished = 0
+        self.lock = threading.Lock()
+
+    def say(self, text):
+        print(f"crossings: {text}", file=sys.stderr, flush=True)
+
+    def done(self, crossing, bench, seconds, problems):
+        with self.lock:
+            self.finished += 1
+            state = "failed" if problems else "done"
+            self.say(f"[{self.finished}/{self.total}] {crossing} {bench} {state} in {seconds:.0f} s")
+
+
+def run(crossing, bench, top, decks, schematic, keep, progress):
+    """Run one bench at one crossing and return its figures and what went wrong, if anything."""
     spec = BENCHES[bench]
     folder = top / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(spec["params"], **bias_parameters(CROSSINGS[crossing]["temp"]))
-    deck = sweep_ends_deck(folder) if bench == "sweep_ends" else ROOT / spec["deck"]
+    deck = decks / "sweep_ends.sp" if bench == "sweep_ends" else ROOT / spec["deck"]
+    extracted = core_of(bench, schematic) == "extracted"
     log = folder / "run.log"
+    stamp = folder / "run.done"
+    command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(deck), "--crossing", parts(crossing),
+               "--dir", str(folder)] + [f"--param={key}={value}" for key, value in params.items()]
+    if extracted:
+        command.append(f"--extracted={EXTRACTED}")
+    started = time.monotonic()
 
-    # run, unless a finished log may be kept
-    if not (keep and log.is_file()):
+    # run, unless --keep finds a finished run of the same command
+    if not (keep and stamp.is_file() and log.is_file() and stamp.read_text() == "\n".join(command)):
         log.unlink(missing_ok=True)
-        command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(deck), "--crossing", parts(crossing),
-                   "--dir", str(folder)] + [f"--param={key}={value}" for key, value in params.items()]
-        print(f"crossings: {crossing} {bench} started", file=sys.stderr, flush=True)
-        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        print(f"crossings: {crossing} {bench} done ({result.returncode})", file=sys.stderr, flush=True)
-        if not log.is_file():
-            return {}, result.stderr.strip().splitlines()[-1:] or ["no log"]
+        stamp.unlink(missing_ok=True)
+        progress.say(f"{crossing} {bench} started")
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+        if result.returncode or not log.is_file():
+            problems = [line for line in result.stderr.strip().splitlines() if line.startswith("spice_run:")][-1:]
+            problems = problems or result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+            progress.done(crossing, bench, time.monotonic() - started, problems)
+            return {}, problems
+        stamp.write_text("\n".join(command))
     text = log.read_text()
 
+    # check that the extracted output_core took the schematic's place
+    problems = [line.strip() for line in text.splitlines()
+                if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    if extracted:
+        written = (folder / deck.name).read_text()
+        if f"spice_run: output_core extracted, {EXTRACTED}" not in text or str(EXTRACTED) not in written:
+            problems.append("the log does not show the extracted output_core")
+        if SCHEMATIC in written:
+            problems.append(f"the deck still includes {SCHEMATIC}")
+
     # collect the printed figures
-    bad = [line.strip() for line in text.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match and measure.NUMBER.fullmatch(match.group(2)):
             figures[match.group(1)] = float(match.group(2))
-    if bench == "sweep_ends" and not bad:
+    if bench == "sweep_ends" and not problems:
         try:
             figures = sweep_figures(folder)
         except measure.MeasureError as error:
-            bad.append(str(error))
-    return figures, bad
+            problems.append(str(error))
+    missing = [figure for figure, _, _ in spec["checks"] if figure not in figures]
+    if missing and not problems:
+        problems.append("not printed: " + " ".join(missing))
+    progress.done(crossing, bench, time.monotonic() - started, problems)
+    return figures, problems
 
 
 def judge(kind, value, limit):
@@ -150,57 +222,87 @@ def limit_text(kind, limit):
                 f"{limit:.4g}" if isinstance(limit, float) else limit)
 
 
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, stdout=subprocess.PIPE,
+                            stderr=subprocess.DEVNULL, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default="build/crossings", help="run folders go under here")
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="run only these crossings")
     parser.add_argument("--bench", action="append", choices=list(BENCHES), help="run only these benches")
-    parser.add_argument("--keep", action="store_true", help="read a run folder's finished log instead of running again")
+    parser.add_argument("--schematic", action="store_true", help="simulate output_core's schematic, not its extraction")
+    parser.add_argument("--keep", action="store_true", help="reuse a run folder's finished run of the same command")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
+                        help=f"runs at a time, at most {WORKERS}")
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.csv"))
     args = parser.parse_args()
     top = Path(args.dir).resolve()
+    crossings = [name for name in CROSSINGS if name in (args.crossing or CROSSINGS)]
+    benches = [name for name in BENCHES if name in (args.bench or BENCHES)]
+    if not args.schematic and any(BENCHES[bench]["core"] for bench in benches):
+        check_netlist()
+    decks = top / "decks"
+    if "sweep_ends" in benches:
+        sweep_ends_deck(decks)
 
     # run every bench at every crossing, longest benches first
-    crossings = args.crossing or list(CROSSINGS)
-    benches = args.bench or list(BENCHES)
     jobs = [(crossing, bench) for bench in benches for crossing in crossings]
-    print(f"crossings: {len(jobs)} runs, {WORKERS} at a time", file=sys.stderr, flush=True)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {job: pool.submit(run, *job, top, args.keep) for job in jobs}
+    progress = Progress(len(jobs))
+    progress.say(f"{len(jobs)} runs of {len(benches)} benches at {len(crossings)} crossings, "
+                 f"{args.workers} at a time, output_core {'schematic' if args.schematic else 'extracted'}")
+    wall = time.monotonic()
+    with ThreadPoolExecutor(args.workers) as pool:
+        futures = {job: pool.submit(run, *job, top, decks, args.schematic, args.keep, progress) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
+    wall = time.monotonic() - wall
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
 
-    # judge and write the table
+    # judge each figure
     rows = []
     for crossing in crossings:
         for bench in benches:
-            figures, bad = results[(crossing, bench)]
+            figures, problems = results[(crossing, bench)]
             spec = BENCHES[bench]
             for figure, kind, limit in spec["checks"]:
-                if figure in figures and not bad:
+                if figure in figures and not problems:
                     value = figures[figure]
-                    rows.append((crossing, spec["block"], bench, figure, f"{value:.6g}", limit_text(kind, limit),
-                                 judge(kind, value, limit), ""))
+                    verdict, value, note = judge(kind, value, limit), f"{value:.6g}", ""
                 else:
-                    note = "; ".join(bad[:2]) if bad else "not printed"
-                    rows.append((crossing, spec["block"], bench, figure, "", limit_text(kind, limit), "no figure",
-                                 note.replace(",", ";")))
-    out = Path(args.out)
+                    verdict, value, note = "no figure", "", "; ".join(problems[:2]).replace(",", ";")
+                rows.append((crossing, spec["block"], bench, core_of(bench, args.schematic), figure, value,
+                             limit_text(kind, limit), verdict, note))
+
+    # write the table, to the run folder only if a run failed
+    failed = sorted({(crossing, bench) for (crossing, bench), (_, problems) in results.items() if problems})
+    out = top / "crossings.csv" if failed else Path(args.out)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cores = sorted({row[3] for row in rows} - {"not in bench"})
     with out.open("w") as table:
-        table.write(f"# written by scripts/crossings.py (make crossings) on {stamp}, schematic, "
-                    f"not part of CI\n")
-        table.write("crossing,block,bench,figure,value,limit,result,note\n")
+        table.write(f"# written by scripts/crossings.py (make crossings) on {stamp} at commit {commit()}, not part "
+                    f"of CI: {len(jobs)} runs, {args.workers} at a time, {wall / 60:.1f} min wall, "
+                    f"{cpu / 60:.1f} min CPU; output_core {' and '.join(cores) or 'not run'}, as the column "
+                    f"output_core says for each bench\n")
+        table.write("crossing,block,bench,output_core,figure,value,limit,result,note\n")
         for row in rows:
             table.write(",".join(row) + "\n")
 
     # summarize
     print(f"{'crossing':24s} {'bench':27s} {'figure':28s} {'value':>11s}  result")
-    for crossing, _, bench, figure, value, limit, verdict, note in rows:
+    for crossing, _, bench, _, figure, value, limit, verdict, note in rows:
         if verdict != "recorded":
             print(f"{crossing:24s} {bench:27s} {figure:28s} {value:>11s}  {verdict} ({limit}){' ' + note if note else ''}")
-    counts = {verdict: sum(row[6] == verdict for row in rows) for verdict in ("met", "missed", "no figure", "recorded")}
+    counts = {verdict: sum(row[7] == verdict for row in rows) for verdict in ("met", "missed", "no figure", "recorded")}
     print(", ".join(f"{count} {verdict}" for verdict, count in counts.items()))
-    print(f"crossings: wrote {out}", file=sys.stderr)
+    progress.say(f"{wall / 60:.1f} min wall, {cpu / 60:.1f} min CPU")
+    progress.say(f"wrote {out}")
+    if failed:
+        for crossing, bench in failed:
+            progress.say(f"{crossing} {bench} failed: {'; '.join(results[(crossing, bench)][1][:2])}")
+        sys.exit(f"crossings: {len(failed)} of {len(jobs)} runs failed, {args.out} left as it was")
 
 
 if __name__ == "__main__":

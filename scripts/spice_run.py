@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Run the sweep deck, which sign-off does not run, at one corner."""
+"""Run a deck that sign-off does not run, at one corner or at a crossing of corner parts."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -60,6 +61,28 @@ def header(entry, mismatch):
     return "\n".join(lines) + "\n"
 
 
+def extracted(text, netlist):
+    """Put an extracted netlist in place of the deck's include of each schematic it holds."""
+    path = Path(netlist).resolve()
+    if not path.is_file():
+        sys.exit(f"spice_run: no extracted netlist at {path} (signoff extract signoff/output_core.toml writes it)")
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not names:
+        sys.exit(f"spice_run: no subcircuit in {path}")
+
+    # Replace the include instead of adding one after it, because ngspice keeps the first of two
+    # subcircuits with one name.
+    notes = []
+    for name in names:
+        schematic = re.compile(rf"^[ \t]*\.include[ \t]+[\"']?circuit/{re.escape(name)}\.sp[\"']?[ \t]*$",
+                               re.IGNORECASE | re.MULTILINE)
+        text, count = schematic.subn(lambda match: f".include {path}", text)
+        if not count:
+            sys.exit(f"spice_run: the deck does not include circuit/{name}.sp, so {path.name} would not be used")
+        notes.append(f"spice_run: {name} extracted, {path} in place of circuit/{name}.sp")
+    return text, notes
+
+
 def spiceinit(folder):
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -76,6 +99,8 @@ def main():
     parser.add_argument("--dir", required=True, help="run folder, one for each worker")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the corner's")
+    parser.add_argument("--extracted", action="append", default=[],
+                        help="extracted netlist that replaces the deck's include of the schematic it holds")
     args = parser.parse_args()
 
     # write header and deck
@@ -83,20 +108,26 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     entry = crossing(corner(args.corner), args.crossing)
-    text = Path(args.deck).read_text().split("\n", 1)
+    title, _, body = Path(args.deck).read_text().partition("\n")
+    notes = []
+    for netlist in args.extracted:
+        body, found = extracted(body, netlist)
+        notes += found
     extra = "".join(f".param {item}\n" for item in args.param)
     seed = f".option seed={args.seed}\n" if args.seed else ""
     deck = folder / Path(args.deck).name
-    deck.write_text(text[0] + "\n" + header(entry, args.seed is not None) + seed + extra + (text[1] if len(text) > 1 else ""))
+    deck.write_text(title + "\n" + header(entry, args.seed is not None) + seed + extra + body)
 
     # run ngspice in the run folder
     where = f"{args.corner} with {args.crossing}" if args.crossing else args.corner
     print(f"spice_run: {args.deck} at {where} in {folder}", file=sys.stderr)
+    for note in notes:
+        print(note, file=sys.stderr)
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     # Keep stderr apart, so its notes cannot split a printed figure.
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / "run.log").write_text("".join(note + "\n" for note in notes) + result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()

@@ -30,3 +30,31 @@ def test_crossing_keeps_the_parts_it_does_not_name():
 def test_crossing_refuses_an_unknown_part():
     with pytest.raises(SystemExit):
         spice_run.crossing(spice_run.corner("tt"), "kit=nokit")
+
+
+NETLIST = """* output_core, extracted
+.subckt output_core IN OUT
+R1 IN OUT 50
+.ends output_core
+"""
+
+
+def test_extracted_netlist_replaces_the_schematic(tmp_path):
+    netlist = tmp_path / "output_core.spice"
+    netlist.write_text(NETLIST)
+    deck = ".include circuit/tline.sp\n.include circuit/output_core.sp\n.include circuit/rf_chain.sp\n"
+    text, notes = spice_run.extracted(deck, netlist)
+    assert text.splitlines() == [".include circuit/tline.sp", f".include {netlist}", ".include circuit/rf_chain.sp"]
+    assert notes == [f"spice_run: output_core extracted, {netlist} in place of circuit/output_core.sp"]
+
+
+def test_extracted_netlist_must_exist(tmp_path):
+    with pytest.raises(SystemExit):
+        spice_run.extracted(".include circuit/output_core.sp\n", tmp_path / "output_core.spice")
+
+
+def test_extracted_netlist_needs_the_schematic_include(tmp_path):
+    netlist = tmp_path / "output_core.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(SystemExit):
+        spice_run.extracted(".include circuit/output_core_copy.sp\n.include circuit/tline.sp\n", netlist)

@@ -1,7 +1,7 @@
 output_core reflection behind the attenuator, hot and cold
-.param en=1 choke_l=26p choke_c=4f
+.param en=1 choke_l=25p choke_c=4f
 
-* supplies, enable and bias
+* supplies, enable and PTAT bias
 Vsupply vccs 0 dc {vdd}
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -11,7 +11,7 @@ Renable EN VDD 1k
 .else
 Renable EN 0 1k
 .endif
-Ibias VCC IB dc 1.333m
+Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rdac VCC IB 100k
 
 * block seen from OUT, and a copy of its attenuator for de-embedding

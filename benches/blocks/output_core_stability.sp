@@ -1,7 +1,7 @@
 output_core mu from 1 to 300 GHz, hot and cold
-.param en=1 choke_l=26p choke_c=4f stub_l=42p
+.param en=1 choke_l=25p choke_c=4f line_l=33p stub_l=42p
 
-* supplies, enable and bias
+* supplies, enable and PTAT bias
 Vsupply vccs 0 dc {vdd}
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -11,14 +11,14 @@ Renable EN VDD 1k
 .else
 Renable EN 0 1k
 .endif
-Ibias VCC IB dc 1.333m
+Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rdac VCC IB 100k
 
 * block with choke, line, stub and pad
 Vport1 IN 0 dc 0 ac 1 portnum 1 z0 50
 xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
 xchoke COL FEED 0 tline l={choke_l} c={choke_c}
-xline OUT RFOUT 0 tline l=20p c=4f
+xline OUT RFOUT 0 tline l={line_l} c=4f
 xstub RFOUT 0 stub l={stub_l}
 xpad RFOUT 0 rf_pad
 Vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50

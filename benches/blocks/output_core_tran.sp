@@ -1,5 +1,5 @@
 output_core power-up and enable transient
-.param choke_l=26p choke_c=4f stub_l=42p enstart=1 ibon=1
+.param choke_l=25p choke_c=4f line_l=33p stub_l=42p enstart=1 ibon=1
 .param enfirst={enstart*vdd_logic} ensecond={(1-enstart)*vdd_logic}
 
 * supplies ramp in 1 ns, the DAC's I3 follows in 2 ns, EN toggles with 50 ps edges
@@ -17,7 +17,7 @@ Rsource IN 0 50
 xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
 Vcascode FEED feedchoke dc 0
 xchoke COL feedchoke 0 tline l={choke_l} c={choke_c}
-xline OUT RFOUT 0 tline l=20p c=4f
+xline OUT RFOUT 0 tline l={line_l} c=4f
 xstub RFOUT 0 stub l={stub_l}
 xpad RFOUT 0 rf_pad
 Rload RFOUT 0 50
