@@ -137,15 +137,17 @@ class Progress:
     def __init__(self, total):
         self.total = total
         self.finished = 0
+        self.kept = 0
         self.lock = threading.Lock()
 
     def say(self, text):
         print(f"crossings: {text}", file=sys.stderr, flush=True)
 
-    def done(self, crossing, bench, seconds, problems):
+    def done(self, crossing, bench, seconds, problems, kept=False):
         with self.lock:
             self.finished += 1
-            state = "failed" if problems else "done"
+            self.kept += kept
+            state = "failed" if problems else "kept" if kept else "done"
             self.say(f"[{self.finished}/{self.total}] {crossing} {bench} {state} in {seconds:.0f} s")
 
 
@@ -166,7 +168,8 @@ def run(crossing, bench, top, decks, schematic, keep, progress):
     started = time.monotonic()
 
     # run, unless --keep finds a finished run of the same command
-    if not (keep and stamp.is_file() and log.is_file() and stamp.read_text() == "\n".join(command)):
+    kept = keep and stamp.is_file() and log.is_file() and stamp.read_text() == "\n".join(command)
+    if not kept:
         log.unlink(missing_ok=True)
         stamp.unlink(missing_ok=True)
         progress.say(f"{crossing} {bench} started")
@@ -203,7 +206,7 @@ def run(crossing, bench, top, decks, schematic, keep, progress):
     missing = [figure for figure, _, _ in spec["checks"] if figure not in figures]
     if missing and not problems:
         problems.append("not printed: " + " ".join(missing))
-    progress.done(crossing, bench, time.monotonic() - started, problems)
+    progress.done(crossing, bench, time.monotonic() - started, problems, kept)
     return figures, problems
 
 
@@ -240,6 +243,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.csv"))
     args = parser.parse_args()
     top = Path(args.dir).resolve()
+    source = commit()
     crossings = [name for name in CROSSINGS if name in (args.crossing or CROSSINGS)]
     benches = [name for name in BENCHES if name in (args.bench or BENCHES)]
     if not args.schematic and any(BENCHES[bench]["core"] for bench in benches):
@@ -282,8 +286,8 @@ def main():
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     cores = sorted({row[3] for row in rows} - {"not in bench"})
     with out.open("w") as table:
-        table.write(f"# written by scripts/crossings.py (make crossings) on {stamp} at commit {commit()}, not part "
-                    f"of CI: {len(jobs)} runs, {args.workers} at a time, {wall / 60:.1f} min wall, "
+        table.write(f"# written by scripts/crossings.py (make crossings) on {stamp} at commit {source}, not part "
+                    f"of CI: {len(jobs)} runs ({progress.kept} kept from an earlier run), {args.workers} at a time, {wall / 60:.1f} min wall, "
                     f"{cpu / 60:.1f} min CPU; output_core {' and '.join(cores) or 'not run'}, as the column "
                     f"output_core says for each bench\n")
         table.write("crossing,block,bench,output_core,figure,value,limit,result,note\n")
