@@ -248,8 +248,10 @@ The trim range is short at every corner, because the signal cascode passes its s
 The stretch goals are missed as well: \|S22\| reaches -10.24 dB against -12 dB, and the ENR
 flatness is 5.35 dB at fast_cold and 4.08 dB at fast_hot against 4 dB. Outside the sign-off
 rows, the DAC's decoder sees 1.421 V across an LV device during a code step at fast_hot (1.32 V
-allowed), and stage 2's mu falls to 1.097 at one crossing of fast devices, slow passives and
--40 C, against the project's own 1.1.
+allowed), and stage 2's mu falls to 1.099 at one crossing of fast devices, slow passives and
+-40 C, against the project's own 1.1. At the crossings of slow HBTs with either corner of the
+passives, ENR at 150 GHz reaches only 13.2 to 14.8 dB at the top of the trim range (design
+notes, Crossings).
 
 ENR against frequency and code
 ------------------------------

@@ -609,13 +609,78 @@ and a run takes 105 to 153 s instead of about 270 s.
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's
-ranges (``make crossings``, ``scripts/crossings.py``, schematic; every figure is in
-``doc/crossings.csv``). The trim_dac codes runs were started by hand with the same
-``spice_run.py --crossing`` command and their logs reused, and the other 40 runs came from the
-script. The chain's stability was run in the on state only.
+Each block's shortest bench is run once, outside CI, at the crossings of the specification's
+ranges with ``make crossings``. The target draws output_core, extracts it, and runs
+``scripts/crossings.py``, which runs six benches at eight crossings (48 runs, three at a time)
+and writes every figure to ``doc/crossings.csv``. A run that fails or prints no figure fails the
+script, and ``doc/crossings.csv`` is then left as it was (the table goes to the run folder).
 
-.. list-table:: Crossings, worst figure of each group
+Every bench that holds output_core simulates its extracted netlist (capacitance only). The
+runner (``spice_run.py --extracted``) puts ``build/extracted/output_core.spice`` in place of the
+deck's include of ``circuit/output_core.sp`` and writes that swap at the top of the run's log.
+The include is replaced rather than followed by a second one, because ngspice keeps the first of
+two subcircuits with the same name. The script stops if the netlist is missing or older than the
+layout, and fails a run whose log does not show the swap. The DAC's codes bench holds no
+output_core, and the CSV names the netlist of each row. The output stage's block benches carry
+the circuit's 25 pH choke, 33 pH pad line, stub and pad, as ``rf_chain`` does, and every one but
+the transient bench feeds I3 with the DAC's PTAT law.
+
+The crossings are these, with VCC ({vdd} in the decks) and VDD (vdd_logic):
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - MOS
+     - Resistors and capacitors
+     - HBT
+     - Temperature (C)
+     - VCC / VDD (V)
+   * - fast_hot_low_supply
+     - ff
+     - bcs
+     - bcs
+     - 85
+     - 2.2 / 1.08
+   * - slow_cold_high_supply
+     - ss
+     - wcs
+     - wcs
+     - -40
+     - 2.4 / 1.32
+   * - passives_fast_cold, passives_fast_hot
+     - ss
+     - bcs
+     - wcs
+     - -40, 85
+     - 2.3 / 1.2
+   * - passives_slow_cold, passives_slow_hot
+     - ff
+     - wcs
+     - bcs
+     - -40, 85
+     - 2.3 / 1.2
+   * - vdd_low_vcc_high
+     - tt
+     - typ
+     - typ
+     - 27
+     - 2.4 / 1.08
+   * - vdd_high_vcc_low
+     - tt
+     - typ
+     - typ
+     - 27
+     - 2.2 / 1.32
+
+The table below gives the worst figure of each group at each crossing, from the run of
+2026-12-21 at commit b3e5574 (extracted output_core, the circuit of that commit). The chain's
+stability is taken in the on state at alpha 0.97 and 0.21, and the worse of the two is given.
+ENR comes from the sweep deck at its two alpha ends with ideal bias currents at the shaped and
+PTAT laws, so alpha 0.97 stands for code 31 and 0.21 for code 0. These ENR figures are recorded,
+not judged, by the script.
+
+.. list-table:: Crossings, worst figure of each group (make crossings, extracted)
    :header-rows: 1
 
    * - Crossing
@@ -624,64 +689,80 @@ script. The chain's stability was run in the on state only.
      - mu stage 1 / stage 2
      - ENR at alpha 0.97 / 0.21 (dB)
      - Result
-   * - ff, bcs, 85 C, VCC 2.2 V, VDD 1.08 V
-     - 353.0
-     - -10.15 / -9.76
-     - 1.188 / 1.140
-     - 23.73 / 14.99
+   * - fast_hot_low_supply
+     - 346.1
+     - -10.67 / -10.33
+     - 1.189 / 1.141
+     - 23.23 / 14.61
      - met
-   * - ss, wcs, -40 C, VCC 2.4 V, VDD 1.32 V
-     - 230.2
-     - -9.14 / -9.52
-     - 1.219 / 1.163
-     - 15.04 / 9.19
-     - met
-   * - res and cap bcs, HBT wcs, MOS ss, -40 C
+   * - slow_cold_high_supply
+     - 227.3
+     - -10.44 / -10.87
+     - 1.220 / 1.159
+     - 14.79 / 9.09
+     - met, ENR short
+   * - passives_fast_cold
+     - 223.7
+     - -10.89 / -10.61
+     - 1.240 / 1.183
+     - 13.16 / 7.96
+     - met, ENR short
+   * - passives_fast_hot
+     - 342.8
+     - -10.80 / -10.51
+     - 1.299 / 1.218
+     - 13.56 / 9.42
+     - met, ENR short
+   * - passives_slow_cold
      - 228.9
-     - -10.56 / -10.16
-     - 1.238 / 1.187
-     - 13.64 / 8.26
-     - met
-   * - the same, 85 C
-     - 350.9
-     - -10.58 / -10.13
-     - 1.299 / 1.225
-     - 13.99 / 9.67
-     - met
-   * - res and cap wcs, HBT bcs, MOS ff, -40 C
-     - 231.2
-     - -9.40 / -9.83
-     - 1.129 / 1.097
-     - 23.51 / 13.43
+     - -10.66 / -11.10
+     - 1.130 / 1.099
+     - 23.24 / 13.24
      - missed: stage 2's mu
-   * - the same, 85 C
-     - 354.9
-     - -9.36 / -9.87
-     - 1.173 / 1.113
-     - 25.59 / 16.05
+   * - passives_slow_hot
+     - 351.2
+     - -10.58 / -11.15
+     - 1.173 / 1.117
+     - 25.33 / 15.90
      - met
-   * - tt, 27 C, VDD 1.08 V, VCC 2.4 V
-     - 296.2
-     - -10.23 / -10.77
-     - 1.207 / 1.157
-     - 19.57 / 12.22
+   * - vdd_low_vcc_high
+     - 291.5
+     - -10.78 / -11.09
+     - 1.208 / 1.151
+     - 19.22 / 11.99
      - met
-   * - tt, 27 C, VDD 1.32 V, VCC 2.2 V
-     - 296.1
-     - -10.22 / -10.76
-     - 1.209 / 1.160
-     - 19.37 / 12.17
+   * - vdd_high_vcc_low
+     - 291.4
+     - -10.77 / -11.09
+     - 1.211 / 1.154
+     - 19.01 / 11.94
      - met
 
-The output stage and the amplifier read mu of 1.110 at every crossing, set at 1 GHz by the stub.
-The DAC was monotonic with no decoder error at every crossing, its shaped factors within 1 % of
-the law. Stage 2's mu of 1.097 at 166 GHz with fast HBTs and slow passives at -40 C (1.103 at
-alpha 0.21) misses the project's 1.1 and stands on the pending list. These runs were made before
-stage 2's cascode-base damping went from 2 to 1 ohm and before the power-up sequencing and
-the bias-hold dividers of stages 1 and 2, so they were not repeated on the final circuit. ENR is set by the HBT corner: with HBT wcs it
-is 13.6 to 14.0 dB at alpha 0.97 whatever the passives. A scratch run of the DAC's codes bench at
-tt read a smallest alpha step of 0.062 dB where every crossing reads 0.184 dB. It was not looked
-into.
+Stage 2's mu misses the project's 1.1 with fast HBTs, slow passives and fast MOS at -40 C:
+1.0985 at 196 GHz at alpha 0.97 and 1.0988 at 300 GHz, the end of the sweep, at alpha 0.21. The
+previous run, before the cascode-base damping went from 2 to 1 ohm, read 1.097 at 166 GHz. The
+miss stands on the pending list. The output stage and the whole chain read mu of 1.110 at every
+crossing, set at 1 GHz by the stub. The off-state noise temperature stays below 352 K and
+\|S22\| below -10.3 dB in both states, so the output stage meets its rows at every crossing. At
+tt the output stage's S-parameter bench gives the same \|S22\| as its sign-off bench at the pad
+(-10.778 dB against -10.779 dB on, ``signoff sim signoff/output_core.toml pad --corner tt``).
+
+The DAC is monotonic with no decoder error at every crossing. Its smallest alpha step is 0.184
+dB, its largest error against the law 0.105 dB, its shaped factors lie within 0.9 % of the law,
+and I3 within 0.16 % of PTAT. The codes bench takes its own temperature ends, so the two
+crossings that differ only in temperature give the same factors.
+
+ENR is set mainly by the HBT corner. With HBT wcs it reaches only 13.16 to 14.79 dB at alpha
+0.97. Scratch runs of the same two-point deck at the slow corners (``spice_run.py --extracted``)
+read 14.72 dB at slow_hot and 14.59 dB at slow_cold, so fast passives take a further 1.2 to 1.4 dB
+off. The lowest band edge at alpha 0.97 is 11.69 dB (passives_fast_cold), and the span between
+the alpha ends is 4.14 dB (passives_fast_hot) to 9.99 dB (passives_slow_cold), under 10 dB at
+every crossing. These are the gain and trim-range shortfalls of the slow corners (see Gain at the
+slow corners), at a lower level, and they stand on the pending list.
+
+The run took 14.8 minutes of wall time and 43.1 minutes of CPU with three runs at a time, while
+other work shared the machine. The DAC's eight codes runs took about two thirds of it (190 to
+230 s each) and the sixteen stability runs nearly all the rest (about 50 s each).
 
 Failures met on the way
 -----------------------
