@@ -170,8 +170,8 @@ def run(crossing, bench, top, decks, schematic, keep, progress):
     # run, unless --keep finds a finished run of the same command
     kept = keep and stamp.is_file() and log.is_file() and stamp.read_text() == "\n".join(command)
     if not kept:
-        log.unlink(missing_ok=True)
-        stamp.unlink(missing_ok=True)
+        for old in [log, stamp, *folder.glob("*.dat")]:
+            old.unlink(missing_ok=True)
         progress.say(f"{crossing} {bench} started")
         result = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
         if result.returncode or not log.is_file():
@@ -182,14 +182,16 @@ def run(crossing, bench, top, decks, schematic, keep, progress):
         stamp.write_text("\n".join(command))
     text = log.read_text()
 
-    # check that the extracted output_core took the schematic's place
+    # read the log's errors
     problems = [line.strip() for line in text.splitlines()
                 if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+
+    # check that the extracted output_core took the schematic's place
     if extracted:
         written = (folder / deck.name).read_text()
-        if f"spice_run: output_core extracted, {EXTRACTED}" not in text or str(EXTRACTED) not in written:
+        if f"spice_run: output_core extracted, {EXTRACTED}" not in text or f".include {EXTRACTED}" not in written:
             problems.append("the log does not show the extracted output_core")
-        if SCHEMATIC in written:
+        if re.search(rf"^\s*\.include\s+\S*{re.escape(SCHEMATIC)}", written, re.IGNORECASE | re.MULTILINE):
             problems.append(f"the deck still includes {SCHEMATIC}")
 
     # collect the printed figures

@@ -124,9 +124,11 @@ regenerates `circuit/trim_dac.sp`. It takes about half a minute with three ngspi
 (`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench. After a circuit change,
 run `make soa-bench` to regenerate the device-limit bench from the circuit files, and after a
 change of the circuit's nodes run `make nodeset` (about 4 minutes), which writes the operating-point
-guesses that let every whole-circuit bench converge without gmin stepping. `make crossings` runs
-each block's shortest bench at the crossings of the supply, temperature and process ranges,
-outside CI, and records them in `doc/crossings.csv`.
+guesses that let every whole-circuit bench converge without gmin stepping. `make crossings` draws and
+extracts output_core, runs each block's shortest bench at the crossings of the supply,
+temperature and process ranges on the extracted core, outside CI, and records them in
+`doc/crossings.csv`. It takes about 15 minutes with three ngspice processes and fails if any run
+gives no figure.
 
 `make temperature` finds the code trimmed at 27 C with the trim bench at the tt, slow_hot and
 fast_cold process, supply and passives, then takes one noise point at 150 GHz at that code at
