@@ -750,7 +750,9 @@ tt the output stage's S-parameter bench gives the same \|S22\| as its sign-off b
 The DAC is monotonic with no decoder error at every crossing. Its smallest alpha step is 0.184
 dB, its largest error against the law 0.105 dB, its shaped factors lie within 0.9 % of the law,
 and I3 within 0.16 % of PTAT. The codes bench takes its own temperature ends, so the two
-crossings that differ only in temperature give the same factors.
+crossings that differ only in temperature give the same factors. A run of the codes bench at tt
+(``spice_run.py --corner tt``) also reads a smallest step of 0.184 dB, so the 0.062 dB that an
+earlier scratch run at tt read is not seen on the present DAC.
 
 ENR is set mainly by the HBT corner. With HBT wcs it reaches only 13.16 to 14.79 dB at alpha
 0.97. Scratch runs of the same two-point deck at the slow corners (``spice_run.py --extracted``)
