@@ -600,11 +600,13 @@ the trim bench at tt went from 74 s to 42 s with every figure the same to the fo
 code to within 0.0004, no decoder error and no backward step, and its step bench at fast_hot reads
 the same worst LV device as before (the second level's output inverter, 1.426 V against 1.424 V).
 
-The soa bench's power-ups are limited to a 20 ns step again instead of 5 ns. The limit set the
-step through most of each run (4010 points against 1013), and at 20 ns every corner runs through
-(``signoff sim`` of the soa bench at the five corners, 2026-12-21): every figure moved by at most
-1.5 mV or 0.02 C from the sign-off run at 5 ns (vce_max_v 1.5103 V against 1.5088 V at fast_hot),
-and a run takes 105 to 153 s instead of about 270 s.
+The soa bench's power-ups are limited to a 10 ns step instead of 5 ns. The limit set the step
+through most of each run (4010 points at 5 ns, 2011 at 10 ns and 1013 at 20 ns, tt). With the LV
+decoder every corner ran through at 20 ns, and every figure moved by at most 1.5 mV or 0.02 C
+from the sign-off run at 5 ns (``signoff sim`` of the soa bench at the five corners, 2026-12-21,
+vce_max_v 1.5103 V against 1.5088 V at fast_hot). With the HV decoder the fast_hot power-up
+stopped at 20 ns with 'timestep too small' and ran through at 10 ns (vce_max_v 1.5082 V), so the
+bench keeps a step of 10 ns.
 
 Crossings
 ---------
@@ -929,7 +931,9 @@ Power-up transient stopped at slow_cold
    too small' in stage 1's lower device (sign-off run, after stage 1's mid node got its hold
    divider). With the transient's step limited to 5 ns instead of 20 ns it runs through, and the
    worst Vce there is 1.39 V. Once the operating points started from guesses, the power-ups ran
-   through at every corner with a 20 ns limit again, and the bench went back to it (see CI time).
+   through at every corner with a 20 ns limit again, but with the HV decoder the fast_hot power-up
+   stopped the same way at 11.9 us, as IREF arrived, in stage 1's lower device. At 10 ns it runs
+   through, and the bench now uses 10 ns (see CI time).
 
 Slow tail at stage 2's dump base
    The kick bench kicks stage 2's signal and dump cascode bases and its tail. In the sign-off

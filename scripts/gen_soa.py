@@ -168,7 +168,7 @@ def main():
         "  alterparam iref_on=$references[$&index]",
         "  alterparam en=$states[$&index]",
         "  reset",
-        "  tran 10n 20u 0 20n",
+        "  tran 10n 20u 0 10n",
         "",
         "  * keep each column's peak, which is all that is judged, as one row",
         "  set simplot = $curplot",
