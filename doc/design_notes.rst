@@ -526,7 +526,11 @@ Four causes were mended, each checked against the figures it produces:
   name (scratch run of one operating point at slow_cold).
 * KLU solves the power-up transients of the soa and power benches about an eighth faster (soa at
   tt, 335 s against 385 s, same figures). It made no difference to the kick bench and is not used
-  in the noise benches, where it gives wrong results.
+  in the noise benches, where it gives wrong results. With the HV decoder the soa bench's first
+  operating point at slow_hot failed with KLU (dynamic gmin, true gmin and source stepping all
+  failed, a singular matrix at a switch driver's PMOS) and converged with the default solver,
+  with the same figures as before (vce_max_v 1.3308 V), so the soa bench no longer uses KLU. The
+  power bench, which runs at tt only, keeps it.
 
 The next sign-off run on a clean clone, with eight runs at a time, took 24.6 minutes of wall time
 and 175 minutes of CPU. Its slow_hot trim runs still fell back to gmin stepping (365 s each, see
