@@ -1099,8 +1099,39 @@ rsil to rppd ratio. The array holds 400 LV unit fingers (0.3 um by 8 um): an 84-
 share that always feeds the signal sum, a 12-finger dump share, and 31 units of 4 to 19 fingers.
 Each unit is steered by a pair of LV nMOS switches into one of two sum nodes, and an HV nMOS
 common-gate cascode above each sum node keeps the sum nodes' swing off the LV switches. Matched
-HV PMOS mirrors (ratio 2) give I2S and I2D. The decoder drives each switch pair from the
-output and the complement of one thermometer gate.
+HV PMOS mirrors (ratio 2) give I2S and I2D.
+
+The decoder is built from HV devices (0.45 um long) on its own rail, about 10 mV below VDD, so
+the only LV devices its nodes reach are the switches' gates. Two inverters buffer each code pin,
+and a tree of AND and OR gates (each a NAND or NOR and an inverter) forms the thermometer levels
+up to level 4. One switch driver for each unit then gives the switch pair its gate and the
+complement (``therm_k`` and ``therm_k_bar``). A driver pulls each output down through an nMOS
+tree taken straight from its inputs and their complements. The pull-up of ``therm_k`` is gated
+by a late copy of the complement (a NAND or NOR of the same inputs), and the pull-up of
+``therm_k_bar`` by ``therm_k``. Each pull-up is therefore released only after the opposite
+tree conducts, and its channel charge goes into a node that is already being pulled low. A
+30 fF MIM capacitor on each driver input from level 4 and on ``bit_3`` slows the edges that
+couple into a held output through the trees, and the top bit's second buffer is eight times
+wide for its 31 drivers.
+
+.. list-table:: Decoder devices, ``scripts/gen_trim_dac.py``
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size (pull-up / pull-down, um)
+   * - pin buffers, 5 pairs of inverters
+     - 20
+     - 1.0 / 0.5, the top bit's second buffer 8 times
+   * - levels 2 to 4, 22 gates
+     - 132
+     - NAND 1.0 / 1.0, NOR 2.0 / 0.5, inverter 1.0 / 0.5
+   * - switch drivers, 30 gates and the middle buffer
+     - 306
+     - pull-ups 0.6, trees 1.0 in parallel and 2.0 in series, late gate 0.5 / 0.5
+   * - edge capacitors
+     - 30 cap_cmim
+     - 4.5 by 4.5
 
 .. list-table:: Output currents at 27 C, set in ``scripts/gen_trim_dac.py``
    :header-rows: 1
@@ -1232,7 +1263,9 @@ Failures met on the way
   devices are off, so the same happens on code edges: the AND gates' nMOS stack fell to
   -0.24 V on a 30 to 0 step (step bench, tt), 1.36 V across the upper device. Every stack node
   is now driven while its outer device is off, by a small device of the opposite type on the
-  outer input. With the 10 us ramps the power-up reaches exactly VDD at every corner.
+  outer input. With the 10 us ramps the power-up reaches exactly VDD at every corner. The
+  keepers were dropped when the decoder moved to HV devices (below), whose stack nodes may
+  float.
 * Analog start-up, once IREF arrived, coupled into the switch gates and lifted a decoder output
   36 uV above VDD (powerup bench, fast_hot, 1.32004 V). The decoder now runs from its own rail,
   fed from VDD through 1 kohm of rppd and loaded by 130 kohm of rhigh, so that it sits about
@@ -1241,16 +1274,40 @@ Failures met on the way
   code-0 share read 3 % high (alpha 0.2155 against 0.21, +0.22 dB, codes bench, tt). The units
   are now 8 um long, and the steering mirrors 2 um long, which brought the error to about
   0.1 dB and the spread of I2S + I2D over the codes from 1.9 % to 0.7 %.
+* Code steps lifted decoder nodes above the rail (step bench, schematic: 1.424 V at fast_hot and
+  1.329 V at tt, against 1.32 V). The worst node was the NOR output of ``xlevel2_01`` when both
+  of its inputs rose together (16 to 15 at fast_hot, 0 to 31 at tt). Its two series PMOS turned
+  off before either nMOS conducted, and their channel charge and gate-drain coupling lifted the
+  node 125 mV above the rail at fast_hot. Every LV gate did the same by 0.05 to 0.14 V, and a
+  gate's fanout coupled back into its input (``bit_4`` fell to -0.12 V while held low at
+  fast_hot). Every node would have had to stay within 14 mV of its rails at fast_hot. The
+  decoder is now in HV devices, which leaves the switch gates as the only LV devices on its
+  nodes. Static HV gates still lifted a switch gate 82 mV above the rail (a scratch copy of the
+  step bench with 100 ns a code, not committed, fast_hot, 1.388 V), and 50 fF on each dump gate
+  brought that only to 1.327 V. The switch drivers described above release each pull-up only
+  after the opposite tree conducts, and the step bench now reads the rail itself as its largest
+  LV voltage (figures below).
+* Two other mends were rejected. A rail 8 % below VDD (1 kohm against 11.5 kohm of rppd) held
+  1.284 V at fast_hot, but took 0.5 % off I2S + I2D at slow_cold, because the switches lost
+  gate drive (scratch step deck). Cross-coupled PMOS loads on the switch drivers held 1.314 V at
+  fast_hot and 1.318 V at fast_cold, but the DAC's operating point failed at fast_hot (dynamic
+  and true gmin stepping, source stepping and the transient operating point) in five of seven
+  variants, so the drivers now take the late complement from a gate of their own instead.
+* A fast edge on ``bit_4_bar`` from a wide first buffer coupled through 31 trees into the held
+  switch gates and lifted them 13 mV above the rail (1.3199 V at fast_cold, scratch step deck).
+  The top bit's first buffer is now the plain inverter, and only its second one is wide.
 
 Known limits
 ------------
 
-* A code step still drives decoder outputs above the decoder's rail, because each gate's input
-  devices dump their channel charge into the small output node as they turn off. The step bench
-  reads 1.328 V at tt, 1.256 V at slow_cold and 1.421 V at fast_hot across an LV device of the
-  decoder, against the 1.32 V limit. The power-up, with the code held, stays at VDD. Slower
-  edges do not help, because the kick scales with the ratio of the gates' sizes, so the mend
-  needs more capacitance on every decoder node or a rail well below VDD.
+* The HV decoder is slower and less balanced than the LV decoder it replaced, and it holds 458
+  MOS devices and 30 capacitors against 388 MOS devices. A switch gate settles up to 18 ns
+  after a code edge at tt and 40 ns at slow_cold (scratch step deck). On steps between 15 and
+  16 the top bit reaches the drivers before the level-4 outputs, so 7 units on each such step
+  at tt (up to 12 of them at slow_cold) toggle for up to 12 ns (26 ns at slow_cold) before
+  they settle. Top-bit lines with unequal edges
+  for the two kinds of driver (rising late and falling early into the AND drivers, the reverse
+  into the OR drivers) should remove these glitches, and were not tried.
 * A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
   27 % for a few nanoseconds (step bench).
 * The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
@@ -1260,5 +1317,5 @@ Known limits
 * The output stage's LV devices see VDD itself, 1.32 V at the fast corners, so any overshoot of
   the supply ramp reaches the limit.
 * The soa bench's power-up transients run for 20 us, over the 10 us supply ramps and the start of
-  the DAC. The code is held during them, so the decoder's kick on code steps is seen only by the
-  DAC's step bench.
+  the DAC. The code is held during them, so code steps are checked only by the DAC's step
+  bench.

@@ -108,5 +108,6 @@ source benches/blocks/trim_dac_devices.ctl
 echo "step_lv_max_v = $lv_max"
 echo "step_lv_max_device = $lv_device"
 echo "step_hv_max_v = $hv_max"
+echo "step_hv_max_device = $hv_device"
 .endc
 .end
