@@ -1226,8 +1226,8 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - settling to 1 % of the step, five corners
      - 0.65 to 0.87 us
    * - startup (sign-off)
-     - settling after IREF arrives at 30 us, supplies ramped in 10 us, five corners
-     - 2.0 to 3.3 us
+     - settling after IREF arrives at 30 us, supplies ramped in 10 us, tt / slow_cold / fast_hot
+     - 10.4 / 15.9 / 6.7 us
    * - startup (sign-off)
      - final error against the operating point
      - below 0.001 %
@@ -1245,10 +1245,52 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - 0.21 / 0.20 / 0.24 %
    * - step
      - one-code step, settled to half a step of alpha, tt / slow_cold / fast_hot
-     - 27 / 30 / 25 ns
+     - 36.9 / 60.4 / 33.5 ns
    * - step
      - full-range jump, settled to 1 % of alpha, same corners
-     - 91 / 101 / 87 ns
+     - 100.9 / 125.6 / 93.5 ns
+
+The step bench steps the code through 0, 1, 2, 15, 16, 15, 30, 31, 30, 0, 31 and 0, 300 ns a
+code, and takes the largest voltage across two terminals of every MOS over the whole run. Its
+largest LV voltage at every corner is the decoder's rail itself, on the gate of a switch tied to
+the rail (``xsignal_00`` or ``xdump_fixed``). These figures and the settling above come from the
+runs after the decoder moved to HV devices (``scripts/spice_run.py``, schematic). The startup
+settling is the same with the former LV decoder (10.4 us at tt, scratch run), so the former
+figure of 2.0 to 3.3 us predates later changes of the DAC.
+
+.. list-table:: Step bench at the five corners, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Largest LV voltage
+     - Largest HV voltage
+     - One-code settling
+     - Full-range settling
+   * - tt
+     - 1.190 V
+     - 2.000 V (``xpair_input``)
+     - 36.9 ns
+     - 100.9 ns
+   * - slow_hot
+     - 1.070 V
+     - 1.759 V
+     - 52.0 ns
+     - 106.0 ns
+   * - slow_cold
+     - 1.072 V
+     - 1.992 V
+     - 60.4 ns
+     - 125.6 ns
+   * - fast_cold
+     - 1.309 V
+     - 2.238 V
+     - 40.7 ns
+     - 110.1 ns
+   * - fast_hot
+     - 1.305 V
+     - 2.039 V
+     - 33.5 ns
+     - 93.5 ns
 
 The loop rows are the project's own: overshoot at most 10 % (a phase margin near 60 degrees or
 more), loop settling within 5 us, start-up settling within 20 us and a final error within 1 %.
@@ -1309,7 +1351,7 @@ Known limits
   for the two kinds of driver (rising late and falling early into the AND drivers, the reverse
   into the OR drivers) should remove these glitches, and were not tried.
 * A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
-  27 % for a few nanoseconds (step bench).
+  28 % at tt and 44 % at the slow corners for a few nanoseconds (step bench).
 * The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
   five of the kit's minimum inverters already returns NaN, so the decoder is the cause. With
   gmin stepping off, source stepping converges at tt, and the codes bench at slow_cold needs
