@@ -1108,11 +1108,11 @@ up to level 4. One switch driver for each unit then gives the switch pair its ga
 complement (``therm_k`` and ``therm_k_bar``). A driver pulls each output down through an nMOS
 tree taken straight from its inputs and their complements. The pull-up of ``therm_k`` is gated
 by a late copy of the complement (a NAND or NOR of the same inputs), and the pull-up of
-``therm_k_bar`` by ``therm_k``. Each pull-up is therefore released only after the opposite
-tree conducts, and its channel charge goes into a node that is already being pulled low. A
-30 fF MIM capacitor on each driver input from level 4 and on ``bit_3`` slows the edges that
-couple into a held output through the trees, and the top bit's second buffer is eight times
-wide for its 31 drivers.
+``therm_k_bar`` by ``therm_k``. Each pull-up is therefore released only after the pull-down
+tree of its own output conducts, and its channel charge goes into a node that is already being
+pulled low. A 30 fF MIM capacitor on both phases of every level-4 output and of ``bit_3`` slows
+the edges that couple into a held output through the trees, and the top bit's second buffer is
+eight times wide for its 31 drivers.
 
 .. list-table:: Decoder devices, ``scripts/gen_trim_dac.py``
    :header-rows: 1
@@ -1327,8 +1327,8 @@ Failures met on the way
   nodes. Static HV gates still lifted a switch gate 82 mV above the rail (a scratch copy of the
   step bench with 100 ns a code, not committed, fast_hot, 1.388 V), and 50 fF on each dump gate
   brought that only to 1.327 V. The switch drivers described above release each pull-up only
-  after the opposite tree conducts, and the step bench now reads the rail itself as its largest
-  LV voltage (figures below).
+  after the pull-down tree of its own output conducts, and the step bench now reads the rail
+  itself as its largest LV voltage (table above).
 * Two other mends were rejected. A rail 8 % below VDD (1 kohm against 11.5 kohm of rppd) held
   1.284 V at fast_hot, but took 0.5 % off I2S + I2D at slow_cold, because the switches lost
   gate drive (scratch step deck). Cross-coupled PMOS loads on the switch drivers held 1.314 V at
