@@ -1329,6 +1329,13 @@ Failures met on the way
   brought that only to 1.327 V. The switch drivers described above release each pull-up only
   after the pull-down tree of its own output conducts, and the step bench now reads the rail
   itself as its largest LV voltage (table above).
+* With the new decoder the whole circuit reads the same figures as the sign-off run
+  (``signoff sim``, extracted core): the trim bench gives 17.877 dB at code 26 and a range of
+  7.10 dB at tt, and 17.953 dB at code 13 and 8.77 dB at fast_hot. The soa bench at fast_hot
+  gives 1.3199 V on the LV devices (the output stage's, at VDD), 2.3995 V on the HV devices and
+  a Vce of 1.509 V. The codes bench at tt finds no decoder error and no backward step, its 32
+  alphas agree with the former decoder's within 3e-6 (a scratch copy of the bench on the former
+  netlist), and VDD draws 12.0 uA at code 31 instead of 10.0 uA.
 * Two other mends were rejected. A rail 8 % below VDD (1 kohm against 11.5 kohm of rppd) held
   1.284 V at fast_hot, but took 0.5 % off I2S + I2D at slow_cold, because the switches lost
   gate drive (scratch step deck). Cross-coupled PMOS loads on the switch drivers held 1.314 V at
