@@ -1412,11 +1412,50 @@ rsil to rppd ratio. The array holds 400 LV unit fingers (0.3 um by 8 um): an 84-
 share that always feeds the signal sum, a 12-finger dump share, and 31 units of 4 to 19 fingers.
 Each unit is steered by a pair of LV nMOS switches into one of two sum nodes, and an HV nMOS
 common-gate cascode above each sum node keeps the sum nodes' swing off the LV switches. Matched
-HV PMOS mirrors (ratio 2) give I2S and I2D. A thermometer decoder of the four lower bits gives
-each level and its complement, and the top bit is combined in each unit's own switches. Below
-half scale a unit goes to the signal side when the top bit or its lower level is high, so its two
-signal switches are in parallel and its two dump switches in series. Above half scale the
-reverse holds, and unit 16 has one switch on each side, driven by the top bit.
+HV PMOS mirrors (ratio 2) give I2S and I2D.
+
+The decoder is built from HV devices (0.45 um long) on its own rail, about 10 mV below VDD, so
+the only LV devices its nodes reach are the switches' gates. Two inverters buffer each code pin,
+and a tree of AND and OR gates (each a NAND or NOR and an inverter) forms the thermometer levels
+of the lower bits up to level 3. Level 4 is made of switch drivers, one for each level and its
+complement (``level4_k`` and ``level4_k_bar``), and the top bit has a wide switch driver of its
+own (``top`` and ``top_bar``). A driver pulls each output down through an nMOS tree taken
+straight from its inputs and their complements. The pull-up of the true output is gated by a
+late copy of the complement (a NAND or NOR of the same inputs), and the pull-up of the
+complement by the true output. Each pull-up is therefore released only after the pull-down tree
+of its own output conducts, and its channel charge goes into a node that is already being pulled
+low. A 30 fF MIM capacitor on both phases of every level-3 output and of ``bit_2`` slows the
+edges that couple into a held output through the trees, and the second buffer of ``bit_3`` is
+eight times wide for its 15 drivers.
+
+The top bit is combined in each unit's own switches. Below half scale a unit goes to the signal
+side when ``top`` or its level-4 output is high, so its two signal switches are in parallel and
+its two dump switches in series. Above half scale the reverse holds, and unit 16 has one switch
+on each side, driven by ``top``. A series pair's middle node floats only while both of its gates
+are low, so no kick there can put more than a junction drop across either switch.
+
+.. list-table:: Decoder devices, ``scripts/gen_trim_dac.py``
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size (pull-up / pull-down, um)
+   * - pin buffers, 5 pairs of inverters
+     - 20
+     - 1.0 / 0.5, the second buffer of ``bit_3`` 8 times
+   * - levels 2 and 3, 8 gates
+     - 48
+     - NAND 1.0 / 1.0, NOR 2.0 / 0.5, inverter 1.0 / 0.5
+   * - switch drivers, 14 gates of level 4, the middle buffer and the top bit's buffer
+     - 152
+     - pull-ups 0.6, trees 1.0 in parallel and 2.0 in series, late gate 0.5 / 0.5, the top
+       bit's buffer 8 times
+   * - edge capacitors
+     - 14 cap_cmim
+     - 4.5 by 4.5
+   * - unit switches, LV
+     - 124
+     - 0.3 / 0.13, as many fingers as the unit
 
 .. list-table:: Output currents at 27 C, set in ``scripts/gen_trim_dac.py``
    :header-rows: 1
@@ -1511,8 +1550,8 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - settling to 1 % of the step, five corners
      - 0.65 to 0.87 us
    * - startup (sign-off)
-     - settling after IREF arrives at 30 us, supplies ramped in 10 us, five corners
-     - 2.0 to 3.3 us
+     - settling after IREF arrives at 30 us, supplies ramped in 10 us, tt / slow_cold / fast_hot
+     - 10.4 / 15.9 / 6.7 us
    * - startup (sign-off)
      - final error against the operating point
      - below 0.001 %
@@ -1530,10 +1569,52 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - 0.21 / 0.20 / 0.24 %
    * - step
      - one-code step, settled to half a step of alpha, tt / slow_cold / fast_hot
-     - 27 / 30 / 25 ns
+     - 36.9 / 60.4 / 33.5 ns
    * - step
      - full-range jump, settled to 1 % of alpha, same corners
-     - 91 / 101 / 87 ns
+     - 100.9 / 125.6 / 93.5 ns
+
+The step bench steps the code through 0, 1, 2, 15, 16, 15, 30, 31, 30, 0, 31 and 0, 300 ns a
+code, and takes the largest voltage across two terminals of every MOS over the whole run. Its
+largest LV voltage at every corner is the decoder's rail itself, on the gate of a switch tied to
+the rail (``xsignal_00`` or ``xdump_fixed``). These figures and the settling above come from the
+runs after the decoder moved to HV devices (``scripts/spice_run.py``, schematic). The startup
+settling is the same with the former LV decoder (10.4 us at tt, scratch run), so the former
+figure of 2.0 to 3.3 us predates later changes of the DAC.
+
+.. list-table:: Step bench at the five corners, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Largest LV voltage
+     - Largest HV voltage
+     - One-code settling
+     - Full-range settling
+   * - tt
+     - 1.190 V
+     - 2.000 V (``xpair_input``)
+     - 36.9 ns
+     - 100.9 ns
+   * - slow_hot
+     - 1.070 V
+     - 1.759 V
+     - 52.0 ns
+     - 106.0 ns
+   * - slow_cold
+     - 1.072 V
+     - 1.992 V
+     - 60.4 ns
+     - 125.6 ns
+   * - fast_cold
+     - 1.309 V
+     - 2.238 V
+     - 40.7 ns
+     - 110.1 ns
+   * - fast_hot
+     - 1.305 V
+     - 2.039 V
+     - 33.5 ns
+     - 93.5 ns
 
 The loop rows are the project's own: overshoot at most 10 % (a phase margin near 60 degrees or
 more), loop settling within 5 us, start-up settling within 20 us and a final error within 1 %.
@@ -1548,7 +1629,9 @@ Failures met on the way
   devices are off, so the same happens on code edges: the AND gates' nMOS stack fell to
   -0.24 V on a 30 to 0 step (step bench, tt), 1.36 V across the upper device. Every stack node
   is now driven while its outer device is off, by a small device of the opposite type on the
-  outer input. With the 10 us ramps the power-up reaches exactly VDD at every corner.
+  outer input. With the 10 us ramps the power-up reaches exactly VDD at every corner. The
+  keepers were dropped when the decoder moved to HV devices (below), whose stack nodes may
+  float.
 * Analog start-up, once IREF arrived, coupled into the switch gates and lifted a decoder output
   36 uV above VDD (powerup bench, fast_hot, 1.32004 V). The decoder now runs from its own rail,
   fed from VDD through 1 kohm of rppd and loaded by 130 kohm of rhigh, so that it sits about
@@ -1557,18 +1640,49 @@ Failures met on the way
   code-0 share read 3 % high (alpha 0.2155 against 0.21, +0.22 dB, codes bench, tt). The units
   are now 8 um long, and the steering mirrors 2 um long, which brought the error to about
   0.1 dB and the spread of I2S + I2D over the codes from 1.9 % to 0.7 %.
+* Code steps lifted decoder nodes above the rail (step bench, schematic: 1.424 V at fast_hot and
+  1.329 V at tt, against 1.32 V). The worst node was the NOR output of ``xlevel2_01`` when both
+  of its inputs rose together (16 to 15 at fast_hot, 0 to 31 at tt). Its two series PMOS turned
+  off before either nMOS conducted, and their channel charge and gate-drain coupling lifted the
+  node 125 mV above the rail at fast_hot. Every LV gate did the same by 0.05 to 0.14 V, and a
+  gate's fanout coupled back into its input (``bit_4`` fell to -0.12 V while held low at
+  fast_hot). Every node would have had to stay within 14 mV of its rails at fast_hot. The
+  decoder is now in HV devices, which leaves the switch gates as the only LV devices on its
+  nodes. Static HV gates still lifted a switch gate 82 mV above the rail (a scratch copy of the
+  step bench with 100 ns a code, not committed, fast_hot, 1.388 V), and 50 fF on each dump gate
+  brought that only to 1.327 V. The switch drivers described above release each pull-up only
+  after the pull-down tree of its own output conducts, and the step bench now reads the rail
+  itself as its largest LV voltage (table above).
+* With the new decoder the whole circuit reads the same figures as the sign-off run
+  (``signoff sim``, extracted core): the trim bench gives 17.877 dB at code 26 and a range of
+  7.10 dB at tt, and 17.953 dB at code 13 and 8.77 dB at fast_hot. The soa bench at fast_hot
+  gives 1.3199 V on the LV devices (the output stage's, at VDD), 2.3995 V on the HV devices and
+  a Vce of 1.509 V. The codes bench at tt finds no decoder error and no backward step, its 32
+  alphas agree with the former decoder's within 3e-6 (a scratch copy of the bench on the former
+  netlist), and VDD draws 12.0 uA at code 31 instead of 10.0 uA.
+* Two other mends were rejected. A rail 8 % below VDD (1 kohm against 11.5 kohm of rppd) held
+  1.284 V at fast_hot, but took 0.5 % off I2S + I2D at slow_cold, because the switches lost
+  gate drive (scratch step deck). Cross-coupled PMOS loads on the switch drivers held 1.314 V at
+  fast_hot and 1.318 V at fast_cold, but the DAC's operating point failed at fast_hot (dynamic
+  and true gmin stepping, source stepping and the transient operating point) in five of seven
+  variants, so the drivers now take the late complement from a gate of their own instead.
+* A fast edge on ``bit_4_bar`` from a wide first buffer coupled through 31 trees into the held
+  switch gates and lifted them 13 mV above the rail (1.3199 V at fast_cold, scratch step deck).
+  The top bit's first buffer is now the plain inverter, and only its second one is wide.
 
 Known limits
 ------------
 
-* A code step still drives decoder outputs above the decoder's rail, because each gate's input
-  devices dump their channel charge into the small output node as they turn off. The step bench
-  reads 1.328 V at tt, 1.256 V at slow_cold and 1.421 V at fast_hot across an LV device of the
-  decoder, against the 1.32 V limit. The power-up, with the code held, stays at VDD. Slower
-  edges do not help, because the kick scales with the ratio of the gates' sizes, so the mend
-  needs more capacitance on every decoder node or a rail well below VDD.
+* The HV decoder is slower and less balanced than the LV decoder it replaced, and it holds 458
+  MOS devices and 30 capacitors against 388 MOS devices. A switch gate settles up to 18 ns
+  after a code edge at tt and 40 ns at slow_cold (scratch step deck). On steps between 15 and
+  16 the top bit reaches the drivers before the level-4 outputs, so 7 units on each such step
+  at tt (up to 12 of them at slow_cold) toggle for up to 12 ns (26 ns at slow_cold) before
+  they settle. Top-bit lines with unequal edges
+  for the two kinds of driver (rising late and falling early into the AND drivers, the reverse
+  into the OR drivers) should remove these glitches, and were not tried.
 * A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
-  27 % for a few nanoseconds (step bench).
+  28 % at tt and 44 % at the slow corners for a few nanoseconds (step bench).
 * The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
   five of the kit's minimum inverters already returns NaN, so the decoder is the cause. With
   gmin stepping off, source stepping converges at tt, and the codes bench at slow_cold needs
@@ -1576,5 +1690,5 @@ Known limits
 * The output stage's LV devices see VDD itself, 1.32 V at the fast corners, so any overshoot of
   the supply ramp reaches the limit.
 * The soa bench's power-up transients run for 20 us, over the 10 us supply ramps and the start of
-  the DAC. The code is held during them, so the decoder's kick on code steps is seen only by the
-  DAC's step bench.
+  the DAC. The code is held during them, so code steps are checked only by the DAC's step
+  bench.
