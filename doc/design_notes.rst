@@ -597,12 +597,16 @@ deck), and a profile showed half of it in string compares. Each of the kit's MOS
 its own copies of the model cards, which ngspice parses again on every reset, and the DAC's
 decoder held 388 of the circuit's 542 devices. The decoder's fifth level (30 AND and OR gates with
 output inverters, 214 devices) was replaced by the units' own switches, two on each side of a unit
-(see Bias DAC), which adds 60 switches. The whole circuit now has 388 devices instead of 542, a
-reset takes 0.98 s, and
-the trim bench at tt went from 74 s to 42 s with every figure the same to the fourth digit
-(``signoff sim``, code 26, ENR 17.877 dB). The DAC's codes bench at tt gives the same alpha at every
-code to within 0.0004, no decoder error and no backward step, and its step bench at fast_hot reads
-the same worst LV device as before (the second level's output inverter, 1.426 V against 1.424 V).
+(see Bias DAC), which adds 60 switches. With that change alone the whole circuit had 388 devices,
+a reset took 0.98 s, and the trim bench at tt went from 74 s to 42 s with every figure the same to
+the fourth digit (``signoff sim``, code 26, ENR 17.877 dB). The DAC's codes bench at tt gave the
+same alpha at every code to within 0.0004, no decoder error and no backward step.
+
+The HV decoder that holds code steps to the LV limit (see Bias DAC) first had a switch driver for
+each of the 30 units at a fifth level, 458 devices in the decoder. It was merged with the units'
+own switches, so the drivers sit at level 4 and the top bit has one driver of its own: the whole
+circuit now has 434 devices, and a reset takes 0.82 s (the same scratch deck, same day). The trim
+bench at tt reads code 26 and 17.814 dB with this decoder and the final output core layout.
 
 The soa bench's power-ups are limited to a 10 ns step instead of 5 ns. The limit set the step
 through most of each run (4010 points at 5 ns, 2011 at 10 ns and 1013 at 20 ns, tt). With the LV
@@ -1569,16 +1573,16 @@ their drains than the dump-side units, because the two sum cascodes carry differ
      - 0.21 / 0.20 / 0.24 %
    * - step
      - one-code step, settled to half a step of alpha, tt / slow_cold / fast_hot
-     - 36.9 / 60.4 / 33.5 ns
+     - 36.3 / 49.4 / 33.1 ns
    * - step
      - full-range jump, settled to 1 % of alpha, same corners
-     - 100.9 / 125.6 / 93.5 ns
+     - 96.4 / 113.9 / 91.0 ns
 
 The step bench steps the code through 0, 1, 2, 15, 16, 15, 30, 31, 30, 0, 31 and 0, 300 ns a
 code, and takes the largest voltage across two terminals of every MOS over the whole run. Its
-largest LV voltage at every corner is the decoder's rail itself, on the gate of a switch tied to
-the rail (``xsignal_00`` or ``xdump_fixed``). These figures and the settling above come from the
-runs after the decoder moved to HV devices (``scripts/spice_run.py``, schematic). The startup
+largest LV voltage is a unit switch's gate, within 3 mV of the decoder's rail at every corner.
+These figures and the settling above come from runs of the final decoder (switch drivers at
+level 4 and for the top bit, ``scripts/spice_run.py``, schematic, 2026-12-21). The startup
 settling is the same with the former LV decoder (10.4 us at tt, scratch run), so the former
 figure of 2.0 to 3.3 us predates later changes of the DAC.
 
@@ -1591,30 +1595,30 @@ figure of 2.0 to 3.3 us predates later changes of the DAC.
      - One-code settling
      - Full-range settling
    * - tt
-     - 1.190 V
-     - 2.000 V (``xpair_input``)
-     - 36.9 ns
-     - 100.9 ns
+     - 1.193 V (``xdump_13b``)
+     - 2.000 V
+     - 36.3 ns
+     - 96.4 ns
    * - slow_hot
-     - 1.070 V
+     - 1.091 V (``xsignal_03b``)
      - 1.759 V
-     - 52.0 ns
-     - 106.0 ns
+     - 42.9 ns
+     - 95.9 ns
    * - slow_cold
-     - 1.072 V
+     - 1.090 V (``xsignal_03b``)
      - 1.992 V
-     - 60.4 ns
-     - 125.6 ns
+     - 49.4 ns
+     - 113.9 ns
    * - fast_cold
-     - 1.309 V
+     - 1.312 V (``xsignal_31a``)
      - 2.238 V
-     - 40.7 ns
-     - 110.1 ns
+     - 40.5 ns
+     - 108.6 ns
    * - fast_hot
-     - 1.305 V
-     - 2.039 V
-     - 33.5 ns
-     - 93.5 ns
+     - 1.308 V (``xsignal_31a``)
+     - 2.038 V
+     - 33.1 ns
+     - 91.0 ns
 
 The loop rows are the project's own: overshoot at most 10 % (a phase margin near 60 degrees or
 more), loop settling within 5 us, start-up settling within 20 us and a final error within 1 %.
@@ -1673,14 +1677,14 @@ Failures met on the way
 Known limits
 ------------
 
-* The HV decoder is slower and less balanced than the LV decoder it replaced, and it holds 458
-  MOS devices and 30 capacitors against 388 MOS devices. A switch gate settles up to 18 ns
-  after a code edge at tt and 40 ns at slow_cold (scratch step deck). On steps between 15 and
-  16 the top bit reaches the drivers before the level-4 outputs, so 7 units on each such step
-  at tt (up to 12 of them at slow_cold) toggle for up to 12 ns (26 ns at slow_cold) before
-  they settle. Top-bit lines with unequal edges
-  for the two kinds of driver (rising late and falling early into the AND drivers, the reverse
-  into the OR drivers) should remove these glitches, and were not tried.
+* The HV decoder is slower and less balanced than the LV decoder it replaced. With its drivers
+  at a fifth level, a switch gate settled up to 18 ns after a code edge at tt and 40 ns at
+  slow_cold, and on steps between 15 and 16 the top bit reached the drivers before the level-4
+  outputs, so 7 units on each such step at tt (up to 12 of them at slow_cold) toggled for up to
+  12 ns (26 ns at slow_cold) before they settled (scratch step deck). The same race between
+  ``top`` and the level-4 drivers is expected in the final decoder, whose unit count on wrong
+  sides was not measured. Top-bit lines with unequal edges should remove these glitches, and
+  were not tried. The trim search waits 10 us after every code step.
 * A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
   28 % at tt and 44 % at the slow corners for a few nanoseconds (step bench).
 * The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
