@@ -184,6 +184,12 @@ stages 1 and 2 and the 1 ohm damping of stage 2's cascode bases. A sweep of the 
 slow_hot, 21.90 against 22.00 at fast_cold) and the predicted range by at most 0.05 dB, so the
 committed law and the DAC generated from it were kept with the run that CI made.
 
+The sweep bench simulates the schematic output core, which carries no wire loads now that the
+core is drawn. On the crossings' two-point copy of the sweep deck the schematic core reads about
+1 dB less ENR than the extracted one (18.10 against 19.12 dB at alpha 0.97 and tt, 13.70 against
+14.72 dB at slow_hot; ``make crossings`` runs of 2026-12-21). The law's steps depend on the
+shape of ENR against alpha, not its level, and the sweep was not rerun on the extracted core.
+
 The floor is taken with 0.1 % of stage 2's current in the signal cascode, so the pad sees only
 the output stage, its load and attenuator, and a nearly idle signal cascode. It reads 5.2 dB
 (slow_cold) to 7.6 dB (fast_hot) of ENR. The code-31 spread between fast_cold and slow_hot is
