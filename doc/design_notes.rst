@@ -507,6 +507,14 @@ sources).
 Note that ``signoff sim`` at slow_hot and slow_cold prints model_trim as missed and exits with 1,
 although ``signoff run`` judges that row only at its own corners.
 
+The ratio trim with the typical model's target for the die temperature (``make ratio-trim``,
+``scripts/ratio_trim.py``) was run at the five corners on 2026-12-21 with the final circuit and
+the extracted output core. It found the same code as the trim to 17.75 dB at every corner (26 at
+tt, 18 at fast_cold, 13 at fast_hot, and code 31, not found, at the slow corners), because each
+corner's own T_cold at that code lies within 0.9 K of the model's (the trim procedure, Target for
+the die temperature, has the table). The run took 6.0 minutes of wall time and 15 minutes of CPU
+with three ngspice processes.
+
 CI time
 -------
 

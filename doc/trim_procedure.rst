@@ -182,6 +182,60 @@ The register value is round(256 x target).
      - 49.232
      - 12603 (0x313B)
 
+The target was checked on transistors at the five corners (``make ratio-trim``, 2026-12-21,
+whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's hot-to-cold
+ratio at 150 GHz at every code was held to the target from the typical model at the corner's die
+temperature, and the first code to meet it was taken, as the search does.
+
+.. list-table:: Ratio trim on transistors against the trim to 17.75 dB of ENR
+   :header-rows: 1
+
+   * - Corner
+     - Model T_cold
+     - Target
+     - Part's T_cold at the code
+     - Code by ratio
+     - Code by ENR
+     - ENR at the code
+   * - tt, 27 C
+     - 290.4 K
+     - 60.47
+     - 290.4 K
+     - 26
+     - 26
+     - 17.81 dB
+   * - fast_cold, -40 C
+     - 225.8 K
+     - 77.49
+     - 225.7 K
+     - 18
+     - 18
+     - 17.91 dB
+   * - fast_hot, 85 C
+     - 346.5 K
+     - 50.86
+     - 346.0 K
+     - 13
+     - 13
+     - 17.91 dB
+   * - slow_cold, -40 C
+     - 225.8 K
+     - 77.49
+     - 225.2 K
+     - 31, not found
+     - 31, not found
+     - 14.94 dB
+   * - slow_hot, 85 C
+     - 346.5 K
+     - 50.86
+     - 345.6 K
+     - 31, not found
+     - 31, not found
+     - 14.68 dB
+
+At every corner the ratio picks the same code as the trim to 17.75 dB, because the part's T_cold
+lies within 0.9 K (0.01 dB) of the model's. The slow corners reach neither target by code 31.
+
 The ratio test gives ENR as (T_hot - T_cold) / 290 K, where the definition of ENR uses
 (T_hot - 290 K) / 290 K. For T_cold between 233 K and 358 K the two differ by at most 0.02 dB
 at 17.75 dB. A register set for 27 C and used at -40 C stops about 1 dB low, so the die
