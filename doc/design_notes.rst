@@ -698,7 +698,8 @@ The crossings are these, with VCC ({vdd} in the decks) and VDD (vdd_logic):
      - 2.2 / 1.32
 
 The table below gives the worst figure of each group at each crossing, from the run of
-2026-12-21 at commit b3e5574 (extracted output_core, the circuit of that commit). The chain's
+2026-12-21 at commit 9e6ce8c (extracted output_core, the final circuit with the HV decoder). A
+first run at commit b3e5574, with the LV decoder, gave the same figures in every column below. The chain's
 stability is taken in the on state at alpha 0.97 and 0.21, and the worse of the two is given.
 ENR comes from the sweep deck at its two alpha ends with ideal bias currents at the shaped and
 PTAT laws, so alpha 0.97 stands for code 31 and 0.21 for code 0. These ENR figures are recorded,
@@ -773,7 +774,7 @@ tt the output stage's S-parameter bench gives the same \|S22\| as its sign-off b
 
 The DAC is monotonic with no decoder error at every crossing. Its smallest alpha step is 0.184
 dB, its largest error against the law 0.105 dB, its shaped factors lie within 0.9 % of the law,
-and I3 within 0.16 % of PTAT. The codes bench takes its own temperature ends, so the two
+and I3 within 0.16 % of PTAT, with either decoder. The codes bench takes its own temperature ends, so the two
 crossings that differ only in temperature give the same factors. A run of the codes bench at tt
 (``spice_run.py --corner tt``) also reads a smallest step of 0.184 dB, so the 0.062 dB that an
 earlier scratch run at tt read is not seen on the present DAC.
@@ -786,9 +787,10 @@ the alpha ends is 4.14 dB (passives_fast_hot) to 9.99 dB (passives_slow_cold), u
 every crossing. These are the gain and trim-range shortfalls of the slow corners (see Gain at the
 slow corners), at a lower level, and they stand on the pending list.
 
-The run took 14.8 minutes of wall time and 43.1 minutes of CPU with three runs at a time, while
-other work shared the machine. The DAC's eight codes runs took about two thirds of it (190 to
-230 s each) and the sixteen stability runs nearly all the rest (about 50 s each).
+The run at commit 9e6ce8c took 19.9 minutes of wall time and 59.6 minutes of CPU with three runs
+at a time. The DAC's eight codes runs took 330 to 370 s each with the HV decoder (190 to 230 s
+with the LV decoder, at commit b3e5574, while other work shared the machine), and the sixteen
+stability runs about 50 s each.
 
 Failures met on the way
 -----------------------
