@@ -602,9 +602,10 @@ its run folders' first and last files:
 The faults took 98 s of wall time and the output core's own sign-off, the layout and the unit
 tests about 1.5 minutes. A second run of the same benches on a clean clone (commit 900d45d, which
 changed only documents) took 30.3 minutes of wall time and 116 minutes of CPU, so the machine's
-load moves the figure by about a tenth. What remains is ngspice reading the circuit again at each code (about
-1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a 5 ns step, and the
-kick bench's 1 ps step over 5.6 ns, so the CPU limit stays open.
+load moves the figure by about a tenth. What remained was ngspice reading the circuit again at
+each code (about 1.3 s of the trim bench's 1.7 s a code), the soa bench's four power-ups at a
+5 ns step, and the kick bench's 1 ps step over 5.6 ns. The first two were mended as follows, and
+the kick bench keeps its step, because a 2 ps limit moved its figures by 1 to 5 %.
 
 Reading the circuit again at each code cost 1.57 s at tt (ten ``reset`` commands in a scratch
 deck), and a profile showed half of it in string compares. Each of the kit's MOS instances carries
@@ -629,6 +630,58 @@ from the sign-off run at 5 ns (``signoff sim`` of the soa bench at the five corn
 vce_max_v 1.5103 V against 1.5088 V at fast_hot). With the HV decoder the fast_hot power-up
 stopped at 20 ns with 'timestep too small' and ran through at 10 ns (vce_max_v 1.5082 V), so the
 bench keeps a step of 10 ns.
+
+The sign-off run of 2026-12-21 on a clean clone with the final circuit (commit 9453cc0, empty
+HOME, ``.ci/run``) took 20.8 minutes of wall time and 78.6 minutes of CPU (77.5 user, 1.1
+system) on 8 cores, within the project's 30 and 100 minutes. The time of each bench, from its run
+folders' first and last files (four runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - All (min)
+   * - trim, corners and mismatch samples
+     - 35
+     - 48.8
+     - 28.5
+   * - sparam
+     - 5
+     - 122.3
+     - 10.2
+   * - soa
+     - 5
+     - 112.5
+     - 9.4
+   * - kick
+     - 5
+     - 85.8
+     - 7.1
+   * - model
+     - 5
+     - 75
+     - 6.3
+   * - stability
+     - 5
+     - 47.2
+     - 3.9
+   * - flow
+     - 1
+     - 187.7
+     - 3.1
+   * - dac_startup and dac_loop
+     - 10
+     - 18.5
+     - 3
+   * - cold, power, logic
+     - 7
+     - 16
+     - 1.8
+
+The faults took 100 s of wall time, and the output core's own sign-off, the layout and the unit
+tests about half a minute.
 
 Crossings
 ---------

@@ -42,51 +42,54 @@ temperature.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21 on a clean clone (`.ci/run`, commit
-6e6fe4b, `signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`).
+9453cc0, `signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`).
 output_core is drawn, and its extracted netlist stands in every bench of the whole circuit; the
 other blocks are simulated from their schematics. Each figure is the worst over the five corners
 unless a corner is named. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.88 dB at tt (code 26), 17.96 at fast_cold (code 18), 17.95 at fast_hot (code 13) | | met at three corners |
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 14.74 dB at code 31, 15.03 at slow_cold | slow_hot | missed |
-| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.78 dB worst of tt, fast_cold and fast_hot, 12.58 dB worst | slow_hot | missed at two corners |
-| Trim range | at least 10 dB | 9.35 dB at fast_cold, 7.10 at tt, 4.47 worst | slow_hot | missed |
-| Smallest step | at least 0 dB | 0.097 dB | slow_hot | met |
-| Largest step | at most 0.5 dB | 0.348 dB | fast_cold | met |
-| Off-state noise temperature | below 580 K | 350.3 K | fast_hot | met |
-| \|S22\| on | below -8 dB | -10.38 dB | fast_cold | met |
-| \|S22\| off | below -8 dB | -10.24 dB | fast_hot | met |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.81 dB at tt (code 26), 17.91 at fast_cold (code 18), 17.91 at fast_hot (code 13) | | met at three corners |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 14.68 dB at code 31, 14.94 at slow_cold | slow_hot | missed |
+| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.84 dB worst of tt, fast_cold and fast_hot, 12.51 dB worst | slow_hot | missed at two corners |
+| Trim range | at least 10 dB | 9.33 dB at fast_cold, 7.07 at tt, 4.43 worst | slow_hot | missed |
+| Smallest step | at least 0 dB | 0.096 dB | slow_hot | met |
+| Largest step | at most 0.5 dB | 0.347 dB | fast_cold | met |
+| Off-state noise temperature | below 580 K | 349.0 K | slow_hot | met |
+| \|S22\| on | below -8 dB | -10.32 dB | slow_cold | met |
+| \|S22\| off | below -8 dB | -10.32 dB | fast_hot | met |
 | On-state power at code 31 | at most 90 mW | 61.0 mW | tt | met |
 | mu, amplifier, both states | above 1 | 1.110 | fast_hot | met |
-| Y at 150 GHz, trimmed | at least 14.6 dB | 17.92 dB at tt, 14.10 dB worst | slow_hot | met at tt and three other corners |
-| ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.76 to 18.03 dB, and 17.48 dB in sample 6 at code 31 | tt | missed in one sample |
-| Trim range, ten tt samples | at least 10 dB | 6.14 to 8.16 dB | tt | missed |
-| Steps, ten tt samples | 0 to 0.5 dB | 0.15 to 0.34 dB | tt | met |
-| Model against transistors | within 0.5 dB | 0.128 dB | fast_cold | met |
+| Y at 150 GHz, trimmed | at least 14.6 dB | 17.88 dB at tt, 14.06 dB worst | slow_hot | met at tt and three other corners |
+| ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.81 to 18.01 dB, and 17.41 dB in sample 10 at code 31 | tt | missed in one sample |
+| Trim range, ten tt samples | at least 10 dB | 6.40 to 8.23 dB | tt | missed |
+| Steps, ten tt samples | 0 to 0.5 dB | 0.16 to 0.33 dB | tt | met |
+| Model against transistors | within 0.5 dB | 0.126 dB | fast_cold | met |
 | Trim search bench, failures and unknown outputs after reset | 0 | 0 and 0 | | met |
 | Trim search flow, setup and hold slack with 5 % derate, route violations | at least 0 ns, 0 | 5.17 ns, 0.12 ns, 0 | | met |
-| \|S22\| stretch | below -12 dB | -10.24 dB | fast_hot | missed (stretch) |
-| ENR flatness stretch | within 4 dB | 5.35 dB | fast_cold | missed (stretch) |
+| \|S22\| stretch | below -12 dB | -10.32 dB | slow_cold, fast_hot | missed (stretch) |
+| ENR flatness stretch | within 4 dB | 5.15 dB | fast_cold | missed (stretch) |
 
 The project also holds each stage to mu of at least 1.1 (worst 1.110, the output stage at
 fast_hot, and stage 2 at 1.110 at fast_cold), the DAC's shaper loop to an overshoot of at most
 10 % (0.018 %) and a settling of 5 us (0.87 us), its start-up to 1 % within 20 us of IREF's arrival
 (15.9 us at slow_cold), the transistors at the model's trimmed code to 17.5 to 18.5 dB at tt and
-the fast corners (17.88 to 17.96 dB), and the device limits (Vce at most 1.509 V, junction
-112.2 C, 1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V). A 1 ps kick into any inner node
-must decay below 10 % in 500 ps: stage 2's dump cascode base leaves 11.4 to 13.7 %, and that row is
-open. The ten mismatch samples at fast_cold trim to 17.77 to 18.07 dB, and those at slow_hot do
-not trim. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad and the
-attenuator loss (`signoff run signoff/output_core.toml`); its on-to-off ratio of 30.4 dB at
-slow_hot is under the 32 dB budget and stays on the pending list. The design notes (Output core
-layout) give the change from schematic to extracted at each corner.
+the fast corners (17.81 to 17.91 dB), the device limits (Vce at most 1.508 V, junction 112.2 C,
+1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V), and a 1 ps kick into any inner node to
+decay below 10 % of its first swing in 500 ps (9.6 % at fast_cold, at stage 2's signal cascode
+base). The ten mismatch samples at fast_cold trim to 17.81 to 18.11 dB, and those at slow_hot do
+not trim. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad, the
+attenuator loss and the on-to-off ratio of 34.1 dB at slow_hot against 32 dB (`signoff run
+signoff/output_core.toml`, SIGNOFF PASS). All five planted faults are caught, four in the whole circuit's configuration and one in the drawn core's. The design notes
+(Output core layout) give the change from schematic to extracted at each corner.
 
 The slow corners miss because three stages give too little gain at 150 GHz there. Three recorded
 attempts raised ENR at the top code at slow_hot from 12.9 to 15.1 dB on the sweep bench, against
 18.5 dB needed. The design notes give the analysis. Closing these rows needs more gain ahead of
 stage 2 than the specification's three-stage cascode gives at slow_hot.
+
+The whole `.ci/run` of that commit took 20.8 minutes of wall time and 78.6 minutes of CPU (77.5
+user, 1.1 system) on 8 cores, against 30 minutes and 100 minutes.
 
 ## Documents
 
