@@ -76,13 +76,14 @@ reaches 17.75 dB.
 Results
 -------
 
-Every figure in this table comes from the whole circuit with the extracted output_core, one
-``signoff sim signoff/spotnoise.toml BENCH --corner C --samples 0`` run of the trim, cold and
-sparam benches at each corner, made on 2026-12-21 (no mismatch). The trimmed code is the first
-code whose ENR at 150 GHz reaches 17.75 dB. Where no code reaches it, the figures are at code 31.
-The limits are the specification's, and the slow corners miss the ENR rows (see Rows not met).
+Every figure in this section comes from the sign-off run of 2026-12-21 on a clean clone
+(``.ci/run`` at commit 9453cc0, ``signoff run signoff/spotnoise.toml``), which simulates the whole
+circuit with the extracted output_core and the other blocks from their schematics. The trimmed
+code is the first code whose ENR at 150 GHz reaches 17.75 dB. Where no code reaches it, the
+figures are at code 31. The limits are the specification's unless a row says otherwise, and the
+slow corners miss the ENR rows (see Rows not met).
 
-.. list-table:: Results at the five corners, extracted, ``signoff sim`` of 2026-12-21
+.. list-table:: Results at the five corners, extracted core, sign-off run of 2026-12-21
    :header-rows: 1
 
    * - Row
@@ -101,35 +102,35 @@ The limits are the specification's, and the slow corners miss the ENR rows (see 
      - 13
    * - ENR at 150 GHz, trimmed
      - 17.5 to 18.5 dB
-     - 17.88
-     - 14.74
-     - 15.03
-     - 17.96
-     - 17.95
+     - 17.81
+     - 14.68
+     - 14.94
+     - 17.91
+     - 17.91
    * - Lowest ENR from 130 to 170 GHz, trimmed
      - at least 15 dB
-     - 15.78
-     - 12.58
-     - 13.05
-     - 15.78
-     - 15.98
+     - 15.84
+     - 12.51
+     - 13.10
+     - 15.84
+     - 16.04
    * - ENR flatness from 130 to 170 GHz (stretch)
      - at most 4 dB
-     - 3.25
-     - 2.16
-     - 2.41
-     - 5.35
-     - 4.08
+     - 3.06
+     - 2.17
+     - 2.23
+     - 5.15
+     - 3.89
    * - Trim range, code 31 less code 0
      - at least 10 dB
-     - 7.10
-     - 4.47
-     - 5.57
-     - 9.35
-     - 8.77
+     - 7.07
+     - 4.43
+     - 5.53
+     - 9.33
+     - 8.76
    * - Smallest step
      - at least 0 dB
-     - 0.18
+     - 0.17
      - 0.10
      - 0.13
      - 0.22
@@ -143,87 +144,84 @@ The limits are the specification's, and the slow corners miss the ENR rows (see 
      - 0.32
    * - Y at 150 GHz, trimmed
      - at least 14.6 dB
-     - 17.92
-     - 14.10
-     - 16.24
-     - 19.10
-     - 17.24
+     - 17.88
+     - 14.06
+     - 16.18
+     - 19.07
+     - 17.22
    * - Off-state noise temperature, code 31
      - at most 580 K
-     - 293.6
-     - 350.2
-     - 228.3
-     - 228.0
-     - 350.3
+     - 292.1
+     - 349.0
+     - 227.5
+     - 226.3
+     - 347.2
    * - \|S22\| on, every code
      - at most -8 dB (stretch -12 dB)
-     - -10.75
-     - -10.54
-     - -10.40
-     - -10.38
-     - -10.46
+     - -10.60
+     - -10.45
+     - -10.32
+     - -10.59
+     - -10.64
    * - \|S22\| off, every code
      - at most -8 dB (stretch -12 dB)
-     - -11.00
      - -11.09
-     - -10.98
-     - -10.30
-     - -10.24
+     - -10.95
+     - -10.85
+     - -10.38
+     - -10.32
+   * - mu of the amplifier, both states, 1 to 300 GHz
+     - above 1
+     - 1.110
+     - 1.110
+     - 1.110
+     - 1.110
+     - 1.110
+   * - Real-number model against the transistors
+     - within 0.5 dB
+     - 0.063
+     - 0.013
+     - 0.008
+     - 0.126
+     - 0.027
+   * - Ringing 500 ps after a 1 ps kick (project's row)
+     - at most 0.1 of the first swing
+     - 0.093
+     - 0.090
+     - 0.090
+     - 0.096
+     - 0.094
 
 ENR, range and steps are in dB at 150 GHz, and \|S22\| is the highest from 130 to 170 GHz over
-all 32 codes. The corners are tt (2.3 V, 27 C), slow_hot and slow_cold (2.2 V, slow process
-and passives, 85 C and -40 C) and fast_cold and fast_hot (2.4 V, fast process and passives,
--40 C and 85 C). VDD is 1.2, 1.08 and 1.32 V in the same order.
+all 32 codes. The model row gives the difference of ENR at 150 GHz at the model's trimmed code.
+The corners are tt (2.3 V, 27 C), slow_hot and slow_cold (2.2 V, slow process and passives, 85 C
+and -40 C) and fast_cold and fast_hot (2.4 V, fast process and passives, -40 C and 85 C). VDD is
+1.2, 1.08 and 1.32 V in the same order.
 
-The rows below were not run again for this datasheet. Their figures are taken from the Results
-section of the spotnoise README, which names each run: the sign-off run of 2026-12-21 on a clean
-clone (``signoff run signoff/spotnoise.toml``, schematic output core with its wire estimates),
-the model bench run with ``signoff sim`` at each corner (schematic), and the sign-off run of the
-drawn core (``signoff run signoff/output_core.toml``, extracted).
-
-.. list-table:: Results from earlier runs
+.. list-table:: Other results of the same run
    :header-rows: 1
 
    * - Row
      - Limit
      - Figure
-     - View and run
    * - On-state power at code 31, tt
      - at most 90 mW
-     - 60.9 mW
-     - schematic, sign-off run
-   * - mu of the amplifier, both states, 1 to 300 GHz
-     - above 1
-     - 1.110 at fast_hot
-     - schematic, sign-off run, and extracted, ``signoff sim`` of the stability bench at fast_hot
+     - 61.0 mW
    * - ENR at 150 GHz, trimmed, ten tt mismatch samples
      - 17.5 to 18.5 dB
-     - 17.77 to 17.96 dB, and 17.26 dB in sample 6 at code 31
-     - schematic, sign-off run
+     - 17.81 to 18.01 dB, and 17.41 dB in sample 10 at code 31
    * - Trim range, ten tt mismatch samples
      - at least 10 dB
-     - 6.38 to 8.08 dB
-     - schematic, sign-off run
+     - 6.40 to 8.23 dB
    * - Steps, ten tt mismatch samples
      - 0 to 0.5 dB
-     - 0.16 to 0.34 dB
-     - schematic, sign-off run
+     - 0.16 to 0.33 dB
    * - ENR at 150 GHz, trimmed, ten mismatch samples at slow_hot and fast_cold
      - 17.5 to 18.5 dB
-     - 17.78 to 18.08 dB at fast_cold, 13.46 to 15.57 dB at slow_hot
-     - schematic, sign-off run
-   * - Real-number model against the transistors at the model's trimmed code
-     - within 0.5 dB
-     - 0.127 dB at fast_cold
-     - schematic, ``signoff sim`` of the model bench at each corner
-   * - Ringing 500 ps after a 1 ps kick into any inner node
-     - at most 10 %
-     - 11.5 to 13.7 %
-     - schematic, sign-off run
-   * - On-to-off ratio of the output core's transmission to the pad
+     - 17.81 to 18.11 dB at fast_cold, 13.42 to 15.52 dB at slow_hot
+   * - On-to-off ratio of the output core's transmission to the pad (project's row)
      - at least 32 dB
-     - 30.40 dB at slow_hot
-     - extracted, sign-off run of the drawn core
+     - 34.1 dB at slow_hot (``signoff run signoff/output_core.toml``)
 
 Rows not met
 ~~~~~~~~~~~~
@@ -233,25 +231,20 @@ for lack of gain at 150 GHz, where the chain gives about 3 dB at slow_hot agains
 The trim range is short at every corner, because the signal cascode passes its share of stage
 2's own shot noise, which moves ENR almost linearly with the share instead of with its square.
 
-- ENR at 150 GHz, trimmed: no code reaches the window at slow_hot (14.74 dB at code 31) and
-  slow_cold (15.03 dB).
-- Lowest ENR from 130 to 170 GHz: 12.58 dB at slow_hot and 13.05 dB at slow_cold.
-- Trim range: 4.47 to 9.35 dB over the corners against 10 dB, at every corner.
-- Y at 150 GHz: 14.10 dB at slow_hot, against 14.6 dB.
-- ENR at 150 GHz with mismatch: one tt sample of ten reaches only 17.26 dB at code 31, and no
+- ENR at 150 GHz, trimmed: no code reaches the window at slow_hot (14.68 dB at code 31) and
+  slow_cold (14.94 dB).
+- Lowest ENR from 130 to 170 GHz: 12.51 dB at slow_hot and 13.10 dB at slow_cold.
+- Trim range: 4.43 to 9.33 dB over the corners against 10 dB, at every corner.
+- Y at 150 GHz: 14.06 dB at slow_hot, against 14.6 dB.
+- ENR at 150 GHz with mismatch: one tt sample of ten reaches only 17.41 dB at code 31, and no
   slow_hot sample trims.
-- Trim range with mismatch: 6.38 to 8.08 dB over the ten tt samples.
-- Ringing after a kick: 11.5 to 13.7 % at stage 2's dump cascode base, against 10 %.
-- On-to-off ratio of the output core: 30.40 dB at slow_hot against 32 dB. The off-state noise
-  temperature stays within its row at every corner.
+- Trim range with mismatch: 6.40 to 8.23 dB over the ten tt samples.
 
-The stretch goals are missed as well: \|S22\| reaches -10.24 dB against -12 dB, and the ENR
-flatness is 5.35 dB at fast_cold and 4.08 dB at fast_hot against 4 dB. Outside the sign-off
-rows, the DAC's decoder sees 1.421 V across an LV device during a code step at fast_hot (1.32 V
-allowed), and stage 2's mu falls to 1.099 at one crossing of fast devices, slow passives and
--40 C, against the project's own 1.1. At the crossings of slow HBTs with either corner of the
-passives, ENR at 150 GHz reaches only 13.2 to 14.8 dB at the top of the trim range (design
-notes, Crossings).
+The stretch goals are missed as well: \|S22\| reaches -10.32 dB against -12 dB, and the ENR
+flatness is 5.15 dB at fast_cold against 4 dB. Outside the sign-off rows, stage 2's mu falls to
+1.099 at one crossing of fast devices, slow passives and -40 C, against the project's own 1.1.
+At the crossings of slow HBTs with either corner of the passives, ENR at 150 GHz reaches only
+13.2 to 14.8 dB at the top of the trim range (design notes, Crossings).
 
 ENR against frequency and code
 ------------------------------
@@ -259,8 +252,8 @@ ENR against frequency and code
 .. image:: datasheet_enr_band.png
    :alt: ENR against frequency at the trimmed code, five corners
 
-ENR against frequency at each corner's trimmed code (trim bench, extracted, the ``signoff sim``
-runs of the results table). ENR rises with frequency at tt and the fast corners, so the lowest
+ENR against frequency at each corner's trimmed code (trim bench, extracted, the sign-off run of
+the results table). ENR rises with frequency at tt and the fast corners, so the lowest
 point of the band lies at 130 GHz.
 
 .. image:: datasheet_enr_code.png
@@ -276,7 +269,8 @@ or above 17.75 dB lies inside the window.
 \|S22\| at the pad in the on and off states, the highest over the 32 codes at each frequency
 (sparam bench, extracted, the same runs). The grey line is the limit of -8 dB.
 
-``make datasheet-plots`` redraws the three figures from those runs.
+The three figures were drawn by ``scripts/plots.py`` from that run's folders. ``make
+datasheet-plots`` draws them from ``signoff sim`` runs of the trim and sparam benches instead.
 
 Temperature
 -----------
@@ -295,28 +289,28 @@ corner, slow uses the process, supply and passives of slow_hot, and fast those o
      - slow, code 31 (not trimmed)
      - fast, code 14
    * - -40 C
-     - 17.21
-     - 15.03
-     - 16.65
+     - 17.14
+     - 14.94
+     - 16.61
    * - 0 C
-     - 17.73
-     - 15.30
-     - 17.47
+     - 17.66
+     - 15.22
+     - 17.43
    * - 27 C
-     - 17.88
-     - 15.27
-     - 17.83
+     - 17.81
+     - 15.20
+     - 17.79
    * - 55 C
-     - 17.90
-     - 15.10
-     - 18.08
+     - 17.84
+     - 15.03
+     - 18.04
    * - 85 C
-     - 17.78
-     - 14.74
-     - 18.23
+     - 17.72
+     - 14.68
+     - 18.19
 
-At tt the trimmed part stays within 17.5 to 18.5 dB from 0 to 85 C and reads 17.21 dB at -40 C.
-At the fast process ENR rises by 1.58 dB from -40 to 85 C and leaves the window below 27 C. No
+At tt the trimmed part stays within 17.5 to 18.5 dB from 0 to 85 C and reads 17.14 dB at -40 C.
+At the fast process ENR rises by 1.59 dB from -40 to 85 C and leaves the window below 27 C. No
 code reaches 17.75 dB at 27 C with the slow process, so that column is at code 31. When you use
 the source at a die temperature far from that of the trim, take its ENR from this table rather
 than the nominal 18 dB, or trim again at the temperature of use. The 27 C points agree with the

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Trim by the hot-to-cold ratio on transistors
-import argparse
 import csv
 import datetime
 import re
@@ -147,12 +146,7 @@ def run_corner(folder, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Ratio trim at every corner with the typical model's target.")
-    parser.add_argument("--dir", default="build/ratio_trim", help="run folder")
-    parser.add_argument("--output", default="doc/ratio_trim.csv")
-    args = parser.parse_args()
-    folder = (ROOT / args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    args, folder = spice_run.beside_args("Ratio trim at every corner with the typical model's target.", "ratio_trim")
 
     # run the corners, then the model at each die temperature that they need
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -108,6 +108,17 @@ def run_beside(run_folder, folder, name, deck):
     return result.stdout
 
 
+def beside_args(description, name):
+    """Arguments of a study that runs beside signoff's runs: its run folder (made) and its csv."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=f"build/{name}", help="run folder")
+    parser.add_argument("--output", default=f"doc/{name}.csv")
+    args = parser.parse_args()
+    folder = (ROOT / args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return args, folder
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")

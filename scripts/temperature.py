@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # ENR against die temperature
-import argparse
 import csv
 import datetime
 import re
@@ -89,12 +88,7 @@ def run_point(name, trim_folder, temp_c, code, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="ENR at 150 GHz against temperature at the code trimmed at 27 C.")
-    parser.add_argument("--dir", default="build/temperature", help="run folder")
-    parser.add_argument("--output", default="doc/temperature.csv")
-    args = parser.parse_args()
-    folder = (ROOT / args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    args, folder = spice_run.beside_args("ENR at 150 GHz against temperature at the code trimmed at 27 C.", "temperature")
 
     rows = []
     try:
