@@ -290,7 +290,9 @@ Trim at the corners
 
 The whole circuit, with the DAC, was run through every bench at the five corners, and the trim
 bench for ten mismatch samples at tt, slow_hot and fast_cold (sign-off run of 2026-12-21 on a
-clean clone, schematic).
+clean clone at commit 57bd028, which simulates the same circuit as commit 9453cc0; output_core
+extracted, the other blocks from their schematics). The figures below were read from that run's
+table and run folders.
 
 .. list-table::
    :header-rows: 1
@@ -303,51 +305,52 @@ clean clone, schematic).
      - Steps (dB)
      - Y (dB)
    * - tt
-     - 25
-     - 17.82
-     - 15.99
-     - 7.17
-     - 0.18 to 0.30
-     - 17.85
+     - 26
+     - 17.81
+     - 15.84
+     - 7.07
+     - 0.175 to 0.304
+     - 17.88
    * - slow_hot
      - not found
-     - 14.91 at 31
-     - 12.80
-     - 4.56
-     - 0.10 to 0.29
-     - 14.30
+     - 14.68 at 31
+     - 12.51
+     - 4.43
+     - 0.096 to 0.292
+     - 14.06
    * - slow_cold
      - not found
-     - 15.12 at 31
-     - 13.45
-     - 5.67
-     - 0.14 to 0.26
-     - 16.36
+     - 14.94 at 31
+     - 13.10
+     - 5.53
+     - 0.130 to 0.262
+     - 16.18
    * - fast_cold
-     - 17
-     - 17.89
-     - 15.95
-     - 9.44
-     - 0.21 to 0.35
-     - 18.99
+     - 18
+     - 17.91
+     - 15.84
+     - 9.33
+     - 0.215 to 0.347
+     - 19.07
    * - fast_hot
-     - 12
-     - 17.92
-     - 16.13
-     - 8.84
-     - 0.24 to 0.32
-     - 17.16
+     - 13
+     - 17.91
+     - 16.04
+     - 8.76
+     - 0.235 to 0.317
+     - 17.22
 
-T_cold is at most 352.7 K (slow_hot), \|S22\| at most -8.25 dB on and -8.61 dB off (slow_cold),
-and the amplifier's mu is 1.110 in both states, set at 1 GHz by the stub. Stage 1's mu is at
-least 1.145 and stage 2's at least 1.111 (fast_cold, code 31) and 1.112 (code 0). Power at code
-31 at tt is 60.9 mW.
+T_cold is at most 349.0 K (slow_hot), \|S22\| at most -10.32 dB on (slow_cold) and -10.32 dB off
+(fast_hot), and the amplifier's mu is 1.110 in both states, set at 1 GHz by the stub. Stage 1's
+mu is at least 1.145 and stage 2's at least 1.110 (fast_cold, code 31) and 1.113 (code 0). Power at
+code 31 at tt is 61.0 mW.
 
-The HBT mirrors and the DAC move ENR at the nominal trimmed code by a sigma of 0.81 dB at tt (code
-25, ten samples, 15.96 to 18.61 dB), 1.13 dB at fast_cold (code 17) and 0.60 dB at slow_hot
-(code 31). Nine tt samples trim to 17.77 to 17.96 dB at codes 22 to 29, and sample 6 reaches only
-17.26 dB at code 31. The fast_cold samples trim to 17.78 to 18.08 dB, with the largest step up to
-0.45 dB. No slow_hot sample trims.
+The HBT mirrors and the DAC move ENR at the nominal trimmed code by a sigma of 0.82 dB at tt (code
+26, ten samples, 16.23 to 19.09 dB), 1.05 dB at fast_cold (code 18, 16.24 to 19.47 dB) and 0.56 dB
+at slow_hot (code 31, 13.42 to 15.52 dB). Nine tt samples trim to 17.81 to 18.01 dB at codes 21 to
+30, and sample 10 reaches only 17.41 dB at code 31. The fast_cold samples trim to 17.81 to
+18.11 dB at codes 13 to 23, with the largest step up to 0.455 dB (sample 6). No slow_hot sample
+trims.
 
 Real-number model
 -----------------
@@ -682,6 +685,69 @@ folders' first and last files (four runs at a time):
 
 The faults took 100 s of wall time, and the output core's own sign-off, the layout and the unit
 tests about half a minute.
+
+The same circuit took much longer on the machine of the next session. ``.ci/run`` on a clean
+clone at commit 57bd028 (documents and two study scripts changed since 9453cc0; empty HOME, 8
+cores, 2026-12-21) ended green with every figure the same, but took 38.2 minutes of wall time and
+140.8 minutes of CPU (139.4 user, 1.4 system), over the project's 30 and 100 minutes. The
+machine's processor is a 2.0 GHz Xeon; the trim bench at tt alone took 72 s of CPU there against
+45 s on the machine of the run above (``signoff sim``, the same deck), and the benches took 1.3
+(sparam) to 2.2 (soa) times as long:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - All (min)
+   * - trim, corners and mismatch samples
+     - 35
+     - 84.0
+     - 49.0
+   * - soa
+     - 5
+     - 241.9
+     - 20.2
+   * - kick
+     - 5
+     - 173.0
+     - 14.4
+   * - sparam
+     - 5
+     - 153.3
+     - 12.8
+   * - model
+     - 5
+     - 105.3
+     - 8.8
+   * - dac_startup and dac_loop
+     - 10
+     - 65.0
+     - 10.8
+   * - flow
+     - 1
+     - 331.3
+     - 5.5
+   * - stability
+     - 5
+     - 59.1
+     - 4.9
+   * - cold, power, logic
+     - 7
+     - 19.6
+     - 2.3
+
+The faults took 305 s of wall time. A trim run spends most of its time reading the circuit again:
+with a time stamp around each step of a scratch copy of the trim deck at tt, the 34 ``reset``
+commands took 34.7 s and the 34 noise analyses with their operating points 25.3 s of the run's
+61 s. A scratch deck of 400 HV NMOS instances and nothing else takes 1.06 s a reset, so the cost is
+the kit's model cards, which each MOS instance carries and ngspice parses again, and the DAC's
+434 MOS instances set it. Changing the code with ``alter`` on the code source instead of a reset
+keeps the circuit, but its operating point then starts from the node guesses of the old code and
+falls back to gmin stepping (3.0 to 3.3 s a code against about 1.5 s for a reset and a noise
+analysis, scratch run at codes 26 and 13, the same noise density at code 26 to seven digits). The
+CPU item stays open on the pending list.
 
 Crossings
 ---------
