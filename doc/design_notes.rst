@@ -691,8 +691,9 @@ clone at commit 57bd028 (documents and two study scripts changed since 9453cc0; 
 cores, 2026-12-21) ended green with every figure the same, but took 38.2 minutes of wall time and
 140.8 minutes of CPU (139.4 user, 1.4 system), over the project's 30 and 100 minutes. The
 machine's processor is a 2.0 GHz Xeon; the trim bench at tt alone took 72 s of CPU there against
-45 s on the machine of the run above (``signoff sim``, the same deck), and the benches took 1.3
-(sparam) to 2.2 (soa) times as long:
+45 s on the machine of the run above (``signoff sim``, the same deck), and in CI the benches
+took 1.2 (cold, power, logic) to 3.5 (dac_startup and dac_loop) times as long as in the run above,
+the trim bench 1.7 times:
 
 .. list-table::
    :header-rows: 1
