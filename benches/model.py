@@ -177,8 +177,7 @@ class Bench:
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE)
         log = self.folder / f"{name}.log"
         log.write_text(result.stdout + result.stderr)
-        bad = [line for line in (result.stdout + result.stderr).splitlines()
-               if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+        bad = spice_run.ngspice_errors(result.stdout + result.stderr)
         if result.returncode or bad:
             raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {bad[:3]}")
         return read_results(result.stdout, names, log.name)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 from sweep import bias_parameters  # noqa: E402
 
 WORKERS = 3
@@ -183,8 +184,7 @@ def run(crossing, bench, top, decks, schematic, keep, progress):
     text = log.read_text()
 
     # read the log's errors
-    problems = [line.strip() for line in text.splitlines()
-                if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    problems = spice_run.ngspice_errors(text)
 
     # check that the extracted output_core took the schematic's place
     if extracted:

@@ -91,6 +91,12 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def ngspice_errors(log):
+    """The lines of an ngspice log that say a run failed: errors, fatal errors and a collapsed time step."""
+    return [line.strip() for line in log.splitlines()
+            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+
+
 def run_beside(run_folder, folder, name, deck):
     """Run a deck made from a signoff run beside a copy of that run's cells, and return ngspice's output."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,8 +107,7 @@ def run_beside(run_folder, folder, name, deck):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / "run.log").write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    bad = ngspice_errors(result.stdout)
     if result.returncode or bad:
         raise RuntimeError(f"ngspice failed ({result.returncode}): {bad[:3]}, log in {folder / 'run.log'}")
     return result.stdout
@@ -158,8 +163,7 @@ def main():
     (folder / "run.log").write_text("".join(note + "\n" for note in notes) + result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    bad = ngspice_errors(result.stdout + result.stderr)
     if result.returncode or bad:
         sys.exit(f"spice_run: ngspice failed ({result.returncode}): {bad[:3]}")
 

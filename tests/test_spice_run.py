@@ -58,3 +58,14 @@ def test_extracted_netlist_needs_the_schematic_include(tmp_path):
     netlist.write_text(NETLIST)
     with pytest.raises(SystemExit):
         spice_run.extracted(".include circuit/output_core_copy.sp\n.include circuit/tline.sp\n", netlist)
+
+
+def test_ngspice_errors_finds_each_kind_of_failure():
+    log = ("Circuit: deck\n  Error: no such node\nWarning: redefinition\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nfatal error in model\n")
+    assert spice_run.ngspice_errors(log) == ["Error: no such node", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                             "fatal error in model"]
+
+
+def test_ngspice_errors_passes_a_clean_log():
+    assert spice_run.ngspice_errors("Circuit: deck\nNo. of Data Rows : 1\nNote: no errors\n") == []
