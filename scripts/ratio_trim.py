@@ -53,10 +53,7 @@ def ratio_search(ratios, target):
     """First code whose ratio meets the target, as the trim search steps: (code, over_range, not_found)."""
     if len(ratios) != len(measure.CODES):
         raise measure.MeasureError(f"{len(ratios)} ratios, not one a code")
-    for code, ratio in enumerate(ratios):
-        if ratio >= target:
-            return code, int(code == 0), 0
-    return len(ratios) - 1, 0, 1
+    return measure.trim_search(ratios, target)
 
 
 def model_t_cold(output):
@@ -79,9 +76,7 @@ def die_temperature(deck):
 
 def cold_deck(netlist):
     """The trim run's deck with its .control replaced by the cold sweep."""
-    if not re.search(r"^\.control\b.*?^\.endc\b", netlist, flags=re.M | re.S):
-        raise measure.MeasureError("the trim deck has no .control section")
-    return re.sub(r"^\.control\b.*?^\.endc\b[^\n]*\n", lambda _: CONTROL, netlist, flags=re.M | re.S)
+    return spice_run.with_control(netlist, CONTROL)
 
 
 def corner_row(corner, trim_folder, cold_folder, t_cold_model_k):
@@ -125,13 +120,10 @@ def run_model(folder, temp_c):
 def run_corner(folder, corner):
     # run the configured trim bench, which holds the extracted core, then the cold sweep beside it
     print(f"ratio_trim: {corner}: trim bench", flush=True)
-    out = folder / f"trim_{corner}"
-    run(["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", "0", "--out", str(out)],
-        folder / f"trim_{corner}.log")
-    decks = sorted(out.glob("spec/trim/*/run.sp"))
-    if len(decks) != 1:
-        sys.exit(f"ratio_trim: {corner}: expected one trim run under {out}, found {len(decks)}")
-    trim_folder = decks[0].parent
+    try:
+        trim_folder = spice_run.trim_run(corner, folder / f"trim_{corner}", folder / f"trim_{corner}.log")
+    except RuntimeError as error:
+        sys.exit(f"ratio_trim: {corner}: {error}")
 
     print(f"ratio_trim: {corner}: cold noise at every code", flush=True)
     cold = folder / f"cold_{corner}"

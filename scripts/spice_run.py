@@ -9,6 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
 CONFIG = ROOT / "signoff" / "spotnoise.toml"
 SECTIONS = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}",
@@ -111,6 +114,27 @@ def run_beside(run_folder, folder, name, deck):
     if result.returncode or bad:
         raise RuntimeError(f"ngspice failed ({result.returncode}): {bad[:3]}, log in {folder / 'run.log'}")
     return result.stdout
+
+
+def with_control(netlist, control):
+    """A deck made from a signoff run's netlist, with its .control section replaced."""
+    if not re.search(r"^\.control\b.*?^\.endc\b", netlist, flags=re.M | re.S):
+        raise measure.MeasureError("the trim deck has no .control section")
+    return re.sub(r"^\.control\b.*?^\.endc\b[^\n]*\n", lambda _: control, netlist, flags=re.M | re.S)
+
+
+def trim_run(corner, out, log, at=()):
+    """Run the configured trim bench, which holds the extracted core, at one corner with no
+    mismatch, and return its run folder. The bench exits non-zero where a row misses, so the run
+    is judged by its data, not its exit."""
+    command = ["signoff", "sim", str(CONFIG), "trim", "--corner", corner, "--samples", "0"]
+    command += [word for setting in at for word in ("--at", setting)] + ["--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log.write_text(result.stdout)
+    decks = sorted(Path(out).glob("spec/trim/*/run.sp"))
+    if len(decks) != 1:
+        raise RuntimeError(f"expected one trim run under {out}, found {len(decks)} (log in {log})")
+    return decks[0].parent
 
 
 def beside_args(description, name):

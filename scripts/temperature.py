@@ -3,7 +3,6 @@
 import csv
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import spice_run  # noqa: E402
 
-CONFIG = "signoff/spotnoise.toml"
 PROCESSES = {"tt": "tt", "slow": "slow_hot", "fast": "fast_cold"}
 TRIM_TEMP_C = 27
 TEMPS_C = [-40, 0, 27, 55, 85]
@@ -50,28 +48,17 @@ def temperature_deck(netlist, temp_c, code, data):
     """The trim run's deck with its .temp and .control replaced."""
     if not re.search(r"^\.temp\s", netlist, flags=re.M):
         raise measure.MeasureError("the trim deck has no .temp line")
-    if not re.search(r"^\.control\b.*?^\.endc\b", netlist, flags=re.M | re.S):
-        raise measure.MeasureError("the trim deck has no .control section")
     text = re.sub(r"^\.temp\s.*$", f".temp {temp_c}", netlist, flags=re.M)
-    control = CONTROL.format(code=code, data=data)
-    return re.sub(r"^\.control\b.*?^\.endc\b[^\n]*\n", lambda _: control, text, flags=re.M | re.S)
+    return spice_run.with_control(text, CONTROL.format(code=code, data=data))
 
 
 def run_trim(name, corner, folder):
-    # run the configured trim bench at 27 C, which holds the extracted core
-    out = folder / f"{name}_trim"
-    command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", "0",
-               "--at", f"temp={TRIM_TEMP_C}", "--out", str(out)]
     print(f"temperature: {name}: trim bench at {corner} process, {TRIM_TEMP_C} C", flush=True)
-    result = subprocess.run(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / f"{name}_trim.log").write_text(result.stdout)
-
-    # the bench exits non-zero for a missed row, so judge it by its data
-    decks = sorted(out.glob("spec/trim/*/run.sp"))
-    if len(decks) != 1:
-        sys.exit(f"temperature: {name}: expected one trim run under {out}, found {len(decks)} "
-                 f"(log in {folder / f'{name}_trim.log'})")
-    return decks[0].parent
+    try:
+        return spice_run.trim_run(corner, folder / f"{name}_trim", folder / f"{name}_trim.log",
+                                  at=[f"temp={TRIM_TEMP_C}"])
+    except RuntimeError as error:
+        sys.exit(f"temperature: {name}: {error}")
 
 
 def run_point(name, trim_folder, temp_c, code, folder):
