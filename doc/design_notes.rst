@@ -748,7 +748,9 @@ the kit's model cards, which each MOS instance carries and ngspice parses again,
 keeps the circuit, but its operating point then starts from the node guesses of the old code and
 falls back to gmin stepping (3.0 to 3.3 s a code against about 1.5 s for a reset and a noise
 analysis, scratch run at codes 26 and 13, the same noise density at code 26 to seven digits). The
-CPU item stays open on the pending list.
+CPU item stays open on the pending list. A second run on the same machine (commit a1fefa4, which
+changed only study scripts and the model bench's log scan) gave every figure the same and took
+44.6 minutes of wall time and 164.4 minutes of CPU.
 
 Crossings
 ---------

@@ -91,7 +91,8 @@ stage 2 than the specification's three-stage cascode gives at slow_hot.
 The whole `.ci/run` of that commit took 20.8 minutes of wall time and 78.6 minutes of CPU (77.5
 user, 1.1 system) on 8 cores, against 30 minutes and 100 minutes. On a slower machine (a 2.0 GHz
 Xeon, where one trim run takes 72 s of CPU against 45 s) the same circuit at commit 57bd028 took
-38.2 minutes and 140.8 minutes of CPU, over both, with every figure the same; the CPU item stands
+38.2 minutes and 140.8 minutes of CPU (44.6 and 164.4 in a second run at commit a1fefa4), over
+both, with every figure the same; the CPU item stands
 in `signoff/pending` and the design notes (CI time) give each bench's time and the cause.
 
 ## Documents
