@@ -4,21 +4,21 @@ CORNER ?= tt
 
 .PHONY: sim test layout sweep crossings soa-bench dac nodeset plots bench logic flow model model-parameters temperature ratio-trim datasheet-plots clean
 
-# trim bench at one corner, with its figures
-sim:
+# trim bench at one corner, with its figures, on the drawn output_core
+sim: layout
 	signoff sim signoff/spotnoise.toml trim --corner $(CORNER) --samples 0
 
 # any bench at one corner
-bench:
+bench: layout
 	signoff sim signoff/spotnoise.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # model bench at one corner
 MODEL_RUN = build/signoff/spotnoise.sim.model/spec/model
-model:
+model: layout
 	signoff sim signoff/spotnoise.toml model --corner $(CORNER) --samples 0
 
 # the model's committed parameter set, from the model bench at tt
-model-parameters:
+model-parameters: layout
 	signoff sim signoff/spotnoise.toml model --corner tt --samples 0
 	cp $(MODEL_RUN)/tt/spotnoise_model_params.svh model/spotnoise_model_params.svh
 
@@ -34,9 +34,11 @@ test: layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/output_core.py
 
-# ENR against alpha and stage-1 current at five corners, the code law fitted to it, and the DAC
-sweep:
-	$(PYTHON) scripts/sweep.py --dir build/sweep
+# ENR against alpha and stage-1 current at five corners on the extracted output_core, the code law
+# fitted to it, and the DAC
+sweep: layout
+	signoff extract signoff/output_core.toml
+	$(PYTHON) scripts/sweep.py --dir build/sweep --extracted build/extracted/output_core.spice
 	$(PYTHON) scripts/plots.py sweep doc/sweep.png
 	$(PYTHON) scripts/gen_trim_dac.py
 
@@ -47,16 +49,17 @@ crossings: layout
 	$(PYTHON) scripts/crossings.py --dir build/crossings
 
 # ENR at 150 GHz against temperature at the code trimmed at 27 C, for tt, slow and fast process
-temperature:
+temperature: layout
 	$(PYTHON) scripts/temperature.py --dir build/temperature
 
 # trim by the hot-to-cold ratio at every corner, with the typical model's target for the die temperature
-ratio-trim:
+ratio-trim: layout
 	$(PYTHON) scripts/ratio_trim.py --dir build/ratio_trim
 
 # generated sources
-soa-bench:
-	$(PYTHON) scripts/gen_soa.py
+soa-bench: layout
+	signoff extract signoff/output_core.toml
+	$(PYTHON) scripts/gen_soa.py --extracted build/extracted/output_core.spice
 
 dac:
 	$(PYTHON) scripts/gen_trim_dac.py

@@ -8,7 +8,6 @@
 .include circuit/stub.sp
 .include circuit/rf_pad.sp
 .include circuit/gain_stage.sp
-.include circuit/steer_stage.sp
 .include circuit/output_core.sp
 .include circuit/trim_dac.sp
 .include circuit/rf_chain.sp

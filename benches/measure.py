@@ -28,8 +28,8 @@ SAME_POINT_DB = 0.01
 SPAN_HZ = (1e9, 300e9)
 STABILITY_FILES = {"amp_on": "mu_on_min", "amp_off": "mu_off_min",
                    "stage1": "mu_stage1_min", "stage2": "mu_stage2_min",
-                   "stage2_code0": "mu_stage2_code0_min",
-                   "core_on": "mu_core_on_min", "core_off": "mu_core_off_min"}
+                   "core_on": "mu_core_on_min", "core_off": "mu_core_off_min",
+                   "core_on_code0": "mu_core_on_code0_min", "core_off_code0": "mu_core_off_code0_min"}
 
 # transient windows
 PS = 1e-12
@@ -44,7 +44,7 @@ TIME_SLACK = 1e-18
 
 # operating-area columns
 SOA_PREFIXES = {"vce": "vce_max_v", "dtj": "tj_max_c", "icpe": "ic_per_emitter_max_ma",
-                "vlv": "lv_max_v", "vhv": "hv_max_v"}
+                "vlv": "lv_max_v", "vhv": "hv_max_v", "vbc": "vbc_max_v"}
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
@@ -317,6 +317,7 @@ def measure_trim(folder, options):
     table.append(f"trimmed code {code}, T_cold at 150 GHz {cold[CENTER]:.1f} K, "
                  f"lowest band ENR at {ghz(band_min_frequency)}")
     figures = [("enr_150_db", enr_150[code]), ("enr_band_min_db", band_min),
+               ("enr_band_min_ghz", band_min_frequency / 1e9),
                ("enr_flatness_db", max(enr_band) - band_min), ("y_150_db", y_150),
                ("range_db", enr_150[-1] - enr_150[0]), ("min_step_db", min(steps)),
                ("max_step_db", max(steps)), ("code", code), ("over_range", over_range),
@@ -432,6 +433,8 @@ def measure_soa(folder, options):
                         value = ambient[row] + value
                     elif prefix == "icpe":
                         value = abs(value) * 1e3
+                    elif prefix == "vbc":
+                        pass
                     else:
                         value = abs(value)
                     if worst[prefix] is None or value > worst[prefix][0]:

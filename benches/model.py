@@ -22,17 +22,14 @@ OMEGA = 2 * math.pi * FREQUENCY_HZ
 LOAD_OHM = measure.LOAD_OHM
 CODES = list(measure.CODES)
 
-# stage 2 is characterised on a geometric grid of alpha, wider than the DAC's range
-ALPHA_GRID = [0.18 * (0.99 / 0.18) ** (index / 12) for index in range(13)]
+# the output block is characterised on a geometric grid of alpha, wider than the DAC's range
+ALPHA_GRID = [0.12 * (0.99 / 0.12) ** (index / 40) for index in range(41)]
 
 # whole-circuit search around the model's code
 SEARCH_CODES_MAX = 8
 
-# the output block is characterised from stage 2's output impedance at this alpha
-OUTPUT_SOURCE_ALPHA = 0.7
-
 # the chain's instances, block by block, as rf_chain places them
-BLOCKS = {"stage1": ["x1", "xload1", "xl1"],
+BLOCKS = {"stage1": ["x1", "xload1", "xl1", "xcmatch1", "xwmatch1"],
           "stage2": ["x2", "xload2", "xl2", "xcmatch2", "xwmatch2"],
           "output": ["x3", "xpad"]}
 STAGE1_OUT = "in2"
@@ -43,6 +40,8 @@ MODEL_BENCH = ROOT / "model" / "spotnoise_model_tb.sv"
 PARAMETERS = "spotnoise_model_params.svh"
 
 RESULT = re.compile(r"^model_result (\w+) = (\S+)$")
+
+DAC_OUTPUTS = ("i1", "i2", "i3", "is", "id")
 
 
 # Arithmetic
@@ -120,6 +119,28 @@ def read_results(text, names, where):
     return values
 
 
+def dac_table(values):
+    """Rows of I1, I2, I3, IS and ID at each code, with alpha = IS / (IS + ID)."""
+    table = []
+    for code in CODES:
+        if abs(values[f"code_{code:02d}"] - code) > 1e-6:
+            raise MeasureError(f"dac: the sweep's point for code {code} holds code {values[f'code_{code:02d}']:g}")
+        row = {current: values[f"{current}_{code:02d}"] for current in DAC_OUTPUTS}
+        if min(row.values()) <= 0:
+            raise MeasureError(f"dac: a current at code {code} is not positive: {row}")
+        row["alpha"] = row["is"] / (row["is"] + row["id"])
+        table.append(row)
+    return table
+
+
+def check_alpha_range(dac, grid=ALPHA_GRID):
+    """Every code's alpha must lie on the output block's grid, so the model never extrapolates."""
+    outside = [code for code, row in enumerate(dac) if not grid[0] <= row["alpha"] <= grid[-1]]
+    if outside:
+        raise MeasureError(f"alpha at codes {outside} lies outside the output block's grid "
+                           f"{grid[0]:.3f} to {grid[-1]:.3f}")
+
+
 # Netlist pieces
 
 def chain_instances():
@@ -187,7 +208,7 @@ class Bench:
                 "vvdd vdd_source 0 dc {vdd_logic}", "rvdd vdd_source vdd 5"]
 
     def dac(self):
-        """I1, I2, I3, I2S and I2D at every code, the code swept through its pins."""
+        """I1, I2, I3, IS and ID at every code, the code swept through its pins."""
         lines = self.supplies() + [
             "biref 0 iref i = 50u*(temper+273.15)/300.15",
             "riref iref 0 1meg",
@@ -198,12 +219,12 @@ class Bench:
                          f" - 2*floor((v(code)+0.5)/{high}))")
             lines.append(f"rc{bit} c{bit}_drive c{bit} 1k")
         lines += [
-            "xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac",
-            "* I1, I2 and I3 held near the mirror references' base, I2S and I2D near the replica bases",
-            "* The outputs' currents move by less than 0.1 % over these voltages, and diode-connected",
-            "* HBTs in their place double the time at slow_hot, where their self-heating needs gmin stepping.",
-            "vi1 i1 0 0.9", "vi2 i2 0 0.9", "vi3 i3 0 0.9",
-            "vi2s i2s 0 {vdd-0.5}", "vi2d i2d 0 {vdd-0.5}",
+            "xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 is id trim_dac",
+            "* I1 and I2 held near the mirror references' base, I3 near the output mirror's input",
+            "* behind its 330 ohm feed, IS and ID near the replica bases. Diode-connected HBTs in",
+            "* their place double the time at slow_hot, where their self-heating needs gmin stepping.",
+            "vi1 i1 0 0.9", "vi2 i2 0 0.9", "vi3 i3 0 1.35",
+            "vis is 0 {vdd-0.5}", "vid id 0 {vdd-0.5}",
             "* The default gmin shortens the dynamic gmin stepping that some codes need",
             ".option gmin=1e-12",
             "* Sweep down from code 31. Upwards, 26 of the 32 codes need gmin stepping and the",
@@ -215,23 +236,13 @@ class Bench:
             lines.append(f"let value = v(code)[{index}]")
             lines.append(f"echo model_result code_{code:02d} = $&value")
             names.append(f"code_{code:02d}")
-            for current in ("i1", "i2", "i3", "i2s", "i2d"):
+            for current in DAC_OUTPUTS:
                 name = f"{current}_{code:02d}"
                 lines.append(f"let value = i(v{current})[{index}]")
                 lines.append(f"echo model_result {name} = $&value")
                 names.append(name)
         lines.append(".endc")
-        values = self.run("dac", lines, names)
-        table = []
-        for code in CODES:
-            if abs(values[f"code_{code:02d}"] - code) > 1e-6:
-                raise MeasureError(f"dac: the sweep's point for code {code} holds code {values[f'code_{code:02d}']:g}")
-            row = {current: values[f"{current}_{code:02d}"] for current in ("i1", "i2", "i3", "i2s", "i2d")}
-            if min(row.values()) <= 0:
-                raise MeasureError(f"dac: a current at code {code} is not positive: {row}")
-            row["alpha"] = row["i2s"] / (row["i2s"] + row["i2d"])
-            table.append(row)
-        return table
+        return dac_table(self.run("dac", lines, names))
 
     def two_port(self, name, source, block, output, bias, sweeps=None):
         """Output impedance, open-circuit density and transfer at 150 GHz, for each sweep point."""
@@ -282,29 +293,21 @@ class Bench:
 
     def stage2(self, currents, source_impedance):
         source = source_elements(source_impedance) + ["vsignal source_outer in2 dc 0 ac 1"]
-        total = currents["i2s"] + currents["i2d"]
-        bias = [f"ii2 vcc ib2 dc {currents['i2']:.9g}",
-                f"ii2s vcc ib2s dc {ALPHA_GRID[0] * total:.9g}",
-                f"ii2d vcc ib2d dc {(1 - ALPHA_GRID[0]) * total:.9g}"]
-        sweeps = [(f"{index:02d}", [f"alter ii2s dc = {alpha * total:.9g}",
-                                    f"alter ii2d dc = {(1 - alpha) * total:.9g}"])
-                  for index, alpha in enumerate(ALPHA_GRID)]
-        points = self.two_port("stage2", source, BLOCKS["stage2"], STAGE2_OUT, bias, sweeps)
-        rows = []
-        for index, alpha in enumerate(ALPHA_GRID):
-            impedance, density, transfer = points[f"{index:02d}"]
-            gain = available_gain(transfer, source_impedance, impedance)
-            rows.append({"alpha": alpha, "gain": gain,
-                         "noise_k": available_temperature(density, impedance) / gain,
-                         "impedance": impedance})
-        return rows
+        bias = [f"ii2 vcc ib2 dc {currents['i2']:.9g}"]
+        impedance, density, transfer = self.two_port("stage2", source, BLOCKS["stage2"], STAGE2_OUT,
+                                                      bias)["0"]
+        gain = available_gain(transfer, source_impedance, impedance)
+        return {"gain": gain, "noise_k": available_temperature(density, impedance) / gain,
+                "impedance": impedance}
 
-    def output(self, currents, source_impedance):
-        """Transducer gain and delivered noise of the output block, hot and cold."""
+    def output(self, currents, steering, source_impedance):
+        """Transducer gain and delivered noise of the output block, hot and cold, at each alpha."""
         lines = self.supplies() + source_elements(source_impedance) + [
             "vsignal source_outer in3 dc 0 ac 1",
             self.instances["x3"], self.instances["xpad"],
             f"ii3 vcc ib3 dc {currents['i3']:.9g}",
+            f"iis vcc ibs dc {ALPHA_GRID[-1] * steering:.9g}",
+            f"iid vcc ibd dc {(1 - ALPHA_GRID[-1]) * steering:.9g}",
             "venable enable_level 0 dc {vdd_logic}",
             "renable enable_level en 1k",
             "rload rfout 0 50 noisy=0",
@@ -313,17 +316,27 @@ class Bench:
         for state in ("hot", "cold"):
             if state == "cold":
                 lines.append("alter venable dc = 0")
-            lines += ["noise v(rfout) vsignal lin 1 150e9 150e9", "setplot noise1",
-                      "let value = onoise_spectrum", f"echo model_result onoise_{state} = $&value",
-                      "let value = onoise_spectrum/inoise_spectrum",
-                      f"echo model_result transfer_{state} = $&value",
-                      "setplot const", "destroy all"]
-            names += [f"onoise_{state}", f"transfer_{state}"]
+            for index, alpha in enumerate(ALPHA_GRID):
+                tag = f"{state}_{index:02d}"
+                lines += [f"alter iis dc = {alpha * steering:.9g}",
+                          f"alter iid dc = {(1 - alpha) * steering:.9g}",
+                          "noise v(rfout) vsignal lin 1 150e9 150e9", "setplot noise1",
+                          "let value = onoise_spectrum", f"echo model_result onoise_{tag} = $&value",
+                          "let value = onoise_spectrum/inoise_spectrum",
+                          f"echo model_result transfer_{tag} = $&value",
+                          "setplot const", "destroy all"]
+                names += [f"onoise_{tag}", f"transfer_{tag}"]
         lines.append(".endc")
         values = self.run("output", lines, names)
-        return {state: {"gain": transducer_gain(values[f"transfer_{state}"], source_impedance),
-                        "noise_k": delivered_temperature(values[f"onoise_{state}"])}
-                for state in ("hot", "cold")}
+        rows = []
+        for index, alpha in enumerate(ALPHA_GRID):
+            row = {"alpha": alpha}
+            for state in ("hot", "cold"):
+                tag = f"{state}_{index:02d}"
+                row[f"gain_{state}"] = transducer_gain(values[f"transfer_{tag}"], source_impedance)
+                row[f"noise_{state}_k"] = delivered_temperature(values[f"onoise_{tag}"])
+            rows.append(row)
+        return rows
 
     def circuit(self, codes):
         """ENR at 150 GHz of the whole circuit at each code, EN high."""
@@ -349,29 +362,48 @@ class Bench:
 
 # Model
 
+OUTPUT_COLUMNS = (("output_alpha", "alpha"), ("output_gain_hot", "gain_hot"),
+                  ("output_noise_hot_k", "noise_hot_k"), ("output_gain_cold", "gain_cold"),
+                  ("output_noise_cold_k", "noise_cold_k"))
+
+
 def parameters_text(corner, temperature_c, dac, stage1, stage2, output, source):
     """The model's include file, one parameter set."""
     def real(value):
         return f"{value:.9g}" if "e" in f"{value:.9g}" or "." in f"{value:.9g}" else f"{value:.9g}.0"
+
+    # check what the model takes logarithms of
+    if len(dac) != len(CODES):
+        raise MeasureError(f"the code law has {len(dac)} codes, not {len(CODES)}")
+    if len(output) < 2:
+        raise MeasureError(f"the output block has {len(output)} alpha points, and interpolation needs two")
+    for name, key in OUTPUT_COLUMNS:
+        bad = [row[key] for row in output if not (math.isfinite(row[key]) and row[key] > 0)]
+        if bad:
+            raise MeasureError(f"{name} holds values that are not positive: {bad}")
+    alphas = [row["alpha"] for row in output]
+    if any(later <= earlier for earlier, later in zip(alphas, alphas[1:])):
+        raise MeasureError(f"the output block's alpha points do not rise: {alphas}")
+    for name, value in (("stage 1 gain", stage1["gain"]), ("stage 2 gain", stage2["gain"])):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value} is not positive")
 
     lines = [f"// model parameters at {corner} ({temperature_c:g} C), written by benches/model.py in "
              f"`signoff sim signoff/spotnoise.toml model --corner {corner} --samples 0`",
              f"localparam real PARAMETER_TEMP_C = {real(temperature_c)};",
              f"localparam real STAGE1_GAIN = {real(stage1['gain'])};",
              f"localparam real STAGE1_NOISE_K = {real(stage1['noise_k'])};",
-             f"localparam real OUTPUT_GAIN_HOT = {real(output['hot']['gain'])};",
-             f"localparam real OUTPUT_NOISE_HOT_K = {real(output['hot']['noise_k'])};",
-             f"localparam real OUTPUT_GAIN_COLD = {real(output['cold']['gain'])};",
-             f"localparam real OUTPUT_NOISE_COLD_K = {real(output['cold']['noise_k'])};",
-             f"localparam int STAGE2_POINTS = {len(stage2)};",
+             f"localparam real STAGE2_GAIN = {real(stage2['gain'])};",
+             f"localparam real STAGE2_NOISE_K = {real(stage2['noise_k'])};",
+             f"localparam int OUTPUT_POINTS = {len(output)};",
              "",
              "function automatic real alpha_at_code(input logic [4:0] code);",
              "  case (code)"]
     lines += [f"    5'd{code}: return {real(row['alpha'])};" for code, row in enumerate(dac)]
     lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
-    for name, key in (("stage2_alpha", "alpha"), ("stage2_gain", "gain"), ("stage2_noise_k", "noise_k")):
+    for name, key in OUTPUT_COLUMNS:
         lines += [f"function automatic real {name}(input int point);", "  case (point)"]
-        lines += [f"    {index}: return {real(row[key])};" for index, row in enumerate(stage2)]
+        lines += [f"    {index}: return {real(row[key])};" for index, row in enumerate(output)]
         lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
     lines += [f"// source impedances at 150 GHz: stage 1 {source['stage1']:.4g} ohm, stage 2 "
               f"{source['stage2']:.4g} ohm, output block {source['output']:.4g} ohm"]
@@ -437,17 +469,30 @@ def main(argv=None):
 
         # characterise the blocks in cascade order
         dac = bench.dac()
+        check_alpha_range(dac)
         currents = dac[-1]
+        sums = [row["is"] + row["id"] for row in dac]
+        steering = sum(sums) / len(sums)
         stage1 = bench.stage1(currents)
         stage2 = bench.stage2(currents, stage1["impedance"])
-        nearest = min(stage2, key=lambda row: abs(math.log(row["alpha"] / OUTPUT_SOURCE_ALPHA)))
-        output = bench.output(currents, nearest["impedance"])
+        output = bench.output(currents, steering, stage2["impedance"])
         text = parameters_text(corner, temperature_c, dac, stage1, stage2, output,
                                {"stage1": stage1["source"], "stage2": stage1["impedance"],
-                                "output": nearest["impedance"]})
+                                "output": stage2["impedance"]})
         (folder / PARAMETERS).write_text(text)
         if options.parameters:
             Path(options.parameters).write_text(text)
+
+        # print the blocks
+        print(f"IS + ID {steering * 1e3:.4f} mA, {min(sums) * 1e3:.4f} to {max(sums) * 1e3:.4f} mA over the codes")
+        for name, block in (("stage 1", stage1), ("stage 2", stage2)):
+            print(f"{name}: available gain {gain_db(block['gain']):.3f} dB, noise temperature "
+                  f"{block['noise_k']:.1f} K, output impedance {block['impedance']:.4g} ohm")
+        print("alpha   hot_gain_dB  hot_noise_K  cold_gain_dB  cold_noise_K")
+        for row in output:
+            print(f"{row['alpha']:.4f}  {gain_db(row['gain_hot']):11.3f}  {row['noise_hot_k']:11.1f}  "
+                  f"{gain_db(row['gain_cold']):12.3f}  {row['noise_cold_k']:12.1f}")
+        sys.stdout.flush()
 
         # trim the model
         model, parameter_temp_c = run_model(folder, temperature_c)
@@ -465,15 +510,7 @@ def main(argv=None):
         print(f"model: {error_text}", file=sys.stderr)
         return 1
 
-    # print the table then the figures
-    print(f"stage 1: available gain {gain_db(stage1['gain']):.3f} dB, noise temperature "
-          f"{stage1['noise_k']:.1f} K")
-    print("alpha  stage2_gain_dB  stage2_noise_K")
-    for row in stage2:
-        print(f"{row['alpha']:.4f}  {gain_db(row['gain']):14.3f}  {row['noise_k']:14.1f}")
-    for state in ("hot", "cold"):
-        print(f"output block {state}: transducer gain {gain_db(output[state]['gain']):.3f} dB, "
-              f"delivered noise {output[state]['noise_k']:.1f} K")
+    # print the codes then the figures
     print("code  alpha   model_hot_K  model_cold_K  model_ENR_dB  circuit_ENR_dB")
     for code in CODES:
         circuit = f"{enr_circuit[code]:14.3f}" if code in enr_circuit else ""

@@ -12,7 +12,7 @@ xamp ain rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 amplifier
 * stage copies, biased by their own DAC at the same code
 bistage 0 iref2 i = 50u*(temper+273.15)/300.15
 riref2 iref2 0 1meg
-xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib2s ib2d ib3 trim_dac
+xdac vcc vdd 0 iref2 c0 c1 c2 c3 c4 ib1 ib2 ib3 ibs ibd trim_dac
 
 * stage 1 with Rterm across its input
 xrterm s1in 0 0 rsil w=4u l=4.43u
@@ -21,12 +21,12 @@ xload1 s1col s1feed 0 rf_chain_load1
 cblk4 s1col p4 1n
 
 * stage 2
-xs2 s2in s2col s2feed vcc 0 ib2 ib2s ib2d steer_stage
+xs2 s2in s2col s2feed vcc 0 ib2 gain_stage
 xload2 s2col s2feed 0 rf_chain_load2
 cblk6 s2col p6 1n
 
 * output stage to the pad
-xs3 s3in s3out s3col s3feed vcc vdd 0 en ib3 output_core
+xs3 s3in s3out s3col s3feed vcc vdd 0 en ib3 ibs ibd output_core
 xpad s3out s3col s3feed s3pad 0 rf_chain_pad
 
 * ports, four at a time, the others as their 50 ohm
@@ -55,14 +55,15 @@ vport8 p6 0 dc 0 ac 1 portnum 4 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* hot at codes 31 and 0, cold at code 31
-* Stage 2 changes most between the code ends, so it is written at both. Group 1 holds
-* the amplifier and the output stage, group 2 stages 1 and 2.
-set codes = ( 31 31 0 31 )
-set states = ( 1 1 1 0 )
-set groups = ( 1 2 2 1 )
+* both states at codes 31 and 0
+* The output stage changes most between the code ends, so it is written at both, hot and
+* cold. Group 1 holds the amplifier and the output stage, group 2 stages 1 and 2, which
+* do not change with the code.
+set codes = ( 31 31 0 31 0 )
+set states = ( 1 1 1 0 0 )
+set groups = ( 1 2 1 1 1 )
 let index = 1
-while index le 4
+while index le 5
   alterparam code=$codes[$&index]
   alterparam en=$states[$&index]
   alterparam group=$groups[$&index]
@@ -78,11 +79,15 @@ while index le 4
     set names = ( stage1 stage2 )
   end
   if index = 3
-    set names = ( stage1 stage2_code0 )
+    set names = ( amp_on_code0 core_on_code0 )
     set keep = ( 0 1 )
   end
   if index = 4
     set names = ( amp_off core_off )
+  end
+  if index = 5
+    set names = ( amp_off_code0 core_off_code0 )
+    set keep = ( 0 1 )
   end
   set inputs = ( 1 3 )
   set outputs = ( 2 4 )

@@ -23,9 +23,11 @@ xrrefb IB refb VSS rppd w=0.5u l=15.4u      ; 8k, 8 x xrb so both base-current d
 xrb IB base VSS rppd w=1u l=3.6u            ; 1k base feed, far above the base impedance
 xcref IB VSS cap_cmim w=10u l=10u           ; 0.15 pF, keeps the reference's RF noise off the base
 
-* cascode base at 0.78 x VCC
-xrtop VCC cbase_dc VSS rppd w=2u l=4.4u     ; 0.6k
-xrbot cbase_dc VSS VSS rppd w=2u l=16u      ; 2.1k, 0.85 mA so the base settles in 50 ps
+* cascode base at 0.90 x VCC
+* The common-emitter device's collector then stays above its base at slow_cold, where
+* both devices' Vbe is highest, with the feed resistor's drop taken at 2.2 V.
+xrtop VCC cbase_dc VSS rppd w=2u l=2.1u     ; 0.27k
+xrbot cbase_dc VSS VSS rppd w=2u l=18.4u    ; 2.43k, 0.85 mA so the base settles in 50 ps
 xrcb cbase_dc cbase VSS rsil w=1u l=1u      ; 16 ohm
 * The base impedance sets the stage's gain at slow_hot (6.1 dB available with Rterm at
 * 4 - j7 ohm, 4.7 dB at 8 - j10 ohm) and its mu at fast_cold. 0.38 pF with 2 ohm gave

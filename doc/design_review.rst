@@ -4,8 +4,9 @@ Design review
 Before any design work, the plan of spotnoise was read against the requirements alone, and
 concrete cases were worked through it by hand from the kit's model cards. Nothing was simulated,
 so the figures of the cases are estimates. A second reading of the revised plan added the cases
-C1 to C4, and a reading of the plan after the first cut, with its sweep and a quick check of the
-split, added D1 to D5. Each case below is kept with the fix that the design carries and the bench or run that
+C1 to C4, a reading of the plan after the first cut, with its sweep and a quick check of the
+split, added D1 to D5, and a reading of the plan that moved the steering into the output stage
+added E1 to E5 and H1. Each case below is kept with the fix that the design carries and the bench or run that
 shows it. A case marked *not yet covered* belongs to a part that is not built yet and stays on
 the pending list in ``signoff/pending``.
 
@@ -181,3 +182,63 @@ the pending list in ``signoff/pending``.
      - risks the mismatch rows
      - The steering cascodes and their replicas are built of separate Nx = 1 instances.
      - trim bench mismatch samples at tt, slow_hot and fast_cold
+   * - E1
+     - The fast corners move about 1.4 times more ENR an octave of alpha than the slow ones,
+       because wcs's larger Cje, transit time and base resistance soften the RF split, so
+       steps of at most 0.5 dB at the fast corners leave the slow corners under 10 dB of
+       range.
+     - blocks trim_range at the slow corners, risks trim_step
+     - The steering cascodes are two-emitter devices, which halve their emitter and base
+       resistance against one-emitter devices, with 1.2 pF on each base. The code law is
+       fitted to the swept ENR of all five corners, with the largest step held at 0.46 dB
+       at every code, and the code-0 alpha (0.146) follows from it. The slope ratio stayed
+       at 1.42, above the 1.3 of the plan.
+     - ``make sweep`` (dB an octave and RF share in the design notes), trim bench
+       ``range_db`` and ``max_step_db`` at every corner
+   * - E2
+     - Networks centred on the slow corners and a lower current density cannot shrink the
+       spread between slow_hot and fast_hot while lifting slow_hot.
+     - binds no longer with three stages
+     - The four-stage plan that it was found in was dropped. With three stages the spread
+       at alpha 0.97 is 10.1 dB, which the law's 31 steps cover.
+     - ``make sweep``, spread printed by the script
+   * - E3
+     - A fourth stage adds about 0.8 dB of tilt, so slow_hot's 170 GHz edge falls near
+       14.8 dB when 150 GHz reads 17.75 dB.
+     - binds no longer with three stages
+     - The four-stage plan was dropped. The three-stage networks were tuned on the extracted
+       core with the band edges held within 2.2 dB of 150 GHz at tt and the fast corners.
+     - trim bench ``enr_band_min_db`` and ``enr_band_min_ghz`` at every corner
+   * - E4
+     - The on-to-off ratio compares transmissions, so the leakage at the pad is the hot
+       noise at code 31 divided by the ratio, not the upstream noise.
+     - risks tcold at fast_hot
+     - The drawn core's ratio is taken at code 31 (alpha 0.97), and T_cold is judged on the
+       cold bench at code 31 at every corner.
+     - ``signoff run signoff/output_core.toml`` row ``on_off_ratio``, cold bench
+   * - E5
+     - With IS and ID raising the cascode bases, IREF arriving after the supplies lets the
+       common-emitter device conduct before either base is up, and a cascode with its base
+       still rising holds about 2.2 V.
+     - breaks soa_vce
+     - I3's output in the DAC is held off by a release switch until the PTAT line has
+       charged a timing capacitor, so I3 arrives 1.5 to 2.8 us after IS and ID, and a
+       divider from the feed holds the shared emitter node while nothing conducts.
+     - dac_startup row ``dac_startup_i3_order``, soa bench with IREF arriving after the
+       supplies at both code ends
+   * - H1
+     - Stage 1's common-emitter device was forward-biased by 0.05 to 0.19 V at its
+       base-collector junction at tt and the slow corners, because the cascode base sat at
+       0.78 times VCC and the feed resistor drops 0.26 V at 2.2 V.
+     - costs gain at the slow corners
+     - The gain stages' cascode bases sit at 0.90 times VCC, and the output stage's shared
+       emitter node sits above the common-emitter device's base by the replica diode and
+       resistor.
+     - soa bench row ``soa_headroom`` (largest base-collector voltage of the three
+       common-emitter devices, at most 0 V)
+
+A fourth stage was tried on a scratch copy of the chain before this design and dropped. It reached
+18.2 dB at slow_hot at alpha 0.97, but no network set out of 1,020 held its band (the best band
+edge, 2.87 dB below 150 GHz, left slow_hot at 16.6 dB), its spread to fast_hot grew to 14.4 dB,
+and the chain peaked at 41 dB of S21 near 50 GHz. The design keeps the specification's three
+stages.

@@ -22,8 +22,7 @@ WORKERS = 3
 KELVIN_27C = 300.15
 SHAPER_PPM_PER_K = 2930e-6
 SHAPED_TOLERANCE = 0.02
-ALPHA_TOP = 0.97
-ALPHA_BOTTOM = 0.21
+LAW = ROOT / "circuit/trim_law.csv"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 LAYOUT_SCRIPT = ROOT / "layout/output_core.py"
 LAYOUT = ROOT / "build/layout/output_core.gds"
@@ -48,6 +47,23 @@ CROSSINGS = {
 }
 
 
+def law_ends():
+    """alpha at code 0 and at code 31 of the committed code law."""
+    rows = [line.split(",") for line in LAW.read_text().splitlines()[1:] if line.strip()]
+    alphas = {int(code): float(alpha) for code, alpha in rows}
+    if sorted(alphas) != list(range(32)):
+        sys.exit(f"crossings: {LAW} does not give every code from 0 to 31")
+    return alphas[0], alphas[31]
+
+
+ALPHA_BOTTOM, ALPHA_TOP = law_ends()
+
+
+def ptat_law(celsius):
+    """I3 and IS + ID factor against 27 C."""
+    return (celsius + 273.15) / KELVIN_27C
+
+
 def shaped_law(celsius):
     """I1 factor against 27 C: PTAT times the rsil to rppd ratio."""
     return (celsius + 273.15) / KELVIN_27C * (1 + SHAPER_PPM_PER_K * (celsius - 27))
@@ -64,7 +80,8 @@ BENCHES = {
         ("alpha_backward_steps", "equal", 0), ("alpha_step_min_db", "above", 0.0),
         ("decoder_errors", "equal", 0),
         ("i1_factor_cold", "near", shaped_law(-40)), ("i1_factor_hot", "near", shaped_law(85)),
-        ("steer_factor_cold", "near", shaped_law(-40)), ("steer_factor_hot", "near", shaped_law(85)),
+        ("steer_factor_cold", "near", ptat_law(-40)), ("steer_factor_hot", "near", ptat_law(85)),
+        ("steer_to_i3_error_cold_pct", "record", None), ("steer_to_i3_error_hot_pct", "record", None),
         ("alpha_code_00", "record", None), ("alpha_code_31", "record", None),
         ("alpha_error_max_db", "record", None), ("i3_ptat_error_cold_pct", "record", None),
         ("i3_ptat_error_hot_pct", "record", None)]),
@@ -77,15 +94,15 @@ BENCHES = {
     "output_core_sparam": dict(block="output_core", deck="benches/blocks/output_core_sparam.sp", params={},
                                core=True, checks=[("s22_on_max_db", "max", -8.0), ("s22_off_max_db", "max", -8.0)]),
     "sweep_ends": dict(block="chain ENR", deck="benches/sweep.sp", params={}, core=True, checks=[
-        ("enr_150_alpha_0.97_db", "record", None), ("enr_150_alpha_0.21_db", "record", None),
-        ("enr_band_min_alpha_0.97_db", "record", None)]),
+        ("enr_150_alpha_top_db", "record", None), ("enr_150_alpha_bottom_db", "record", None),
+        ("enr_band_min_alpha_top_db", "record", None)]),
 }
 
 
 def sweep_ends_deck(folder):
     """The sweep deck with only the two alpha ends, so a crossing costs two noise runs."""
     text = (ROOT / "benches/sweep.sp").read_text()
-    start = text.find("foreach value 0.9900 ")
+    start = text.find("foreach value ")
     cut = text.find("* stage-1 current at alpha 0.97")
     if start < 0 or cut < start:
         sys.exit("crossings: benches/sweep.sp no longer has the alpha loop and stage-1 section that sweep_ends cuts")
@@ -99,12 +116,12 @@ def sweep_ends_deck(folder):
 
 def sweep_figures(folder):
     figures = {}
-    for alpha in (ALPHA_TOP, ALPHA_BOTTOM):
+    for end, alpha in (("top", ALPHA_TOP), ("bottom", ALPHA_BOTTOM)):
         path = folder / f"sweep_alpha_{alpha:.4f}.dat"
         band = measure.band_temperatures(path)
-        figures[f"enr_150_alpha_{alpha:.2f}_db"] = measure.enr_db(band[measure.CENTER])
-        if alpha == ALPHA_TOP:
-            figures[f"enr_band_min_alpha_{alpha:.2f}_db"] = min(measure.enr_db(value) for value in band)
+        figures[f"enr_150_alpha_{end}_db"] = measure.enr_db(band[measure.CENTER])
+        if end == "top":
+            figures[f"enr_band_min_alpha_{end}_db"] = min(measure.enr_db(value) for value in band)
     return figures
 
 

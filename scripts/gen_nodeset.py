@@ -22,7 +22,7 @@ VDD_LOGIC = 1.2
 # extracted view takes those names from the schematic but names the devices' inner nodes
 # its own way. Newton needs them at 85 C.
 CORE = "xdut.xamp.xchain.x3."
-CORE_KEPT = re.compile(r"^xdut\.xamp\.xchain\.x3\.([a-z0-9_]+|xq[a-z0-9]*\.t)$")
+CORE_KEPT = re.compile(r"^xdut\.xamp\.xchain\.x3\.([a-z0-9_]+|x(q[a-z0-9]*|r[sd][0-9]+)\.t)$")
 
 
 def kept(name):

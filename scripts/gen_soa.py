@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """Write the soa bench from the circuit files."""
+import argparse
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUITS = ["tline", "stub", "rf_pad", "gain_stage", "steer_stage", "output_core", "trim_dac", "rf_chain", "amplifier", "spotnoise"]
+CIRCUITS = ["tline", "stub", "rf_pad", "gain_stage", "output_core", "trim_dac", "rf_chain", "amplifier", "spotnoise"]
 TOP = ("spotnoise", "xdut")
 PASSIVE = {"rsil", "rppd", "rhigh", "cap_cmim", "cparasitic"}
 MOS = {"sg13_lv_nmos": "vlv", "sg13_lv_pmos": "vlv", "sg13_hv_nmos": "vhv", "sg13_hv_pmos": "vhv"}
 CHUNK = 120
+COMMON_EMITTER = re.compile(r"\.xchain\.x[123]\.xq1$")
 PAIRS = [("d", "g"), ("d", "s"), ("g", "s"), ("d", "b"), ("s", "b"), ("g", "b")]
 
 
@@ -27,12 +29,21 @@ def cards(text):
     return lines
 
 
-def subcircuits():
-    """Each subcircuit's ports and instances (name, nodes, model, parameters)."""
+def subcircuits(extracted=None):
+    """Each subcircuit's ports and instances (name, nodes, model, parameters).
+
+    With extracted, output_core's instances come from its extracted netlist, whose device names
+    are the ones the benches simulate.
+    """
     found = {}
     for name in CIRCUITS:
         current = None
-        for card in cards((ROOT / "circuit" / f"{name}.sp").read_text()):
+        path = ROOT / "circuit" / f"{name}.sp"
+        if name == "output_core" and extracted:
+            path = Path(extracted)
+            if not path.is_file():
+                sys.exit(f"gen_soa: no extracted netlist at {path} (signoff extract signoff/output_core.toml writes it)")
+        for card in cards(path.read_text()):
             words = card.split()
             head = words[0].lower()
             if head == ".subckt":
@@ -42,7 +53,7 @@ def subcircuits():
                 current = None
             elif current and head.startswith("x"):
                 plain = [w for w in words[1:] if "=" not in w]
-                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                params = {key.lower(): value for key, value in (w.split("=", 1) for w in words[1:] if "=" in w)}
                 found[current]["instances"].append((words[0], plain[:-1], plain[-1], params))
     return found
 
@@ -54,7 +65,7 @@ def flatten(found, cell, path, nodes, devices):
         inner = f"{path}.{name}" if path else name
         if model in found:
             flatten(found, model, inner, dict(zip(found[model]["ports"], local)), devices)
-        elif model == "npn13G2" or model in MOS:
+        elif model.lower() == "npn13g2" or model in MOS:
             devices.append((inner, model, local, params))
         elif model not in PASSIVE:
             sys.exit(f"gen_soa: {inner} is a {model!r}, which is neither a subcircuit nor a known device")
@@ -74,11 +85,13 @@ def vectors(devices, currents, plot="{$simplot}."):
     for path, model, (one, two, three, four), params in devices:
         label = path.replace(".", "_")
         voltage = lambda node: "0" if node in ("0", "VSS") else f"{plot}v({node})"
-        if model == "npn13G2":
+        if model.lower() == "npn13g2":
             lines.append(f"let vce_{label} = {voltage(one)} - {voltage(three)}")
             lines.append(f"let dtj_{label} = {plot}v({path}.t)")
+            if currents and COMMON_EMITTER.search(path):
+                lines.append(f"let vbc_{label} = {voltage(two)} - {voltage(one)}")
             if currents:
-                nx = number(params.get("Nx", "1"))
+                nx = number(params.get("nx", "1"))
                 lines.append(f"let icpe_{label} = @q.{path}.qnpn13g2[ic] / {nx:g}")
         else:
             terminal = dict(zip("dgsb", (one, two, three, four)))
@@ -88,7 +101,11 @@ def vectors(devices, currents, plot="{$simplot}."):
 
 
 def main():
-    found = subcircuits()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extracted", default=str(ROOT / "build/extracted/output_core.spice"),
+                        help="output_core's extracted netlist, which every whole-circuit bench simulates")
+    args = parser.parse_args()
+    found = subcircuits(args.extracted)
     devices = []
     flatten(found, TOP[0], TOP[1], {"VSS": "0", "RFOUT": "rfout", "VCC": "vcc", "VDD": "vdd", "EN": "en", "IREF": "iref",
                                       **{f"C{k}": f"c{k}" for k in range(5)}}, devices)
@@ -97,7 +114,7 @@ def main():
         reduced = []
         for line in lines:
             _, name, _, expression = line.split(" ", 3)
-            peak = "vecmax({})" if name.startswith("dtj_") else "vecmax(abs({}))"
+            peak = "vecmax({})" if name.startswith(("dtj_", "vbc_")) else "vecmax(abs({}))"
             reduced.append(f"let {name} = {peak.format(expression)}")
         return reduced
 
@@ -112,7 +129,8 @@ def main():
     # write the deck
     body = [
         "* soa bench: device voltages, currents and junctions",
-        f"* Written by scripts/gen_soa.py from the circuit files; run `make soa-bench` after a circuit change.",
+        f"* Written by scripts/gen_soa.py from the circuit files and output_core's extracted netlist; run",
+        "* `make soa-bench` after a circuit or layout change.",
         ".param code=31 en=1 ramp=0 iref_on=1",
         ".include benches/fixture.inc",
         "xdut rfout vcc vdd 0 en iref c0 c1 c2 c3 c4 spotnoise",
@@ -128,12 +146,12 @@ def main():
         "set wr_vecnames",
         "option method=gear reltol=1e-4",
         "",
-        "* operating points: hot at codes 31 and 0, cold at code 31",
-        "set points = ( hot31 hot00 cold31 )",
-        "set codes = ( 31 0 31 )",
-        "set states = ( 1 1 0 )",
+        "* operating points: both states at codes 31 and 0",
+        "set points = ( hot31 hot00 cold31 cold00 )",
+        "set codes = ( 31 0 31 0 )",
+        "set states = ( 1 1 0 0 )",
         "let index = 1",
-        "while index le 3",
+        "while index le 4",
         "  set point = $points[$&index]",
         "  alterparam code=$codes[$&index]",
         "  alterparam en=$states[$&index]",
@@ -152,14 +170,17 @@ def main():
         "  let index = index + 1",
         "end",
         "",
-        "* power-up in 10 us with IREF absent, then with it, in both states",
-        "set runs = ( noiref_hot noiref_cold ramp_hot ramp_cold )",
-        "set references = ( 0 0 1 1 )",
-        "set states = ( 1 0 1 0 )",
+        "* power-up in 10 us with IREF absent, then with IREF arriving after the supplies",
+        "* The output stage's cascode bases must be up before I3 reaches its common-emitter",
+        "* device, at both code ends, since the dump side carries 3 % at code 31.",
+        "set runs = ( noiref_hot noiref_cold ramp_hot ramp_cold ramp_hot00 )",
+        "set references = ( 0 0 1 1 1 )",
+        "set states = ( 1 0 1 0 1 )",
+        "set codes = ( 31 31 31 31 0 )",
         "let index = 1",
-        "while index le 4",
+        "while index le 5",
         "  set run = $runs[$&index]",
-        "  alterparam code=31",
+        "  alterparam code=$codes[$&index]",
         "  alterparam ramp=1",
         "  alterparam iref_on=$references[$&index]",
         "  alterparam en=$states[$&index]",

@@ -14,23 +14,26 @@ CODES = 32
 BITS = 5
 
 # output currents at 27 C, tt, in uA
-I1_UA = 1000.0
+I1_UA = 1200.0
 I2_UA = 1000.0
-STEER_UA = 200.0
-LAG_RESISTOR = (0.5, 368.0)
-LAG_CAPACITOR = (26.0, 26.0)
-I3_UA = 4000.0 / 3.0
+I3_UA = 4600.0 / 3.0
+STEER_UA = 1150.0 / 3.0
+
+# I3 release at power-up, resistor and capacitor in um
+RELEASE_RESISTOR = (0.5, 368.0)
+RELEASE_CAPACITOR = (64.0, 64.0)
 
 # internal currents at 27 C, tt, in uA
 REFERENCE_UA = 50.0
 PTAT_UA = 200.0 / 3.0
 SHAPED_UA = 100.0
-ARRAY_UA = 100.0
 
 # finger counts of the IREF mirror and the shaper
 REFERENCE_FINGERS = 3
 PTAT_FINGERS = 4
 SHAPER_FEED_FINGERS = 2
+ARRAY_FEED_FINGERS = 2
+ARRAY_UA = ARRAY_FEED_FINGERS * PTAT_UA
 DRIVER_FINGERS = 4
 STEER_DIODE_FINGERS = 24
 
@@ -52,6 +55,9 @@ TAIL = (0.6, 1.0)
 PAIR = (4.0, 2.0)
 LOAD = (1.0, 4.0)
 BIAS_FEED = (1.0, 1.0)
+RELEASE_FEED = (1.0, 1.0)
+RELEASE_PASS = (1.0, 4.0)
+RELEASE_HOLD = (1.0, 1.0)
 
 # decoder devices, widths in um, pull-up first
 DECODER_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -310,7 +316,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
     output_1 = round(currents["i1"] / SHAPED_UA)
     output_2 = round(currents["i2"] / SHAPED_UA)
     output_3 = round(currents["i3"] / PTAT_UA)
-    bias_ua = SHAPED_UA * BIAS_FEED[0] / BIAS_FEED[1] / (PMOS_CELL[0] / PMOS_CELL[1])
+    bias_ua = PTAT_UA * BIAS_FEED[0] / BIAS_FEED[1] / (PMOS_CELL[0] / PMOS_CELL[1])
     bias_fingers = round(bias_ua / finger_ua)
     tail_ua = PTAT_UA * TAIL[0] / TAIL[1] / (PMOS_CELL[0] / PMOS_CELL[1])
     lines = [
@@ -323,7 +329,7 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
 
     decoder_lines, lower = decoder()
     lines += [
-        ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I2S I2D I3",
+        ".subckt trim_dac VCC VDD VSS IREF C0 C1 C2 C3 C4 I1 I2 I3 IS ID",
         "",
         "* IREF mirror",
         mos("xreference", "IREF", "IREF", "VSS", "VSS", hv_n, NMOS_CELL, REFERENCE_FINGERS,
@@ -331,11 +337,26 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         mos("xptat_sink", "ptat", "IREF", "VSS", "VSS", hv_n, NMOS_CELL, PTAT_FINGERS,
             f"{PTAT_UA:.1f} uA"),
         mos("xptat_diode", "ptat", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, 1),
-        "xwire_ptat ptat VSS cparasitic c=30f $ PTAT gate line",
+        "xwire_ptat ptat VSS cparasitic c=60f $ PTAT gate line to I3, the shaper and the array",
         "",
         "* PTAT output I3",
-        mos("xoutput_3", "I3", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, output_3,
+        mos("xoutput_3", "I3", "i3_gate", "VCC", "VCC", hv_p, PMOS_CELL, output_3,
             f"{output_3 * PTAT_UA:.1f} uA at 27 C"),
+        "",
+        "* I3 release at power-up",
+        "* I3's gate is held at VCC until a PTAT copy charges the release node, 2.5 to 4 us after",
+        "* IREF arrives and at least 1.4 us after IS and ID have raised the output stage's cascode",
+        "* bases. The output stage's common-emitter device would otherwise conduct while those bases",
+        "* are still rising, and a cascode with its base still low would hold about 2.2 V. The gate",
+        "* is switched rather than filtered, because an RC on it kept I3 outside 1 % for up to 17 us.",
+        mos("xrelease_feed", "release", "ptat", "VCC", "VCC", hv_p, RELEASE_FEED, 1),
+        f"xrelease_resistor release VSS VSS rhigh w={RELEASE_RESISTOR[0]:g}u l={RELEASE_RESISTOR[1]:g}u $ "
+        "1 Mohm, holds the node low while IREF is absent",
+        f"xrelease_capacitor release VSS cap_cmim w={RELEASE_CAPACITOR[0]:g}u l={RELEASE_CAPACITOR[1]:g}u $ "
+        f"{1.48e-3 * RELEASE_CAPACITOR[0] * RELEASE_CAPACITOR[1]:.1f} pF",
+        mos("xrelease_pass", "ptat", "release", "i3_gate", "VSS", hv_n, RELEASE_PASS, 1,
+            "long, so that I3 rises in about 0.3 us and barely moves the PTAT line"),
+        mos("xrelease_hold", "i3_gate", "release", "VCC", "VCC", hv_p, RELEASE_HOLD, 1),
         "",
         "* Shaper input, the PTAT current through rsil",
         mos("xshaper_feed", "shaper_input", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, SHAPER_FEED_FINGERS),
@@ -358,28 +379,24 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
         mos("xshaper_mirror", "shaper_feedback", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, 1),
         f"xshaper_rppd shaper_feedback VSS VSS rppd w={RPPD_WIDTH:g}u l={shaper_rppd * RPPD_UM_PER_OHM:.4g}u $ "
         f"{shaper_rppd:.0f} ohm",
-        "xwire_shaped shaped VSS cparasitic c=60f $ shaped gate line to the outputs",
+        "xwire_shaped shaped VSS cparasitic c=60f $ shaped gate line to I1 and I2",
         "",
         "* Shaped outputs I1 and I2",
         mos("xoutput_1", "I1", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_1,
             f"{output_1 * SHAPED_UA:g} uA at 27 C"),
-        "* I2 turns on about 1 us after the steering currents at power-up. Its gate follows the",
-        "* shaped line through an RC, because stage 2's common-emitter device would otherwise",
-        "* conduct while the cascode bases are still starved, and saturate with the feed across",
-        "* both cascodes.",
-        f"xlag_resistor shaped shaped_lag VSS rhigh w={LAG_RESISTOR[0]:g}u l={LAG_RESISTOR[1]:g}u $ 1 Mohm",
-        f"xlag_capacitor shaped_lag VCC cap_cmim w={LAG_CAPACITOR[0]:g}u l={LAG_CAPACITOR[1]:g}u $ 1 pF",
-        mos("xoutput_2", "I2", "shaped_lag", "VCC", "VCC", hv_p, PMOS_CELL, output_2,
+        mos("xoutput_2", "I2", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, output_2,
             f"{output_2 * SHAPED_UA:g} uA at 27 C"),
         "",
         "* Unit array reference",
-        mos("xarray_feed", "unit_gate", "shaped", "VCC", "VCC", hv_p, PMOS_CELL, 1, f"{ARRAY_UA:g} uA at 27 C"),
+        "* The array is fed from the PTAT line, so IS + ID follows the same law as I3.",
+        mos("xarray_feed", "unit_gate", "ptat", "VCC", "VCC", hv_p, PMOS_CELL, ARRAY_FEED_FINGERS,
+            f"{ARRAY_UA:.1f} uA at 27 C"),
         mos("xarray_reference", "unit_gate", "unit_gate", "VSS", "VSS", lv_n, UNIT, total,
             f"{finger_ua:.3g} uA a finger, as many fingers as the array"),
         "xwire_unit unit_gate VSS cparasitic c=60f $ gate line along the array",
         "",
         "* Cascode bias, one unit Vgs and one cascode Vgs above VSS",
-        mos("xbias_feed", "cascode_bias", "shaped", "VCC", "VCC", hv_p, BIAS_FEED, 1, f"{bias_ua:.1f} uA"),
+        mos("xbias_feed", "cascode_bias", "ptat", "VCC", "VCC", hv_p, BIAS_FEED, 1, f"{bias_ua:.1f} uA"),
         mos("xbias_cascode", "cascode_bias", "cascode_bias", "bias_foot", "VSS", hv_n, CASCODE, 1,
             "the density of the sum cascodes near mid code"),
         mos("xbias_foot", "bias_foot", "bias_foot", "VSS", "VSS", lv_n, UNIT, bias_fingers,
@@ -409,12 +426,14 @@ def netlist(alphas, counts, dump_fingers, law_name, currents):
             "dump share, always on the dump side"),
         mos("xdump_fixed", "dump_low", "logic", "unit_dump", "VSS", lv_n, SWITCH, dump_fingers),
         "",
-        "* Steering mirrors, matched for I2S and I2D",
+        "* Steering mirrors, matched for IS and ID",
         mos("xsignal_diode", "signal_sum", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS,
             "wide, so the outputs keep their current 0.3 V below VCC"),
-        mos("xoutput_2s", "I2S", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        mos("xoutput_signal", "IS", "signal_sum", "VCC", "VCC", hv_p, STEER_CELL,
+            round(STEER_DIODE_FINGERS * steer_ratio)),
         mos("xdump_diode", "dump_sum", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, STEER_DIODE_FINGERS),
-        mos("xoutput_2d", "I2D", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL, round(STEER_DIODE_FINGERS * steer_ratio)),
+        mos("xoutput_dump", "ID", "dump_sum", "VCC", "VCC", hv_p, STEER_CELL,
+            round(STEER_DIODE_FINGERS * steer_ratio)),
         "",
     ]
     rail_drop = RAIL_RESISTOR_OHM / RAIL_BLEED_OHM * 1.32
@@ -460,10 +479,10 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "circuit" / "trim_dac.sp"))
     parser.add_argument("--checks", default=str(ROOT / "benches" / "blocks" / "trim_dac_devices.ctl"),
                         help="device voltage lines for the DAC's own benches")
-    parser.add_argument("--fingers", type=int, default=400, help="unit fingers of the whole array")
+    parser.add_argument("--fingers", type=int, default=2000, help="unit fingers of the whole array")
     parser.add_argument("--i1", type=float, default=I1_UA, help="I1 at 27 C in uA")
     parser.add_argument("--i2", type=float, default=I2_UA, help="I2 at 27 C in uA")
-    parser.add_argument("--steer", type=float, default=STEER_UA, help="I2S + I2D at 27 C in uA")
+    parser.add_argument("--steer", type=float, default=STEER_UA, help="IS + ID at 27 C in uA")
     parser.add_argument("--i3", type=float, default=I3_UA, help="I3 at 27 C in uA")
     args = parser.parse_args()
     currents = {"i1": args.i1, "i2": args.i2, "steer": args.steer, "i3": args.i3}
@@ -497,6 +516,10 @@ def main():
     print(f"gen_trim_dac: largest rounding error {worst:.4f} dB")
     if failures:
         sys.exit(f"gen_trim_dac: codes {failures} need more fingers: raise --fingers")
+
+    # keep a dump finger at code 31, or the dump cascode's base floats
+    if dump_fingers < 1:
+        sys.exit(f"gen_trim_dac: alpha {alphas[-1]:g} at code 31 leaves no dump finger: raise --fingers")
 
     # write the netlist and the device checks
     law_name = Path(args.law).resolve()

@@ -18,10 +18,12 @@ CODES = 32
 WORKERS = 3
 KELVIN_27C = 300.15
 FLOOR_ALPHA = 0.0011
+TOP_ALPHA = 0.999
 ALPHA_TOP = 0.97
-ALPHA_BOTTOM = 0.21
-STEP_LOW, STEP_HIGH = 0.40, 0.45
-SPREAD_PAIR = ("fast_cold", "slow_hot")
+STEP_TARGET = 0.46
+SHARE_CORNERS = ("tt", "slow_hot", "fast_cold")
+SPREAD_PAIR = ("fast_hot", "slow_hot")
+COLUMNS = ["frequency", "onoise_spectrum", "alpha", "i1", "stage1", "output", "signal", "collector"]
 
 
 def temperatures():
@@ -35,11 +37,11 @@ def bias_parameters(celsius):
     return {"shaped": f"{ratio ** 2:.6f}", "ptat": f"{ratio:.6f}"}
 
 
-def run(corner, celsius, folder):
+def run(corner, celsius, folder, extracted):
     """Run the sweep deck at one corner with the shaped and PTAT bias of its temperature."""
     print(f"sweep: {corner} started", file=sys.stderr, flush=True)
     command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(ROOT / "benches/sweep.sp"),
-               "--corner", corner, "--dir", str(folder),
+               "--corner", corner, "--dir", str(folder), "--extracted", str(extracted),
                *(f"--param={key}={value}" for key, value in bias_parameters(celsius).items())]
     result = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     if result.returncode:
@@ -53,14 +55,22 @@ def read(folder, pattern, key):
     """Rows of (swept value, point) sorted by the swept value."""
     rows = []
     for path in measure.family(folder, pattern):
-        columns = measure.read_table(path, ["frequency", "onoise_spectrum", "alpha", "i1", "stage1",
-                                            "stage2", "signal"])
+        columns = measure.read_table(path, COLUMNS)
         temperatures = measure.band_temperatures(path)
-        point = {name: columns[name][0] for name in ("alpha", "i1", "stage1", "stage2", "signal")}
+        point = {name: columns[name][0] for name in COLUMNS[2:]}
         point["t_150"] = temperatures[measure.CENTER]
         point["t_band"] = temperatures
         rows.append((point[key], point))
     return sorted(rows, key=lambda row: row[0])
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        sys.exit("sweep: cannot name the commit that the sweep ran")
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "benches/sweep.sp"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted circuit changes" if dirty else "")
 
 
 def enr(temperature):
@@ -85,6 +95,8 @@ class Corner:
         rows = [point for _, point in data["alpha"]]
         self.floor = min(rows, key=lambda point: point["alpha"])
         self.rows = [point for point in rows if point["alpha"] > FLOOR_ALPHA]
+        top = max(self.rows, key=lambda point: point["alpha"])
+        self.unit_swing = top["collector"] / top["alpha"]
         self.stage1 = [point for _, point in data["stage1"]]
         self.raw = [(math.log(point["alpha"]), 10 * math.log10(point["t_150"] - self.floor["t_150"]))
                     for point in self.rows]
@@ -99,6 +111,14 @@ class Corner:
     def octave(self, high):
         return self.raw_db(high) - self.raw_db(high / 2)
 
+    def enr_octave(self, high):
+        return self.enr_150(high) - self.enr_150(high / 2)
+
+    def share(self, alpha):
+        """The signal cascode's share of the RF current at 150 GHz, against its share at the top alpha."""
+        points = [(math.log(point["alpha"]), point["collector"] / self.unit_swing) for point in self.rows]
+        return interpolate(points, math.log(alpha))
+
     def band_at(self, target):
         """Lowest band ENR where ENR at 150 GHz crosses the target, or at the top alpha if it never does."""
         enrs = [enr(point["t_150"]) for point in self.rows]
@@ -110,75 +130,72 @@ class Corner:
         return min(enr(value) for value in self.rows[-1]["t_band"]), False
 
 
-def walk(corners, alpha_start, target, direction):
-    """Alphas from alpha_start, each step set so that the corners' middle raw step equals target."""
-    alphas = [alpha_start]
+def fit(corners, top=ALPHA_TOP, target=STEP_TARGET):
+    """Alphas from code 31 down, each step the largest that keeps every corner's ENR step at the target."""
+    alphas = [top]
     for _ in range(CODES - 1):
         previous = alphas[-1]
-        start = [corner.raw_db(previous) for corner in corners]
-        near, far = math.log(previous), math.log(previous) + direction * math.log(3)
+        start = [corner.enr_150(previous) for corner in corners]
+        near, far = math.log(previous), math.log(previous) - math.log(3)
         for _ in range(60):
             middle = (near + far) / 2
-            steps = [abs(corner.raw_db(math.exp(middle)) - base) for corner, base in zip(corners, start)]
-            centre = (max(steps) + min(steps)) / 2
-            near, far = (middle, far) if centre < target else (near, middle)
+            steps = [base - corner.enr_150(math.exp(middle)) for corner, base in zip(corners, start)]
+            near, far = (middle, far) if max(steps) < target else (near, middle)
         alphas.append(math.exp(near))
-    return alphas if direction > 0 else alphas[::-1]
-
-
-def fit(corners):
-    """Fix alpha at code 31, step down at the middle of the band, or else fix both ends."""
-    alphas = walk(corners, ALPHA_TOP, (STEP_LOW + STEP_HIGH) / 2, -1)
-    if 0.15 <= alphas[0] <= 0.30:
-        return alphas, "code 31 fixed at 0.97, middle raw step 0.425 dB"
-    small, large = 0.05, 1.0
-    for _ in range(60):
-        step = (small + large) / 2
-        small, large = (step, large) if walk(corners, ALPHA_TOP, step, -1)[0] > ALPHA_BOTTOM else (small, step)
-    alphas = walk(corners, ALPHA_TOP, small, -1)
-    return alphas, f"both ends fixed, middle raw step {small:.3f} dB"
+    return alphas[::-1], f"code 31 at {top}, largest ENR step {target} dB at every code"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default="build/sweep", help="run folders go under here")
+    parser.add_argument("--extracted", default=str(ROOT / "build/extracted/output_core.spice"),
+                        help="output_core's extracted netlist (signoff extract signoff/output_core.toml)")
     args = parser.parse_args()
 
     # sweep every corner, up to three at a time
     celsius = temperatures()
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(run, name, celsius[name], Path(args.dir).resolve() / name) for name in CORNERS}
+        jobs = {name: pool.submit(run, name, celsius[name], Path(args.dir).resolve() / name, args.extracted)
+                for name in CORNERS}
         data = {name: job.result() for name, job in jobs.items()}
     corners = [Corner(name, data[name]) for name in CORNERS]
 
     # write the table
     table = ROOT / "doc" / "sweep.csv"
     with table.open("w") as out:
-        out.write("# written by scripts/sweep.py from benches/sweep.sp (schematic, ideal bias sources)\n")
-        out.write("corner,sweep,alpha,i1_ma,stage1_ma,stage2_ma,signal_ma,t_150_k,enr_150_db,enr_band_min_db\n")
+        out.write(f"# written by scripts/sweep.py from benches/sweep.sp (extracted output_core, other blocks schematic, ideal bias sources), commit {commit()}\n")
+        out.write("corner,sweep,alpha,i1_ma,stage1_ma,output_ma,signal_ma,rf_share,t_150_k,enr_150_db,enr_band_min_db\n")
         for corner in corners:
             for sweep, rows in (("alpha", [corner.floor] + corner.rows), ("stage1", corner.stage1)):
                 for point in rows:
                     band = min(enr(value) for value in point["t_band"])
+                    share = point["collector"] / corner.unit_swing if sweep == "alpha" else float("nan")
                     out.write(f"{corner.name},{sweep},{point['alpha']:.4f},{point['i1'] * 1e3:.4f},"
-                              f"{point['stage1'] * 1e3:.4f},{point['stage2'] * 1e3:.4f},"
-                              f"{point['signal'] * 1e3:.4f},{point['t_150']:.1f},"
+                              f"{point['stage1'] * 1e3:.4f},{point['output'] * 1e3:.4f},"
+                              f"{point['signal'] * 1e3:.4f},{share:.4f},{point['t_150']:.1f},"
                               f"{enr(point['t_150']):.3f},{band:.3f}\n")
 
     # report floors, octaves and spread
-    print("corner      floor_K  floor_dB  top_oct  next_oct  third_oct  enr_0.21  enr_0.97  band_at_17.75")
+    print("corner      floor_K  floor_dB  dB/oct 0.97  0.485  0.243  0.121  enr_0.15  enr_0.97  band_at_17.75")
     for corner in corners:
         band, reached = corner.band_at(measure.ENR_TARGET_DB)
+        octaves = "  ".join(f"{corner.enr_octave(high):5.2f}" for high in (0.97, 0.485, 0.2425, 0.12125))
         print(f"{corner.name:10s} {corner.floor['t_150']:8.0f}  {enr(corner.floor['t_150']):8.2f}  "
-              f"{corner.octave(0.99):7.2f}  {corner.octave(0.495):8.2f}  {corner.octave(0.2475):9.2f}  "
-              f"{corner.enr_150(ALPHA_BOTTOM):8.2f}  {corner.enr_150(ALPHA_TOP):8.2f}  "
-              f"{band:6.2f}{'' if reached else ' (not reached, at alpha 0.99)'}")
+              f"      {octaves}  {corner.enr_150(0.15):8.2f}  {corner.enr_150(ALPHA_TOP):8.2f}  "
+              f"{band:6.2f}{'' if reached else ' (not reached, at alpha 0.999)'}")
+    print("RF share of the signal cascode at 150 GHz, against alpha")
+    print("alpha   " + "  ".join(f"{name:>9s}" for name in SHARE_CORNERS))
+    for alpha in (0.97, 0.7, 0.5, 0.3, 0.15, 0.1):
+        shares = [next(c for c in corners if c.name == name).share(alpha) for name in SHARE_CORNERS]
+        print(f"{alpha:5.2f}  " + "  ".join(f"{value:9.3f}" for value in shares))
     high, low = (next(c for c in corners if c.name == name) for name in SPREAD_PAIR)
     print(f"code-31 spread {SPREAD_PAIR[0]} less {SPREAD_PAIR[1]}: "
           f"{high.enr_150(ALPHA_TOP) - low.enr_150(ALPHA_TOP):.2f} dB")
 
     # fit and write the law
     alphas, how = fit(corners)
+    slopes = [corner.enr_150(ALPHA_TOP) - corner.enr_150(alphas[0]) for corner in corners]
+    print(f"slope ratio, steepest over shallowest corner between code 0 and 31: {max(slopes) / min(slopes):.2f}")
     law = ROOT / "circuit" / "trim_law.csv"
     with law.open("w") as out:
         out.write("code,alpha\n")

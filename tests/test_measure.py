@@ -246,6 +246,17 @@ def test_trim_bench_meets_target_at_code_5(tmp_path):
     assert (values["over_range"], values["not_found"]) == (0, 0)
 
 
+@pytest.mark.parametrize("low_hz", [130e9, 170e9])
+def test_trim_bench_names_the_lowest_band_frequency(tmp_path, low_hz):
+    curve = [15.5 + 0.5 * code for code in range(32)]
+    tilt = 1 if low_hz == 130e9 else -1
+    shape = [18.0 + tilt * 0.05 * (frequency - 150e9) / 1e9 for frequency in BAND]
+    write_trim(tmp_path, curve, shapes={5: shape})
+    values = figures(run("trim", tmp_path))
+    assert values["enr_band_min_db"] == pytest.approx(17.0, abs=1e-6)
+    assert values["enr_band_min_ghz"] == pytest.approx(low_hz / 1e9)
+
+
 def test_trim_bench_over_range(tmp_path):
     write_trim(tmp_path, [18.2 + 0.4 * code for code in range(32)])
     values = figures(run("trim", tmp_path))
@@ -312,8 +323,18 @@ def test_soa_worst_both_orders(tmp_path, names):
     assert values["ic_per_emitter_max_ma"] == pytest.approx(2.1)
     assert values["lv_max_v"] == pytest.approx(1.25)
     assert values["hv_max_v"] == pytest.approx(3.2)
+    assert values["vbc_max_v"] == pytest.approx(-0.12)
     assert f"vce_max_v worst 1.58 in {names[1]}, column vce_x1, time 2e-09 s" in result.stdout
     assert f"ic_per_emitter_max_ma worst 2.1 in {names[0]}, column icpe_x2, row 1" in result.stdout
+
+
+@pytest.mark.parametrize("names", [("soa_a.dat", "soa_c.dat"), ("soa_c.dat", "soa_a.dat")])
+def test_soa_base_collector_keeps_its_sign(tmp_path, names):
+    shutil.copy(CASES / "soa_op.dat", tmp_path / names[0])
+    shutil.copy(CASES / "soa_forward.dat", tmp_path / names[1])
+    shutil.copy(CASES / "soa_powerup.dat", tmp_path / "soa_b.dat")
+    values = figures(run("soa", tmp_path))
+    assert values["vbc_max_v"] == pytest.approx(0.04)
 
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])

@@ -61,6 +61,41 @@ def test_enr_and_absolute_error_both_orders():
     assert measure.abs_error_db(17.9, 17.2) == pytest.approx(0.7, abs=1e-12)
 
 
+def dac_values(signal=3e-4, dump=1e-4):
+    values = {}
+    for code in range(32):
+        values[f"code_{code:02d}"] = float(code)
+        values.update({f"i1_{code:02d}": 1e-3, f"i2_{code:02d}": 1e-3, f"i3_{code:02d}": 1.3e-3,
+                       f"is_{code:02d}": signal, f"id_{code:02d}": dump})
+    return values
+
+
+def test_dac_table_alpha_is_the_signal_share():
+    assert model.dac_table(dac_values(3e-4, 1e-4))[5]["alpha"] == pytest.approx(0.75, rel=1e-12)
+    assert model.dac_table(dac_values(1e-4, 3e-4))[5]["alpha"] == pytest.approx(0.25, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("code_07", 8.0), ("id_03", 0.0), ("is_31", -1e-4)])
+def test_dac_table_with_a_wrong_point_or_current_fails(name, value):
+    values = dac_values()
+    values[name] = value
+    with pytest.raises(measure.MeasureError):
+        model.dac_table(values)
+
+
+def test_alpha_range_must_lie_on_the_grid():
+    grid = [0.2, 0.5, 0.9]
+    model.check_alpha_range([{"alpha": 0.2}, {"alpha": 0.9}], grid)
+    for alpha in (0.19, 0.91):
+        with pytest.raises(measure.MeasureError):
+            model.check_alpha_range([{"alpha": 0.5}, {"alpha": alpha}], grid)
+
+
+def test_alpha_grid_spans_the_code_law_with_margin():
+    assert model.ALPHA_GRID[0] < 0.14 and model.ALPHA_GRID[-1] > 0.97
+    assert all(later > earlier for earlier, later in zip(model.ALPHA_GRID, model.ALPHA_GRID[1:]))
+
+
 # Bad inputs
 
 @pytest.mark.parametrize("function, arguments", [
@@ -124,18 +159,31 @@ def test_whole_circuit_search_far_from_the_model_fails():
 
 # The model in Icarus
 
-def write_parameters(folder, temperature_c=26.85):
+OUTPUT = [{"alpha": 0.25, "gain_hot": 0.25, "noise_hot_k": 400.0, "gain_cold": 0.001, "noise_cold_k": 300.0},
+          {"alpha": 0.5, "gain_hot": 0.5, "noise_hot_k": 500.0, "gain_cold": 0.002, "noise_cold_k": 300.0},
+          {"alpha": 1.0, "gain_hot": 2.0, "noise_hot_k": 800.0, "gain_cold": 0.004, "noise_cold_k": 330.0}]
+
+
+def code_law():
     dac = [{"alpha": 0.25 * 2 ** (code / 15.5)} for code in range(32)]
     dac[0]["alpha"], dac[31]["alpha"] = 0.25, 1.0
-    stage1 = {"gain": 10.0, "noise_k": 700.0}
-    stage2 = [{"alpha": 0.25, "gain": 1.0, "noise_k": 1000.0},
-              {"alpha": 0.5, "gain": 2.0, "noise_k": 1000.0},
-              {"alpha": 1.0, "gain": 4.0, "noise_k": 4000.0}]
-    output = {"hot": {"gain": 0.5, "noise_k": 500.0}, "cold": {"gain": 0.001, "noise_k": 300.0}}
-    source = {"stage1": complex(10, 0), "stage2": complex(20, 5), "output": complex(15, -5)}
-    (folder / model.PARAMETERS).write_text(
-        model.parameters_text("test", temperature_c, dac, stage1, stage2, output, source))
     return dac
+
+
+def parameter_text(output=OUTPUT, temperature_c=26.85, stage2_gain=2.0):
+    stage1 = {"gain": 10.0, "noise_k": 700.0}
+    stage2 = {"gain": stage2_gain, "noise_k": 1000.0}
+    source = {"stage1": complex(10, 0), "stage2": complex(20, 5), "output": complex(15, -5)}
+    return model.parameters_text("test", temperature_c, code_law(), stage1, stage2, output, source)
+
+
+def write_parameters(folder, temperature_c=26.85):
+    (folder / model.PARAMETERS).write_text(parameter_text(temperature_c=temperature_c))
+    return code_law()
+
+
+def between(low, high, share):
+    return low * (high / low) ** share
 
 
 @pytest.fixture
@@ -151,27 +199,34 @@ def test_model_known_answers(icarus):
     table, set_temperature = model.run_model(icarus, 26.85)
     assert set_temperature == pytest.approx(26.85)
 
-    # code 0 sits on the first stage-2 point: 1 x (10 x 1000 + 1000) behind stage 2
-    assert table[0][0] == pytest.approx(0.5 * 11000 + 500, rel=1e-9)
-    assert table[0][1] == pytest.approx(0.001 * 11000 + 300, rel=1e-9)
+    # behind stage 2: 2 x (10 x (300 + 700) + 1000) = 22000 K
+    # code 0 sits on the first output point
+    assert table[0][0] == pytest.approx(0.25 * 22000 + 400, rel=1e-9)
+    assert table[0][1] == pytest.approx(0.001 * 22000 + 300, rel=1e-9)
 
-    # code 31 on the last point: 4 x (10000 + 4000)
-    assert table[31][0] == pytest.approx(0.5 * 56000 + 500, rel=1e-9)
+    # code 31 on the last point
+    assert table[31][0] == pytest.approx(2.0 * 22000 + 800, rel=1e-9)
+    assert table[31][1] == pytest.approx(0.004 * 22000 + 330, rel=1e-9)
 
-    # between points, gain and noise follow log alpha geometrically
-    alpha = dac[10]["alpha"]
-    share = math.log(alpha / 0.25) / math.log(2)
-    gain, noise = 2 ** share, 1000.0
-    assert table[10][0] == pytest.approx(model.cascade_hot(300.0, (10, 700), (gain, noise), (0.5, 500)),
-                                         rel=1e-9)
+    # between points, gain and noise follow log alpha geometrically, in both segments
+    for code, low in ((10, 0), (20, 1)):
+        share = math.log(dac[code]["alpha"] / OUTPUT[low]["alpha"]) / math.log(2)
+        points = OUTPUT[low], OUTPUT[low + 1]
+        hot = (between(points[0]["gain_hot"], points[1]["gain_hot"], share),
+               between(points[0]["noise_hot_k"], points[1]["noise_hot_k"], share))
+        cold = (between(points[0]["gain_cold"], points[1]["gain_cold"], share),
+                between(points[0]["noise_cold_k"], points[1]["noise_cold_k"], share))
+        assert 0 < share < 1
+        assert table[code][0] == pytest.approx(model.cascade_hot(300.0, (10, 700), (2, 1000), hot), rel=1e-9)
+        assert table[code][1] == pytest.approx(model.cascade_hot(300.0, (10, 700), (2, 1000), cold), rel=1e-9)
 
 
 def test_model_die_temperature_scales_the_termination_and_own_noise(icarus):
     write_parameters(icarus, temperature_c=26.85)
     table, _ = model.run_model(icarus, 326.85)
-    # at 600 K: 1 x (10 x (600 + 700) + 1000), own noise doubled
-    assert table[0][0] == pytest.approx(0.5 * 14000 + 1000, rel=1e-9)
-    assert table[0][1] == pytest.approx(0.001 * 14000 + 600, rel=1e-9)
+    # at 600 K: 2 x (10 x (600 + 700) + 1000) = 28000 K, own noise doubled
+    assert table[0][0] == pytest.approx(0.25 * 28000 + 800, rel=1e-9)
+    assert table[0][1] == pytest.approx(0.001 * 28000 + 600, rel=1e-9)
 
 
 def test_committed_parameter_set_runs(tmp_path):
@@ -181,3 +236,36 @@ def test_committed_parameter_set_runs(tmp_path):
     enr = [measure.enr_db(table[code][0]) for code in range(32)]
     assert all(later > earlier for earlier, later in zip(enr, enr[1:]))
     assert 250 < table[31][1] < 580
+
+
+# Parameter set checks
+
+def with_value(index, key, value):
+    rows = [dict(row) for row in OUTPUT]
+    rows[index][key] = value
+    return rows
+
+
+@pytest.mark.parametrize("output", [
+    with_value(1, "gain_cold", 0.0),
+    with_value(2, "noise_hot_k", -5.0),
+    with_value(0, "gain_hot", float("nan")),
+    with_value(1, "alpha", 0.25),
+    with_value(2, "alpha", 0.4),
+    OUTPUT[:1],
+])
+def test_parameter_set_with_a_bad_output_grid_fails(output):
+    with pytest.raises(measure.MeasureError):
+        parameter_text(output)
+
+
+def test_parameter_set_with_no_stage_gain_fails():
+    with pytest.raises(measure.MeasureError):
+        parameter_text(stage2_gain=0.0)
+
+
+def test_parameter_set_lists_every_point():
+    text = parameter_text()
+    assert "localparam int OUTPUT_POINTS = 3;" in text
+    assert "localparam real STAGE2_GAIN = 2.0;" in text
+    assert "    2: return 800.0;" in text

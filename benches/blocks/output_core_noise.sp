@@ -1,7 +1,7 @@
 output_core off-state noise temperature into 50 ohm
-.param en=0 choke_l=25p choke_c=4f line_l=33p stub_l=42p source_dtemp=0
+.param en=0 alpha=0.97 choke_l=16p choke_c=4f line_l=43p stub_l=70p source_dtemp=0
 
-* supplies, enable and PTAT bias
+* supplies, enable, PTAT bias and replica currents
 Vsupply vccs 0 dc {vdd}
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -13,13 +13,17 @@ Renable EN 0 1k
 .endif
 Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rdac VCC IB 100k
+Bsignal VCC IBS i = {alpha*0.3333m}*(temper+273.15)/300.15
+Rsignal VCC IBS 1meg
+Bdump VCC IBD i = {(1-alpha)*0.3333m}*(temper+273.15)/300.15
+Rdump VCC IBD 1meg
 
 * 50 ohm source at 290 K, block, noiseless 50 ohm load
 * The source is warmed with dtemp, not temp=, because an instance temp= adds TNOM to
 * the resistor's noise temperature in ngspice-45.
 Vsource src 0 dc 0 ac 1
 Rsource src IN 50 dtemp={source_dtemp}
-xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+xdut IN OUT COL FEED VCC VDD 0 EN IB IBS IBD output_core
 xchoke COL FEED 0 tline l={choke_l} c={choke_c}
 xline OUT RFOUT 0 tline l={line_l} c=4f
 xstub RFOUT 0 stub l={stub_l}

@@ -1,7 +1,7 @@
 output_core at the pad: output match, on-to-off ratio and attenuator loss
-.param en=1 padded=1 choke_l=25p choke_c=4f line_l=33p stub_l=42p
+.param en=1 padded=1 alpha=0.97 choke_l=16p choke_c=4f line_l=43p stub_l=70p
 
-* feed the supplies, EN and the PTAT bias current I3
+* feed the supplies, EN, the PTAT bias current I3 and the replica currents at code 31
 Vsupply vccs 0 dc {vdd}
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -13,9 +13,13 @@ Renable EN 0 1k
 .endif
 Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rbias VCC IB 1meg
+Bsignal VCC IBS i = {alpha*0.3333m}*(temper+273.15)/300.15
+Rsignal VCC IBS 1meg
+Bdump VCC IBD i = {(1-alpha)*0.3333m}*(temper+273.15)/300.15
+Rdump VCC IBD 1meg
 
 * load the core with its choke, and either the line, stub and pad or 50 ohm
-xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+xdut IN OUT COL FEED VCC VDD 0 EN IB IBS IBD output_core
 xchoke COL FEED 0 tline l={choke_l} c={choke_c}
 .if (padded == 1)
 Vport1 IN 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,7 +1,7 @@
 output_core supply path from VCC to the pad, hot and cold
-.param en=1 choke_l=25p choke_c=4f line_l=33p stub_l=42p
+.param en=1 alpha=0.97 choke_l=16p choke_c=4f line_l=43p stub_l=70p
 
-* supplies, enable and PTAT bias, with a ripple source on VCC
+* supplies, enable, PTAT bias and replica currents, with a ripple source on VCC
 Vsupply vccs 0 dc {vdd} ac 1
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic}
@@ -13,10 +13,14 @@ Renable EN 0 1k
 .endif
 Bbias VCC IB i = 1.333m*(temper+273.15)/300.15
 Rdac VCC IB 100k
+Bsignal VCC IBS i = {alpha*0.3333m}*(temper+273.15)/300.15
+Rsignal VCC IBS 1meg
+Bdump VCC IBD i = {(1-alpha)*0.3333m}*(temper+273.15)/300.15
+Rdump VCC IBD 1meg
 
 * block with choke, line, stub, pad and a 50 ohm load
 Rsource IN 0 50
-xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+xdut IN OUT COL FEED VCC VDD 0 EN IB IBS IBD output_core
 xchoke COL FEED 0 tline l={choke_l} c={choke_c}
 xline OUT RFOUT 0 tline l={line_l} c=4f
 xstub RFOUT 0 stub l={stub_l}

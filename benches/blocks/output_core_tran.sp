@@ -1,8 +1,8 @@
 output_core power-up and enable transient
-.param choke_l=25p choke_c=4f line_l=33p stub_l=42p enstart=1 ibon=1
+.param choke_l=16p choke_c=4f line_l=43p stub_l=70p enstart=1 ibon=1 alpha=0.97
 .param enfirst={enstart*vdd_logic} ensecond={(1-enstart)*vdd_logic}
 
-* supplies ramp in 1 ns, the DAC's I3 follows in 2 ns, EN toggles with 50 ps edges
+* supplies ramp in 1 ns, the DAC's I3 and replica currents follow in 2 ns, EN toggles with 50 ps edges
 Vsupply vccs 0 dc {vdd} pwl(0 0 1n {vdd})
 Rsupply vccs VCC 0.5
 Vlogic vdds 0 dc {vdd_logic} pwl(0 0 1n {vdd_logic})
@@ -11,10 +11,14 @@ Venable ens 0 dc 0 pwl(0 0 1n {enfirst} 100n {enfirst} 100.05n {ensecond} 200n {
 Renable ens EN 1k
 Ibias VCC IB dc 0 pwl(0 0 2n {1.333m*ibon})
 Rdac VCC IB 100k
+Isignal VCC IBS dc 0 pwl(0 0 2n {alpha*0.3333m})
+Rsignal VCC IBS 1meg
+Idump VCC IBD dc 0 pwl(0 0 2n {(1-alpha)*0.3333m})
+Rdump VCC IBD 1meg
 
 * block with choke, line, stub, pad and a 50 ohm load
 Rsource IN 0 50
-xdut IN OUT COL FEED VCC VDD 0 EN IB output_core
+xdut IN OUT COL FEED VCC VDD 0 EN IB IBS IBD output_core
 Vcascode FEED feedchoke dc 0
 xchoke COL feedchoke 0 tline l={choke_l} c={choke_c}
 xline OUT RFOUT 0 tline l={line_l} c=4f
@@ -32,9 +36,15 @@ Rdie die 0 1k
 .include circuit/rf_pad.sp
 
 .options method=gear reltol=1e-4
-.save v(COL) v(xdut.mid) v(xdut.ref) v(xdut.base) v(xdut.cbase) v(xdut.enb) v(xdut.enfilter) v(EN) v(VDD)
-.save v(xdut.cbsw) v(xdut.xq1.t) v(xdut.xq2.t) v(xdut.xqref.t) v(die) i(Vcascode) i(Vsupply)
-.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xqref.qnpn13g2[ic]
+.save v(COL) v(FEED) v(IBS) v(IBD) v(xdut.tail) v(xdut.ref) v(xdut.base) v(xdut.enb) v(xdut.enfilter) v(EN) v(VDD)
+.save v(xdut.xq1.t) v(xdut.xqref.t) v(die) i(Vcascode) i(Vsupply)
+.save v(xdut.xqs1.t) v(xdut.xqs2.t) v(xdut.xqs3.t) v(xdut.xqs4.t) v(xdut.xqs5.t) v(xdut.xqs6.t)
+.save v(xdut.xqd1.t) v(xdut.xqd2.t) v(xdut.xqd3.t) v(xdut.xqd4.t) v(xdut.xqd5.t)
+.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xqref.qnpn13g2[ic]
+.save @q.xdut.xqs1.qnpn13g2[ic] @q.xdut.xqs2.qnpn13g2[ic] @q.xdut.xqs3.qnpn13g2[ic]
+.save @q.xdut.xqs4.qnpn13g2[ic] @q.xdut.xqs5.qnpn13g2[ic] @q.xdut.xqs6.qnpn13g2[ic]
+.save @q.xdut.xqd1.qnpn13g2[ic] @q.xdut.xqd2.qnpn13g2[ic] @q.xdut.xqd3.qnpn13g2[ic]
+.save @q.xdut.xqd4.qnpn13g2[ic] @q.xdut.xqd5.qnpn13g2[ic]
 
 .control
 * power-up hot, power-up cold, and power-up hot with IB absent
@@ -55,23 +65,26 @@ foreach run 1 2 3
   tran 5p 300n 0 20p
 
   * HBT voltages, junction temperatures and emitter currents over the whole run
-  let vce_q1 = v(xdut.mid)
-  let vce_q2 = v(COL) - v(xdut.mid)
+  let vce_q1 = v(xdut.tail)
+  let vce_signal = v(COL) - v(xdut.tail)
+  let vce_dump = v(FEED) - v(xdut.tail)
   let vce_qref = v(xdut.ref)
-  let tran_{$name}_vce_max = max(max(vecmax(vce_q1), vecmax(vce_q2)), vecmax(vce_qref))
-  let tj = max(max(v(xdut.xq1.t), v(xdut.xq2.t)), v(xdut.xqref.t))
+  let tran_{$name}_vce_max = max(max(vecmax(vce_q1), vecmax(vce_signal)), max(vecmax(vce_dump), vecmax(vce_qref)))
+  let tj = max(v(xdut.xq1.t), v(xdut.xqref.t))
+  let ie = max(@q.xdut.xq1.qnpn13g2[ic] / 6, @q.xdut.xqref.qnpn13g2[ic])
+  foreach device xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqd1 xqd2 xqd3 xqd4 xqd5
+    let tj = max(tj, v(xdut.{$device}.t))
+    let ie = max(ie, @q.xdut.{$device}.qnpn13g2[ic] / 2)
+  end
   let tran_{$name}_tj_max = vecmax(v(die) + tj)
-  let ie_cascode = max(@q.xdut.xq1.qnpn13g2[ic], @q.xdut.xq2.qnpn13g2[ic]) / 6
-  let tran_{$name}_ie_max_ma = 1e3 * max(vecmax(ie_cascode), vecmax(@q.xdut.xqref.qnpn13g2[ic]))
+  let tran_{$name}_ie_max_ma = 1e3 * vecmax(ie)
 
   * MOS terminal pairs over the whole run
   let lv_inv = max(max(abs(v(xdut.enb) - v(xdut.enfilter)), abs(v(xdut.enb) - v(VDD))), max(abs(v(xdut.enfilter) - v(VDD)), max(abs(v(xdut.enfilter)), abs(v(xdut.enb)))))
-  let lv_switch = max(max(abs(v(xdut.ref) - v(xdut.enb)), abs(v(xdut.ref))), max(abs(v(xdut.base) - v(xdut.enb)), abs(v(xdut.base))))
+  let lv_switch = max(abs(v(xdut.ref) - v(xdut.enb)), abs(v(xdut.ref)))
   let tran_{$name}_lv_max = max(vecmax(lv_inv), vecmax(lv_switch))
-  let hv = max(abs(v(xdut.cbsw) - v(xdut.enb)), abs(v(xdut.cbsw)))
-  let tran_{$name}_hv_max = vecmax(hv)
 
-  * cascode and supply currents at the end of each phase
+  * signal cascode current, through the choke, and supply current at the end of each phase
   meas tran i_first find i(Vcascode) at=99.9n
   meas tran i_second find i(Vcascode) at=199.9n
   meas tran i_third find i(Vcascode) at=299.9n
@@ -82,7 +95,7 @@ foreach run 1 2 3
   let tran_{$name}_i_third_ma = 1e3 * i_third
   let tran_{$name}_icc_first_ma = -1e3 * icc_first
   let tran_{$name}_icc_second_ma = -1e3 * icc_second
-  print tran_{$name}_vce_max tran_{$name}_tj_max tran_{$name}_ie_max_ma tran_{$name}_lv_max tran_{$name}_hv_max
+  print tran_{$name}_vce_max tran_{$name}_tj_max tran_{$name}_ie_max_ma tran_{$name}_lv_max
   print tran_{$name}_i_first_ma tran_{$name}_i_second_ma tran_{$name}_i_third_ma tran_{$name}_icc_first_ma tran_{$name}_icc_second_ma
 
   * switching times: 98 % of the final current after EN rises, 1 % after it falls

@@ -5,19 +5,19 @@ Vsupply vccs 0 dc {vdd}
 Rsupply vccs vcc 0.2
 Vlogic vdd 0 dc {vdd_logic}
 Venable en 0 dc {vdd_logic*en}
-I1 vcc ib1 {1.0m*shaped}
+I1 vcc ib1 {1.2m*shaped}
 I2 vcc ib2 {1.0m*shaped}
-I2s vcc ib2s {0.2m*shaped*alpha}
-I2d vcc ib2d {0.2m*shaped*(1-alpha)}
-I3 vcc ib3 {1.333m*ptat}
-I1b vcc jb1 {1.0m*shaped}
+I3 vcc ib3 {1.5333m*ptat}
+Is vcc ibs {0.38333m*ptat*alpha}
+Id vcc ibd {0.38333m*ptat*(1-alpha)}
+I1b vcc jb1 {1.2m*shaped}
 I2b vcc jb2 {1.0m*shaped}
-I2sb vcc jb2s {0.2m*shaped*alpha}
-I2db vcc jb2d {0.2m*shaped*(1-alpha)}
-I3b vcc jb3 {1.333m*ptat}
+I3b vcc jb3 {1.5333m*ptat}
+Isb vcc jbs {0.38333m*ptat*alpha}
+Idb vcc jbd {0.38333m*ptat*(1-alpha)}
 
 * amplifier, port 1 in place of Rterm
-xchain ain rfout vcc vdd 0 en ib1 ib2 ib2s ib2d ib3 rf_chain
+xchain ain rfout vcc vdd 0 en ib1 ib2 ib3 ibs ibd rf_chain
 Vport1 ain 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
@@ -30,14 +30,14 @@ Vport3 s1in 0 dc 0 ac 1 portnum 3 z0 50
 Vport4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * stage 2
-xs2 s2in s2col s2feed vcc 0 jb2 jb2s jb2d steer_stage
+xs2 s2in s2col s2feed vcc 0 jb2 gain_stage
 xload2 s2col s2feed 0 rf_chain_load2
 Cblock6 s2col p6 1n
 Vport5 s2in 0 dc 0 ac 1 portnum 5 z0 50
 Vport6 p6 0 dc 0 ac 1 portnum 6 z0 50
 
 * output stage to the pad
-xs3 s3in s3out s3col s3feed vcc vdd 0 en jb3 output_core
+xs3 s3in s3out s3col s3feed vcc vdd 0 en jb3 jbs jbd output_core
 xpad s3out s3col s3feed s3pad 0 rf_chain_pad
 Vport7 s3in 0 dc 0 ac 1 portnum 7 z0 50
 Vport8 s3pad 0 dc 0 ac 1 portnum 8 z0 50
@@ -46,7 +46,6 @@ Vport8 s3pad 0 dc 0 ac 1 portnum 8 z0 50
 .include circuit/stub.sp
 .include circuit/rf_pad.sp
 .include circuit/gain_stage.sp
-.include circuit/steer_stage.sp
 .include circuit/output_core.sp
 .include circuit/rf_chain.sp
 

@@ -54,16 +54,16 @@ rc2 c2_drive c2 1k
 rc3 c3_drive c3 1k
 rc4 c4_drive c4 1k
 
-* I1, I2 and I3 into Nx = 1 mirror references, I2S and I2D held 0.3 V below VCC
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
+* I1, I2 and I3 into Nx = 1 mirror references, IS and ID held 0.3 V below VCC
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 is id trim_dac
 vprobe1 i1 load1 0
 vprobe2 i2 load2 0
 vprobe3 i3 load3 0
 xload1 load1 load1 0 0 npn13G2 Nx=1
 xload2 load2 load2 0 0 npn13G2 Nx=1
 xload3 load3 load3 0 0 npn13G2 Nx=1
-vsignal i2s 0 {vdd-0.3}
-vdump i2d 0 {vdd-0.3}
+vsignal is 0 {vdd-0.3}
+vdump id 0 {vdd-0.3}
 
 .control
 let law = vector(32)
@@ -237,5 +237,15 @@ let value = 100*abs($i3_cold/$i3_room/(233.15/300.15) - 1)
 echo "i3_ptat_error_cold_pct = $&value"
 let value = 100*abs($i3_hot/$i3_room/(358.15/300.15) - 1)
 echo "i3_ptat_error_hot_pct = $&value"
+let value = 100*abs($steer_cold/$steer_room/(233.15/300.15) - 1)
+echo "steer_ptat_error_cold_pct = $&value"
+let value = 100*abs($steer_hot/$steer_room/(358.15/300.15) - 1)
+echo "steer_ptat_error_hot_pct = $&value"
+
+* IS + ID against I3 at both temperature ends
+let value = 100*abs(($steer_cold/$steer_room)/($i3_cold/$i3_room) - 1)
+echo "steer_to_i3_error_cold_pct = $&value"
+let value = 100*abs(($steer_hot/$steer_room)/($i3_hot/$i3_room) - 1)
+echo "steer_to_i3_error_hot_pct = $&value"
 .endc
 .end

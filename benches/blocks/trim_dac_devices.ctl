@@ -95,7 +95,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xptat_diode_gb
 end
-let across = vecmax(abs(v(i3) - v(xdac.ptat)))
+let across = vecmax(abs(v(i3) - v(xdac.i3_gate)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_dg
@@ -105,7 +105,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_ds
 end
-let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
+let across = vecmax(abs(v(xdac.i3_gate) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_gs
@@ -120,10 +120,100 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_sb
 end
-let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
+let across = vecmax(abs(v(xdac.i3_gate) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_3_gb
+end
+let across = vecmax(abs(v(xdac.release) - v(xdac.ptat)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_dg
+end
+let across = vecmax(abs(v(xdac.release) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_ds
+end
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_gs
+end
+let across = vecmax(abs(v(xdac.release) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_db
+end
+let across = vecmax(abs(v(vcc) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_sb
+end
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_feed_gb
+end
+let across = vecmax(abs(v(xdac.ptat) - v(xdac.release)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_dg
+end
+let across = vecmax(abs(v(xdac.ptat) - v(xdac.i3_gate)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_ds
+end
+let across = vecmax(abs(v(xdac.release) - v(xdac.i3_gate)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_gs
+end
+let across = vecmax(abs(v(xdac.ptat) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_db
+end
+let across = vecmax(abs(v(xdac.i3_gate) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_sb
+end
+let across = vecmax(abs(v(xdac.release) - 0))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_pass_gb
+end
+let across = vecmax(abs(v(xdac.i3_gate) - v(xdac.release)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_dg
+end
+let across = vecmax(abs(v(xdac.i3_gate) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_ds
+end
+let across = vecmax(abs(v(xdac.release) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_gs
+end
+let across = vecmax(abs(v(xdac.i3_gate) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_db
+end
+let across = vecmax(abs(v(vcc) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_sb
+end
+let across = vecmax(abs(v(xdac.release) - v(vcc)))
+if across gt $hv_max
+  set hv_max = "$&across"
+  set hv_device = xdac_xrelease_hold_gb
 end
 let across = vecmax(abs(v(xdac.shaper_input) - v(xdac.ptat)))
 if across gt $hv_max
@@ -425,7 +515,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_1_gb
 end
-let across = vecmax(abs(v(i2) - v(xdac.shaped_lag)))
+let across = vecmax(abs(v(i2) - v(xdac.shaped)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_dg
@@ -435,7 +525,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_ds
 end
-let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gs
@@ -450,12 +540,12 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_sb
 end
-let across = vecmax(abs(v(xdac.shaped_lag) - v(vcc)))
+let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xoutput_2_gb
 end
-let across = vecmax(abs(v(xdac.unit_gate) - v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.unit_gate) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_dg
@@ -465,7 +555,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_ds
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_gs
@@ -480,7 +570,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_sb
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xarray_feed_gb
@@ -515,7 +605,7 @@ if across gt $lv_max
   set lv_max = "$&across"
   set lv_device = xdac_xarray_reference_gb
 end
-let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.shaped)))
+let across = vecmax(abs(v(xdac.cascode_bias) - v(xdac.ptat)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_dg
@@ -525,7 +615,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_ds
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_gs
@@ -540,7 +630,7 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_sb
 end
-let across = vecmax(abs(v(xdac.shaped) - v(vcc)))
+let across = vecmax(abs(v(xdac.ptat) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xbias_feed_gb
@@ -5405,35 +5495,35 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xsignal_diode_gb
 end
-let across = vecmax(abs(v(i2s) - v(xdac.signal_sum)))
+let across = vecmax(abs(v(is) - v(xdac.signal_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_dg
+  set hv_device = xdac_xoutput_signal_dg
 end
-let across = vecmax(abs(v(i2s) - v(vcc)))
+let across = vecmax(abs(v(is) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_ds
+  set hv_device = xdac_xoutput_signal_ds
 end
 let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_gs
+  set hv_device = xdac_xoutput_signal_gs
 end
-let across = vecmax(abs(v(i2s) - v(vcc)))
+let across = vecmax(abs(v(is) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_db
+  set hv_device = xdac_xoutput_signal_db
 end
 let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_sb
+  set hv_device = xdac_xoutput_signal_sb
 end
 let across = vecmax(abs(v(xdac.signal_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2s_gb
+  set hv_device = xdac_xoutput_signal_gb
 end
 let across = vecmax(abs(v(xdac.dump_sum) - v(xdac.dump_sum)))
 if across gt $hv_max
@@ -5465,35 +5555,35 @@ if across gt $hv_max
   set hv_max = "$&across"
   set hv_device = xdac_xdump_diode_gb
 end
-let across = vecmax(abs(v(i2d) - v(xdac.dump_sum)))
+let across = vecmax(abs(v(id) - v(xdac.dump_sum)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_dg
+  set hv_device = xdac_xoutput_dump_dg
 end
-let across = vecmax(abs(v(i2d) - v(vcc)))
+let across = vecmax(abs(v(id) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_ds
+  set hv_device = xdac_xoutput_dump_ds
 end
 let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_gs
+  set hv_device = xdac_xoutput_dump_gs
 end
-let across = vecmax(abs(v(i2d) - v(vcc)))
+let across = vecmax(abs(v(id) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_db
+  set hv_device = xdac_xoutput_dump_db
 end
 let across = vecmax(abs(v(vcc) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_sb
+  set hv_device = xdac_xoutput_dump_sb
 end
 let across = vecmax(abs(v(xdac.dump_sum) - v(vcc)))
 if across gt $hv_max
   set hv_max = "$&across"
-  set hv_device = xdac_xoutput_2d_gb
+  set hv_device = xdac_xoutput_dump_gb
 end
 let across = vecmax(abs(v(xdac.bit_0_bar) - v(c0)))
 if across gt $hv_max

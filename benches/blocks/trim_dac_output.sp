@@ -25,15 +25,15 @@ rc2 c2_drive c2 1k
 rc3 c3_drive c3 1k
 rc4 c4_drive c4 1k
 
-* I1, I2 and I3 held at one swept voltage, I2S and I2D at another, set below VCC
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
+* I1, I2 and I3 held at one swept voltage, IS and ID at another, set below VCC
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 is id trim_dac
 vlow low 0 0.75
 vprobe1 i1 low 0
 vprobe2 i2 low 0
 vprobe3 i3 low 0
 vheadroom vcc steered 0.3
-vsignal steered i2s 0
-vdump steered i2d 0
+vsignal steered is 0
+vdump steered id 0
 
 .control
 set worst_low = 0
@@ -52,7 +52,7 @@ foreach code 0 31
     set worst_low = "$&largest"
   end
 
-  * I2S and I2D from 1.2 V below VCC to 0.3 V below it
+  * IS and ID from 1.2 V below VCC to 0.3 V below it
   dc vheadroom 1.2 0.3 -0.9
   let signal = -i(vsignal)
   let dump = -i(vdump)

@@ -18,17 +18,17 @@ rc3 vdd_supply c3 1k
 rc4 vdd_supply c4 1k
 
 * DAC into its loads
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 is id trim_dac
 vprobe1 i1 load1 0
 vprobe2 i2 load2 0
 vprobe3 i3 load3 0
-vprobe2s i2s load2s 0
-vprobe2d i2d load2d 0
+vprobes is loads 0
+vprobed id loadd 0
 xload1 load1 load1 0 0 npn13G2 Nx=1
 xload2 load2 load2 0 0 npn13G2 Nx=1
 xload3 load3 load3 0 0 npn13G2 Nx=1
-vsignal load2s 0 {vdd-0.3}
-vdump load2d 0 {vdd-0.3}
+vsignal loads 0 {vdd-0.3}
+vdump loadd 0 {vdd-0.3}
 
 .options method=gear reltol=1e-4 noopiter
 .control
@@ -36,7 +36,7 @@ tran 20n 60u
 
 * outputs while IREF is absent, and the supply current
 let off = time ge 20u and time lt 40u
-foreach output 1 2 3 2s 2d
+foreach output 1 2 3 s d
   let current = 1e6*vecmax(abs(i(vprobe$output))*off)
   echo "powerup_off_i{$output}_ua = $&current"
 end

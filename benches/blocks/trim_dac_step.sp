@@ -46,12 +46,12 @@ vc4 c4_drive 0 pwl(
 rc4 c4_drive c4 1k
 
 * DAC into its loads
-xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i2s i2d i3 trim_dac
+xdac vcc vdd 0 iref c0 c1 c2 c3 c4 i1 i2 i3 is id trim_dac
 xload1 i1 i1 0 0 npn13G2 Nx=1
 xload2 i2 i2 0 0 npn13G2 Nx=1
 xload3 i3 i3 0 0 npn13G2 Nx=1
-vsignal i2s 0 {vdd-0.3}
-vdump i2d 0 {vdd-0.3}
+vsignal is 0 {vdd-0.3}
+vdump id 0 {vdd-0.3}
 
 .options method=gear reltol=1e-4 noopiter
 .control
