@@ -40,6 +40,10 @@ def bias_parameters(celsius):
 def run(corner, celsius, folder, extracted):
     """Run the sweep deck at one corner with the shaped and PTAT bias of its temperature."""
     print(f"sweep: {corner} started", file=sys.stderr, flush=True)
+
+    # clear the last run's points, which a changed grid would otherwise mix into this one
+    for stale in Path(folder).glob("sweep_*.dat"):
+        stale.unlink()
     command = [sys.executable, str(ROOT / "scripts/spice_run.py"), str(ROOT / "benches/sweep.sp"),
                "--corner", corner, "--dir", str(folder), "--extracted", str(extracted),
                *(f"--param={key}={value}" for key, value in bias_parameters(celsius).items())]

@@ -4,27 +4,26 @@ spotnoise is a hard macro for the IHP SG13G2 kit that gives a receiver on the sa
 switchable D-band noise source, so the chip can measure its own noise figure by the Y-factor
 method on the tester and in the field. A three-stage npn13G2 cascode amplifier has its first
 stage terminated in 10 ohm, far from its noise optimum, and delivers the amplified noise of that
-input to the pad. Stage 2 divides its collector current between a signal cascode and a dump
-cascode, and a five-bit bias DAC sets that split, the signal share alpha, and with it the excess
-noise ratio (ENR), so that ENR at 150 GHz can be trimmed to 18 dB. An nMOS switch removes the
-output stage's bias for the cold state, and a resistive collector load with a pi attenuator in
-rppd holds the output match in both states. Every bias follows IREF, a current proportional to
+input to the pad. The output stage divides its collector current between a signal cascode and a
+dump cascode, and a five-bit bias DAC sets that split, the signal share alpha, and with it the
+excess noise ratio (ENR), so that ENR at 150 GHz can be trimmed to 18 dB. An nMOS switch removes
+the output stage's bias for the cold state, and a resistive collector load with a pi attenuator
+in rppd holds the output match in both states. Every bias follows IREF, a current proportional to
 absolute temperature, and the currents of stages 1 and 2 rise about as the square of absolute
 temperature.
 
 ```
-              CODE[4:0]   IREF (PTAT)
-                  |         |
-             +----v---------v----+   I3 (PTAT)
-             |     trim_dac      |----------------------------------------+
-             +---+--------+--+---+                                        |
-             I1  |    I2  |  | I2S, I2D                                   |         EN
-        Rterm  +-v------+ |  |  +-v--v-------+                     +------v-------v------+
-  VSS --/\/\--+-|gain    |-+--|--| steer_stage|-- line, choke -->   | output_core         |-- line, stub, pad --> RFOUT
-        10 ohm  |stage 1 | line | (stage 2)  |                     | cascode, mirror,    |
-                +--------+      +------------+                     | switch, load,       |
-                                  signal + dump cascodes            | attenuator          |
-                                                                   +---------------------+
+              CODE[4:0]  IREF (PTAT)
+                  |        |
+            +-----v--------v-----+  I3, IS, ID (PTAT)
+            |      trim_dac      |--------------------------------------+
+            +---+-------+--------+                                      |          EN
+            I1  |    I2 |                                      +--------v----------v----+
+ Rterm    +-----v--+  +-v------+                               | output_core            |
+ VSS-/\/\--| stage 1|--| stage 2|-- line, choke, match ------> | CE, signal and dump    |-- line, stub, pad --> RFOUT
+ 10 ohm   | gain_  |  | gain_  |                               | cascodes, replicas,    |
+          | stage  |  | stage  |                               | switch, load, atten.   |
+          +--------+  +--------+                               +------------------------+
 ```
 
 ## Ports
@@ -123,20 +122,22 @@ signoff/output_core.toml` matches the drawn core against `circuit/output_core.sp
 seconds and writes the extracted netlist to `build/extracted/output_core.spice`.
 
 `make sim CORNER=slow_hot` runs the trim bench at another corner, and
-`make bench BENCH=cold CORNER=fast_hot` runs any bench, each through `signoff sim`. `make sweep`
-sweeps ENR at 150 GHz against alpha (the signal share of stage 2's current) and against the
-stage-1 current at the five corners from ideal bias currents, writes `doc/sweep.csv` and
-`doc/sweep.png`, refits the code law in `circuit/trim_law.csv` (alpha for each code) and
-regenerates `circuit/trim_dac.sp`. It takes about half a minute with three ngspice processes.
-`make model-parameters` remakes the model's committed parameter set
-(`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench. After a circuit change,
-run `make soa-bench` to regenerate the device-limit bench from the circuit files, and after a
-change of the circuit's nodes run `make nodeset` (about 4 minutes), which writes the operating-point
-guesses that let every whole-circuit bench converge without gmin stepping. `make crossings` draws and
-extracts output_core, runs each block's shortest bench at the crossings of the supply,
-temperature and process ranges on the extracted core, outside CI, and records them in
-`doc/crossings.csv`. It takes about 15 minutes with three ngspice processes and fails if any run
-gives no figure.
+`make bench BENCH=cold CORNER=fast_hot` runs any bench, each through `signoff sim` and each after
+drawing output_core, which every whole-circuit bench simulates extracted. `make sweep` draws and
+extracts output_core, sweeps ENR at 150 GHz against alpha (the signal share of the output stage's
+current) and against the stage-1 current at the five corners from ideal bias currents, with the
+RF share of the signal cascode at 150 GHz, writes `doc/sweep.csv` and `doc/sweep.png`, refits the
+code law in `circuit/trim_law.csv` (alpha for each code) and regenerates `circuit/trim_dac.sp`. It
+takes about a minute with three ngspice processes. `make model-parameters` remakes the model's
+committed parameter set (`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench.
+After a circuit or layout change, run `make soa-bench` to regenerate the device-limit bench from
+the circuit files and output_core's extracted netlist, whose device names it probes, and after a
+change of the circuit's nodes run `make nodeset` (about 2 minutes), which writes the
+operating-point guesses that let every whole-circuit bench converge without gmin stepping.
+`make crossings` draws and extracts output_core, runs each block's shortest bench at the
+crossings of the supply, temperature and process ranges on the extracted core, outside CI, and
+records them in `doc/crossings.csv`. It takes about 40 minutes with three ngspice processes and
+fails if any run gives no figure.
 
 `make temperature` finds the code trimmed at 27 C with the trim bench at the tt, slow_hot and
 fast_cold process, supply and passives, then takes one noise point at 150 GHz at that code at
@@ -166,7 +167,7 @@ of `benches/nodeset.inc` for that code and state.
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one block a file: gain_stage, steer_stage, output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
+| `circuit/` | one block a file: gain_stage (stages 1 and 2), output_core, trim_dac (generated), tline, stub, rf_pad, and the levels rf_chain, amplifier and spotnoise |
 | `layout/` | `output_core.py`, the klayout.db script that draws output_core (`make layout` writes `build/layout/output_core.gds` and `doc/output_core_layout.png`) |
 | `benches/` | ngspice testbenches and `measure.py`, which turns their data into figures; the trim search's Icarus testbench in `benches/logic/` |
 | `signoff/` | the sign-off configurations (`spotnoise.toml` for the whole circuit, `output_core.toml` for the drawn core), the locked limits and the pending list |
