@@ -244,12 +244,6 @@ def limit_text(kind, limit):
                 f"{limit:.4g}" if isinstance(limit, float) else limit)
 
 
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, stdout=subprocess.PIPE,
-                            stderr=subprocess.DEVNULL, text=True)
-    return result.stdout.strip() or "unknown"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default="build/crossings", help="run folders go under here")
@@ -262,7 +256,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.csv"))
     args = parser.parse_args()
     top = Path(args.dir).resolve()
-    source = commit()
+    source = spice_run.commit()
     crossings = [name for name in CROSSINGS if name in (args.crossing or CROSSINGS)]
     benches = [name for name in BENCHES if name in (args.bench or BENCHES)]
     if not args.schematic and any(BENCHES[bench]["core"] for bench in benches):

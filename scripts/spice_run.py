@@ -94,6 +94,17 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def commit(paths=("circuit", "benches", "layout", "scripts", "signoff")):
+    """The commit a study runs from, marked when the files that make its figures differ from it."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode or not result.stdout.strip():
+        sys.exit("spice_run: cannot name the commit this run starts from")
+    dirty = subprocess.run(["git", "status", "--porcelain", *paths], cwd=ROOT, capture_output=True, text=True)
+    if dirty.returncode:
+        sys.exit("spice_run: cannot read the work tree's state")
+    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def ngspice_errors(log):
     """The lines of an ngspice log that say a run failed: errors, fatal errors and a collapsed time step."""
     return [line.strip() for line in log.splitlines()

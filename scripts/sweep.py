@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "spotnoise.limits.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
@@ -66,15 +67,6 @@ def read(folder, pattern, key):
         point["t_band"] = temperatures
         rows.append((point[key], point))
     return sorted(rows, key=lambda row: row[0])
-
-
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
-        sys.exit("sweep: cannot name the commit that the sweep ran")
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "benches/sweep.sp"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted circuit changes" if dirty else "")
 
 
 def enr(temperature):
@@ -167,7 +159,7 @@ def main():
     # write the table
     table = ROOT / "doc" / "sweep.csv"
     with table.open("w") as out:
-        out.write(f"# written by scripts/sweep.py from benches/sweep.sp (extracted output_core, other blocks schematic, ideal bias sources), commit {commit()}\n")
+        out.write(f"# written by scripts/sweep.py from benches/sweep.sp (extracted output_core, other blocks schematic, ideal bias sources), commit {spice_run.commit()}\n")
         out.write("corner,sweep,alpha,i1_ma,stage1_ma,output_ma,signal_ma,rf_share,t_150_k,enr_150_db,enr_band_min_db\n")
         for corner in corners:
             for sweep, rows in (("alpha", [corner.floor] + corner.rows), ("stage1", corner.stage1)):
