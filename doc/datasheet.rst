@@ -9,8 +9,8 @@ stage is switched off and the pad sees a matched, nearly thermal source. A five-
 excess noise ratio (ENR), which you trim to 18 dB at 150 GHz once on the tester.
 
 The noise comes from a three-stage npn13G2 cascode amplifier whose first stage is terminated in
-10 ohm. Stage 2 divides its current between a signal cascode and a dump cascode, and a bias DAC
-sets the signal share from CODE[4:0], so ENR rises with the code. A resistive load with a pi
+10 ohm. The output stage divides its current between a signal cascode and a dump cascode, and a
+bias DAC sets the signal share from CODE[4:0], so ENR rises with the code. A resistive load with a pi
 attenuator holds the output match in both states. Every bias follows IREF, so the noise tracks
 the reference current that you supply.
 
@@ -77,7 +77,7 @@ Results
 -------
 
 Every figure in this section comes from the sign-off run of 2026-12-21 on a clean clone
-(``.ci/run`` at commit 9453cc0, ``signoff run signoff/spotnoise.toml``), which simulates the whole
+(``.ci/run`` at commit 785ee67, ``signoff run signoff/spotnoise.toml``), which simulates the whole
 circuit with the extracted output_core and the other blocks from their schematics. The trimmed
 code is the first code whose ENR at 150 GHz reaches 17.75 dB. Where no code reaches it, the
 figures are at code 31. The limits are the specification's unless a row says otherwise, and the
@@ -95,102 +95,109 @@ slow corners miss the ENR rows (see Rows not met).
      - fast_hot
    * - Trimmed code
      - first code at 17.75 dB or above
-     - 26
+     - 27
      - 31, not found
      - 31, not found
-     - 18
-     - 13
+     - 20
+     - 17
    * - ENR at 150 GHz, trimmed
      - 17.5 to 18.5 dB
-     - 17.81
-     - 14.68
-     - 14.94
-     - 17.91
-     - 17.91
+     - 17.79
+     - 14.12
+     - 14.98
+     - 18.19
+     - 17.77
    * - Lowest ENR from 130 to 170 GHz, trimmed
      - at least 15 dB
-     - 15.84
-     - 12.51
-     - 13.10
-     - 15.84
-     - 16.04
+     - 16.52
+     - 11.10
+     - 14.10
+     - 16.47
+     - 16.20
+   * - Frequency of the lowest ENR
+     - 
+     - 130 GHz
+     - 170 GHz
+     - 170 GHz
+     - 130 GHz
+     - 130 GHz
    * - ENR flatness from 130 to 170 GHz (stretch)
      - at most 4 dB
-     - 3.06
-     - 2.17
-     - 2.23
-     - 5.15
-     - 3.89
+     - 1.78
+     - 3.37
+     - 0.97
+     - 4.21
+     - 2.92
    * - Trim range, code 31 less code 0
      - at least 10 dB
-     - 7.07
-     - 4.43
-     - 5.53
-     - 9.33
-     - 8.76
+     - 12.15
+     - 10.07
+     - 10.47
+     - 14.01
+     - 13.85
    * - Smallest step
      - at least 0 dB
-     - 0.17
-     - 0.10
-     - 0.13
-     - 0.22
-     - 0.24
+     - 0.37
+     - 0.30
+     - 0.32
+     - 0.43
+     - 0.42
    * - Largest step
      - at most 0.5 dB
-     - 0.30
-     - 0.29
-     - 0.26
-     - 0.35
-     - 0.32
+     - 0.48
+     - 0.43
+     - 0.46
+     - 0.47
+     - 0.46
    * - Y at 150 GHz, trimmed
      - at least 14.6 dB
-     - 17.88
-     - 14.06
-     - 16.18
-     - 19.07
-     - 17.22
+     - 17.83
+     - 13.52
+     - 16.23
+     - 19.28
+     - 16.99
    * - Off-state noise temperature, code 31
      - at most 580 K
-     - 292.1
-     - 349.0
-     - 227.5
-     - 226.3
-     - 347.2
+     - 298.0
+     - 354.8
+     - 231.0
+     - 231.6
+     - 356.3
    * - \|S22\| on, every code
      - at most -8 dB (stretch -12 dB)
-     - -10.60
-     - -10.45
-     - -10.32
-     - -10.59
-     - -10.64
+     - -13.23
+     - -12.95
+     - -12.76
+     - -14.14
+     - -13.94
    * - \|S22\| off, every code
      - at most -8 dB (stretch -12 dB)
-     - -11.09
-     - -10.95
-     - -10.85
-     - -10.38
-     - -10.32
+     - -14.57
+     - -14.07
+     - -13.84
+     - -15.17
+     - -15.09
    * - mu of the amplifier, both states, 1 to 300 GHz
      - above 1
-     - 1.110
-     - 1.110
-     - 1.110
-     - 1.110
-     - 1.110
+     - 1.153
+     - 1.155
+     - 1.155
+     - 1.152
+     - 1.152
    * - Real-number model against the transistors
      - within 0.5 dB
-     - 0.063
-     - 0.013
-     - 0.008
-     - 0.126
-     - 0.027
+     - 0.038
+     - 0.039
+     - 0.012
+     - 0.041
+     - 0.050
    * - Ringing 500 ps after a 1 ps kick (project's row)
      - at most 0.1 of the first swing
-     - 0.093
-     - 0.090
-     - 0.090
-     - 0.096
-     - 0.094
+     - 0.042
+     - 0.037
+     - 0.039
+     - 0.078
+     - 0.046
 
 ENR, range and steps are in dB at 150 GHz, and \|S22\| is the highest from 130 to 170 GHz over
 all 32 codes. The model row gives the difference of ENR at 150 GHz at the model's trimmed code.
@@ -206,45 +213,39 @@ and -40 C) and fast_cold and fast_hot (2.4 V, fast process and passives, -40 C a
      - Figure
    * - On-state power at code 31, tt
      - at most 90 mW
-     - 61.0 mW
+     - 77.0 mW
    * - ENR at 150 GHz, trimmed, ten tt mismatch samples
      - 17.5 to 18.5 dB
-     - 17.81 to 18.01 dB, and 17.41 dB in sample 10 at code 31
+     - 17.70 to 18.15 dB
    * - Trim range, ten tt mismatch samples
      - at least 10 dB
-     - 6.40 to 8.23 dB
+     - 11.26 to 14.35 dB
    * - Steps, ten tt mismatch samples
      - 0 to 0.5 dB
-     - 0.16 to 0.33 dB
-   * - ENR at 150 GHz, trimmed, ten mismatch samples at slow_hot and fast_cold
-     - 17.5 to 18.5 dB
-     - 17.81 to 18.11 dB at fast_cold, 13.42 to 15.52 dB at slow_hot
-   * - On-to-off ratio of the output core's transmission to the pad (project's row)
+     - 0.33 to 0.4999 dB, and 0.5004 dB in sample 6
+ENDS_ROW
+   * - On-to-off ratio of the output core's transmission to the pad, code 31 (project's row)
      - at least 32 dB
-     - 34.1 dB at slow_hot (``signoff run signoff/output_core.toml``)
+     - 32.96 dB at slow_hot (``signoff run signoff/output_core.toml``)
 
 Rows not met
 ~~~~~~~~~~~~
 
 These rows are open on the project's pending list. The ENR and Y rows at the slow corners miss
-for lack of gain at 150 GHz, where the chain gives about 3 dB at slow_hot against 11 dB at tt.
-The trim range is short at every corner, because the signal cascode passes its share of stage
-2's own shot noise, which moves ENR almost linearly with the share instead of with its square.
+for lack of gain at 150 GHz: at code 31 ENR reaches 14.12 dB at slow_hot and 14.98 dB at
+slow_cold, against the 17.75 dB that the trim needs.
 
-- ENR at 150 GHz, trimmed: no code reaches the window at slow_hot (14.68 dB at code 31) and
-  slow_cold (14.94 dB).
-- Lowest ENR from 130 to 170 GHz: 12.51 dB at slow_hot and 13.10 dB at slow_cold.
-- Trim range: 4.43 to 9.33 dB over the corners against 10 dB, at every corner.
-- Y at 150 GHz: 14.06 dB at slow_hot, against 14.6 dB.
-- ENR at 150 GHz with mismatch: one tt sample of ten reaches only 17.41 dB at code 31, and no
-  slow_hot sample trims.
-- Trim range with mismatch: 6.40 to 8.23 dB over the ten tt samples.
+- ENR at 150 GHz, trimmed: no code reaches the window at slow_hot (14.12 dB at code 31) and
+  slow_cold (14.98 dB).
+- Lowest ENR from 130 to 170 GHz: 11.10 dB at slow_hot and 14.10 dB at slow_cold.
+- Y at 150 GHz: 13.52 dB at slow_hot, against 14.6 dB.
+- Largest step with mismatch: 0.5004 dB in one tt sample of ten, against 0.5 dB.
+ENDS_BULLET
 
-The stretch goals are missed as well: \|S22\| reaches -10.32 dB against -12 dB, and the ENR
-flatness is 5.15 dB at fast_cold against 4 dB. Outside the sign-off rows, stage 2's mu falls to
-1.099 at one crossing of fast devices, slow passives and -40 C, against the project's own 1.1.
-At the crossings of slow HBTs with either corner of the passives, ENR at 150 GHz reaches only
-13.2 to 14.8 dB at the top of the trim range (design notes, Crossings).
+The ENR flatness stretch goal is missed at fast_cold (4.21 dB against 4 dB). At the crossings
+of slow HBTs with either corner of the passives, ENR at 150 GHz reaches only 13.5 to 13.6 dB at
+the top code, and with fast passives at 85 C the span from code 0 to code 31 on the sweep deck is
+9.56 dB (design notes, Crossings).
 
 ENR against frequency and code
 ------------------------------
@@ -260,7 +261,7 @@ point of the band lies at 130 GHz.
    :alt: ENR at 150 GHz against code, five corners
 
 ENR at 150 GHz against the code (trim bench, extracted, the same runs). The grey band is the
-trimmed window of 17.5 to 18.5 dB. Each step is between 0.10 and 0.35 dB, so the first code at
+trimmed window of 17.5 to 18.5 dB. Each step is between 0.30 and 0.48 dB, so the first code at
 or above 17.75 dB lies inside the window.
 
 .. image:: datasheet_s22.png
@@ -285,33 +286,34 @@ corner, slow uses the process, supply and passives of slow_hot, and fast those o
    :header-rows: 1
 
    * - Die temperature
-     - tt, code 26
+     - tt, code 27
      - slow, code 31 (not trimmed)
-     - fast, code 14
+     - fast, code 18
    * - -40 C
-     - 17.14
-     - 14.94
-     - 16.61
+     - 17.32
+     - 14.98
+     - 17.28
    * - 0 C
-     - 17.66
-     - 15.22
-     - 17.43
+     - 17.73
+     - 15.09
+     - 17.90
    * - 27 C
-     - 17.81
-     - 15.20
      - 17.79
+     - 14.96
+     - 18.12
    * - 55 C
-     - 17.84
-     - 15.03
-     - 18.04
-   * - 85 C
      - 17.72
-     - 14.68
-     - 18.19
+     - 14.65
+     - 18.22
+   * - 85 C
+     - 17.49
+     - 14.12
+     - 18.22
 
-At tt the trimmed part stays within 17.5 to 18.5 dB from 0 to 85 C and reads 17.14 dB at -40 C.
-At the fast process ENR rises by 1.59 dB from -40 to 85 C and leaves the window below 27 C. No
-code reaches 17.75 dB at 27 C with the slow process, so that column is at code 31. When you use
+At tt the trimmed part stays within 17.5 to 18.5 dB from 0 to 55 C and reads 17.49 dB at 85 C
+and 17.32 dB at -40 C. At the fast process ENR rises by 0.94 dB from -40 to 85 C and falls below
+the window at -40 C. No code reaches 17.75 dB at 27 C with the slow process, so that column is
+at code 31. When you use
 the source at a die temperature far from that of the trim, take its ENR from this table rather
 than the nominal 18 dB, or trim again at the temperature of use. The 27 C points agree with the
 trim bench's own figures at the same code within 0.01 dB, which ``make temperature`` checks.
@@ -324,7 +326,7 @@ Layout
 
 output_core is drawn. The picture comes from ``make layout``, which writes the core's GDS, and
 every figure above marked extracted simulates the capacitance extracted from it. The core
-measures 99.7 um by 146.8 um and passes DRC and LVS in the sign-off run of the drawn core
+measures 132.3 um by 174.2 um and passes DRC and LVS in the sign-off run of the drawn core
 (``signoff run signoff/output_core.toml``).
 The other blocks are not drawn yet and are simulated from their schematics with estimated wire
 capacitance.

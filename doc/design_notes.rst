@@ -2,12 +2,535 @@ Design notes
 ============
 
 These notes record how spotnoise was sized and each failure met on the way,
-with its cause and fix. Every figure names the run that made it. They come from the schematic,
-with estimated wire loads, except in the section on the output core's layout, which says for
-each figure whether it comes from the extracted core.
+with its cause and fix. Every figure names the run that made it and says whether it comes from
+the schematic or the extracted output core. Since the output stage was steered, every
+whole-circuit bench and the sweep simulate the extracted core.
 
-Steered stage 2
----------------
+Steered output stage
+--------------------
+
+The trim steers the output stage. Stages 1 and 2 are alike gain stages (``circuit/gain_stage.sp``)
+at fixed currents that follow about the square of absolute temperature, and the output core
+(``circuit/output_core.sp``) keeps its common-emitter device whole at a fixed PTAT current and
+divides that device's collector current between a signal cascode, whose collector goes to the
+output choke, and a dump cascode, whose collector goes to the decoupled feed. The cascode bases
+are the collectors of diode-connected replicas fed by the DAC's IS and ID, and the replicas share
+one emitter node, so the split follows alpha = IS / (IS + ID). Whatever current a cascode passes
+carries its full shot noise, so the steered output stage passes alpha squared times the noise of
+both stages ahead of it and alpha times its own shot noise. In the second build step the steered
+stage had only one stage ahead of it, and its range stopped at 4.4 dB at slow_hot.
+
+.. list-table:: Stage sizes, currents at 27 C (85 C, fast_hot) from the sweep bench
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Current
+     - Reason
+   * - 1 (gain_stage)
+     - Nx = 8 cascode, 1 to 8 mirror from I1 (1.2 mA)
+     - 9.9 mA (14.8 mA)
+     - 0.25 dB more ENR at slow_hot than at I1 = 1.0 mA, 1.85 mA per emitter at fast_hot
+   * - 2 (gain_stage)
+     - Nx = 8 cascode, 1 to 8 mirror from I2 (1.0 mA)
+     - 8.3 mA (12.3 mA)
+     - I2 = 1.1 mA gave only 0.12 dB more at slow_hot for 2 mW
+   * - 3 (output_core)
+     - Nx = 6 common-emitter device, 1 to 6 mirror from I3 (1.53 mA); six Nx = 2 signal and five
+       Nx = 2 dump cascodes; eleven Nx = 2 replicas, each with 0.34 kohm in its emitter
+     - 9.0 mA (10.8 mA)
+     - 0.39 dB more at slow_hot than at I3 = 1.33 mA, 1.8 mA per emitter at fast_hot
+
+Each replica runs at 1/24 of its cascode's current (IS + ID = 383 uA), so an emitter resistor of
+24 times the cascode's own 14.3 ohm gives both the same drop. The replica emitters sit on a
+diode and 0.64 kohm above VSS, so the shared emitter node tracks the common-emitter device's Vbe
+and stays 38 to 58 mV above its base at every corner, while the signal base stays at or below
+1.905 V at slow_cold, 0.3 V under VCC, where the DAC's outputs keep their current. Each base has
+1.2 pF with 1 ohm to VSS, and a second 1.2 pF behind 40 ohm (see the kick failure below).
+
+Headroom
+~~~~~~~~
+
+The gain stages' cascode bases sit at 0.90 times VCC (0.78 before). Stage 1's common-emitter
+device then has its base-collector junction reverse-biased by 0.066 V at slow_cold and by
+0.12 V at slow_hot, where it was forward-biased by 0.19 and 0.14 V. The soa bench prints the
+largest base-collector voltage of the three common-emitter devices as ``vbc_max_v`` under the
+project row ``soa_headroom`` (at most 0 V): -0.038 V at slow_cold and -0.058 V at fast_hot,
+both on the output stage (schematic runs of the soa bench). The cascodes of the gain stages
+are forward-biased by up to 0.08 V at slow_hot, where the feed resistor drops 0.26 V, which
+is far from saturating them.
+
+ENR against alpha
+~~~~~~~~~~~~~~~~~
+
+``make sweep`` feeds the chain from ideal currents that follow the DAC's bias law and takes ENR
+at 150 GHz against alpha from 0.999 down to 0.087 in steps of 4 %, with the extracted
+output_core, and against I1 at alpha 0.97. It also takes the signal cascode's collector voltage
+at 150 GHz, whose ratio to its value at alpha 0.999 is the RF share below. The data are in
+``doc/sweep.csv``.
+
+.. image:: sweep.png
+
+.. list-table:: Sweep bench, extracted output_core, other blocks schematic (make sweep, commit named in doc/sweep.csv)
+   :header-rows: 1
+
+   * - Corner
+     - dB an octave, 0.97 to 0.485
+     - 0.485 to 0.243
+     - 0.243 to 0.121
+     - ENR at 0.15 (dB)
+     - ENR at 0.97 (dB)
+     - floor at alpha 0.001 (K)
+   * - tt
+     - 5.44
+     - 3.79
+     - 4.69
+     - 7.02
+     - 19.66
+     - 351
+   * - slow_hot
+     - 4.44
+     - 3.11
+     - 3.76
+     - 3.91
+     - 14.26
+     - 381
+   * - slow_cold
+     - 4.64
+     - 3.19
+     - 4.14
+     - 3.95
+     - 14.81
+     - 250
+   * - fast_cold
+     - 5.98
+     - 4.56
+     - 5.64
+     - 8.55
+     - 23.16
+     - 299
+   * - fast_hot
+     - 6.05
+     - 4.48
+     - 5.40
+     - 10.03
+     - 24.47
+     - 483
+
+The floor at alpha 0.001 is near ambient at every corner (1,100 K with stage 2 steered), because
+the output stage's own shot noise is steered too. The spread between fast_hot and slow_hot at
+alpha 0.97 is 10.2 dB.
+
+.. list-table:: RF share of the signal cascode at 150 GHz, same run
+   :header-rows: 1
+
+   * - alpha
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0.97
+     - 0.935
+     - 0.931
+     - 0.947
+   * - 0.5
+     - 0.494
+     - 0.530
+     - 0.475
+   * - 0.3
+     - 0.355
+     - 0.393
+     - 0.322
+   * - 0.15
+     - 0.210
+     - 0.241
+     - 0.177
+   * - 0.1
+     - 0.144
+     - 0.168
+     - 0.117
+
+At alpha 0.5 the share is within 10 % of alpha at every corner. At 0.15 it is 18 % (fast_cold)
+to 61 % (slow_hot) high, because each cascode's emitter impedance at 150 GHz holds its emitter
+resistance and its base impedance divided by beta at that frequency, and neither shrinks with
+current. Two-emitter cascodes halve both against one-emitter devices, and at alpha 0.15 they
+took the share at slow_hot from 0.31 to 0.24. Three-emitter devices lost more to the shared
+node's capacitance than they gained (0.8 dB less ENR at slow_hot at alpha 0.97).
+
+Trim budget
+~~~~~~~~~~~
+
+.. list-table:: The trim budget against the sweep (extracted core) and the trim bench
+   :header-rows: 1
+
+   * - Row
+     - Budget
+     - Reached
+   * - ENR at code 31, slow_hot and slow_cold
+     - 18.25 dB closes the rows
+     - 14.26 and 14.81 dB (sweep)
+   * - ENR at code 0, fast_cold and fast_hot
+     - at most 17.75 dB
+     - 9.00 and 10.45 dB (sweep)
+   * - range at every corner
+     - at least 10.5 dB
+     - 10.01 (slow_hot) to 14.16 dB (fast_cold), sweep
+   * - step at the steepest corner, every code
+     - at most 0.48 dB
+     - 0.46 dB by the fit
+   * - slope ratio, steepest over shallowest corner
+     - at most 1.3
+     - 1.41
+   * - band edges with 17.75 dB at 150 GHz
+     - at least 15.5 dB
+     - 16.04 to 16.39 dB at tt and the fast corners; slow_hot and slow_cold do not reach 17.75 dB
+   * - power at typical
+     - at most 70 mW
+     - 77 mW (power bench, tt)
+
+The code law
+~~~~~~~~~~~~
+
+``scripts/sweep.py`` fixes alpha at 0.97 at code 31, so the dump cascode keeps 3 % of the
+current and its base never floats, and walks down, taking at each code the largest step of
+alpha that keeps every corner's ENR step at 0.46 dB. Code 0 lands at alpha 0.154. With the slope
+ratio at 1.41 the shallowest corner, slow_hot, gets 10.0 dB of range. A step of 0.48 dB at the
+steepest corner would give it 10.4 dB, but the DAC's code-to-code error and the whole circuit's
+departure from the sweep (up to 0.03 dB a step) then took fast_cold's largest step to 0.501 dB
+on the trim bench. The law is interpolated in log alpha between the sweep's points, so the grid
+must be fine: with steps of 10 % near the top, the trim bench found steps of 0.61 dB at code 31
+where the sweep predicted 0.47 dB.
+
+The slow corners
+~~~~~~~~~~~~~~~~
+
+ENR at code 31 at slow_hot and slow_cold must reach 18.25 dB for the rows there to close. Each
+lever was measured before it was kept. The figures are ENR at 150 GHz at alpha 0.97 from
+scratch copies of the sweep deck (five-point band, ideal bias), on the schematic unless marked
+extracted.
+
+.. list-table:: Levers at the slow corners, ENR at 150 GHz at alpha 0.97 (dB)
+   :header-rows: 1
+
+   * - Lever
+     - slow_hot
+     - fast_hot
+     - Kept
+   * - steering cascodes Nx = 1 to Nx = 2, base capacitors 0.3 to 1.2 pF (networks as before)
+     - +0.67 (14.13 to 14.80)
+     - +0.88
+     - yes; slow_hot's span from 0.97 to 0.15 rose from 8.7 to 10.6 dB
+   * - cascode bases at 0.90 instead of 0.78 times VCC
+     - +0.33
+     - +0.64
+     - yes
+   * - networks retuned for the plain stage 2, band held
+     - -0.81 against the untuned networks, whose band edge at slow_hot was 0.9 dB lower
+     - -2.08
+     - yes, for the band
+   * - I1 1.0 to 1.2 mA
+     - +0.24
+     - +0.48
+     - yes
+   * - I2 1.0 to 1.1 mA
+     - +0.12
+     - +0.12
+     - no, 2 mW for 0.12 dB
+   * - I3 1.33 to 1.53 mA
+     - +0.39
+     - +0.47
+     - yes
+   * - attenuator 2.0 to 1.1 dB (extracted)
+     - +0.72
+     - +0.80
+     - yes, worst \|S22\| -12.6 dB before, -12.9 dB after the pad line and stub were retuned
+   * - code 31 at alpha 0.999 instead of 0.97
+     - +0.66
+     - +0.48
+     - no, the dump cascode's base would float
+
+The drawn core costs about 1 dB at 150 GHz against its schematic at the same networks (tt 19.27
+to 18.44 dB, slow_hot 14.02 to 12.87 dB at a 21 pH choke) and moves the peak down, so every
+network was tuned again on the extracted core (see the failures below). With every lever kept,
+slow_hot reaches 14.26 dB and slow_cold 14.81 dB on the sweep. The best figure of the whole
+circuit is given under Trim at the corners. The rows enr_150, enr_band and function at the slow
+corners stay open on the pending list with these attempts: closing them needs about 4 dB more
+gain at 150 GHz at slow_hot than three stages give.
+
+Failures met while steering the output stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - \|S22\| of -7.7 dB on the drawn core (pad bench)
+     - six two-emitter cascodes and 17.6 fF of wiring on COL against a choke tuned for the old core
+     - output choke 26 to 16 pH, pad line 33 to 43 pH, stub 42 to 70 pH, tuned on the extracted
+       core together with ENR; -12.9 dB worst
+   * - ENR on the extracted core about 1 dB under the schematic, band peak lower
+     - wiring on the shared emitter node (31.8 fF), the base (12 fF) and COL
+     - interstage networks tuned again on the extracted core (choke 1 103 pH, line 38 pH,
+       0.6 pF; choke 2 114 pH, 1.0 pF)
+   * - kick bench 0.149 at the signal and dump bases (limit 0.1)
+     - each base sits behind its replicas' bias resistance (2.2 kohm on the dump side at code
+       31) and settled over nanoseconds, which the late window reads as ringing left
+     - a second 1.2 pF on each base behind 40 ohm takes half a kick's charge within about
+       25 ps; 0.041 at tt on the schematic
+   * - trim bench step of 0.61 dB at code 31 (tt), 0.50 at code 28
+     - the sweep's grid of 10 % near the top, between which the law interpolates
+     - grid of 4 % from 0.97 down
+   * - steps up to 0.53 dB at fast_cold
+     - the DAC's rounding at 400 unit fingers (code 1 had 6 fingers)
+     - 2000 unit fingers, 0.010 dB of rounding
+   * - stage 2's mu 1.087 at 87 GHz at fast_cold
+     - the plain stage 2 has more gain below the band than the steered one
+     - resistor across stage 2's choke 2.03 to 1.3 kohm, 0.1 dB of ENR; mu 1.144
+   * - soa bench stopped: no device xqs1 in the whole-circuit run
+     - the extracted core keeps the schematic names of xq1, xqref and xqrep only, because the
+       cascodes and replicas are interchangeable
+     - ``scripts/gen_soa.py`` reads output_core's devices from its extracted netlist, and
+       ``make soa-bench`` draws and extracts the core first
+   * - signal current of 127 mA in the sweep table
+     - a resistor's current read after a noise analysis is not the operating point's
+     - the sweep deck runs an operating point first and reads the choke's drop from it
+
+Trim at the corners
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Trim bench, extracted output_core, sign-off run on a clean clone at commit 785ee67
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ENR at 150 GHz
+     - Lowest in band, where
+     - Range
+     - Steps
+     - Y
+     - T_cold (cold bench)
+     - worst \|S22\| on, off
+   * - tt
+     - 27
+     - 17.79
+     - 16.52, 130 GHz
+     - 12.15
+     - 0.37 to 0.48
+     - 17.83
+     - 298.0 K
+     - -13.23, -14.57
+   * - slow_hot
+     - 31, not found
+     - 14.12
+     - 11.10, 170 GHz
+     - 10.07
+     - 0.30 to 0.43
+     - 13.52
+     - 354.8 K
+     - -12.95, -14.07
+   * - slow_cold
+     - 31, not found
+     - 14.98
+     - 14.10, 170 GHz
+     - 10.47
+     - 0.32 to 0.46
+     - 16.23
+     - 231.0 K
+     - -12.76, -13.84
+   * - fast_cold
+     - 20
+     - 18.19
+     - 16.47, 130 GHz
+     - 14.01
+     - 0.43 to 0.47
+     - 19.28
+     - 231.6 K
+     - -14.14, -15.17
+   * - fast_hot
+     - 17
+     - 17.77
+     - 16.20, 130 GHz
+     - 13.85
+     - 0.42 to 0.46
+     - 16.99
+     - 356.3 K
+     - -13.94, -15.09
+
+The range now meets 10 dB at every corner, 10.07 dB at slow_hot. The slow corners stop at
+14.12 and 14.98 dB at code 31, which is the best figure of the steered output stage with every
+lever spent (see The slow corners). Mu of every stage is at least 1.130 (stage 1 at fast_cold),
+the amplifier's at least 1.152, and the output stage's hot and cold at both code ends at least
+1.151. The device limits hold with Vce at most 1.47 V (fast_hot), junctions at 114 C and 1.80 mA
+per emitter, and the largest base-collector voltage of a common-emitter device is -0.06 V.
+
+Mismatch
+~~~~~~~~
+
+The ten tt samples of the same run trim to 17.70 to 18.15 dB (codes 27 to 31), with ranges of
+11.26 to 14.35 dB and steps of 0.33 to 0.50 dB. Sample 6 has one step of 0.5004 dB, 0.0004 dB over
+the limit, because the law leaves tt's largest step at 0.48 dB and the units' mismatch adds to
+it. ENR at tt's nominal code 27 spreads by 0.61 dB (one sigma, 15.96 to 18.05 dB over the
+samples), against 0.82 dB with stage 2 steered and the plan's 0.3 dB. Each stage's current comes
+from a mirror with one reference device, and the kit draws 10 % of area for each npn13G2
+instance, so each mirror moves its stage's current by about 14 %. Neither the regulation of each
+stage against its feed resistor nor mirrors of several separate instances, the two fixes of the
+plan, was tried in this build step, and the budget stays open on the pending list.
+
+Bias DAC for the steered output stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/gen_trim_dac.py`` generates ``circuit/trim_dac.sp`` from the law. I1 (1.2 mA) and I2
+(1.0 mA) come from the shaped line, which rises about as the square of absolute temperature. I3
+(1.53 mA) and the unit array's reference come from the PTAT line, so IS + ID (383 uA) follows
+I3's law and does not move with the code. The array has 2000 unit fingers, so the largest
+rounding error of alpha is 0.011 dB. The DAC's codes bench at tt reads alpha within +0.16 dB of
+the law at code 0 and within 0.04 dB above code 14, and IS + ID 0.32 to 0.60 % off PTAT at the
+temperature ends (``benches/blocks/trim_dac_codes.sp``, scratch runs through
+``scripts/spice_run.py``).
+
+I3's output gate is held at VCC by a release switch until a PTAT copy has charged 6.1 pF through
+1 Mohm, so I3 reaches the output stage 1.45 to 2.77 us after IS + ID and both cascode bases are
+up at the five corners (start-up bench, figure ``startup_i3_lag_us`` under the project row
+``dac_startup_i3_order``). The old 1 Mohm and 1 pF lag moved onto I3 gave only 0.2 us of lag at
+tt, arrived 0.12 us early at fast_cold, and moved I3 by 2.8 % through the resistor's leakage.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+``model/spotnoise_model.sv`` cascades stage 1 and stage 2, each an available gain and noise
+temperature, and the output block, described by its transducer gain into 50 ohm and the noise it
+delivers there, hot and cold, against alpha on a 41-point geometric grid from 0.12 to 0.99,
+interpolated in log alpha. With 16 points the interpolation was up to 0.126 dB off at the top
+codes, against 0.027 dB with 41. ``benches/model.py`` takes alpha at each code from a DAC
+simulation at the corner, with I3 held at 1.35 V, where the output mirror's input sits (at 0.9 V
+I3 read 0.55 % off).
+
+Output core redrawn
+~~~~~~~~~~~~~~~~~~~
+
+``layout/output_core.py`` draws the steered core: the common-emitter device with its mirror
+reference beside it, the six signal cascodes in a row north of the shared emitter node and the
+five dump cascodes mirrored south of it, each replica in line with its own cascode, the signal
+collectors climbing to one COL line on TopMetal1, and the load capacitor, DC block and
+attenuator in line with it. Each device's size sits in one table at the top of the script. The
+core is 23,041 um^2, and its extracted wiring adds 375 fF in all. ``signoff run
+signoff/output_core.toml`` ends SIGNOFF PASS: DRC clean, LVS matched (67 devices, 11 ports), and
+the block's rows met at every corner.
+
+.. list-table:: Block rows of the drawn core, ``signoff run signoff/output_core.toml``
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+   * - pad_s22, worse state, 130 to 170 GHz
+     - at most -8 dB
+     - -12.94 dB (slow_cold)
+   * - att_loss at 150 GHz, 1.1 dB drawn
+     - 1.0 to 1.4 dB
+     - 1.095 (fast_hot) to 1.275 dB
+   * - on_off_ratio at code 31, 130 to 170 GHz
+     - at least 32 dB
+     - 32.96 dB (slow_hot)
+
+The short attenuator leg (``tests/faults/attenuator_short_leg.patch``) reads 0.93 to 1.08 dB and
+is caught at two corners. The on-to-off ratio keeps 0.96 dB of margin at slow_hot. About 2.1 fF
+between COL and the shared emitter node lies inside the npn cells themselves, and without it the
+ratio would be 36.3 dB (extraction of scratch variants of the layout). A Metal2 shield tied to
+IBS over the collectors gained only 0.33 dB and added 5 fF to the shared node, so it was not
+kept.
+
+.. list-table:: Extracted wiring capacitance on the RF nets (fF, each net's total)
+   :header-rows: 1
+
+   * - IN
+     - base
+     - tail
+     - COL
+     - load
+     - att
+     - OUT
+     - IBS
+     - IBD
+   * - 5.8
+     - 12.1
+     - 31.8
+     - 17.6
+     - 8.6
+     - 16.4
+     - 9.1
+     - 43.6
+     - 31.2
+
+At the same networks, the extracted core gave 18.44 dB at tt and 12.87 dB at slow_hot at alpha
+0.97, against 19.27 and 14.02 dB on the schematic (scratch sweep decks, 21 pH choke). The
+networks in ``circuit/rf_chain.sp`` are tuned on the extracted core, so the schematic core is no
+longer simulated by any bench.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` ran each block's shortest bench once at the eight crossings of the
+specification's ranges (fast and hot at 2.2 V, slow and cold at 2.4 V, fast passives with slow
+HBTs and MOS and the reverse, each at -40 and 85 C, and VDD at both ends against VCC at the
+other), with the extracted output_core, outside CI (``doc/crossings.csv``, commit 785ee67,
+26.5 minutes on three ngspice processes). All 144 checked figures were met: the DAC's codes
+(no backward step, no decoder error, the shaped and PTAT factors within 2 %), every stage's mu
+(lowest 1.113, stage 1 with slow passives and fast devices at -40 C), T_cold on the output core's own bench (at most 356 K) and
+the output core's \|S22\|. The sweep deck's two ends are recorded:
+
+.. list-table:: ENR at 150 GHz at the law's ends on the sweep deck at the crossings (dB)
+   :header-rows: 1
+
+   * - Crossing
+     - alpha 0.97
+     - alpha 0.152
+     - span
+   * - fast_hot_low_supply
+     - 24.19
+     - 10.43
+     - 13.75
+   * - slow_cold_high_supply
+     - 15.08
+     - 4.41
+     - 10.67
+   * - passives_fast_cold (slow HBTs)
+     - 13.63
+     - 3.60
+     - 10.04
+   * - passives_fast_hot (slow HBTs)
+     - 13.46
+     - 3.90
+     - 9.56
+   * - passives_slow_cold (fast HBTs)
+     - 24.59
+     - 10.02
+     - 14.57
+   * - passives_slow_hot (fast HBTs)
+     - 26.01
+     - 11.52
+     - 14.49
+   * - vdd_low_vcc_high
+     - 19.79
+     - 7.44
+     - 12.35
+   * - vdd_high_vcc_low
+     - 19.52
+     - 7.42
+     - 12.10
+
+The crossings with slow HBTs fall short of the target at the top code, as the slow corners do,
+and with fast passives at 85 C the span is 9.56 dB, under the 10 dB of the trim range. Both stay
+on the pending list.
+
+CI_SECTION
+
+Steered stage 2 (second build step)
+-----------------------------------
+
+This section and the three after it record the second build step, which steered stage 2 and
+was replaced by the steered output stage above. Their figures are that circuit's.
 
 Stage 2 (``circuit/steer_stage.sp``) keeps its common-emitter device whole at a fixed current
 and divides that device's collector current between a signal cascode, whose collector goes to
@@ -43,8 +566,8 @@ replica emitters sit on a diode and 1.1 kohm above VSS, which holds the common-e
 near 0.9 V at every corner and keeps IBS and IBD at or below 1.835 V at slow_cold, where the
 DAC's outputs allow 1.9 V.
 
-ENR against alpha
------------------
+ENR against alpha (second build step)
+-------------------------------------
 
 The sweep bench (``benches/sweep.sp``, ``make sweep``) feeds the chain from ideal currents that
 follow the bias law of the DAC (I1 and I2 as the square of absolute temperature, I2S + I2D fixed
@@ -209,8 +732,8 @@ fixed by the plan and the steps placed so that the middle of the corners' raw st
 at every code. A raw step of 0.40 to 0.45 dB at every corner would need alpha at code 0 near
 1e-4, so that part of the plan is not met.
 
-Gain at the slow corners
-------------------------
+Gain at the slow corners (second build step)
+--------------------------------------------
 
 ENR at alpha 0.97 must reach 18.5 dB at slow_hot on the schematic for the slow corners to trim.
 Three attempts were made and recorded, each measured with ``make sweep`` (ideal bias sources that
@@ -285,8 +808,8 @@ three attempts. Closing them needs more gain ahead of the steered stage, for exa
 stage, which changes the specification's three-stage technique and is not the design team's to
 decide.
 
-Trim at the corners
--------------------
+Trim at the corners (second build step)
+---------------------------------------
 
 The whole circuit, with the DAC, was run through every bench at the five corners, and the trim
 bench for ten mismatch samples at tt, slow_hot and fast_cold (sign-off run of 2026-12-21 on a
@@ -352,8 +875,8 @@ at slow_hot (code 31, 13.42 to 15.52 dB). Nine tt samples trim to 17.81 to 18.01
 18.11 dB at codes 13 to 23, with the largest step up to 0.455 dB (sample 6). No slow_hot sample
 trims.
 
-Real-number model
------------------
+Real-number model (second build step)
+-------------------------------------
 
 The model (``model/spotnoise_model.sv``) is the cascade of three blocks at 150 GHz. The code
 selects alpha from the DAC's table. Stage 1, with Rterm as its source, and stage 2 are two-ports
@@ -518,8 +1041,8 @@ corner's own T_cold at that code lies within 0.9 K of the model's (the trim proc
 the die temperature, has the table). The run took 6.0 minutes of wall time and 15 minutes of CPU
 with three ngspice processes.
 
-CI time
--------
+CI time (second build step)
+---------------------------
 
 The first sign-off run of the steered design, on a clean clone with an empty HOME, took 27.7
 minutes of wall time and 204 minutes of CPU on 8 cores, against the project's 100 minutes of CPU.
@@ -752,8 +1275,8 @@ CPU item stays open on the pending list. A second run on the same machine (commi
 changed only study scripts and the model bench's log scan) gave every figure the same and took
 44.6 minutes of wall time and 164.4 minutes of CPU.
 
-Crossings
----------
+Crossings (second build step)
+-----------------------------
 
 Each block's shortest bench is run once, outside CI, at the crossings of the specification's
 ranges with ``make crossings``. The target draws output_core, extracts it, and runs
@@ -1225,8 +1748,8 @@ Bias DAC of the first cut
      low-voltage cascode, with the main devices' Vsd set by a resistor, and the cascode bias is
      held by a MIM capacitor to VCC.
 
-Output core layout
-------------------
+Output core layout (first drawing)
+----------------------------------
 
 output_core is drawn by ``layout/output_core.py``, a klayout.db script that places the kit's
 PCells and draws every wire itself. ``make layout`` writes ``build/layout/output_core.gds`` and
@@ -1537,8 +2060,8 @@ On-to-off ratio below its budget
    VSS on Metal2 and Metal3, and the pad bench now reads 34.13 dB (``signoff run
    signoff/output_core.toml``, extracted). See Off-state coupling past the cascode.
 
-Steered bias DAC
-----------------
+Steered bias DAC (second build step)
+------------------------------------
 
 The DAC (``circuit/trim_dac.sp``, written by ``scripts/gen_trim_dac.py`` from the code law in
 ``circuit/trim_law.csv``) no longer sets a stage current. It gives stage 2's cascodes the signal
@@ -1823,8 +2346,9 @@ Known limits
   ``top`` and the level-4 drivers is expected in the final decoder, whose unit count on wrong
   sides was not measured. Top-bit lines with unequal edges should remove these glitches, and
   were not tried. The trim search waits 10 us after every code step.
-* A full-range code jump opens both switches of a unit for a moment, so I2S + I2D dips by up to
-  28 % at tt and 44 % at the slow corners for a few nanoseconds (step bench).
+* A full-range code jump opens both switches of a unit for a moment, so the steering sum dips by up to
+  28 % at tt and 44 % at the slow corners for a few nanoseconds (step bench of the second build
+  step, where the sum was I2S + I2D; not measured again with IS and ID).
 * The operating point of the DAC does not converge by plain Newton from a cold start. A chain of
   five of the kit's minimum inverters already returns NaN, so the decoder is the cause. With
   gmin stepping off, source stepping converges at tt, and the codes bench at slow_cold needs

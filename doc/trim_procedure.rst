@@ -196,45 +196,47 @@ temperature, and the first code to meet it was taken, as the search does.
      - Part's T_cold at the code
      - Code by ratio
      - Code by ENR
-     - ENR at the code
+     - ENR at the code by ratio
    * - tt, 27 C
-     - 290.4 K
-     - 60.47
-     - 290.4 K
-     - 26
-     - 26
-     - 17.81 dB
+     - 292.4 K
+     - 60.08
+     - 292.5 K
+     - 27
+     - 27
+     - 17.79 dB
    * - fast_cold, -40 C
-     - 225.8 K
-     - 77.49
-     - 225.7 K
-     - 18
-     - 18
-     - 17.91 dB
+     - 226.9 K
+     - 77.14
+     - 229.0 K
+     - 20
+     - 20
+     - 18.19 dB
    * - fast_hot, 85 C
-     - 346.5 K
-     - 50.86
-     - 346.0 K
-     - 13
-     - 13
-     - 17.91 dB
+     - 349.2 K
+     - 50.47
+     - 352.4 K
+     - 18
+     - 17
+     - 18.22 dB
    * - slow_cold, -40 C
-     - 225.8 K
-     - 77.49
-     - 225.2 K
+     - 226.9 K
+     - 77.14
+     - 224.7 K
      - 31, not found
      - 31, not found
-     - 14.94 dB
+     - 14.98 dB
    * - slow_hot, 85 C
-     - 346.5 K
-     - 50.86
-     - 345.6 K
+     - 349.2 K
+     - 50.47
+     - 345.9 K
      - 31, not found
      - 31, not found
-     - 14.68 dB
+     - 14.12 dB
 
-At every corner the ratio picks the same code as the trim to 17.75 dB, because the part's T_cold
-lies within 0.9 K (0.01 dB) of the model's. The slow corners reach neither target by code 31.
+At tt and fast_cold the ratio picks the same code as the trim to 17.75 dB. At fast_hot the part's
+T_cold lies 3.2 K (0.04 dB) above the model's, so its ratio at code 17 falls just short of the
+target and the search stops one code later, at 18.22 dB, still inside the window. The slow
+corners reach neither target by code 31.
 
 The ratio test gives ENR as (T_hot - T_cold) / 290 K, where the definition of ENR uses
 (T_hot - 290 K) / 290 K. For T_cold between 233 K and 358 K the two differ by at most 0.02 dB

@@ -94,7 +94,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def commit(paths=("circuit", "benches", "layout", "scripts", "signoff")):
+def commit(paths=("circuit", "benches", "layout", "scripts", "signoff/spotnoise.toml", "signoff/output_core.toml")):
     """The commit a study runs from, marked when the files that make its figures differ from it."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode or not result.stdout.strip():

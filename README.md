@@ -41,58 +41,51 @@ temperature.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21 on a clean clone (`.ci/run`, commit
-9453cc0, `signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`).
-output_core is drawn, and its extracted netlist stands in every bench of the whole circuit; the
+785ee67, `signoff run signoff/spotnoise.toml`, its table `build/signoff/spotnoise/spec/table.md`).
+output_core is drawn, and its extracted netlist stands in every bench of the whole circuit. The
 other blocks are simulated from their schematics. Each figure is the worst over the five corners
 unless a corner is named. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.81 dB at tt (code 26), 17.91 at fast_cold (code 18), 17.91 at fast_hot (code 13) | | met at three corners |
-| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 14.68 dB at code 31, 14.94 at slow_cold | slow_hot | missed |
-| ENR 130 to 170 GHz, trimmed | at least 15 dB | 15.84 dB worst of tt, fast_cold and fast_hot, 12.51 dB worst | slow_hot | missed at two corners |
-| Trim range | at least 10 dB | 9.33 dB at fast_cold, 7.07 at tt, 4.43 worst | slow_hot | missed |
-| Smallest step | at least 0 dB | 0.096 dB | slow_hot | met |
-| Largest step | at most 0.5 dB | 0.347 dB | fast_cold | met |
-| Off-state noise temperature | below 580 K | 349.0 K | slow_hot | met |
-| \|S22\| on | below -8 dB | -10.32 dB | slow_cold | met |
-| \|S22\| off | below -8 dB | -10.32 dB | fast_hot | met |
-| On-state power at code 31 | at most 90 mW | 61.0 mW | tt | met |
-| mu, amplifier, both states | above 1 | 1.110 | fast_hot | met |
-| Y at 150 GHz, trimmed | at least 14.6 dB | 17.88 dB at tt, 14.06 dB worst | slow_hot | met at tt and three other corners |
-| ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.81 to 18.01 dB, and 17.41 dB in sample 10 at code 31 | tt | missed in one sample |
-| Trim range, ten tt samples | at least 10 dB | 6.40 to 8.23 dB | tt | missed |
-| Steps, ten tt samples | 0 to 0.5 dB | 0.16 to 0.33 dB | tt | met |
-| Model against transistors | within 0.5 dB | 0.126 dB | fast_cold | met |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 17.79 dB at tt (code 27), 18.19 at fast_cold (code 20), 17.77 at fast_hot (code 17) | | met at three corners |
+| ENR at 150 GHz, trimmed | 17.5 to 18.5 dB | 14.12 dB at code 31, 14.98 at slow_cold | slow_hot | missed |
+| ENR 130 to 170 GHz, trimmed | at least 15 dB | 16.20 dB worst of tt, fast_cold and fast_hot, 11.10 dB worst | slow_hot | missed at two corners |
+| Trim range | at least 10 dB | 10.07 dB, 10.47 at slow_cold, 12.15 at tt, 13.85 to 14.01 at the fast corners | slow_hot | met |
+| Smallest step | at least 0 dB | 0.301 dB | slow_hot | met |
+| Largest step | at most 0.5 dB | 0.477 dB | tt | met |
+| Off-state noise temperature | below 580 K | 356.3 K | fast_hot | met |
+| \|S22\| on | below -8 dB | -12.76 dB | slow_cold | met |
+| \|S22\| off | below -8 dB | -13.84 dB | slow_cold | met |
+| On-state power at code 31 | at most 90 mW | 77.0 mW | tt | met |
+| mu, amplifier, both states | above 1 | 1.152 | fast_cold | met |
+| Y at 150 GHz, trimmed | at least 14.6 dB | 17.83 dB at tt, 13.52 dB worst | slow_hot | met at tt and three other corners |
+| ENR at 150 GHz, trimmed, ten tt samples | 17.5 to 18.5 dB | 17.70 to 18.15 dB | tt | met |
+| Trim range, ten tt samples | at least 10 dB | 11.26 to 14.35 dB | tt | met |
+| Steps, ten tt samples | 0 to 0.5 dB | 0.33 to 0.4999 dB, and 0.5004 dB in sample 6 | tt | missed in one sample |
+| Model against transistors | within 0.5 dB | 0.050 dB | fast_hot | met |
 | Trim search bench, failures and unknown outputs after reset | 0 | 0 and 0 | | met |
 | Trim search flow, setup and hold slack with 5 % derate, route violations | at least 0 ns, 0 | 5.17 ns, 0.12 ns, 0 | | met |
-| \|S22\| stretch | below -12 dB | -10.32 dB | slow_cold, fast_hot | missed (stretch) |
-| ENR flatness stretch | within 4 dB | 5.15 dB | fast_cold | missed (stretch) |
+| \|S22\| stretch | below -12 dB | -12.76 dB | slow_cold | met (stretch) |
+| ENR flatness stretch | within 4 dB | 4.21 dB | fast_cold | missed (stretch) |
 
-The project also holds each stage to mu of at least 1.1 (worst 1.110, the output stage at
-fast_hot, and stage 2 at 1.110 at fast_cold), the DAC's shaper loop to an overshoot of at most
-10 % (0.018 %) and a settling of 5 us (0.87 us), its start-up to 1 % within 20 us of IREF's arrival
-(15.9 us at slow_cold), the transistors at the model's trimmed code to 17.5 to 18.5 dB at tt and
-the fast corners (17.81 to 17.91 dB), the device limits (Vce at most 1.508 V, junction 112.2 C,
-1.66 mA per emitter, LV MOS 1.32 V and HV MOS 2.40 V), and a 1 ps kick into any inner node to
-decay below 10 % of its first swing in 500 ps (9.6 % at fast_cold, at stage 2's signal cascode
-base). The ten mismatch samples at fast_cold trim to 17.81 to 18.11 dB, and those at slow_hot do
-not trim. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad, the
-attenuator loss and the on-to-off ratio of 34.1 dB at slow_hot against 32 dB (`signoff run
-signoff/output_core.toml`, SIGNOFF PASS). All five planted faults are caught, four in the whole circuit's configuration and one in the drawn core's. The design notes
-(Output core layout) give the change from schematic to extracted at each corner.
+The project also holds each gain stage and the output stage, hot and cold at codes 0 and 31, to
+mu of at least 1.1 (worst 1.130, stage 1 at fast_cold), a 1 ps kick into any inner node to decay
+below 10 % of its first swing in 500 ps (7.8 % at fast_cold), the device limits (Vce at most
+1.6 V, junction 125 C, 2 mA per emitter, LV MOS 1.32 V, HV MOS 3.6 V) in both states, at both code
+ends and at power-up with IREF absent or late, every common-emitter device's base-collector
+junction reverse-biased, the DAC's loop and start-up, and I3 reaching the output stage only after
+IS and ID. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad, the
+attenuator loss and the on-to-off ratio at code 31, 32.96 dB at slow_hot against 32 dB (`signoff
+run signoff/output_core.toml`, SIGNOFF PASS). FAULTS_SENTENCE
 
-The slow corners miss because three stages give too little gain at 150 GHz there. Three recorded
-attempts raised ENR at the top code at slow_hot from 12.9 to 15.1 dB on the sweep bench, against
-18.5 dB needed. The design notes give the analysis. Closing these rows needs more gain ahead of
-stage 2 than the specification's three-stage cascode gives at slow_hot.
+The slow corners miss because three stages give too little gain at 150 GHz there: with every lever
+of the design notes (The slow corners) spent, ENR at code 31 reaches 14.12 dB at slow_hot and
+14.98 dB at slow_cold against the 17.75 dB that the trim needs. The design notes give each
+attempt and its effect. ENR's spread from mismatch at tt's nominal code is 0.61 dB (one sigma),
+against the plan's 0.3 dB, because each stage's mirror is one reference device.
 
-The whole `.ci/run` of that commit took 20.8 minutes of wall time and 78.6 minutes of CPU (77.5
-user, 1.1 system) on 8 cores, against 30 minutes and 100 minutes. On a slower machine (a 2.0 GHz
-Xeon, where one trim run takes 72 s of CPU against 45 s) the same circuit at commit 57bd028 took
-38.2 minutes and 140.8 minutes of CPU (44.6 and 164.4 in a second run at commit a1fefa4), over
-both, with every figure the same; the CPU item stands
-in `signoff/pending` and the design notes (CI time) give each bench's time and the cause.
+CI_SENTENCE
 
 ## Documents
 
