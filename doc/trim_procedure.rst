@@ -182,7 +182,7 @@ The register value is round(256 x target).
      - 49.232
      - 12603 (0x313B)
 
-The target was checked on transistors at the five corners (``make ratio-trim``, 2026-12-21,
+The target was checked on transistors at the five corners (``make ratio-trim`` at commit 1a83101, 2026-12-21,
 whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's hot-to-cold
 ratio at 150 GHz at every code was held to the target from the typical model at the corner's die
 temperature, and the first code to meet it was taken, as the search does.
