@@ -223,7 +223,9 @@ and -40 C) and fast_cold and fast_hot (2.4 V, fast process and passives, -40 C a
    * - Steps, ten tt mismatch samples
      - 0 to 0.5 dB
      - 0.33 to 0.4999 dB, and 0.5004 dB in sample 6
-ENDS_ROW
+   * - ENR at 150 GHz, trimmed, ten mismatch samples at slow_hot and fast_cold
+     - 17.5 to 18.5 dB
+     - 17.80 to 18.21 dB at fast_cold; no slow_hot sample trims (12.81 to 14.14 dB at code 31)
    * - On-to-off ratio of the output core's transmission to the pad, code 31 (project's row)
      - at least 32 dB
      - 32.96 dB at slow_hot (``signoff run signoff/output_core.toml``)
@@ -240,7 +242,7 @@ slow_cold, against the 17.75 dB that the trim needs.
 - Lowest ENR from 130 to 170 GHz: 11.10 dB at slow_hot and 14.10 dB at slow_cold.
 - Y at 150 GHz: 13.52 dB at slow_hot, against 14.6 dB.
 - Largest step with mismatch: 0.5004 dB in one tt sample of ten, against 0.5 dB.
-ENDS_BULLET
+- ENR at 150 GHz with mismatch at slow_hot: no sample trims, as at the nominal slow_hot.
 
 The ENR flatness stretch goal is missed at fast_cold (4.21 dB against 4 dB). At the crossings
 of slow HBTs with either corner of the passives, ENR at 150 GHz reaches only 13.5 to 13.6 dB at

@@ -524,7 +524,56 @@ The crossings with slow HBTs fall short of the target at the top code, as the sl
 and with fast passives at 85 C the span is 9.56 dB, under the 10 dB of the trim range. Both stay
 on the pending list.
 
-CI_SECTION
+CI time
+~~~~~~~
+
+The clean-clone ``.ci/run`` of commit 785ee67 (empty HOME, CI=true, 8 cores, ``signoff run -j 4``)
+exited 0 and took 59.9 minutes of wall time and 215.4 minutes of CPU, while ``make crossings``
+(three ngspice processes), ``make temperature`` and ``make ratio-trim`` ran beside it, so its wall
+time is longer than CI alone would take. Each bench's time below is the span of its run folders,
+one ngspice thread a run, under that load.
+
+.. list-table:: Minutes of each bench in that run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - trim
+     - 35
+     - 108
+   * - sparam
+     - 5
+     - 36
+   * - soa
+     - 5
+     - 24
+   * - kick
+     - 5
+     - 18
+   * - model
+     - 5
+     - 8
+   * - stability
+     - 5
+     - 7
+   * - flow
+     - 1
+     - 5
+   * - dac_startup and dac_loop
+     - 10
+     - 7
+   * - cold, power, logic
+     - 7
+     - under 1
+
+The faults took 186 s. The trim runs at the hot corners step gmin at nearly every code (68
+times in the slow_hot run against 2 at tt): the operating-point guesses of ``benches/nodeset.inc``
+hold the HBTs' thermal nodes, which Newton needs at 85 C, but the extracted output core keeps
+the schematic names of xq1, xqref and xqrep only, so its cascodes and replicas get no thermal
+guess. Writing the guesses from the extracted netlist's device names (matched by their nets)
+is the next fix, and the reset at every code still re-reads the kit's MOS model cards. The
+item ``ci_time`` stays on the pending list until a run alone meets the budget.
 
 Steered stage 2 (second build step)
 -----------------------------------

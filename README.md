@@ -77,7 +77,8 @@ ends and at power-up with IREF absent or late, every common-emitter device's bas
 junction reverse-biased, the DAC's loop and start-up, and I3 reaching the output stage only after
 IS and ID. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad, the
 attenuator loss and the on-to-off ratio at code 31, 32.96 dB at slow_hot against 32 dB (`signoff
-run signoff/output_core.toml`, SIGNOFF PASS). FAULTS_SENTENCE
+run signoff/output_core.toml`, SIGNOFF PASS). All five planted faults are caught, four in the whole circuit's
+configuration and one in the drawn core's.
 
 The slow corners miss because three stages give too little gain at 150 GHz there: with every lever
 of the design notes (The slow corners) spent, ENR at code 31 reaches 14.12 dB at slow_hot and
@@ -85,7 +86,11 @@ of the design notes (The slow corners) spent, ENR at code 31 reaches 14.12 dB at
 attempt and its effect. ENR's spread from mismatch at tt's nominal code is 0.61 dB (one sigma),
 against the plan's 0.3 dB, because each stage's mirror is one reference device.
 
-CI_SENTENCE
+The clean-clone `.ci/run` of commit 785ee67 exited 0 with SIGNOFF OPEN and took 59.9 minutes of
+wall time and 215.4 minutes of CPU (214.0 user, 1.4 system) on 8 cores, while the crossings,
+temperature and ratio-trim studies ran beside it. That is over the project's 30 and 100 minutes,
+so the item stands in `signoff/pending`, and the design notes (CI time) give each bench's time
+and the cause.
 
 ## Documents
 
