@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import gen_trim_dac  # noqa: E402
 import spice_run  # noqa: E402
 from sweep import bias_parameters  # noqa: E402
 
@@ -49,11 +50,8 @@ CROSSINGS = {
 
 def law_ends():
     """alpha at code 0 and at code 31 of the committed code law."""
-    rows = [line.split(",") for line in LAW.read_text().splitlines()[1:] if line.strip()]
-    alphas = {int(code): float(alpha) for code, alpha in rows}
-    if sorted(alphas) != list(range(32)):
-        sys.exit(f"crossings: {LAW} does not give every code from 0 to 31")
-    return alphas[0], alphas[31]
+    alphas = gen_trim_dac.read_law(LAW)
+    return alphas[0], alphas[-1]
 
 
 ALPHA_BOTTOM, ALPHA_TOP = law_ends()
@@ -66,7 +64,7 @@ def ptat_law(celsius):
 
 def shaped_law(celsius):
     """I1 factor against 27 C: PTAT times the rsil to rppd ratio."""
-    return (celsius + 273.15) / KELVIN_27C * (1 + SHAPER_PPM_PER_K * (celsius - 27))
+    return ptat_law(celsius) * (1 + SHAPER_PPM_PER_K * (celsius - 27))
 
 
 # Each check is (figure, kind, limit): kind is max, min, above, equal, near or record. A bench with

@@ -114,7 +114,7 @@ def main():
         reduced = []
         for line in lines:
             _, name, _, expression = line.split(" ", 3)
-            peak = "vecmax({})" if name.startswith(("dtj_", "vbc_")) else "vecmax(abs({}))"
+            peak = "vecmax({})" if name.startswith("dtj_") else "vecmax(abs({}))"
             reduced.append(f"let {name} = {peak.format(expression)}")
         return reduced
 
