@@ -292,6 +292,11 @@ Failures met while steering the output stage
        cascodes and replicas are interchangeable
      - ``scripts/gen_soa.py`` reads output_core's devices from its extracted netlist, and
        ``make soa-bench`` draws and extracts the core first
+   * - trim bench steps from 0.04 to 0.84 dB at tt after a refit
+     - the sweep read every point file left in its run folder, so points of earlier grids and
+       circuits were fitted together with the new ones and the law came out uneven
+     - ``scripts/sweep.py`` deletes the folder's point files before each corner runs; the law was
+       refitted and the DAC regenerated from a clean sweep
    * - signal current of 127 mA in the sweep table
      - a resistor's current read after a noise analysis is not the operating point's
      - the sweep deck runs an operating point first and reads the choke's drop from it
