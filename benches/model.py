@@ -39,6 +39,10 @@ MODEL = ROOT / "model" / "spotnoise_model.sv"
 MODEL_BENCH = ROOT / "model" / "spotnoise_model_tb.sv"
 PARAMETERS = "spotnoise_model_params.svh"
 
+# the shipped parameter set and the corner it was made at
+COMMITTED_FOLDER = ROOT / "model"
+COMMITTED_CORNER = "tt"
+
 RESULT = re.compile(r"^model_result (\w+) = (\S+)$")
 
 DAC_OUTPUTS = ("i1", "i2", "i3", "is", "id")
@@ -410,14 +414,18 @@ def parameters_text(corner, temperature_c, dac, stage1, stage2, output, source):
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, temperature_c):
+def run_model(folder, temperature_c, include=None):
     """Every code in both states from the model in Icarus, as {code: (t_hot_k, t_cold_k)}, and the
-    temperature of the parameter set that Icarus found."""
-    binary = folder / "spotnoise_model_tb.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder), "-s", "spotnoise_model_tb",
+    temperature of the parameter set that Icarus found in include (the run folder by default)."""
+    include = (include or folder).resolve()
+    if not (include / PARAMETERS).is_file():
+        raise MeasureError(f"no parameter set {include / PARAMETERS}")
+    binary = folder.resolve() / "spotnoise_model_tb.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(include), "-s", "spotnoise_model_tb",
                        f"-Pspotnoise_model_tb.TEMP_C={temperature_c}", str(MODEL), str(MODEL_BENCH)]
-    print("model: running the model in Icarus", file=sys.stderr, flush=True)
-    result = subprocess.run(compile_command, cwd=folder, text=True, stdout=subprocess.PIPE,
+    print(f"model: running the model in Icarus with {include / PARAMETERS}", file=sys.stderr, flush=True)
+    # Compile in the set's folder, because Icarus looks for an include in its working folder first.
+    result = subprocess.run(compile_command, cwd=include, text=True, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT)
     if result.returncode:
         raise MeasureError(f"iverilog failed: {result.stdout[-1000:]}")
@@ -506,6 +514,18 @@ def main(argv=None):
         code_transistor, enr_circuit = whole_circuit_search(bench, code_model)
         enr_transistor = enr_circuit[code_model]
         error = measure.abs_error_db(enr_model[code_model], enr_transistor)
+
+        # the shipped set against the same circuit, at its own corner
+        committed = None
+        if corner == COMMITTED_CORNER:
+            committed_folder = folder / "committed"
+            committed_folder.mkdir(exist_ok=True)
+            table, _ = run_model(committed_folder, temperature_c, include=COMMITTED_FOLDER)
+            enr_committed = [measure.enr_db(table[code][0]) for code in CODES]
+            code_committed, _, _ = measure.trim_search(enr_committed)
+            if code_committed not in enr_circuit:
+                enr_circuit.update(bench.circuit([code_committed]))
+            committed = (code_committed, enr_committed[code_committed], enr_circuit[code_committed])
     except MeasureError as error_text:
         print(f"model: {error_text}", file=sys.stderr)
         return 1
@@ -522,6 +542,13 @@ def main(argv=None):
     figures = [("enr_model_db", enr_model[code_model]), ("enr_transistor_db", enr_transistor),
                ("enr_error_db", error), ("code_model", code_model), ("code_transistor", code_transistor),
                ("t_cold_model_k", model[code_model][1])]
+    if committed:
+        code_committed, enr_committed, enr_circuit_committed = committed
+        print(f"committed set trimmed code {code_committed}; model {enr_committed:.3f} dB against "
+              f"transistors {enr_circuit_committed:.3f} dB")
+        figures += [("code_committed", code_committed), ("enr_committed_model_db", enr_committed),
+                    ("enr_committed_transistor_db", enr_circuit_committed),
+                    ("enr_committed_error_db", measure.abs_error_db(enr_committed, enr_circuit_committed))]
     for name, value in figures:
         print(f"{name} = {measure.number_text(value)}")
     return 0

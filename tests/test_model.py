@@ -229,6 +229,26 @@ def test_model_die_temperature_scales_the_termination_and_own_noise(icarus):
     assert table[0][1] == pytest.approx(0.001 * 28000 + 600, rel=1e-9)
 
 
+def test_model_reads_the_set_of_the_folder_named(icarus):
+    # a set of another temperature in the run folder must not be read
+    write_parameters(icarus, temperature_c=26.85)
+    shipped = icarus / "shipped"
+    shipped.mkdir()
+    write_parameters(shipped, temperature_c=85.0)
+    _, from_run = model.run_model(icarus, 27.0)
+    _, from_shipped = model.run_model(icarus, 27.0, include=shipped)
+    assert from_run == pytest.approx(26.85)
+    assert from_shipped == pytest.approx(85.0)
+
+
+def test_model_with_no_set_in_the_folder_named_fails(icarus):
+    write_parameters(icarus)
+    empty = icarus / "empty"
+    empty.mkdir()
+    with pytest.raises(measure.MeasureError, match="no parameter set"):
+        model.run_model(icarus, 27.0, include=empty)
+
+
 def test_committed_parameter_set_runs(tmp_path):
     shutil.copy(ROOT / "model" / model.PARAMETERS, tmp_path / model.PARAMETERS)
     table, set_temperature = model.run_model(tmp_path, 27.0)
