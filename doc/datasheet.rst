@@ -200,7 +200,10 @@ slow corners miss the ENR rows (see Rows not met).
      - 0.046
 
 ENR, range and steps are in dB at 150 GHz, and \|S22\| is the highest from 130 to 170 GHz over
-all 32 codes. The model row gives the difference of ENR at 150 GHz at the model's trimmed code.
+all 32 codes. The model row gives the difference of ENR at 150 GHz at the model's trimmed code,
+with a parameter set that the model bench makes at each corner. The shipped set (tt, 27 C) trims
+to code 27 at 17.76 dB, 0.038 dB from the transistors (``make model CORNER=tt`` at commit
+903726a, extracted output core).
 The corners are tt (2.3 V, 27 C), slow_hot and slow_cold (2.2 V, slow process and passives, 85 C
 and -40 C) and fast_cold and fast_hot (2.4 V, fast process and passives, -40 C and 85 C). VDD is
 1.2, 1.08 and 1.32 V in the same order.

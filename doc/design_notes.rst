@@ -297,6 +297,12 @@ Failures met while steering the output stage
        circuits were fitted together with the new ones and the law came out uneven
      - ``scripts/sweep.py`` deletes the folder's point files before each corner runs; the law was
        refitted and the DAC regenerated from a clean sweep
+   * - the shipped model trimmed to code 29 at 17.99 dB, where the transistors give 18.65 dB
+       (0.65 dB against 0.5 dB), while the model bench met its row at 0.038 dB at tt
+     - the committed parameter set was not remade after the attenuator, pad network, cascode
+       base capacitors and code law changed, and the model bench judged only the set it makes
+     - row model_committed runs the committed set against the transistors at tt; the set was
+       remade with ``make model-parameters``, which stamps its commit; 0.038 dB
    * - signal current of 127 mA in the sweep table
      - a resistor's current read after a noise analysis is not the operating point's
      - the sweep deck runs an operating point first and reads the choke's drop from it
@@ -971,12 +977,12 @@ blocks do not share (supply, bias lines and the DAC's own noise).
      - ``t_hot_k`` or ``t_cold_k`` following ``en``, 0.0 while ``en`` or ``code`` is unknown
 
 The parameters come from the include file ``spotnoise_model_params.svh``, one set for one corner.
-The model bench writes a set into its run folder and compiles the model with that folder first
-in the include path. The committed set, ``model/spotnoise_model_params.svh``, is the one for tt at
-27 C, and ``make model-parameters`` remakes it. To use another set, put the folder that holds it
-ahead of ``model/`` in Icarus's include path. When ``TEMP_C`` differs from the set's own
-temperature, the termination and the output block's own noise are scaled with absolute
-temperature and every gain is held, so a set used away from its corner is an estimate.
+The model bench writes a set into its run folder and compiles the model there. The committed set,
+``model/spotnoise_model_params.svh``, is the one for tt at 27 C. ``make model-parameters`` remakes
+it from the model bench at tt and writes the commit it ran at into its first line. To use another
+set, put the folder that holds it ahead of ``model/`` in Icarus's include path. When ``TEMP_C``
+differs from the set's own temperature, the termination and the output block's own noise are scaled
+with absolute temperature and every gain is held, so a set used away from its corner is an estimate.
 
 .. list-table:: Where each parameter comes from, all at 150 GHz and at the corner being run
    :header-rows: 1
@@ -1005,8 +1011,11 @@ bench's fixture at that code. To find the whole circuit's own trimmed code cheap
 from the model's code, one code and one operating point at a time, until the code below misses
 the target and the code found meets it (at most 8 codes). It prints ``enr_model_db``,
 ``enr_transistor_db``, the absolute ``enr_error_db``, ``code_model``, ``code_transistor`` and the
-model's ``t_cold_model_k``, and fails when a simulation fails or a figure cannot be read. Run it
-with ``make model CORNER=tt``.
+model's ``t_cold_model_k``, and fails when a simulation fails or a figure cannot be read. At tt it
+also runs the model with the committed set, takes that set's trimmed code, runs the whole circuit
+there if the search has not, and prints ``code_committed``, ``enr_committed_model_db``,
+``enr_committed_transistor_db`` and ``enr_committed_error_db``, which the project's row
+model_committed holds to 0.5 dB. Run it with ``make model CORNER=tt``.
 
 .. list-table:: Model bench at the five corners (``signoff sim signoff/spotnoise.toml model --corner C --samples 0``, schematic, 2026-12-21); the ENR figures are at the model's trimmed code, and CPU is the whole bench with two runs sharing the machine
    :header-rows: 1
@@ -1069,9 +1078,14 @@ their self-heating, and moved the currents by less than 0.1 %, so the loads are 
 
 The model's T_cold at the trimmed code is 292.8 K at tt, 344.6 K and 351.5 K at slow_hot and
 fast_hot, and 224.4 K and 229.1 K at slow_cold and fast_cold, so its process spread at each end
-of the temperature range is 0.09 dB. The committed tt set, run in Icarus with ``TEMP_C`` at -40 and 85, reads
-227.5 K and 349.3 K (trimmed at codes 26 and 25), within 0.06 dB of both corners at each
-temperature.
+of the temperature range is 0.09 dB.
+
+The committed tt set (``make model-parameters`` at commit 50dc4ed) trims to code 27 at 27 C, at
+17.756 dB against the transistors' 17.794 dB (``make model CORNER=tt`` at commit 903726a, extracted
+output core). With ``TEMP_C`` at -40 and 85 (``model/spotnoise_model_tb.sv`` in Icarus at commit
+903726a) it trims to codes 28 and 27 and reads T_cold of 227.3 K and 348.7 K there, within
+0.01 dB of the tt sets that ``make ratio-trim`` characterised at those temperatures (226.9 K and
+349.2 K).
 
 The row model_trim (the project's own) holds the transistors at the model's trimmed code to
 18 +/- 0.5 dB at tt, fast_cold and fast_hot, where a code reaches the target. The planted fault
@@ -1088,12 +1102,9 @@ Note that ``signoff sim`` at slow_hot and slow_cold prints model_trim as missed 
 although ``signoff run`` judges that row only at its own corners.
 
 The ratio trim with the typical model's target for the die temperature (``make ratio-trim``,
-``scripts/ratio_trim.py``) was run at the five corners on 2026-12-21 with the final circuit and
-the extracted output core. It found the same code as the trim to 17.75 dB at every corner (26 at
-tt, 18 at fast_cold, 13 at fast_hot, and code 31, not found, at the slow corners), because each
-corner's own T_cold at that code lies within 0.9 K of the model's (the trim procedure, Target for
-the die temperature, has the table). The run took 6.0 minutes of wall time and 15 minutes of CPU
-with three ngspice processes.
+``scripts/ratio_trim.py``, at commit 1a83101) finds the same code as the trim to 17.75 dB at tt,
+fast_cold and the slow corners, and one code later at fast_hot, where the part's T_cold lies
+3.2 K above the model's. The trim procedure (Target for the die temperature) has the table.
 
 CI time (second build step)
 ---------------------------

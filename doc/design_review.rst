@@ -236,6 +236,12 @@ the pending list in ``signoff/pending``.
        resistor.
      - soa bench row ``soa_headroom`` (largest base-collector voltage of the three
        common-emitter devices, at most 0 V)
+   * - M1
+     - The shipped model parameter set was not remade after the output stage changed, and read
+       0.65 dB off the transistors at tt.
+     - breaks model_agreement
+     - Set remade by ``make model-parameters``, which stamps its commit.
+     - model bench row ``model_committed``
 
 A fourth stage was tried on a scratch copy of the chain before this design and dropped. It reached
 18.2 dB at slow_hot at alpha 0.97, but no network set out of 1,020 held its band (the best band

@@ -182,10 +182,38 @@ The register value is round(256 x target).
      - 49.232
      - 12603 (0x313B)
 
-The target was checked on transistors at the five corners (``make ratio-trim`` at commit 1a83101, 2026-12-21,
-whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's hot-to-cold
-ratio at 150 GHz at every code was held to the target from the typical model at the corner's die
-temperature, and the first code to meet it was taken, as the search does.
+The shipped model (``model/spotnoise_model.sv`` with its committed tt parameter set, run in Icarus
+at commit 903726a) gives these targets at its own trimmed code.
+
+.. list-table:: Target register from the shipped model
+   :header-rows: 1
+
+   * - Die temperature
+     - Model's trimmed code
+     - T_cold
+     - target
+     - register
+   * - -40 C
+     - 28
+     - 227.3 K
+     - 76.981
+     - 19707 (0x4CFB)
+   * - 27 C
+     - 27
+     - 292.4 K
+     - 60.084
+     - 15382 (0x3C16)
+   * - 85 C
+     - 27
+     - 348.7 K
+     - 50.541
+     - 12938 (0x328A)
+
+The target was checked on transistors at the five corners (``make ratio-trim`` at commit 1a83101,
+2026-12-21, whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's
+hot-to-cold ratio at 150 GHz at every code was held to the target from a tt parameter set that
+the model bench made at the corner's die temperature, whose T_cold lies within 0.5 K of the
+shipped model's, and the first code to meet it was taken, as the search does.
 
 .. list-table:: Ratio trim on transistors against the trim to 17.75 dB of ENR
    :header-rows: 1

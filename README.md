@@ -64,6 +64,7 @@ unless a corner is named. Rows that are not met stand in `signoff/pending` with 
 | Trim range, ten tt samples | at least 10 dB | 11.26 to 14.35 dB | tt | met |
 | Steps, ten tt samples | 0 to 0.5 dB | 0.33 to 0.4999 dB, and 0.5004 dB in sample 6 | tt | missed in one sample |
 | Model against transistors | within 0.5 dB | 0.050 dB | fast_hot | met |
+| Shipped model parameter set against transistors | within 0.5 dB | 0.038 dB at code 27 (`make model CORNER=tt` at commit 903726a) | tt | met |
 | Trim search bench, failures and unknown outputs after reset | 0 | 0 and 0 | | met |
 | Trim search flow, setup and hold slack with 5 % derate, route violations | at least 0 ns, 0 | 5.17 ns, 0.12 ns, 0 | | met |
 | \|S22\| stretch | below -12 dB | -12.76 dB | slow_cold | met (stretch) |
@@ -127,7 +128,8 @@ current) and against the stage-1 current at the five corners from ideal bias cur
 RF share of the signal cascode at 150 GHz, writes `doc/sweep.csv` and `doc/sweep.png`, refits the
 code law in `circuit/trim_law.csv` (alpha for each code) and regenerates `circuit/trim_dac.sp`. It
 takes about a minute with three ngspice processes. `make model-parameters` remakes the model's
-committed parameter set (`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench.
+committed parameter set (`model/spotnoise_model_params.svh`, tt at 27 C) from the model bench, and
+`make model` then judges it against the transistors at tt (row model_committed).
 After a circuit or layout change, run `make soa-bench` to regenerate the device-limit bench from
 the circuit files and output_core's extracted netlist, whose device names it probes, and after a
 change of the circuit's nodes run `make nodeset` (about 2 minutes), which writes the
