@@ -31,7 +31,9 @@ Ports
    * - VDD
      - supply
      - 1.08 to 1.32 V
-     - EN inverter and the DAC's decoder (the chip's core supply)
+     - EN inverter and the DAC's decoder (the chip's core supply). Bring VDD up no later than
+       VCC, and remove it no earlier. With VCC up and VDD at 0 V, the output stage's cascodes
+       exceed their 1.6 V rating.
    * - VSS
      - ground
      -

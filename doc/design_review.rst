@@ -242,6 +242,12 @@ the pending list in ``signoff/pending``.
      - breaks model_agreement
      - Set remade by ``make model-parameters``, which stamps its commit.
      - model bench row ``model_committed``
+   * - S1
+     - With VCC up and VDD at 0 V, I3 biases the output stage while the cascode bases
+       stay low.
+     - breaks soa_vce
+     - The Ports tables require VDD no later than VCC.
+     - none; the soa bench ramps both supplies together
 
 A fourth stage was tried on a scratch copy of the chain before this design and dropped. It reached
 18.2 dB at slow_hot at alpha 0.97, but no network set out of 1,020 held its band (the best band

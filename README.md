@@ -31,7 +31,7 @@ temperature.
 | Pin | Type | Range | Function |
 |---|---|---|---|
 | VCC | supply | 2.2 to 2.4 V | RF stages, mirrors and DAC outputs |
-| VDD | supply | 1.08 to 1.32 V | EN inverter and the DAC's decoder (the chip's core supply) |
+| VDD | supply | 1.08 to 1.32 V | EN inverter and the DAC's decoder (the chip's core supply). Bring VDD up no later than VCC, and remove it no earlier. With VCC up and VDD at 0 V, the output stage's cascodes exceed their 1.6 V rating. |
 | VSS | ground | | common ground and substrate |
 | IREF | current input | 50 uA at 27 C into the pin, proportional to absolute temperature (38.8 uA at -40 C, 59.7 uA at 85 C) | the constant-gm reference of the chip's bias generator, with at least 1 Mohm of output resistance |
 | EN | logic input, VDD levels | | 1 hot (on), 0 cold (off) |
@@ -74,7 +74,7 @@ The project also holds each gain stage and the output stage, hot and cold at cod
 mu of at least 1.1 (worst 1.130, stage 1 at fast_cold), a 1 ps kick into any inner node to decay
 below 10 % of its first swing in 500 ps (7.8 % at fast_cold), the device limits (Vce at most
 1.6 V, junction 125 C, 2 mA per emitter, LV MOS 1.32 V, HV MOS 3.6 V) in both states, at both code
-ends and at power-up with IREF absent or late, every common-emitter device's base-collector
+ends and at power-up with VDD no later than VCC and IREF absent or late, every common-emitter device's base-collector
 junction reverse-biased, the DAC's loop and start-up, and I3 reaching the output stage only after
 IS and ID. The drawn core passes DRC and LVS and meets its own rows on |S22| at the pad, the
 attenuator loss and the on-to-off ratio at code 31, 32.96 dB at slow_hot against 32 dB (`signoff
