@@ -87,10 +87,10 @@ of the design notes (The slow corners) spent, ENR at code 31 reaches 14.12 dB at
 attempt and its effect. ENR's spread from mismatch at tt's nominal code is 0.61 dB (one sigma),
 against the plan's 0.3 dB, because each stage's mirror is one reference device.
 
-The clean-clone `.ci/run` of commit 785ee67 exited 0 with SIGNOFF OPEN and took 59.9 minutes of
-wall time and 215.4 minutes of CPU (214.0 user, 1.4 system) on 8 cores, while the crossings,
-temperature and ratio-trim studies ran beside it. That is over the project's 30 and 100 minutes,
-so the item stands in `signoff/pending`, and the design notes (CI time) give each bench's time
+The clean-clone `.ci/run` of commit 6a98877 (empty HOME, nothing else running) exited 0 with
+SIGNOFF OPEN and the same five rows open at the same figures as the run of the table. It took
+65.9 minutes of wall time and 249.5 minutes of CPU (248.1 user, 1.4 system) on 8 cores. That is
+over the project's 30 and 100 minutes, so the item stands in `signoff/pending`, and the design notes (CI time) give each bench's time
 and the cause.
 
 ## Documents
