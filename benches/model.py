@@ -440,6 +440,12 @@ def run_model(folder, temperature_c, include=None):
     return table, values["parameter_temp_c"]
 
 
+def model_trim(table):
+    """ENR at 150 GHz of the model at every code, and its trimmed code with the trim bench's flags."""
+    enr = [measure.enr_db(table[code][0]) for code in CODES]
+    return enr, *measure.trim_search(enr)
+
+
 def whole_circuit_search(bench, start, target=measure.ENR_TARGET_DB):
     """The whole circuit's trimmed code, found by stepping from the model's code."""
     enr = {}
@@ -507,8 +513,7 @@ def main(argv=None):
         if abs(parameter_temp_c - temperature_c) > 1e-3:
             raise MeasureError(f"the model compiled a parameter set for {parameter_temp_c:g} C, not this "
                                f"corner's {temperature_c:g} C")
-        enr_model = [measure.enr_db(model[code][0]) for code in CODES]
-        code_model, _, model_not_found = measure.trim_search(enr_model)
+        enr_model, code_model, _, model_not_found = model_trim(model)
 
         # run the whole circuit from the model's code
         code_transistor, enr_circuit = whole_circuit_search(bench, code_model)
@@ -521,8 +526,7 @@ def main(argv=None):
             committed_folder = folder / "committed"
             committed_folder.mkdir(exist_ok=True)
             table, _ = run_model(committed_folder, temperature_c, include=COMMITTED_FOLDER)
-            enr_committed = [measure.enr_db(table[code][0]) for code in CODES]
-            code_committed, _, _ = measure.trim_search(enr_committed)
+            enr_committed, code_committed, _, _ = model_trim(table)
             if code_committed not in enr_circuit:
                 enr_circuit.update(bench.circuit([code_committed]))
             committed = (code_committed, enr_committed[code_committed], enr_circuit[code_committed])

@@ -289,3 +289,14 @@ def test_parameter_set_lists_every_point():
     assert "localparam int OUTPUT_POINTS = 3;" in text
     assert "localparam real STAGE2_GAIN = 2.0;" in text
     assert "    2: return 800.0;" in text
+
+
+def test_model_trim_takes_the_first_code_at_the_target():
+    # 17.75 dB is 290 x (1 + 59.566) = 17564 K
+    below, above = 17000.0, 18000.0
+    table = {code: (above if code >= 5 else below, 300.0) for code in range(32)}
+    enr, code, over_range, not_found = model.model_trim(table)
+    assert (code, over_range, not_found) == (5, 0, 0)
+    assert enr[5] == pytest.approx(10 * math.log10((above - 290) / 290), abs=1e-9)
+    table = {code: (below, 300.0) for code in range(32)}
+    assert model.model_trim(table)[1:] == (31, 0, 1)
