@@ -303,6 +303,11 @@ Failures met while steering the output stage
        base capacitors and code law changed, and the model bench judged only the set it makes
      - row model_committed runs the committed set against the transistors at tt; the set was
        remade with ``make model-parameters``, which stamps its commit; 0.038 dB
+   * - a unit test of the model bench read the run folder's parameter set where it had named
+       another folder's
+     - Icarus looks for an include file in its working folder before the ``-I`` folders, and the
+       model was compiled in the run folder
+     - ``benches/model.py`` compiles the model in the folder of the set it names; the test stays
    * - signal current of 127 mA in the sweep table
      - a resistor's current read after a noise analysis is not the operating point's
      - the sweep deck runs an operating point first and reads the choke's drop from it
