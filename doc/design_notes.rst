@@ -2134,8 +2134,9 @@ Metal2 space beside a wide line
    The Metal2 column that feeds IB into ref ran 0.23 um from xq1's emitter sheet (1.55 um wide)
    over 7.05 um, where M2.e asks 0.24 um beside a line wider than 0.39 um over a run of more than
    1.0 um. Neither sign-off's DRC nor the kit's ``run_drc.py`` (main and maximal decks, KLayout
-   0.30.8) reports it; a check of the rule outside the kit's deck found it. The column now starts
-   at x = 28.05 um, 0.28 um clear, and the via rows under it keep 0.155 um of Metal2 around them.
+   0.30.8) reported it on that layout; a check of the rule outside the kit's deck found it. The
+   column now starts 0.28 um clear of the sheet, at x = 28.05 um, and the via rows under it keep
+   0.155 um of Metal2 around them.
    On the layout of the fix, ``signoff run signoff/output_core.toml --only drc,lvs`` passes, the
    kit's ``run_drc.py`` reports no width or space rule (only the density rules of a filled chip),
    and ``make sim`` at tt still reads code 27 and 17.794 dB; the extracted capacitance on ref

@@ -412,7 +412,7 @@ vias("Via1", 25.5, -15.6, 25.98, -15.1)
 # feed IB into ref from the west edge
 rin_ib, rin_ref = resistor("xrin", 27.0, -37.0)
 # 0.28 um clear of xq1's emitter sheet, over the 0.24 um needed beside a line wider than 0.39 um
-rect("Metal2", 28.05, rin_ref.bottom - 0.05, 28.6, -16.45)
+rect("Metal2", q1.emitter.right + 0.28, rin_ref.bottom - 0.05, 28.6, -16.45)
 vias("Via1", 28.0, rin_ref.bottom, 28.6, rin_ref.top)
 vias("Via1", 28.0, -17.48, 28.6, -16.6)
 stack(rin_ib.left + 0.1, -38.0, rin_ib.right - 0.1, rin_ib.top, "Metal1", "Metal4")
