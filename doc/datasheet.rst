@@ -285,7 +285,7 @@ Temperature
 
 A part trimmed at one die temperature keeps its code when the die warms or cools, and its ENR
 moves with the temperature. The table gives ENR at 150 GHz at the code that the trim bench finds
-at 27 C, on the whole circuit with the extracted core (``make temperature`` at commit 1a83101, run on 2026-12-21,
+at 27 C, on the whole circuit with the extracted core (``make temperature`` at commit 734c9d0, run on 2026-12-24,
 one noise point a temperature, data in ``doc/temperature.csv``). The tt column uses the typical
 corner, slow uses the process, supply and passives of slow_hot, and fast those of fast_cold.
 

@@ -490,8 +490,8 @@ Crossings
 ``make crossings`` ran each block's shortest bench once at the eight crossings of the
 specification's ranges (fast and hot at 2.2 V, slow and cold at 2.4 V, fast passives with slow
 HBTs and MOS and the reverse, each at -40 and 85 C, and VDD at both ends against VCC at the
-other), with the extracted output_core, outside CI (``doc/crossings.csv``, commit 785ee67,
-26.5 minutes on three ngspice processes). All 144 checked figures were met: the DAC's codes
+other), with the extracted output_core, outside CI (``doc/crossings.csv``, commit 734c9d0,
+23.1 minutes on three ngspice processes). All 144 checked figures were met: the DAC's codes
 (no backward step, no decoder error, the shaped and PTAT factors within 2 %), every stage's mu
 (lowest 1.113, stage 1 with slow passives and fast devices at -40 C), T_cold on the output core's own bench (at most 356 K) and
 the output core's \|S22\|. The sweep deck's two ends are recorded:
@@ -1085,7 +1085,7 @@ The model's T_cold at the trimmed code is 292.8 K at tt, 344.6 K and 351.5 K at 
 fast_hot, and 224.4 K and 229.1 K at slow_cold and fast_cold, so its process spread at each end
 of the temperature range is 0.09 dB.
 
-The committed tt set (``make model-parameters`` at commit 50dc4ed) trims to code 27 at 27 C, at
+The committed tt set (``make model-parameters`` at commit 734c9d0) trims to code 27 at 27 C, at
 17.756 dB against the transistors' 17.794 dB (``make model CORNER=tt`` at commit 903726a, extracted
 output core). With ``TEMP_C`` at -40 and 85 (``model/spotnoise_model_tb.sv`` in Icarus at commit
 903726a) it trims to codes 28 and 27 and reads T_cold of 227.3 K and 348.7 K there, within
@@ -1107,7 +1107,7 @@ Note that ``signoff sim`` at slow_hot and slow_cold prints model_trim as missed 
 although ``signoff run`` judges that row only at its own corners.
 
 The ratio trim with the typical model's target for the die temperature (``make ratio-trim``,
-``scripts/ratio_trim.py``, at commit 1a83101) finds the same code as the trim to 17.75 dB at tt,
+``scripts/ratio_trim.py``, at commit 734c9d0) finds the same code as the trim to 17.75 dB at tt,
 fast_cold and the slow corners, and one code later at fast_hot, where the part's T_cold lies
 3.2 K above the model's. The trim procedure (Target for the die temperature) has the table.
 

@@ -209,8 +209,8 @@ at commit 903726a) gives these targets at its own trimmed code.
      - 50.541
      - 12938 (0x328A)
 
-The target was checked on transistors at the five corners (``make ratio-trim`` at commit 1a83101,
-2026-12-21, whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's
+The target was checked on transistors at the five corners (``make ratio-trim`` at commit 734c9d0,
+2026-12-24, whole circuit with the extracted output core, ``doc/ratio_trim.csv``). Each corner's
 hot-to-cold ratio at 150 GHz at every code was held to the target from a tt parameter set that
 the model bench made at the corner's die temperature, whose T_cold lies within 0.5 K of the
 shipped model's, and the first code to meet it was taken, as the search does.
